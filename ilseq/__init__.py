@@ -1,0 +1,5 @@
+"""ilseq: pulsed hybrid flip-flops for IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,5 @@
+import sys
+
+from ilseq.cli import main
+
+sys.exit(main())

@@ -1,0 +1,38 @@
+"""ilseq command line"""
+
+import argparse
+import importlib
+import sys
+
+# command name, module, help line
+COMMANDS = [
+    ("kit-gaps", "ilseq.kit_gaps", "list the kit's nearest cell for each planned cell"),
+    ("measure", "ilseq.template", "measure the physical template from the kit"),
+    ("generate", "ilseq.generate", "write layout/CELL.py from cells/CELL/layout.py"),
+    ("lef", "ilseq.lef", "write lef/CELL.lef from build/gds/CELL.gds"),
+]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="ilseq")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # import only the module of the command asked for
+    modules = {}
+    for name, module_name, help_line in COMMANDS:
+        sub = commands.add_parser(name, help=help_line)
+        if argv and argv[0] == name:
+            modules[name] = importlib.import_module(module_name)
+            modules[name].add_arguments(sub)
+    args = parser.parse_args(argv)
+
+    try:
+        return modules[args.command].main(args) or 0
+    except (OSError, ValueError) as error:
+        print(f"ilseq {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
