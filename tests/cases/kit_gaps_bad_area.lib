@@ -1,0 +1,6 @@
+/* Garbled Liberty for kit-gaps tests: an area that is not a number */
+library (garbled) {
+  cell (a) {
+    area : large;
+  }
+}

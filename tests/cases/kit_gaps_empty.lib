@@ -1,0 +1,2 @@
+/* Garbled Liberty for kit-gaps tests: comments only */
+// nothing else
