@@ -11,6 +11,8 @@ from collections import Counter
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+import klayout.db as db
+
 from ilseq import ROOT
 
 TEMPLATE_PATH = ROOT / "tech" / "sg13g2_template.toml"
@@ -200,7 +202,9 @@ def validate(template, source="template"):
 
     # lengths on the database grid
     dbu = template.get("dbu_um")
-    if isinstance(dbu, float) and dbu > 0:
+    if not _kind_error(dbu, NUMBER, layer_keys) and dbu <= 0:
+        problems.append(f"dbu_um = {dbu!r} is not positive")
+    elif not _kind_error(dbu, NUMBER, layer_keys):
         for section in SECTIONS:
             table = template.get(section)
             if not isinstance(table, dict):
@@ -285,7 +289,7 @@ def to_nm(text, source):
         value = Decimal(text) * 1000
     except InvalidOperation:
         raise ValueError(f"{source}: {text!r} is not a number") from None
-    if value != value.to_integral_value():
+    if not value.is_finite() or value != value.to_integral_value():
         raise ValueError(f"{source}: {text} um is not on the 1 nm grid")
     return int(value)
 
@@ -442,7 +446,7 @@ def read_tech_lef(path):
     """Return the database unit and the routing layers Metal1 and Metal2 of the tech LEF."""
     source = path.name
     root = parse_lef(read_text(path), source)
-    units = [block for block in root.each("UNITS")]
+    units = root.each("UNITS")
     if len(units) != 1:
         raise ValueError(f"{source}: expected one UNITS block, found {len(units)}")
     database = units[0].value("DATABASE", source)
@@ -545,8 +549,6 @@ def read_cell_lef(path):
 
 def full_band(region, left, right, y):
     """Return the (bottom, top) around y over which region covers left..right, or None."""
-    import klayout.db as db
-
     window = db.Box(left, y - REACH, right, y + REACH)
     gaps = db.Region(window) - region
     bottom, top = y - REACH, y + REACH
@@ -565,8 +567,6 @@ def full_band(region, left, right, y):
 
 def side_reach(region, bottom, top, x, direction):
     """Return how far region fully covers bottom..top outwards from x (direction -1 or 1)."""
-    import klayout.db as db
-
     if direction < 0:
         window = db.Box(x - REACH, bottom, x, top)
     else:
@@ -581,8 +581,6 @@ def side_reach(region, bottom, top, x, direction):
 
 def edge_span(region, x):
     """Return the (bottom, top) of region along the vertical line x, or a text when it is not one span."""
-    import klayout.db as db
-
     crossing = (region & db.Region(db.Box(x - 1, -REACH, x + 1, REACH))).merged()
     spans = [(polygon.bbox().bottom, polygon.bbox().top) for polygon in crossing.each()]
     if len(spans) != 1:
@@ -592,8 +590,6 @@ def edge_span(region, x):
 
 def gate_pairs(activ, gatpoly, cont):
     """Return (pitch, contacted, left length, right length) for neighbouring gates on one diffusion."""
-    import klayout.db as db
-
     gates = gatpoly & activ
     pairs = []
     for diffusion in activ.each():
@@ -697,8 +693,6 @@ class Kit:
     """The kit's cells as both the GDS and the cell LEF describe them."""
 
     def __init__(self, files):
-        import klayout.db as db
-
         self.names = {key: path.name for key, path in files.items()}
         self.layer_names = read_layer_names(files["layer_properties"])
         self.tech = read_tech_lef(files["tech_lef"])
@@ -734,8 +728,6 @@ class Kit:
         self._regions = {}
 
     def region(self, cell, key):
-        import klayout.db as db
-
         if (cell, key) not in self._regions:
             index = self.layout.find_layer(*self.numbers[key])
             shapes = db.Region()
@@ -745,8 +737,6 @@ class Kit:
         return self._regions[cell, key]
 
     def texts(self, cell, key):
-        import klayout.db as db
-
         index = self.layout.find_layer(*self.numbers[key])
         if index is None:
             return []
@@ -906,8 +896,6 @@ def measure_rails(kit):
 
 def measure_wells(kit):
     """Measure the tie strips, the NWell and the pSD, and set kit.tied."""
-    import klayout.db as db
-
     ties = Section(kit.total)
     nwell = Section(kit.total)
     psd = Section(kit.total)
@@ -989,8 +977,6 @@ def measure_wells(kit):
 
 def measure_pins(kit):
     """Measure the pin layers and the pins' track crossings, and set kit.crossing."""
-    import klayout.db as db
-
     pins = Section(kit.total)
     lef = kit.names["cell_lef"]
     metal1 = kit.tech["layers"]["Metal1"]
@@ -1173,8 +1159,6 @@ def measure(files):
 
 def any_crossing(shapes, vertical, horizontal):
     """Return whether shapes hold a point where a vertical track crosses a horizontal track."""
-    import klayout.db as db
-
     for polygon in shapes.each():
         box = polygon.bbox()
         first = math.ceil((box.left - vertical["offset"]) / vertical["pitch"])
@@ -1259,7 +1243,7 @@ def check(path, files):
     committed = load_template(path)
     measured = measure(files)
     differences = compare(committed, measured, measured["dbu_um"])
-    first_line = Path(path).read_text(encoding="utf-8").splitlines()[0]
+    first_line = (Path(path).read_text(encoding="utf-8").splitlines() or [""])[0]
     if first_line != HEADER:
         differences.insert(0, f"first line: template {first_line!r}, expected {HEADER!r}")
     return differences
