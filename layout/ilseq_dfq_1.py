@@ -4,9 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-# find the project's ilseq package from this script's place
-ROOT = next(path for path in Path(__file__).resolve().parents
-            if (path / 'ilseq' / 'pcells.py').is_file())
+# find the project's ilseq package from this script's place, else the installed one
+ROOT = next((path for path in Path(__file__).resolve().parents
+             if (path / 'ilseq' / 'pcells.py').is_file()), Path.cwd())
 sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
