@@ -1,0 +1,681 @@
+#!/usr/bin/env python3
+"""Schematic sizing bench of ilseq_dfq_1"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "ilseq_dfq_1"
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
+HEAVY_LOAD_DECK = ROOT / "benches" / "heavy_load.sp"
+BUILD = ROOT / "build" / "sizing"
+PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
+
+# name, process, vdd, temperature, Liberty corner
+CORNERS = [
+    ("tt", "tt", 1.20, 25, True),
+    ("ss", "ss", 1.08, 125, True),
+    ("ff", "ff", 1.32, -40, True),
+    ("sf", "sf", 1.08, -40, False),
+    ("fs", "fs", 1.32, 125, False),
+]
+
+MIN_RATIO = 1.2
+MAX_EXCURSION = 0.1
+HIGH_FRACTION = 0.9
+LOW_FRACTION = 0.1
+
+# device: gate, drain and source nets (either order), type
+DEVICES = {
+    "XPC1": ("CLK", "CLKN", "VDD", "p"),
+    "XNC1": ("CLK", "CLKN", "VSS", "n"),
+    "XPC2": ("CLKN", "CLKI", "VDD", "p"),
+    "XNC2": ("CLKN", "CLKI", "VSS", "n"),
+    "XPD1": ("CLKI", "CD1", "VDD", "p"),
+    "XND1": ("CLKI", "CD1", "VSS", "n"),
+    "XPD2": ("CD1", "CD2", "VDD", "p"),
+    "XND2": ("CD1", "CD2", "VSS", "n"),
+    "XPD3": ("CD2", "CLKB", "VDD", "p"),
+    "XND3": ("CD2", "CLKB", "VSS", "n"),
+    "XPM0": ("CLKI", "X1", "VDD", "p"),
+    "XNM0": ("CLKI", "X1", "N1", "n"),
+    "XNM1": ("CLKB", "N1", "N2", "n"),
+    "XNM2": ("D", "N2", "VSS", "n"),
+    "XPI1": ("X1", "X1B", "VDD", "p"),
+    "XNI1": ("X1", "X1B", "VSS", "n"),
+    "XPI2": ("X1B", "X1", "VDD", "p"),
+    "XNI2": ("X1B", "X1", "VSS", "n"),
+    "XPM1": ("X1", "X2", "VDD", "p"),
+    "XNM3": ("CLKI", "X2", "N3", "n"),
+    "XNM5": ("X1", "N3", "VSS", "n"),
+    "XPM2": ("X2", "QB", "VDD", "p"),
+    "XNM4": ("X1B", "QB", "VSS", "n"),
+    "XPI5": ("QB", "QK", "VDD", "p"),
+    "XNI5": ("QB", "QK", "VSS", "n"),
+    "XPI4": ("QK", "QB", "VDD", "p"),
+    "XNI4": ("QK", "QB", "VSS", "n"),
+    "XPI3": ("QB", "Q", "VDD", "p"),
+    "XNI3": ("QB", "Q", "VSS", "n"),
+}
+CHAIN = {"XPD1", "XND1", "XPD2", "XND2", "XPD3", "XND3"}
+KEEPERS = {"XPI2", "XNI2", "XPI4", "XNI4"}
+MAX_WIDTH = {"n": 0.74, "p": 1.12}
+MIN_WIDTH = 0.15
+MAX_LENGTH_CHAIN = 0.50
+MAX_LENGTH_KEEPER = 0.30
+LENGTH = 0.13
+DIFFUSION = 0.34
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+class BenchError(Exception):
+    pass
+
+
+def spice_number(text):
+    number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?"
+    match = re.fullmatch(number, text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+# schematic
+
+def read_schematic(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"schematic {path} not found")
+    text = path.read_text()
+    devices = {}
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if words[1:] != [CELL] + PORTS:
+                raise BenchError(f"{path}:{number}: expected .subckt {CELL} {' '.join(PORTS)}")
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("X"):
+            if len(words) < 6:
+                raise BenchError(f"{path}:{number}: unparsed device line")
+            params = {}
+            for word in words[6:]:
+                if "=" not in word:
+                    raise BenchError(f"{path}:{number}: unparsed parameter {word!r}")
+                key, value = word.split("=", 1)
+                params[key.lower()] = spice_number(value)
+            if words[0] in devices:
+                raise BenchError(f"{path}:{number}: {words[0]} appears twice")
+            devices[words[0]] = {
+                "nets": words[1:5], "model": words[5], "params": params, "line": number}
+        elif inside:
+            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
+    if not devices:
+        raise BenchError(f"{path}: no .subckt {CELL} with devices")
+    return text, devices
+
+
+def on_grid(value_um):
+    return abs(value_um * 100 - round(value_um * 100)) < 1e-6
+
+
+def check_devices(devices):
+    problems = []
+    missing = sorted(set(DEVICES) - set(devices))
+    extra = sorted(set(devices) - set(DEVICES))
+    if missing:
+        problems.append(f"missing devices {' '.join(missing)}")
+    if extra:
+        problems.append(f"unexpected devices {' '.join(extra)}")
+    for name, device in devices.items():
+        if name not in DEVICES:
+            continue
+        gate, one, other, kind = DEVICES[name]
+        drain, gate_net, source, bulk = device["nets"]
+        bulk_expected = "VDD" if kind == "p" else "VSS"
+        if gate_net != gate or {drain, source} != {one, other} or bulk != bulk_expected:
+            problems.append(f"{name}: nets {' '.join(device['nets'])}, expected gate {gate}"
+                            f" between {one} and {other}, bulk {bulk_expected}")
+        if device["model"] != MODELS[kind]:
+            problems.append(f"{name}: model {device['model']}, expected {MODELS[kind]}")
+        params = device["params"]
+        for key in ("w", "l", "ng", "ad", "as", "pd", "ps", "m"):
+            if key not in params:
+                problems.append(f"{name}: no {key}")
+        if any(key not in params for key in ("w", "l", "ng", "ad", "as", "pd", "ps", "m")):
+            continue
+        width = params["w"] * 1e6
+        length = params["l"] * 1e6
+        if not on_grid(width) or not MIN_WIDTH - 1e-9 <= width <= MAX_WIDTH[kind] + 1e-9:
+            problems.append(f"{name}: w {width:.3f} um outside {MIN_WIDTH}"
+                            f" to {MAX_WIDTH[kind]} um on a 10 nm grid")
+        if name in CHAIN:
+            longest = MAX_LENGTH_CHAIN
+        elif name in KEEPERS:
+            longest = MAX_LENGTH_KEEPER
+        else:
+            longest = LENGTH
+        if not on_grid(length) or not LENGTH - 1e-9 <= length <= longest + 1e-9:
+            problems.append(f"{name}: l {length:.3f} um outside {LENGTH} to {longest} um"
+                            f" on a 10 nm grid")
+        area = width * DIFFUSION * 1e-12
+        perimeter = 2 * (width + DIFFUSION) * 1e-6
+        for key, expected in (("ad", area), ("as", area), ("pd", perimeter), ("ps", perimeter)):
+            if abs(params[key] - expected) > 1e-3 * expected:
+                problems.append(f"{name}: {key} {params[key]:.4g}, expected {expected:.4g}")
+        if params["ng"] != 1 or params["m"] != 1:
+            problems.append(f"{name}: ng and m must be 1")
+    return problems
+
+
+def keeper_on_q(text):
+    # the first tabulated output keeper: INV4 driven from Q, no INV5
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("XPI5", "XNI5"):
+            continue
+        if words and words[0] in ("XPI4", "XNI4"):
+            words[2] = "Q"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def inverter_one(text):
+    lines = [line for line in text.splitlines() if line.split()[:1] in (["XPI1"], ["XNI1"])]
+    if len(lines) != 2:
+        raise BenchError("schematic lacks XPI1 or XNI1")
+    return "\n".join([".subckt inv1 X1 X1B VDD VSS", *lines, ".ends"]) + "\n"
+
+
+# ngspice
+
+def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise BenchError(f"{source} not found")
+    return source.read_text() + "\nset num_threads=1\n"
+
+
+# Every deck ties VSS to node 0, because a 0 V source on VSS once stopped a run at its last step.
+def header(corner, schematic_text):
+    name, process, vdd, temp, _ = corner
+    pdk_root = os.environ["PDK_ROOT"]
+    return "\n".join([
+        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        schematic_text.strip(),
+        "",
+    ])
+
+
+def run_deck(folder, deck, names, ngspice):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"{folder}: cannot run {ngspice}: {error}")
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    return parse_measures(output, names, folder)
+
+
+def parse_measures(output, names, where="ngspice output"):
+    for line in output.splitlines():
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
+            raise BenchError(f"{where}: ngspice error: {line.strip()}")
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in names:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{where}: unparsed value in {line.strip()!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{where}: measurement {', '.join(missing)} missing from ngspice output")
+    return values
+
+
+# stimuli
+
+def clock_pwl(vdd, edges, high, slew, stop):
+    # 20 to 80% slew, so the full ramp is slew / 0.6
+    ramp = slew / 0.6
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise_start = edge - ramp / 2
+        fall_mid = edge + high
+        if high >= ramp:
+            points += [(rise_start, 0.0), (edge + ramp / 2, vdd),
+                       (fall_mid - ramp / 2, vdd), (fall_mid + ramp / 2, 0.0)]
+        else:
+            peak = vdd / 2 + vdd * high / (2 * ramp)
+            points += [(rise_start, 0.0), (edge + high / 2, peak), (fall_mid + ramp / 2, 0.0)]
+    points.append((stop, 0.0))
+    return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points)
+
+
+def data_pwl(vdd, levels, changes, slew=0.05):
+    points = [(0.0, vdd * levels[0])]
+    for level, previous, change in zip(levels[1:], levels, changes[1:]):
+        if level != previous:
+            points += [(change, vdd * previous), (change + slew, vdd * level)]
+    return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points)
+
+
+# sizing deck
+
+PERIOD = 2.0
+FIRST_EDGE = 1.0
+CLOCK_SLEW = 0.3
+PATTERN = [0, 0, 1, 1, 0]
+LOADS = {"xa": 5e-15, "xb": 1e-15, "xc": 50e-15}
+
+
+def sizing_deck(corner, schematic_text, vm):
+    vdd = corner[2]
+    edges = [FIRST_EDGE + PERIOD * k for k in range(len(PATTERN))]
+    stop = edges[-1] + PERIOD
+    changes = [edge - PERIOD / 2 for edge in edges]
+    lines = [f"{CELL} sizing, {corner[0]}", header(corner, schematic_text),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({clock_pwl(vdd, edges, PERIOD / 2, CLOCK_SLEW, stop)})",
+             f"vd d 0 PWL({data_pwl(vdd, PATTERN, changes)})"]
+    for instance, load in LOADS.items():
+        out = "q" + instance[1]
+        lines += [f"{instance} {out} clk d vdd 0 {CELL}", f"c{instance} {out} 0 {load:.3g}"]
+    lines.append(f".tran 5p {stop}n")
+
+    # times of the capture of a one from zero
+    capture = edges[2]
+    lines += [
+        f".meas tran tov trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
+        f" targ v(xa.clkb) val={vdd / 2} fall=1 td={capture - 0.3}n",
+        f".meas tran tclki trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
+        f" targ v(xa.clki) val={vdd / 2} rise=1 td={capture - 0.3}n",
+        f".meas tran tvm trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
+        f" targ v(xa.x1) val={vm} fall=1 td={capture - 0.3}n",
+        f".meas tran tflip trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
+        f" targ v(xa.x1b) val={vdd / 2} rise=1 td={capture - 0.3}n",
+        f".meas tran tcq_rise trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
+        f" targ v(qa) val={vdd / 2} rise=1 td={capture - 0.3}n",
+        f".meas tran tcq_fall trig v(clk) val={vdd / 2} rise=1 td={edges[4] - 0.3}n"
+        f" targ v(qa) val={vdd / 2} fall=1 td={edges[4] - 0.3}n",
+    ]
+
+    # sample Q before each next edge
+    for instance in LOADS:
+        out = "q" + instance[1]
+        for k, edge in enumerate(edges):
+            lines.append(f".meas tran {out}_{k} find v({out}) at={edge + PERIOD - 0.005}n")
+
+        # stored zero sampled again at edge 2, stored one at edge 4
+        lines += [
+            f".meas tran {out}_zero_peak max v({out}) from={edges[1]}n to={edges[2] - 0.005}n",
+            f".meas tran {out}_one_dip min v({out}) from={edges[3]}n to={edges[4] - 0.005}n",
+        ]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def sizing_names():
+    names = ["tov", "tclki", "tvm", "tflip", "tcq_rise", "tcq_fall"]
+    for instance in LOADS:
+        out = "q" + instance[1]
+        names += [f"{out}_{k}" for k in range(len(PATTERN))]
+        names += [f"{out}_zero_peak", f"{out}_one_dip"]
+    return names
+
+
+def vm_deck(corner, schematic_text):
+    vdd = corner[2]
+    name, process, _, temp, _ = corner
+    pdk_root = os.environ["PDK_ROOT"]
+    return "\n".join([
+        f"{CELL} INV1 switching threshold, {name}",
+        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
+        f".temp {temp}",
+        inverter_one(schematic_text),
+        f"vdd vdd 0 {vdd}", "vin x1 0 0",
+        "xinv x1 x1b vdd 0 inv1",
+        f".dc vin 0 {vdd} 0.5m",
+        ".meas dc vm when v(x1b)=v(x1)",
+        ".end",
+    ]) + "\n"
+
+
+def judge_sizing(corner, values, vm):
+    vdd = corner[2]
+    result = {"vm": vm}
+    for name in ("tov", "tclki", "tvm", "tflip", "tcq_rise", "tcq_fall"):
+        result[name] = values[name]
+    result["ratio"] = values["tov"] / values["tflip"]
+    misses = []
+    for instance in LOADS:
+        out = "q" + instance[1]
+        for k, level in enumerate(PATTERN):
+            fraction = values[f"{out}_{k}"] / vdd
+            if not level_ok(level, fraction):
+                misses.append(f"Q of {instance} ({LOADS[instance] * 1e15:g} fF) is"
+                              f" {fraction:.3f} VDD after edge {k + 1}, expected {level}")
+    excursions = {}
+    for instance in LOADS:
+        out = "q" + instance[1]
+        zero = (values[f"{out}_zero_peak"] - values[f"{out}_0"]) / vdd
+        one = (values[f"{out}_2"] - values[f"{out}_one_dip"]) / vdd
+        excursions[instance] = max(zero, one)
+    result["excursion"] = worst_excursion(excursions)
+    if result["ratio"] < MIN_RATIO:
+        misses.append(f"Tov/Tflip {result['ratio']:.3f} below {MIN_RATIO}")
+    if result["excursion"] > MAX_EXCURSION:
+        misses.append(f"resample excursion {result['excursion']:.3f} VDD above {MAX_EXCURSION}")
+    return result, misses
+
+
+def level_ok(level, fraction):
+    return fraction >= HIGH_FRACTION if level else fraction <= LOW_FRACTION
+
+
+def worst_excursion(excursions):
+    return max(excursions.values())
+
+
+def worst_ratio(results):
+    return min(results, key=lambda pair: pair[1])
+
+
+# heavy-load deck
+
+def heavy_load_deck(corner, schematic_text, deck_path=HEAVY_LOAD_DECK):
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise BenchError(f"{deck_path} not found")
+    lines = deck_path.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], header(corner, schematic_text), *body, ".end"]) + "\n"
+
+
+HEAVY_LOAD_NAMES = ["q_one_frac", "qb_one_frac", "q_zero_frac"]
+
+
+def judge_heavy_load(values):
+    # QB decides whether the one is kept; Q is slow at 0.3 pF, so its figures are notes
+    misses, notes = [], []
+    if not level_ok(0, values["qb_one_frac"]):
+        misses.append(f"heavy load: QB {values['qb_one_frac']:.3f} VDD after the one, expected low")
+    if not level_ok(1, values["q_one_frac"]):
+        notes.append(f"heavy load: q_one_frac {values['q_one_frac']:.3f}, below {HIGH_FRACTION}")
+    if not level_ok(0, values["q_zero_frac"]):
+        notes.append(f"heavy load: q_zero_frac {values['q_zero_frac']:.3f}, above {LOW_FRACTION}")
+    return misses, notes
+
+
+# keeper study
+
+KEEPER_PERIOD = 1.0
+KEEPER_PATTERN = [0, 0, 1, 0, 0]
+
+
+def clock_to_q_deck(corner, schematic_text, loads):
+    # one capture of a one with a long high phase, one cell per load
+    vdd = corner[2]
+    edges = [1.0, 6.0]
+    stop = 11.0
+    lines = [f"{CELL} clock-to-Q against load, {corner[0]}", header(corner, schematic_text),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({clock_pwl(vdd, edges, 2.5, CLOCK_SLEW, stop)})",
+             f"vd d 0 PWL({data_pwl(vdd, [0, 1], [0.0, 3.5])})"]
+    for k, load in enumerate(loads):
+        lines += [f"x{k} q{k} clk d vdd 0 {CELL}", f"c{k} q{k} 0 {load:.4g}",
+                  f".meas tran tcq{k} trig v(clk) val={vdd / 2} rise=2"
+                  f" targ v(q{k}) val={vdd / 2} rise=1"]
+    lines += [f".tran 5p {stop}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def keeper_deck(corner, schematic_text, loads, label):
+    vdd = corner[2]
+    edges = [0.5 + KEEPER_PERIOD * k for k in range(len(KEEPER_PATTERN))]
+    stop = edges[-1] + KEEPER_PERIOD
+    changes = [edge - KEEPER_PERIOD / 2 for edge in edges]
+    lines = [f"{CELL} heavy-load keeper, {label}, {corner[0]}", header(corner, schematic_text),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({clock_pwl(vdd, edges, KEEPER_PERIOD / 2, CLOCK_SLEW, stop)})",
+             f"vd d 0 PWL({data_pwl(vdd, KEEPER_PATTERN, changes)})"]
+    one = edges[2]
+    for k, load in enumerate(loads):
+        lines += [
+            f"x{k} q{k} clk d vdd 0 {CELL}", f"c{k} q{k} 0 {load:.4g}",
+            f".meas tran peak{k} max v(q{k}) from={one}n to={one + KEEPER_PERIOD}n",
+            f".meas tran fall_q{k} find v(q{k}) at={one + KEEPER_PERIOD / 2}n",
+            f".meas tran one{k} find v(q{k}) at={one + KEEPER_PERIOD - 0.005}n",
+            f".meas tran qb{k} find v(x{k}.qb) at={one + KEEPER_PERIOD - 0.005}n",
+            f".meas tran zero{k} find v(q{k}) at={one + 2 * KEEPER_PERIOD - 0.005}n",
+        ]
+    lines += [f".tran 5p {stop}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def keeper_names(count):
+    return [f"{kind}{k}" for k in range(count) for kind in ("peak", "fall_q", "one", "qb", "zero")]
+
+
+# pulse width
+
+PULSE_PERIOD = 4.0
+
+
+def pulse_deck(corner, schematic_text, high, slew, load):
+    # capture a one from zero, then a zero from one, with every high phase as short as high
+    vdd = corner[2]
+    pattern = [0, 0, 1, 0, 0]
+    edges = [1.0 + PULSE_PERIOD * k for k in range(len(pattern))]
+    stop = edges[-1] + PULSE_PERIOD
+    changes = [edge - PULSE_PERIOD / 2 for edge in edges]
+    lines = [f"{CELL} clock high pulse {high:.4f} ns, {corner[0]}", header(corner, schematic_text),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({clock_pwl(vdd, edges, high, slew, stop)})",
+             f"vd d 0 PWL({data_pwl(vdd, pattern, changes)})",
+             f"xdut q clk d vdd 0 {CELL}", f"cload q 0 {load:.4g}"]
+    for k in range(len(pattern)):
+        lines.append(f".meas tran q_{k} find v(q) at={edges[k] + PULSE_PERIOD - 0.005}n")
+    lines += [f".tran 5p {stop}n", ".end"]
+    return "\n".join(lines) + "\n", pattern
+
+
+def stores_both(values, pattern, vdd):
+    return all(level_ok(level, values[f"q_{k}"] / vdd) for k, level in enumerate(pattern))
+
+
+# runs
+
+def vm_of(corner, schematic_text, folder, ngspice):
+    return run_deck(folder / "vm", vm_deck(corner, schematic_text), ["vm"], ngspice)["vm"]
+
+
+def run_corner(corner, schematic_text, build, ngspice):
+    folder = build / corner[0]
+    vm = vm_of(corner, schematic_text, folder, ngspice)
+    values = run_deck(folder / "sizing", sizing_deck(corner, schematic_text, vm),
+                      sizing_names(), ngspice)
+    result, misses = judge_sizing(corner, values, vm)
+    if corner[4]:
+        heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
+                         HEAVY_LOAD_NAMES, ngspice)
+        result.update(heavy)
+        heavy_misses, notes = judge_heavy_load(heavy)
+        misses += heavy_misses
+        result["notes"] = notes
+    return result, misses
+
+
+def corner_line(corner, result):
+    line = (f"{corner[0]} {corner[2]:.2f} V {corner[3]:4d} C  VM {result['vm']:.3f} V"
+            f"  CLKI {result['tclki'] * 1e12:5.1f} ps  Tov {result['tov'] * 1e12:6.1f} ps"
+            f"  Tvm {result['tvm'] * 1e12:6.1f} ps"
+            f"  Tflip {result['tflip'] * 1e12:6.1f} ps  Tov/Tflip {result['ratio']:.3f}"
+            f"  resample {result['excursion']:.3f} VDD"
+            f"  CLK-Q rise/fall {result['tcq_rise'] * 1e12:.1f}/{result['tcq_fall'] * 1e12:.1f} ps")
+    if "q_one_frac" in result:
+        line += (f"  heavy load Q one {result['q_one_frac']:.3f} QB {result['qb_one_frac']:.3f}"
+                 f" Q zero {result['q_zero_frac']:.3f}")
+    return line
+
+
+def keeper_study(schematic_text, build, ngspice, report):
+    tt = CORNERS[0]
+
+    # find the load that gives about 0.6 ns clock-to-Q at tt
+    loads = [0.05e-12 * k for k in range(1, 7)]
+    values = run_deck(build / "keeper" / "clock_to_q",
+                      clock_to_q_deck(tt, schematic_text, loads),
+                      [f"tcq{k}" for k in range(len(loads))], ngspice)
+    delays = [values[f"tcq{k}"] for k in range(len(loads))]
+    load = round(interpolate(loads, delays, 0.6e-9) * 1e15) * 1e-15
+    report("keeper study: clock-to-Q at tt "
+           + ", ".join(f"{c * 1e15:.0f} fF {d * 1e9:.3f} ns" for c, d in zip(loads, delays))
+           + f"; 0.6 ns at {load * 1e15:.0f} fF")
+
+    # both connections at tt and ss, four loads in each deck
+    study_loads = [load, 0.15e-12, 0.2e-12, 0.3e-12]
+    jobs = []
+    for corner in CORNERS[:2]:
+        for label, text in (("keeper on Q", keeper_on_q(schematic_text)),
+                            ("keeper on QK", schematic_text)):
+            folder = build / "keeper" / f"{corner[0]}_{label.split()[-1].lower()}"
+            jobs.append((corner, label, folder, keeper_deck(corner, text, study_loads, label)))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        futures = [pool.submit(run_deck, folder, deck, keeper_names(len(study_loads)), ngspice)
+                   for _, _, folder, deck in jobs]
+        outcomes = [future.result() for future in futures]
+    for (corner, label, _, _), values in zip(jobs, outcomes):
+        vdd = corner[2]
+        for k, load in enumerate(study_loads):
+            kept = "QB held low" if level_ok(0, values[f"qb{k}"] / vdd) else "QB PULLED UP"
+            report(f"keeper study: {corner[0]} {label:12s} {load * 1e15:3.0f} fF: {kept},"
+                   f" Q at CLK fall {values[f'fall_q{k}'] / vdd:.3f} VDD,"
+                   f" peak {values[f'peak{k}'] / vdd:.3f},"
+                   f" before next edge {values[f'one{k}'] / vdd:.3f}"
+                   f" with QB {values[f'qb{k}'] / vdd:.3f},"
+                   f" after the zero {values[f'zero{k}'] / vdd:.3f}")
+
+
+def interpolate(xs, ys, target):
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if (y0 - target) * (y1 - target) <= 0 and y1 != y0:
+            return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+    raise BenchError(f"no load in {xs[0]:.3g} to {xs[-1]:.3g} F gives {target:.3g} s")
+
+
+def pulse_width(schematic_text, build, ngspice, report, steps=8):
+    tt = CORNERS[0]
+    load = 0.3e-12
+    for slew in (CLOCK_SLEW, 0.05):
+        low, high = 0.02, 0.6
+
+        # check the bounds, then bisect
+        for width, expected in ((high, True), (low, False)):
+            deck, pattern = pulse_deck(tt, schematic_text, width, slew, load)
+            folder = build / "pulse" / f"slew{slew:g}_bound{width:g}"
+            values = run_deck(folder, deck, [f"q_{k}" for k in range(len(pattern))], ngspice)
+            if stores_both(values, pattern, tt[2]) != expected:
+                raise BenchError(f"pulse width: {width * 1e3:.0f} ps high"
+                                 f" {'does not store' if expected else 'stores'} both levels")
+        # Widths are whole picoseconds, because one odd width stopped ngspice at its last step.
+        for step in range(steps):
+            width = round((low + high) / 2, 3)
+            deck, pattern = pulse_deck(tt, schematic_text, width, slew, load)
+            folder = build / "pulse" / f"slew{slew:g}_step{step}"
+            values = run_deck(folder, deck, [f"q_{k}" for k in range(len(pattern))], ngspice)
+            if stores_both(values, pattern, tt[2]):
+                high = width
+            else:
+                low = width
+        report(f"pulse width: tt, 0.3 pF, CLK slew {slew:g} ns: both levels stored at"
+               f" {high * 1e3:.0f} ps high, not at {low * 1e3:.0f} ps")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"schematic sizing bench of {CELL}")
+    parser.add_argument("--corners", default=",".join(c[0] for c in CORNERS),
+                        help="comma-separated corners (tt, ss, ff, sf, fs)")
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--keeper-study", action="store_true",
+                        help="compare INV4 driven from Q and from QK at tt and ss")
+    parser.add_argument("--pulse-width", action="store_true",
+                        help="search the shortest clock high time at tt with 0.3 pF")
+    args = parser.parse_args(argv)
+
+    try:
+        names = args.corners.split(",")
+        unknown = [name for name in names if name not in [c[0] for c in CORNERS]]
+        if unknown:
+            raise BenchError(f"unknown corner {', '.join(unknown)}")
+        corners = [c for c in CORNERS if c[0] in names]
+        text, devices = read_schematic(args.schematic)
+        problems = check_devices(devices)
+        if problems:
+            raise BenchError("schematic: " + "; ".join(problems))
+        build = Path(args.build)
+        if build.exists():
+            shutil.rmtree(build)
+        print(f"sizing {CELL}: {len(devices)} devices, corners {', '.join(names)}", flush=True)
+
+        # corners in parallel, at most four ngspice at once
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            futures = [pool.submit(run_corner, corner, text, build, args.ngspice)
+                       for corner in corners]
+            outcomes = [future.result() for future in futures]
+        misses = []
+        for corner, (result, corner_misses) in zip(corners, outcomes):
+            print(corner_line(corner, result), flush=True)
+            for note in result.get("notes", []):
+                print(f"note {corner[0]}: {note}", flush=True)
+            misses += [f"{corner[0]}: {miss}" for miss in corner_misses]
+        ratios = [(corner[0], result["ratio"]) for corner, (result, _) in zip(corners, outcomes)]
+        name, ratio = worst_ratio(ratios)
+        print(f"least Tov/Tflip {ratio:.3f} at {name}", flush=True)
+
+        if args.keeper_study:
+            keeper_study(text, build, args.ngspice, lambda line: print(line, flush=True))
+        if args.pulse_width:
+            pulse_width(text, build, args.ngspice, lambda line: print(line, flush=True))
+    except BenchError as error:
+        print(f"run_sizing: {error}", file=sys.stderr)
+        return 1
+
+    for miss in misses:
+        print(f"MISS {miss}", flush=True)
+    print("sizing FAIL" if misses else "sizing PASS", flush=True)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
