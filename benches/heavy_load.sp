@@ -18,4 +18,5 @@ cload Q 0 0.3p
 .meas tran q_one_frac find par('v(Q)/{vdd}') at=3.495n
 .meas tran qb_one_frac find par('v(xdut.QB)/{vdd}') at=3.495n
 .meas tran q_zero_frac find par('v(Q)/{vdd}') at=4.495n
+.meas tran qb_zero_frac find par('v(xdut.QB)/{vdd}') at=4.495n
 .end
