@@ -430,15 +430,13 @@ class Builder:
         for row in ("n", "p"):
             for chain in chains(source, slots, row):
                 gates = [i for i in chain if slots[i].rows[row].kind == "gate"]
-                for i in chain:
-                    token = slots[i].rows[row]
-                    if token.kind != "sd" or token.contact:
-                        continue
-                    lefts = [j for j in gates if j < i]
-                    rights = [j for j in gates if j > i]
-                    if lefts and rights and slots[lefts[-1]].rows[row].width \
-                            != slots[rights[0]].rows[row].width:
-                        token.uneven = True
+                for left, right in zip(gates, gates[1:]):
+                    members = [slots[i].rows[row] for i in chain if left < i < right
+                               and slots[i].rows[row].kind == "sd"]
+                    if not any(token.contact for token in members) and \
+                            slots[left].rows[row].width != slots[right].rows[row].width:
+                        for token in members:
+                            token.uneven = True
         placer = Placer(g, source, d)
         placer.place(slots)
         self.placer = placer
@@ -628,31 +626,27 @@ class Builder:
                 low = gate["bottom"] - g.endcap
                 high = gate["top"] + g.endcap
                 if gate.get("joined"):
+                    # both parts of a shared gate meet halfway across the middle
                     partner = self.gates[("p" if row == "n" else "n", i)]
+                    n_top, p_bottom = (gate["top"], partner["bottom"]) if row == "n" \
+                        else (partner["top"], gate["bottom"])
+                    middle = (n_top + p_bottom) // 2
+                    middle -= middle % g.grid
                     if row == "n":
-                        high = max(high, partner["bottom"])
+                        high = max(high, middle + g.poly_width // 2)
                     else:
-                        low = min(low, partner["top"])
-                half = token.length // 2
-                left, right = gate["x"] - half, gate["x"] + token.length - half
-                for shape in heads:
-                    if shape.net != token.net:
-                        continue
-                    box = shape.box
-                    if box.right < left or box.left > right:
-                        continue
-                    centre = (box.bottom + box.top) // 2
-                    # reach heads and jogs on this gate's side of the middle
-                    if row == "n" and centre > high and not gate.get("joined"):
-                        if self.is_other_part(i, row, centre):
+                        low = min(low, middle - g.poly_width // 2)
+                else:
+                    half = token.length // 2
+                    left, right = gate["x"] - half, gate["x"] + token.length - half
+                    for shape in heads:
+                        if shape.net != token.net or shape.box.right < left or shape.box.left > right:
                             continue
-                        high = centre
-                    elif row == "p" and centre < low and not gate.get("joined"):
-                        if self.is_other_part(i, row, centre):
-                            continue
-                        low = centre
-                    elif gate.get("joined"):
-                        low, high = min(low, centre), max(high, centre)
+                        centre = (shape.box.bottom + shape.box.top) // 2
+                        if row == "n":
+                            high = max(high, centre)
+                        else:
+                            low = min(low, centre)
                 low_ends.append(low - base)
                 high_ends.append(high - base)
             params = dict(params)
@@ -676,16 +670,6 @@ class Builder:
             for layer, box in shapes:
                 self.drawing.shapes.append(Shape(layer, box.moved(origin, base), net_of(layer, box), "mos"))
         self.drawing.instances = finished
-
-    def is_other_part(self, i, row, centre):
-        """True when a poly feature belongs to the other row's gate of the same net."""
-        other = "p" if row == "n" else "n"
-        partner = self.gates.get((other, i))
-        if partner is None:
-            return False
-        middle = (self.gates[(row, i)]["top"] + partner["bottom"]) // 2 if row == "n" \
-            else (partner["top"] + self.gates[(row, i)]["bottom"]) // 2
-        return centre > middle if row == "n" else centre < middle
 
     @staticmethod
     def script_params(params):

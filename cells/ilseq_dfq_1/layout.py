@@ -1,6 +1,6 @@
 # ilseq_dfq_1 stick diagram
 
-SITES = 23
+SITES = 25
 PORTS = "Q CLK D VDD VSS"
 NETS = "CLKN CLKI CD1 CD2 CLKB X1 X1B X2 QB QK N1 N2 N3"
 LABELS = "X1 X1B X2 QB CLKB"
@@ -11,20 +11,20 @@ SIZES = {
     "XNC1": (0.42, 0.13),
     "XPC2": (0.84, 0.13),
     "XNC2": (0.55, 0.13),
-    "XPD1": (0.42, 0.13),
-    "XND1": (0.30, 0.13),
-    "XPD2": (0.42, 0.13),
-    "XND2": (0.30, 0.13),
-    "XPD3": (0.42, 0.13),
-    "XND3": (0.30, 0.13),
+    "XPD1": (0.15, 0.50),
+    "XND1": (0.15, 0.30),
+    "XPD2": (0.15, 0.50),
+    "XND2": (0.15, 0.30),
+    "XPD3": (0.15, 0.50),
+    "XND3": (0.15, 0.30),
     "XPM0": (0.42, 0.13),
     "XNM0": (0.64, 0.13),
     "XNM1": (0.64, 0.13),
     "XNM2": (0.64, 0.13),
     "XPI1": (0.30, 0.13),
     "XNI1": (0.55, 0.13),
-    "XPI2": (0.15, 0.13),
-    "XNI2": (0.15, 0.13),
+    "XPI2": (0.15, 0.30),
+    "XNI2": (0.15, 0.30),
     "XPM1": (0.42, 0.13),
     "XNM3": (0.42, 0.13),
     "XNM5": (0.42, 0.13),
@@ -79,23 +79,21 @@ s22   VSS         VDD
 g23   XNI1:X1     XPI1:X1
 s24   X1B         X1B
 b25   |           |
-s26   QB          QB
-g27   XNM4:X1B    XPM2:X2
-s28   VSS         VDD
+s26   X2          -
+g27   XNM3:CLKI   -
+s28   N3~         X2
 g29   XNM5:X1     XPM1:X1
-s30   N3~         X2
-g31   XNM3:CLKI   -
-s32   X2          -
-b33   |           -
-s34   QB          QB
-g35   XNI4:QK     XPI4:QK
-s36   VSS         VDD
-g37   XNI5:QB     XPI5:QB
-s38   QK          QK
-b39   |           |
-s40   Q           Q
-g41   XNI3:QB     XPI3:QB
-s42   VSS         VDD
+s30   VSS         VDD
+g31   XNM4:X1B    XPM2:X2
+s32   QB          QB
+g33   XNI4:QK     XPI4:QK
+s34   VSS         VDD
+g35   XNI5:QB     XPI5:QB
+s36   QK          QK
+b37   |           |
+s38   Q           Q
+g39   XNI3:QB     XPI3:QB
+s40   VSS         VDD
 """
 
 # wire NET LAYER TRACK FROM TO | jog NET LAYER AT TRACK TRACK | poly NET AT TRACK [DX] [h|v]
@@ -111,15 +109,16 @@ wire  CLKN  metal1 b  s0 g3-0.085
 via   CLKI  s4     c  v
 poly  CLKI  g7     e  +0.11 v
 via   CLKI  g7     e  +0.11 v
+jog   CLKI  metal1 g7+0.11 e d
 poly  CLKI  g19    e  -0.11 v
 via   CLKI  g19    e  -0.11 v
-poly  CLKI  g31    a  -0.11 v
-via   CLKI  g31    a  -0.11 v
-wire  CLKI  metal2 c  s4 g31-0.11
-jog   CLKI  metal2 g31-0.11 a c
-jog   CLKI  metal1 g7+0.11 e d
 jog   CLKI  metal1 g19-0.11 e d
-jog   CLKI  metal1 g31-0.11 a b
+wire  CLKI  metal2 c  s4 s22
+jog   CLKI  metal2 s22 a c
+wire  CLKI  metal2 a  s22 g27+0.11
+poly  CLKI  g27    a  +0.11 v
+via   CLKI  g27    a  +0.11 v
+jog   CLKI  metal1 g27+0.11 a b
 
 # delay chain
 poly  CD1   g9     b  -0.085 v
@@ -133,36 +132,35 @@ wire  CLKB  metal1 b  s12 g17-0.085
 poly  D     g15    a  -0.085 v
 pin   D     s12+0.34 g15-0.085 a a
 
-# X1 pair
+# X1 pair, X1 on poly and X1B on Metal2 to the X2 stage
 poly  X1    g23    c  -0.085 v
 wire  X1    metal1 c  s20 g23-0.085
+wire  X1    poly   b  g23 g29
 poly  X1B   g21    a  +0.085 v
 wire  X1B   metal1 a  g21+0.085 s24
-poly  X1B   s24+0.14 a v
-wire  X1B   poly   a  s24+0.14 g27
-wire  X1    poly   b  g23 g29
+via   X1B   s24    b  v
+wire  X1B   metal2 b  s24 g31-0.11
+jog   X1B   metal2 g31-0.11 a b
+poly  X1B   g31    a  -0.11 v
+via   X1B   g31    a  -0.11 v
+jog   X1B   metal1 g31-0.11 a b
 
 # X2 and the output pull-up
-poly  X2    g27    c  +0.085 v
-wire  X2    metal1 c  g27+0.085 s32
+poly  X2    g31    c  -0.085 v
+wire  X2    metal1 c  s26 g31-0.085
 
-# QB on Metal2 to the output pair
-via   QB    s26    d  v
-via   QB    s34    d  v
-wire  QB    metal2 d  s26 s34
-poly  QB    g37    a  -0.085 v
-wire  QB    metal1 a  s34 g37-0.085
-poly  QK    g35    b  +0.085 v
-wire  QK    metal1 b  g35+0.085 s38
-wire  QB    poly   b  g37 g41
-
-# output
-pin   Q     s40-0.03 s40 qlo qhi
+# output pair and driver
+poly  QB    g35    a  -0.085 v
+wire  QB    metal1 a  s32 g35-0.085
+poly  QK    g33    b  +0.085 v
+wire  QK    metal1 b  g33+0.085 s36
+wire  QB    poly   b  g35 g39
+pin   Q     s38-0.02 s38 qlo qhi
 
 # inner nets for the benches
 label X1    s20    b
-label X1B   s24    b
-label X2    s32    b
-label QB    s26    b
+label X1B   s24    a
+label X2    s26    b
+label QB    s32    b
 label CLKB  s12    a
 """
