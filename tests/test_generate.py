@@ -121,3 +121,50 @@ def test_command_reports_a_bad_description(tmp_path, capsys):
     assert code == 1
     assert "unknown net B" in error
     assert not (tmp_path / "x.py").exists()
+
+
+@pytest.mark.parametrize("space, passes", [("0.11", True), ("0.105", False)])
+def test_pin_track_crossing_limit(tmp_path, space, passes):
+    # the Y strip's left edge reaches x = 0.96 um with 0.11 um of space and misses it with 0.105
+    path = variant(tmp_path, "s2+0.19 Y       Y", f"s2+{space} Y       Y")
+    if passes:
+        generate("inv", path)
+    else:
+        with pytest.raises(DescriptionError, match="pin Y covers no crossing"):
+            generate("inv", path)
+
+
+@pytest.mark.parametrize("top, passes", [(1.615, True), (1.61, False)])
+def test_metal1_area_limit(tmp_path, top, passes):
+    # the A pad and pin hold 0.0904 um2 with the pin to 1.615 um and 0.0896 um2 to 1.61 um
+    path = variant(tmp_path, '"b": 1.68,', f'"b": {top},')
+    if passes:
+        generate("inv", path)
+    else:
+        with pytest.raises(DescriptionError, match="below 0.09 um2"):
+            generate("inv", path)
+
+
+@pytest.mark.parametrize("lengths", [((0.50, 0.13)), ((0.13, 0.50))])
+def test_column_takes_the_greater_row_need(tmp_path, lengths):
+    # the longer gate sets the slot, whichever row it is in
+    n_length, p_length = lengths
+    path = variant(tmp_path, '"XP": (0.64, 0.13),\n    "XN": (0.42, 0.13),',
+                   f'"XP": (0.64, {p_length}),\n    "XN": (0.42, {n_length}),')
+    text = path.read_text().replace("SITES = 3", "SITES = 4")
+    text = text.replace("pin   A  g1-0.085 g1-0.085 a b", "pin   A  g1-0.23 g1-0.085 a b")
+    text = text.replace("s2+0.19 Y", "s2+0.30 Y")
+    path.write_text(text)
+    script = generate("inv", path)
+    placements = [line for line in script.splitlines() if line.startswith("place('MOS'")]
+    print("\n".join(placements))
+    assert len(placements) == 2
+    for line in placements:
+        assert "gate_x='0.440'" in line
+        assert "sd_x='0.000 1.180'" in line
+
+
+def test_wire_past_the_cell_side_fails(tmp_path):
+    path = variant(tmp_path, "pin   A  g1-0.085 g1-0.085 a b", "pin   A  s0-0.2 g1-0.085 a b")
+    with pytest.raises(DescriptionError, match="within 0.09 um of a cell side"):
+        generate("inv", path)

@@ -135,3 +135,33 @@ def test_pin_carries_its_label():
     print("texts:", texts)
     assert texts == ["CLK"]
     assert region(layout, cell, "metal1_pin").bbox() == db.Box(0, 0, 480, 420)
+
+
+def test_uneven_node_needs_room():
+    # a 0.42 to 0.64 um step needs 0.30 um between the gates; 0.295 um fails
+    g = pcells.geometry()
+    shapes = pcells.mos_shapes(g, "n", [255, 685], [130, 130], [420, 640], [0, 470, 940],
+                               [1, 0, 1], [-180, -180], [600, 820])
+    assert shapes
+    with pytest.raises(ValueError, match="too short for its width step"):
+        pcells.mos_shapes(g, "n", [255, 680], [130, 130], [420, 640], [0, 470, 935],
+                          [1, 0, 1], [-180, -180], [600, 820])
+
+
+def test_rule_file_faults(tmp_path):
+    from ilseq.rules import RULES_PATH, load_rules
+    print("rules:", len(load_rules()))
+    with pytest.raises(ValueError, match="rule file is missing"):
+        load_rules(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('"Act.a" = { um = 0.15,\n')
+    with pytest.raises(ValueError, match="not valid TOML"):
+        load_rules(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text(RULES_PATH.read_text().replace('"M1.b" =', '"M1.bx" ='))
+    with pytest.raises(ValueError, match="rule M1.b is missing"):
+        load_rules(short)
+    unsourced = tmp_path / "unsourced.toml"
+    unsourced.write_text(RULES_PATH.read_text().replace('deck = "Gat_b", ', ''))
+    with pytest.raises(ValueError, match="rule Gat.b does not say where it came from"):
+        load_rules(unsourced)
