@@ -168,3 +168,18 @@ def test_wire_past_the_cell_side_fails(tmp_path):
     path = variant(tmp_path, "pin   A  g1-0.085 g1-0.085 a b", "pin   A  s0-0.2 g1-0.085 a b")
     with pytest.raises(DescriptionError, match="within 0.09 um of a cell side"):
         generate("inv", path)
+
+
+def test_script_stops_on_a_broken_pcell(tmp_path):
+    # an edit below the kit's least width leaves the PCell empty, and the script must stop
+    script = tmp_path / "inv.py"
+    text = generate("inv", INVERTER)
+    assert "gate_w='0.420'" in text
+    script.write_text(text.replace("gate_w='0.420'", "gate_w='0.100'"), encoding="utf-8")
+    gds = tmp_path / "inv.gds"
+    result = subprocess.run([sys.executable, str(script), "--out", str(gds)],
+                            capture_output=True, text=True, check=False, cwd=ROOT)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "drew nothing" in result.stderr
+    assert not gds.exists()
