@@ -250,6 +250,9 @@ def pin_shapes(geometry, width, height):
 
 _GEOMETRY = None
 
+# errors raised while KLayout produced a PCell; KLayout itself only prints them
+ERRORS = []
+
 
 def geometry():
     """Shared geometry from the committed template and rule file."""
@@ -257,6 +260,15 @@ def geometry():
     if _GEOMETRY is None:
         _GEOMETRY = Geometry()
     return _GEOMETRY
+
+
+def _produce(name, cell, layout, make):
+    """Draw a PCell's shapes, keeping any error for the layout script to see."""
+    try:
+        _insert(cell, layout, make())
+    except Exception as error:
+        ERRORS.append(f"{name}: {error}")
+        raise
 
 
 def _insert(cell, layout, shapes):
@@ -283,8 +295,11 @@ class Mos(db.PCellDeclarationHelper):
         return f"MOS {self.kind} x{len(str(self.gate_x).split())}"
 
     def produce_impl(self):
+        _produce("MOS", self.cell, self.layout, self.drawn_shapes)
+
+    def drawn_shapes(self):
         g = geometry()
-        shapes = mos_shapes(
+        return mos_shapes(
             g, self.kind,
             [nm(v) for v in numbers(self.gate_x, "gate_x")],
             [nm(v) for v in numbers(self.gate_l, "gate_l")],
@@ -293,7 +308,6 @@ class Mos(db.PCellDeclarationHelper):
             [int(v) for v in numbers(self.sd_contact, "sd_contact")],
             [nm(v) for v in numbers(self.poly_lo, "poly_lo")],
             [nm(v) for v in numbers(self.poly_hi, "poly_hi")])
-        _insert(self.cell, self.layout, shapes)
 
 
 class Contact(db.PCellDeclarationHelper):
@@ -310,8 +324,8 @@ class Contact(db.PCellDeclarationHelper):
         return f"Contact {self.bottom}-{self.top}"
 
     def produce_impl(self):
-        _insert(self.cell, self.layout,
-                contact_shapes(geometry(), self.bottom, self.top, self.m1_dir, self.m2_dir))
+        _produce("Contact", self.cell, self.layout, lambda: contact_shapes(
+            geometry(), self.bottom, self.top, self.m1_dir, self.m2_dir))
 
 
 class Rail(db.PCellDeclarationHelper):
@@ -326,7 +340,8 @@ class Rail(db.PCellDeclarationHelper):
         return f"Rail {self.net}"
 
     def produce_impl(self):
-        _insert(self.cell, self.layout, rail_shapes(geometry(), self.net, nm(self.width)))
+        _produce("Rail", self.cell, self.layout,
+                 lambda: rail_shapes(geometry(), self.net, nm(self.width)))
 
 
 class Pin(db.PCellDeclarationHelper):
@@ -344,7 +359,7 @@ class Pin(db.PCellDeclarationHelper):
     def produce_impl(self):
         g = geometry()
         width, height = nm(self.width), nm(self.height)
-        _insert(self.cell, self.layout, pin_shapes(g, width, height))
+        _produce("Pin", self.cell, self.layout, lambda: pin_shapes(g, width, height))
         label = self.layout.layer(*g.layers["metal1_label"])
         self.cell.shapes(label).insert(db.Text(self.net, db.Trans(width // 2, height // 2)))
 

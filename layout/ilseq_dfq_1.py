@@ -22,9 +22,9 @@ layers = pcells.geometry().layers
 
 def place(name, x, y, **params):
     variant = layout.create_cell(name, pcells.LIBRARY_NAME, params)
-    # KLayout reports a PCell's error and leaves the cell empty, so stop here
-    if variant is None or variant.bbox().empty():
-        raise SystemExit(f'{CELL}: PCell {name} at ({x}, {y}) drew nothing; see the error above')
+    # KLayout only prints a PCell's error, so stop here
+    if variant is None or pcells.ERRORS:
+        raise SystemExit(f'{CELL}: PCell {name} at ({x}, {y}) failed: {pcells.ERRORS}')
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans(round(x * 1000), round(y * 1000))))
 
 

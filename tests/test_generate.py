@@ -181,5 +181,5 @@ def test_script_stops_on_a_broken_pcell(tmp_path):
                             capture_output=True, text=True, check=False, cwd=ROOT)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert "drew nothing" in result.stderr
+    assert "below the kit's minimum size" in result.stderr
     assert not gds.exists()
