@@ -85,13 +85,16 @@ def load_description(path):
     return {name: namespace[name] for name in list(needed) + ["LABELS"]}
 
 
-def _parse_size(source, device, value):
+def _parse_size(source, device, value, grid):
     if not (isinstance(value, tuple) and len(value) == 2
             and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
         _fail(source, f"size of {device} must be (width, length) in um")
     width, length = nm(value[0]), nm(value[1])
-    if width % 5 or length % 10:
-        _fail(source, f"size of {device}: width must be a multiple of 5 nm and length of 10 nm")
+
+    # a gate's half length must stay on the grid too
+    if width % grid or length % (2 * grid):
+        _fail(source, f"size of {device}: width must be a multiple of {grid} nm "
+                      f"and length of {2 * grid} nm")
     return width, length
 
 
@@ -391,12 +394,12 @@ class Builder:
         self.description = description
         self.drawing = Drawing()
 
-    def instance(self, pcell, x, y, params, shapes, nets):
+    def instance(self, pcell, x, y, params, shapes, nets, source=""):
         """Place a PCell and keep its shapes, moved, for the checks."""
         self.drawing.instances.append((pcell, x, y, params))
         for layer, box in shapes:
             net = nets(layer, box) if callable(nets) else nets
-            self.drawing.shapes.append(Shape(layer, box.moved(x, y), net))
+            self.drawing.shapes.append(Shape(layer, box.moved(x, y), net, source))
 
     def box(self, layer, box, net):
         self.drawing.boxes.append((layer, box))
@@ -417,7 +420,8 @@ class Builder:
         for rail in RAILS:
             if rail not in ports:
                 _fail(source, f"PORTS must name {rail}")
-        sizes = {device: _parse_size(source, device, value) for device, value in d["SIZES"].items()}
+        sizes = {device: _parse_size(source, device, value, g.grid)
+                 for device, value in d["SIZES"].items()}
         tracks = {}
         for name, value in d["TRACKS"].items():
             if not NAME.match(str(name)) or isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -451,11 +455,11 @@ class Builder:
             y = nm(g.template["rails"]["vss_y_um" if net == "VSS" else "vdd_y_um"])
             self.instance("Rail", 0, y, {"net": net, "width": width / 1000},
                           rail_shapes(g, net, width),
-                          lambda layer, box, net=net: net if layer in ("metal1",) else "")
+                          lambda layer, box, net=net: net if layer in ("metal1",) else "", "rail")
             half = nm(g.template["rails"]["width_um"]) // 2
             self.instance("Pin", 0, y - half,
                           {"net": net, "width": width / 1000, "height": 2 * half / 1000},
-                          pin_shapes(g, width, 2 * half), net)
+                          pin_shapes(g, width, 2 * half), net, "rail")
         self.drawing.boxes.append(("boundary", db.Box(0, 0, width, placer.height)))
 
         # diffusions and gates
@@ -813,12 +817,8 @@ class Builder:
                    "via1": rule["V1.b"]}
         width = self.placer.width
         for shape in self.drawing.shapes:
-            if shape.layer not in margins or shape.net in RAILS and shape.layer == "metal1" \
-                    and shape.box.width() == width:
-                continue
-            if shape.box.bottom < nm(0.3) and shape.layer in ("activ", "cont") and not shape.net \
-                    or shape.box.top > self.placer.height - nm(0.3) and shape.layer in ("activ", "cont") \
-                    and not shape.net:
+            # rails and ties run to the sides by design
+            if shape.layer not in margins or shape.source == "rail":
                 continue
             margin = (margins[shape.layer] + 1) // 2
             if shape.box.left < margin or shape.box.right > width - margin:

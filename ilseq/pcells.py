@@ -139,7 +139,7 @@ def mos_shapes(geometry, kind, gate_x, gate_l, gate_w, sd_x, sd_contact, poly_lo
         number = (height - 2 * g.cont_activ - g.cont) // g.cont_pitch + 1
         span = (number - 1) * g.cont_pitch + g.cont
         first = (height - span) // 2
-        first -= first % 5
+        first -= first % g.grid
         for row in range(number):
             low = first + row * g.cont_pitch
             shapes.append(("cont", _box(x - g.cont // 2, sign * low,
