@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
+.SECONDARY:
 SCRIPTS := $(CELLS:%=build/layout/%.py)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
