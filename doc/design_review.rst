@@ -80,3 +80,116 @@ Three reviewers worked on the plan, the requirements and the reference papers on
      - not built yet
 
 The first review also found these sound: power-up without reset settles to a consistent state, the state holds with the clock stopped high, Yosys's dfflibmap maps an enable flip-flop to an enable cell, OpenROAD's scan insertion picks a cell through its test_cell group, the three planted faults of the plan change logic or the sign of a constraint, and the DDFF's clock charge with minimum clock devices was below that of sg13g2_dfrbpq_1. It did not check reset and set contention at skewed corners, mismatch beyond the capture row, anything after extraction, the clock-to-Q of a sized cell, or the wall times of the flow and of sign-off.
+
+Second review
+-------------
+
+A second review read the plan and the specification and simulated nothing. Its four cases were each run here in the shortest form that could show them, or carried into the design rules where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 20 10
+
+   * - Case
+     - Failing case, as run here
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 1
+     - With the output keeper INV4 fed from the loaded output Q, a captured one is lost when Q is still low as the clock falls. Schematic of ilseq_dfq_1 with INV4 on Q, 0.3 pF on Q, clock high 0.5 ns then held low: QB returns to VDD and Q stays at 0 at tt and ss. The review's figure of 0.6 ns for clock-to-Q at 0.3 pF holds only at the fast corner. At tt the sizing bench measured 1.17 ns.
+     - A small inverter INV5 (QB to QK) feeds the keeper INV4 (QK to QB). INV3 drives only Q. In the enable cell the hold branch reads QK. In the reset and set cells the NAND or NOR that replaces the output keeper takes QK, not Q (finding S2 below).
+     - tests/test_heavy_load.py runs both output stages at ss. The heavy_load rows of central.limits.toml judge the extracted cell at every Liberty corner.
+     - fixed in ilseq_dfq_1
+   * - 2
+     - An ELM cell whose X2 pull-down is gated by a late chain tap alone discharges a stored one's X2 when the clock falls: X1 precharges while the tap is still high, so PM1 is off and both stack devices conduct. Not simulated here, because no ELM cell is drawn yet. The review of the change below simulated the corrected stack.
+     - Where a tap gates the X2 pull-down, a CLKI-gated nMOS stands in series with the tap-gated one, so the pull-down starts late and stops when CLKI falls.
+     - resample and retention benches on the first ELM cell; a planted fault that drops the CLKI-gated device.
+     - not built yet
+   * - 3
+     - The capture row ran its mismatch samples at tt only, where the ratio Tov/Tflip has the most margin. The corner known to fail (sf, 1.08 V, -40 C) saw nominal devices only. The sizing bench of ilseq_dfq_1 also finds sf binding (ratio 1.263 at schematic level).
+     - The mismatch samples run at the study corner with the lowest nominal ratio as well as at tt. A sample whose X1B never crosses VDD/2, or whose Q is wrong, fails the row outright. The spread is judged per corner, never over pooled corners (findings S4 and S5 below).
+     - capture bench.
+     - not built yet
+   * - 4
+     - The published longest clock-low time came from nominal devices, though device leakage under mismatch sets it. The review of the change below found 46 of 100 mismatch samples below 1 us at fs, 1.32 V, 125 C on a cell that held 1.14 us nominally.
+     - The retention limit comes from a deterministic worst case: the leaking and contending devices are shifted by 4.5 sigma of their threshold mismatch in the losing direction, which is one run per corner (finding S6 below).
+     - retention bench, with a test that the figure repeats across two seeds of the sampled cross-check.
+     - not built yet
+
+Review of the output-keeper and mismatch change
+-----------------------------------------------
+
+The changes above were given to one reviewer with the plan alone, to break them with concrete cases. The reviewer ran schematic-level decks of its own sizing (a three-inverter chain, L = 0.2 um unless stated) in ngspice with the kit's models. Nothing was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - A heavy_load row that reads Q at the next edge of a running 1.0 ns clock cannot decide at ss: Q was near 0.22 V at the next edge both with INV4 on Q and on QK, and the loss of the one only showed about 3.5 ns later.
+     - serious
+     - The clock stops low 0.5 ns after each capture, and both QB and Q are judged 11.5 ns after the edge.
+     - heavy_load rows; tests/test_heavy_load.py shows that the deck fails the first tabulated output stage and passes the drawn one. The running-clock form stays as the heavy_load_1ghz rows.
+     - fixed
+   * - S2
+     - The reset and set cells still build QB from NAND(Q, RESET_B) or a NOR on Q, so their pMOS on Q fights the slow output as INV4 did.
+     - serious
+     - The NAND and NOR take QK from INV5 instead of Q.
+     - heavy_load rows on ilseq_dfrq_1 with reset_under_clock still passing.
+     - rule written; cells not built yet
+   * - S3
+     - One 100 us retention transient at a 1 ns maximum step took 70 s. Thirty mismatch samples per cell cost about 35 CPU-minutes, beyond the sign-off stage's budget for four cells.
+     - serious
+     - The transient stops when Q crosses VDD/2. The mismatch set is replaced by the deterministic worst case of case 4.
+     - run count and simulated time per cell in the retention bench's tests; CI stage times.
+     - not built yet
+   * - S4
+     - A spread computed over samples pooled from two corners failed a cell that met the limit at each corner alone (mean less 4.5 sigma 0.52 pooled, 1.56 and 1.10 per corner).
+     - moderate
+     - Every mismatch statistic is stated per corner.
+     - a unit test of the statistic with two sample sets of unequal means.
+     - not built yet
+   * - S5
+     - Capture failed on samples that had no Tflip at all (X1B never crossed VDD/2) and on samples whose ratio was still reported, and a mean less 4.5 sigma from 30 samples passed a cell with a true 4.0-sigma margin 23% of the time.
+     - moderate
+     - A failed capture or a missing Tflip fails the row. The figure is called a margin, not a probability.
+     - capture bench on a short-chain cell at sf, 1.08 V, -40 C must fail on its failed samples.
+     - not built yet
+   * - S6
+     - The low tail of 30 retention samples moved by a factor of 2 between seeds (0.14 to 0.27 us at fs, 1.32 V, 125 C).
+     - moderate
+     - The deterministic worst case of case 4.
+     - the retention figure repeats within 10% across two seeds of the cross-check.
+     - not built yet
+   * - S7
+     - An enable cell whose X2 pull-down is conditional on the hold state alone still re-samples a stored one with EN high and D high. A proxy with a slowed X1 discharge at ss showed a full QB glitch once X1 took 270 ps to fall.
+     - moderate
+     - The enable cells get the CLKI-gated tap stack too, or a condition on the pull-down network being true.
+     - resample bench on ilseq_edfq_1 with EN high and D high at ss and 1 fF.
+     - rule written; cell not built yet
+   * - S8
+     - Measuring minimum pulse width and the enable cell's hold at 0.3 pF makes every step several times longer, and a 10% push-out of a long clock-to-Q puts the hold near its cliff.
+     - minor
+     - Storage is judged on QB and QK at a light load. Constraint searches keep a light fixed load.
+     - minimum pulse width on QB at 1 fF equals the one at 0.3 pF.
+     - not built yet
+   * - S9
+     - The resample bench read Q, but the enable cell feeds QK back. At ss with 50 fF on Q, QK dipped 0.068 V where Q dipped 0.008 V.
+     - minor
+     - The resample bench reports QB and QK excursions as well as Q's for cells that feed QK back.
+     - resample run of ilseq_edfq_1.
+     - not built yet
+   * - S10
+     - INV5 adds two devices to every cell and a tap stack adds one nMOS, but the area goals were derived from the older device counts.
+     - minor
+     - The goals stand as the specification states them. Device counts are restated, and a cell that misses its goal keeps a pending row with the area reached.
+     - the area goal rows.
+     - ilseq_dfq_1 misses its goal and is listed
+
+The reviewer also found these sound: the keeper on QK held the one in every run, and did not worsen the plain cell's re-sampling dip. A tap stack with the CLKI-gated device removed the re-sampling dip (QB peak 0.52 V down to 0.03 V at ss) and raised retention at fs, 1.32 V, 125 C from 1.14 us to 6.68 us. A chain that meets the nominal ratio of 1.2 also met the mean less 4.5 sigma row. The reviewer did not check extracted netlists, real ELM, enable, scan, reset or set cells, or retention under mismatch at other corners.
