@@ -55,6 +55,7 @@ def test_tt_captures_both_levels(tmp_path, capsys):
     assert "sizing PASS" in output
     assert output.count("\ntt 1.20 V") == 1
     assert "MISS" not in output
+    assert "hold margin" in output
 
 
 def test_garbled_output_fails(tmp_path, capsys):
@@ -248,3 +249,125 @@ def test_interpolate_finds_crossing():
     assert run_sizing.interpolate([1, 2, 3], [10, 20, 30], 25) == pytest.approx(2.5)
     with pytest.raises(run_sizing.BenchError, match="no load"):
         run_sizing.interpolate([1, 2, 3], [10, 20, 30], 35)
+
+
+# hold search
+
+FF = next(corner for corner in run_sizing.CORNERS if corner[0] == "ff")
+
+
+def hold_values(offsets, holds, vdd=1.32, delay=2e-10, slope=0.0):
+    # a model cell: D after holds[edge] ns leaves the capture alone, earlier D stores the wrong level
+    values = {}
+    for edge, (before, stored) in run_sizing.HOLD_DATA.items():
+        kept = offsets[edge] >= holds[edge]
+        for k in range(len(run_sizing.HOLD_LOADS)):
+            values[f"before_{edge}{k}"] = vdd * before
+            values[f"after_{edge}{k}"] = vdd * (stored if kept else before)
+            if kept:
+                values[f"tcq_{edge}{k}"] = delay + k * 1e-11 + slope * (1 - offsets[edge])
+    return values
+
+
+def test_hold_search_finds_each_edge():
+    runs = []
+
+    def run(offsets, label):
+        runs.append(label)
+        return hold_values(offsets, {"rise": 0.1234, "fall": 0.2019})
+
+    holds, lows, reference = run_sizing.hold_search(run, 1.32)
+    print(f"hold search: {holds} after {len(runs)} runs")
+    assert len(runs) == 2 + run_sizing.HOLD_STEPS
+    assert lows["rise"] < 0.1234 <= holds["rise"] <= 0.1234 + 0.002
+    assert lows["fall"] < 0.2019 <= holds["fall"] <= 0.2019 + 0.002
+    assert reference["rise"] == [pytest.approx(2e-10), pytest.approx(2.1e-10)]
+
+
+def test_hold_search_counts_push_out():
+    # clock-to-Q grows as D comes closer; 10% more than at 0.9 ns is the hold
+    def run(offsets, label):
+        return hold_values(offsets, {"rise": 0.0001, "fall": 0.0001}, slope=1e-10)
+
+    holds, _, _ = run_sizing.hold_search(run, 1.32)
+    # 2e-10 + 1e-10 (1 - t) stays within 1.1 times its value at 0.9 ns from t = 0.69 on
+    assert holds["rise"] == pytest.approx(0.69, abs=0.002)
+
+
+def test_hold_search_that_never_brackets_fails():
+    def always(offsets, label):
+        return hold_values(offsets, {"rise": -1.0, "fall": -1.0})
+
+    def never(offsets, label):
+        return hold_values(offsets, {"rise": 2.0, "fall": 0.1})
+
+    with pytest.raises(run_sizing.BenchError, match="still stores"):
+        run_sizing.hold_search(always, 1.32)
+    with pytest.raises(run_sizing.BenchError, match="is not stored"):
+        run_sizing.hold_search(never, 1.32)
+
+
+def test_hold_trial_just_past_push_out_fails():
+    values = hold_values({"rise": 0.5, "fall": 0.5}, {"rise": 0.1, "fall": 0.1})
+    reference = [values["tcq_rise0"] / 1.0999, values["tcq_rise1"] / 1.0999]
+    assert run_sizing.judge_hold_trial(values, "rise", 1.32, reference)[0]
+    reference = [values["tcq_rise0"] / 1.1001, values["tcq_rise1"]]
+    assert not run_sizing.judge_hold_trial(values, "rise", 1.32, reference)[0]
+
+
+def test_hold_trial_wrong_level_fails():
+    values = hold_values({"rise": 0.05, "fall": 0.5}, {"rise": 0.1, "fall": 0.1})
+    passes, delays = run_sizing.judge_hold_trial(values, "rise", 1.32)
+    assert not passes and delays == [None, None]
+
+
+def test_hold_trial_garbled_values_fail():
+    values = hold_values({"rise": 0.5, "fall": 0.5}, {"rise": 0.1, "fall": 0.1})
+    del values["tcq_fall1"]
+    with pytest.raises(run_sizing.BenchError, match="no clock-to-Q"):
+        run_sizing.judge_hold_trial(values, "fall", 1.32)
+    values = hold_values({"rise": 0.5, "fall": 0.5}, {"rise": 0.1, "fall": 0.1})
+    values["before_rise0"] = 0.0
+    with pytest.raises(run_sizing.BenchError, match="before the second edge"):
+        run_sizing.judge_hold_trial(values, "rise", 1.32)
+
+
+def test_hold_garbled_output_fails(tmp_path):
+    ngspice = fake_ngspice(tmp_path, "hold_garbled_ngspice.txt")
+    with pytest.raises(run_sizing.BenchError, match="unparsed value|missing"):
+        run_sizing.run_hold(FF, SCHEMATIC.read_text(), tmp_path / "hold", ngspice)
+
+
+def test_optional_measure_may_fail():
+    text = "Error: measure  tcq_rise0  trig : out of interval\nafter_rise0 = 1.32\n"
+    values = run_sizing.parse_measures(text, ["after_rise0"], optional=["tcq_rise0"])
+    assert values == {"after_rise0": 1.32}
+    with pytest.raises(run_sizing.BenchError, match="ngspice error"):
+        run_sizing.parse_measures(text, ["after_rise0", "tcq_rise0"])
+
+
+def test_hold_margin_just_below_limit_fails():
+    reference = {"rise": [2.1e-10, 2.2e-10], "fall": [2.3e-10, 2.4e-10]}
+    result, misses = run_sizing.judge_hold(FF, {"rise": 0.1601, "fall": 0.15}, reference)
+    assert result["hold_margin"] == pytest.approx(49.9e-12)
+    assert len(misses) == 1 and "less than 50 ps" in misses[0]
+    result, misses = run_sizing.judge_hold(FF, {"rise": 0.16, "fall": 0.15}, reference)
+    assert misses == []
+
+
+def test_hold_margin_is_judged_at_ff_only():
+    reference = {"rise": [2.1e-10, 2.2e-10], "fall": [2.3e-10, 2.4e-10]}
+    result, misses = run_sizing.judge_hold(TT, {"rise": 0.25, "fall": 0.15}, reference)
+    assert result["hold_margin"] < 0 and misses == []
+
+
+def test_worst_hold_in_both_orders():
+    assert run_sizing.worst_hold({"rise": 0.16, "fall": 0.15}) == ("rise", 0.16)
+    assert run_sizing.worst_hold({"fall": 0.16, "rise": 0.15}) == ("fall", 0.16)
+
+
+def test_least_clock_to_q_in_both_orders():
+    assert run_sizing.least_clock_to_q({"rise": [2e-10, 3e-10], "fall": [1e-10, 4e-10]}) \
+        == ("fall", 0, 1e-10)
+    assert run_sizing.least_clock_to_q({"rise": [3e-10, 1e-10], "fall": [2e-10, 4e-10]}) \
+        == ("rise", 1, 1e-10)

@@ -226,7 +226,7 @@ def header(corner, schematic_text):
     ])
 
 
-def run_deck(folder, deck, names, ngspice):
+def run_deck(folder, deck, names, ngspice, optional=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
@@ -240,17 +240,21 @@ def run_deck(folder, deck, names, ngspice):
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0:
         raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
-    return parse_measures(output, names, folder)
+    return parse_measures(output, names, folder, optional)
 
 
-def parse_measures(output, names, where="ngspice output"):
+def parse_measures(output, names, where="ngspice output", optional=()):
+    # a failed measurement of an optional name is an error line and leaves the name out
     for line in output.splitlines():
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
+            failed = re.match(r"\s*error:\s*measure\s+(\w+)\b", line, re.IGNORECASE)
+            if failed and failed.group(1).lower() in optional:
+                continue
             raise BenchError(f"{where}: ngspice error: {line.strip()}")
     values = {}
     for line in output.splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in names:
+        if match and match.group(1).lower() in list(names) + list(optional):
             try:
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
@@ -512,25 +516,174 @@ def stores_both(values, pattern, vdd):
     return all(level_ok(level, values[f"q_{k}"] / vdd) for k, level in enumerate(pattern))
 
 
+# hold search
+
+HOLD_EDGES = (1.0, 3.0)
+HOLD_STOP = 4.9
+HOLD_CLOCK_HIGH = 1.0
+HOLD_LOW = 0.0
+HOLD_HIGH = 0.9
+HOLD_STEPS = 9
+HOLD_LOADS = (1e-15, 5e-15)
+HOLD_CORNER = "ff"
+MAX_PUSH_OUT = 1.1
+MIN_HOLD_MARGIN = 50e-12
+DATA_SLEW = 0.05
+
+# D edge after the clock edge: level before the first edge, level stored at the second
+HOLD_DATA = {"rise": (1, 0), "fall": (0, 1)}
+
+
+def hold_deck(corner, schematic_text, offsets):
+    # the first edge stores the opposite level, D changes offsets[edge] ns after the second
+    vdd = corner[2]
+    first, second = HOLD_EDGES
+    offsets_text = ", ".join(f"D {edge} {offsets[edge] * 1e3:.0f} ps" for edge in HOLD_DATA)
+    lines = [f"{CELL} hold, {offsets_text}, {corner[0]}", header(corner, schematic_text),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({clock_pwl(vdd, HOLD_EDGES, HOLD_CLOCK_HIGH, CLOCK_SLEW, HOLD_STOP)})"]
+    for edge, (before, stored) in HOLD_DATA.items():
+        change = second + offsets[edge] - DATA_SLEW / 2
+        levels = [before, stored, before]
+        changes = [0.0, (first + second) / 2, change]
+        lines.append(f"vd{edge} d{edge} 0 PWL({data_pwl(vdd, levels, changes, DATA_SLEW)})")
+        direction = "fall" if stored == 0 else "rise"
+        for k, load in enumerate(HOLD_LOADS):
+            out = f"q{edge}{k}"
+            lines += [
+                f"x{edge}{k} {out} clk d{edge} vdd 0 {CELL}", f"c{edge}{k} {out} 0 {load:.3g}",
+                f".meas tran before_{edge}{k} find v({out}) at={second - 0.005}n",
+                f".meas tran after_{edge}{k} find v({out}) at={HOLD_STOP - 0.005}n",
+                f".meas tran tcq_{edge}{k} trig v(clk) val={vdd / 2} rise=1 td={second - 0.3}n"
+                f" targ v({out}) val={vdd / 2} {direction}=1 td={second - 0.3}n",
+            ]
+    lines += [f".tran 5p {HOLD_STOP}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_names():
+    names = [f"{kind}_{edge}{k}" for edge in HOLD_DATA for k in range(len(HOLD_LOADS))
+             for kind in ("before", "after")]
+    optional = [f"tcq_{edge}{k}" for edge in HOLD_DATA for k in range(len(HOLD_LOADS))]
+    return names, optional
+
+
+def judge_hold_trial(values, edge, vdd, reference=None):
+    """Whether every copy stores the level with at most 10% push-out; its clock-to-Q."""
+    before, stored = HOLD_DATA[edge]
+    passes = True
+    delays = []
+    for k in range(len(HOLD_LOADS)):
+        if not level_ok(before, values[f"before_{edge}{k}"] / vdd):
+            raise BenchError(f"hold: Q of the D {edge} copy {k} is"
+                             f" {values[f'before_{edge}{k}'] / vdd:.3f} VDD before the second edge,"
+                             f" expected {before}")
+        delay = values.get(f"tcq_{edge}{k}")
+        stored_ok = level_ok(stored, values[f"after_{edge}{k}"] / vdd)
+        if stored_ok and delay is None:
+            raise BenchError(f"hold: Q of the D {edge} copy {k} reached {stored} with no"
+                             f" clock-to-Q measured")
+        if not stored_ok:
+            passes = False
+        elif reference is not None and delay > MAX_PUSH_OUT * reference[k]:
+            passes = False
+        delays.append(delay)
+    return passes, delays
+
+
+def hold_search(run, vdd, steps=HOLD_STEPS, low=HOLD_LOW, high=HOLD_HIGH):
+    """Bisect the D offset of both edges at once; run(offsets, label) returns one deck's values."""
+
+    # reference clock-to-Q with D far after the edge
+    values = run({edge: high for edge in HOLD_DATA}, "high")
+    reference = {}
+    for edge in HOLD_DATA:
+        passes, delays = judge_hold_trial(values, edge, vdd)
+        if not passes:
+            raise BenchError(f"hold: D {edge} {high * 1e3:.0f} ps after the edge is not stored,"
+                             f" the search does not bracket the hold")
+        reference[edge] = delays
+
+    # D at the low bound must upset the capture
+    values = run({edge: low for edge in HOLD_DATA}, "low")
+    for edge in HOLD_DATA:
+        if judge_hold_trial(values, edge, vdd, reference[edge])[0]:
+            raise BenchError(f"hold: D {edge} {low * 1e3:.0f} ps after the edge still stores,"
+                             f" the search does not bracket the hold")
+
+    # Offsets are whole picoseconds, as the pulse-width search uses.
+    lows = {edge: low for edge in HOLD_DATA}
+    highs = {edge: high for edge in HOLD_DATA}
+    for step in range(steps):
+        offsets = {edge: round((lows[edge] + highs[edge]) / 2, 3) for edge in HOLD_DATA}
+        values = run(offsets, f"step{step}")
+        for edge in HOLD_DATA:
+            if judge_hold_trial(values, edge, vdd, reference[edge])[0]:
+                highs[edge] = offsets[edge]
+            else:
+                lows[edge] = offsets[edge]
+    return highs, lows, reference
+
+
+def worst_hold(holds):
+    return max(holds.items(), key=lambda pair: pair[1])
+
+
+def least_clock_to_q(reference):
+    return min(((edge, k, delay) for edge, delays in reference.items()
+                for k, delay in enumerate(delays)), key=lambda item: item[2])
+
+
+def judge_hold(corner, holds, reference):
+    # offsets are in ns, delays in s
+    edge, hold = worst_hold(holds)
+    q_edge, load, delay = least_clock_to_q(reference)
+    result = {"hold_rise": holds["rise"] * 1e-9, "hold_fall": holds["fall"] * 1e-9,
+              "hold_edge": edge, "tcq_least": delay,
+              "tcq_least_at": f"Q {'falling' if q_edge == 'rise' else 'rising'},"
+                              f" {HOLD_LOADS[load] * 1e15:g} fF",
+              "hold_margin": delay - hold * 1e-9}
+    misses = []
+    if corner[0] == HOLD_CORNER and result["hold_margin"] < MIN_HOLD_MARGIN - 1e-15:
+        misses.append(f"hold of D {edge} {hold * 1e3:.0f} ps is {result['hold_margin'] * 1e12:.1f} ps"
+                      f" below the least clock-to-Q {delay * 1e12:.1f} ps, less than"
+                      f" {MIN_HOLD_MARGIN * 1e12:.0f} ps")
+    return result, misses
+
+
+def run_hold(corner, schematic_text, folder, ngspice):
+    names, optional = hold_names()
+
+    def run(offsets, label):
+        return run_deck(folder / label, hold_deck(corner, schematic_text, offsets), names,
+                        ngspice, optional)
+
+    holds, _, reference = hold_search(run, corner[2])
+    return judge_hold(corner, holds, reference)
+
+
 # runs
 
 def vm_of(corner, schematic_text, folder, ngspice):
     return run_deck(folder / "vm", vm_deck(corner, schematic_text), ["vm"], ngspice)["vm"]
 
 
-def run_corner(corner, schematic_text, build, ngspice):
+def run_corner(corner, schematic_text, build, ngspice, hold=True):
     folder = build / corner[0]
     vm = vm_of(corner, schematic_text, folder, ngspice)
     values = run_deck(folder / "sizing", sizing_deck(corner, schematic_text, vm),
                       sizing_names(), ngspice)
     result, misses = judge_sizing(corner, values, vm)
-    if corner[4]:
-        heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
-                         HEAVY_LOAD_NAMES, ngspice)
-        result.update(heavy)
-        heavy_misses, notes = judge_heavy_load(heavy)
-        misses += heavy_misses
-        result["notes"] = notes
+    heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
+                     HEAVY_LOAD_NAMES, ngspice)
+    result.update(heavy)
+    heavy_misses, notes = judge_heavy_load(heavy)
+    misses += heavy_misses
+    result["notes"] = notes
+    if hold:
+        hold_result, hold_misses = run_hold(corner, schematic_text, folder / "hold", ngspice)
+        result.update(hold_result)
+        misses += hold_misses
     return result, misses
 
 
@@ -544,6 +697,10 @@ def corner_line(corner, result):
     if "q_one_frac" in result:
         line += (f"  heavy load Q one {result['q_one_frac']:.3f} QB {result['qb_one_frac']:.3f}"
                  f" Q zero {result['q_zero_frac']:.3f}")
+    if "hold_margin" in result:
+        line += (f"  hold D rise/fall {result['hold_rise'] * 1e12:.0f}/{result['hold_fall'] * 1e12:.0f} ps"
+                 f"  least CLK-Q {result['tcq_least'] * 1e12:.1f} ps ({result['tcq_least_at']})"
+                 f"  hold margin {result['hold_margin'] * 1e12:.1f} ps")
     return line
 
 
@@ -631,6 +788,8 @@ def main(argv=None):
                         help="compare INV4 driven from Q and from QK at tt and ss")
     parser.add_argument("--pulse-width", action="store_true",
                         help="search the shortest clock high time at tt with 0.3 pF")
+    parser.add_argument("--no-hold", action="store_true",
+                        help="leave out the hold search of both D edges")
     args = parser.parse_args(argv)
 
     try:
@@ -650,7 +809,8 @@ def main(argv=None):
 
         # corners in parallel, at most four ngspice at once
         with ThreadPoolExecutor(max_workers=4) as pool:
-            futures = [pool.submit(run_corner, corner, text, build, args.ngspice)
+            futures = [pool.submit(run_corner, corner, text, build, args.ngspice,
+                                   not args.no_hold)
                        for corner in corners]
             outcomes = [future.result() for future in futures]
         misses = []
