@@ -26,7 +26,7 @@ template:
 	$(PYTHON) -m ilseq measure --check
 
 # layout scripts and GDS, built from the descriptions
-layout: $(GDS)
+layout: $(SCRIPTS) $(GDS)
 
 build/layout/%.py: cells/$$*/layout.py tech/sg13g2_template.toml tech/sg13g2_rules.toml ilseq/generate.py ilseq/pcells.py
 	$(PYTHON) -m ilseq generate $* --out $@

@@ -30,7 +30,7 @@ The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it mak
 
 | Cell | Function | Width | Status |
 |---|---|---|---|
-| ilseq_dfq_1 | D flip-flop, no reset | goal 23 sites | being drawn; not characterised yet |
+| ilseq_dfq_1 | D flip-flop, no reset | 23 sites (41.73 um2), 29 transistors | drawn; DRC, LVS, LEF and abutment pass in signoff; not characterised yet |
 
 doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
