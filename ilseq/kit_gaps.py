@@ -3,11 +3,11 @@
 import itertools
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ilseq import ROOT
+from ilseq.files import read_toml
 from ilseq.liberty_reader import LibertyError, parse_function, read_liberty
 
 KIT = "ihp-sg13g2"
@@ -117,10 +117,7 @@ def load_plan(path=PLAN):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"planned cell list not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    data = read_toml(path, "planned cell list")
     entries = data.get("cell")
     if not isinstance(entries, list) or not entries:
         raise ValueError(f"{path}: no [[cell]] entries")

@@ -1,11 +1,11 @@
 """LEF abstract writer"""
 
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from ilseq import ROOT
+from ilseq.files import read_toml
 from ilseq.template import load_template
 
 DIRECTIONS = {
@@ -27,12 +27,7 @@ def _number(value_nm):
 def read_pins(path):
     """Return {pin: direction} from a cell's function.toml."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ValueError(f"{path}: pin table is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML ({error})") from None
+    table = read_toml(path, "pin table")
     pins = table.get("pins")
     if not isinstance(pins, dict) or not pins:
         raise ValueError(f"{path}: no [pins] table")

@@ -1,10 +1,10 @@
 """Kit layout rules"""
 
 import math
-import tomllib
 from pathlib import Path
 
 from ilseq import ROOT
+from ilseq.files import read_toml
 
 RULES_PATH = ROOT / "tech" / "sg13g2_rules.toml"
 
@@ -22,12 +22,7 @@ REQUIRED = [
 def load_rules(path=None):
     """Return {rule name: value in um}, raising ValueError for a missing or garbled file."""
     path = Path(path) if path is not None else RULES_PATH
-    try:
-        table = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ValueError(f"{path}: rule file is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML ({error})") from None
+    table = read_toml(path, "rule file")
 
     rules = {}
     problems = []

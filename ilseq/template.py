@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from decimal import Decimal, InvalidOperation
@@ -14,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ilseq import ROOT
+from ilseq.files import read_toml
 
 TEMPLATE_PATH = ROOT / "tech" / "sg13g2_template.toml"
 KIT_NAME = "ihp-sg13g2"
@@ -244,16 +244,7 @@ def validate(template, source="template"):
 def load_template(path=None):
     """Read and validate the committed template, raising ValueError when it is unusable."""
     path = Path(path) if path is not None else TEMPLATE_PATH
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ValueError(f"{path}: template file is missing") from None
-    except UnicodeDecodeError as error:
-        raise ValueError(f"{path}: not UTF-8 text ({error})") from None
-    try:
-        template = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML ({error})") from None
+    template = read_toml(path, "template file")
     validate(template, source=str(path))
     return template
 
