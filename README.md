@@ -32,7 +32,7 @@ The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it mak
 |---|---|---|---|
 | ilseq_dfq_1 | D flip-flop, no reset | 23 sites (41.73 um2), 29 transistors | drawn; DRC, LVS, LEF and abutment pass in signoff; not characterised yet |
 
-doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
+doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
 ## Repository
 
@@ -45,4 +45,4 @@ doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/d
 | benches/ | schematic sizing benches and sign-off decks |
 | signoff/ | sign-off configuration and the pending list |
 | tests/ | pytest suite, with cases/ for inputs written here and faults/ for planted patches |
-| doc/ | kit gaps, design review |
+| doc/ | circuit design, kit gaps, design review |
