@@ -344,18 +344,17 @@ def parse_routes(source, text, slot_x, tracks, nets):
         if net not in nets:
             _fail(source, f"{where}: unknown net {net}")
         route = {"kind": kind, "net": net, "where": where}
-        if kind == "wire":
+        if kind in ("wire", "jog"):
             layer = fields[2]
             if layer not in LAYERS:
                 _fail(source, f"{where}: layer {layer!r} is not one of {', '.join(LAYERS)}")
-            route.update(layer=layer, y=_track(source, where, fields[3], tracks),
+            route["layer"] = layer
+        if kind == "wire":
+            route.update(y=_track(source, where, fields[3], tracks),
                          x1=_position(source, where, fields[4], slot_x),
                          x2=_position(source, where, fields[5], slot_x))
         elif kind == "jog":
-            layer = fields[2]
-            if layer not in LAYERS:
-                _fail(source, f"{where}: layer {layer!r} is not one of {', '.join(LAYERS)}")
-            route.update(layer=layer, x=_position(source, where, fields[3], slot_x),
+            route.update(x=_position(source, where, fields[3], slot_x),
                          y1=_track(source, where, fields[4], tracks),
                          y2=_track(source, where, fields[5], tracks))
         elif kind in ("poly", "via"):

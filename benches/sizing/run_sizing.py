@@ -357,14 +357,10 @@ def sizing_names():
 
 
 def vm_deck(corner, schematic_text):
-    vdd = corner[2]
-    name, process, _, temp, _ = corner
-    pdk_root = os.environ["PDK_ROOT"]
+    name, vdd = corner[0], corner[2]
     return "\n".join([
         f"{CELL} INV1 switching threshold, {name}",
-        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
-        f".temp {temp}",
-        inverter_one(schematic_text),
+        header(corner, inverter_one(schematic_text)),
         f"vdd vdd 0 {vdd}", "vin x1 0 0",
         "xinv x1 x1b vdd 0 inv1",
         f".dc vin 0 {vdd} 0.5m",
