@@ -96,7 +96,7 @@ A second review read the plan and the specification and simulated nothing. Its f
      - Test or run
      - Status
    * - 1
-     - With the output keeper INV4 fed from the loaded output Q, a captured one is lost when Q is still low as the clock falls. Schematic of ilseq_dfq_1 with INV4 on Q, 0.3 pF on Q, clock high 0.5 ns then held low: with the first sizes QB returned to VDD and Q stayed at 0 at tt and ss. With the present sizes the one is lost at tt, sf and fs and kept at ss and ff. The review's figure of 0.6 ns for clock-to-Q at 0.3 pF holds only at the fast corner. At tt the sizing bench measured 1.17 ns.
+     - With the output keeper INV4 fed from the loaded output Q, a captured one is lost when Q is still low as the clock falls. Schematic of ilseq_dfq_1 with INV4 on Q, 0.3 pF on Q, clock high 0.5 ns then held low: with the first sizes QB returned to VDD and Q stayed at 0 at tt and ss (``benches/sizing/run_sizing.py --keeper-study`` at commit 2b9b6a9). With the present sizes the one is lost at tt, sf and fs and kept at ss and ff (benches/heavy_load.sp at schematic level, commit bc8261c). The review's figure of 0.6 ns for clock-to-Q at 0.3 pF holds only at the fast corner. At tt the keeper study at commit 2b9b6a9 measured 1.17 ns.
      - A small inverter INV5 (QB to QK) feeds the keeper INV4 (QK to QB). INV3 drives only Q. In the enable cell the hold branch reads QK. In the reset and set cells the NAND or NOR that replaces the output keeper takes QK, not Q (finding S2 below).
      - tests/test_heavy_load.py runs both output stages (the first stage at tt and ss, where ss is now a listed miss). The heavy_load rows of central.limits.toml judge the extracted cell at every Liberty corner.
      - fixed in ilseq_dfq_1
