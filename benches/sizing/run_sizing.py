@@ -301,15 +301,29 @@ PATTERN = [0, 0, 1, 1, 0]
 LOADS = {"xa": 5e-15, "xb": 1e-15, "xc": 50e-15}
 
 
+def deck_start(corner, schematic_text, title, edges, high, slew, stop):
+    # title, models, cell, supply and clock of every transient deck
+    vdd = corner[2]
+    return [f"{CELL} {title}, {corner[0]}", header(corner, schematic_text),
+            f"vdd vdd 0 {vdd}",
+            f"vclk clk 0 PWL({clock_pwl(vdd, edges, high, slew, stop)})"]
+
+
+def periodic_deck_start(corner, schematic_text, title, first_edge, period, high, pattern,
+                        slew=CLOCK_SLEW):
+    # one edge a period, D changing half a period before each edge
+    edges = [first_edge + period * k for k in range(len(pattern))]
+    stop = edges[-1] + period
+    changes = [edge - period / 2 for edge in edges]
+    lines = deck_start(corner, schematic_text, title, edges, high, slew, stop)
+    lines.append(f"vd d 0 PWL({data_pwl(corner[2], pattern, changes)})")
+    return lines, edges, stop
+
+
 def sizing_deck(corner, schematic_text, vm):
     vdd = corner[2]
-    edges = [FIRST_EDGE + PERIOD * k for k in range(len(PATTERN))]
-    stop = edges[-1] + PERIOD
-    changes = [edge - PERIOD / 2 for edge in edges]
-    lines = [f"{CELL} sizing, {corner[0]}", header(corner, schematic_text),
-             f"vdd vdd 0 {vdd}",
-             f"vclk clk 0 PWL({clock_pwl(vdd, edges, PERIOD / 2, CLOCK_SLEW, stop)})",
-             f"vd d 0 PWL({data_pwl(vdd, PATTERN, changes)})"]
+    lines, edges, stop = periodic_deck_start(corner, schematic_text, "sizing", FIRST_EDGE, PERIOD,
+                                             PERIOD / 2, PATTERN)
     for instance, load in LOADS.items():
         out = "q" + instance[1]
         lines += [f"{instance} {out} clk d vdd 0 {CELL}", f"c{instance} {out} 0 {load:.3g}"]
@@ -444,12 +458,10 @@ KEEPER_PATTERN = [0, 0, 1, 0, 0]
 def clock_to_q_deck(corner, schematic_text, loads):
     # one capture of a one with a long high phase, one cell per load
     vdd = corner[2]
-    edges = [1.0, 6.0]
     stop = 11.0
-    lines = [f"{CELL} clock-to-Q against load, {corner[0]}", header(corner, schematic_text),
-             f"vdd vdd 0 {vdd}",
-             f"vclk clk 0 PWL({clock_pwl(vdd, edges, 2.5, CLOCK_SLEW, stop)})",
-             f"vd d 0 PWL({data_pwl(vdd, [0, 1], [0.0, 3.5])})"]
+    lines = deck_start(corner, schematic_text, "clock-to-Q against load", [1.0, 6.0], 2.5,
+                       CLOCK_SLEW, stop)
+    lines.append(f"vd d 0 PWL({data_pwl(vdd, [0, 1], [0.0, 3.5])})")
     for k, load in enumerate(loads):
         lines += [f"x{k} q{k} clk d vdd 0 {CELL}", f"c{k} q{k} 0 {load:.4g}",
                   f".meas tran tcq{k} trig v(clk) val={vdd / 2} rise=2"
@@ -459,14 +471,8 @@ def clock_to_q_deck(corner, schematic_text, loads):
 
 
 def keeper_deck(corner, schematic_text, loads, label):
-    vdd = corner[2]
-    edges = [0.5 + KEEPER_PERIOD * k for k in range(len(KEEPER_PATTERN))]
-    stop = edges[-1] + KEEPER_PERIOD
-    changes = [edge - KEEPER_PERIOD / 2 for edge in edges]
-    lines = [f"{CELL} heavy-load keeper, {label}, {corner[0]}", header(corner, schematic_text),
-             f"vdd vdd 0 {vdd}",
-             f"vclk clk 0 PWL({clock_pwl(vdd, edges, KEEPER_PERIOD / 2, CLOCK_SLEW, stop)})",
-             f"vd d 0 PWL({data_pwl(vdd, KEEPER_PATTERN, changes)})"]
+    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"heavy-load keeper, {label}",
+                                             0.5, KEEPER_PERIOD, KEEPER_PERIOD / 2, KEEPER_PATTERN)
     one = edges[2]
     for k, load in enumerate(loads):
         lines += [
@@ -492,16 +498,10 @@ PULSE_PERIOD = 4.0
 
 def pulse_deck(corner, schematic_text, high, slew, load):
     # capture a one from zero, then a zero from one, with every high phase as short as high
-    vdd = corner[2]
     pattern = [0, 0, 1, 0, 0]
-    edges = [1.0 + PULSE_PERIOD * k for k in range(len(pattern))]
-    stop = edges[-1] + PULSE_PERIOD
-    changes = [edge - PULSE_PERIOD / 2 for edge in edges]
-    lines = [f"{CELL} clock high pulse {high:.4f} ns, {corner[0]}", header(corner, schematic_text),
-             f"vdd vdd 0 {vdd}",
-             f"vclk clk 0 PWL({clock_pwl(vdd, edges, high, slew, stop)})",
-             f"vd d 0 PWL({data_pwl(vdd, pattern, changes)})",
-             f"xdut q clk d vdd 0 {CELL}", f"cload q 0 {load:.4g}"]
+    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"clock high pulse {high:.4f} ns",
+                                             1.0, PULSE_PERIOD, high, pattern, slew)
+    lines += [f"xdut q clk d vdd 0 {CELL}", f"cload q 0 {load:.4g}"]
     for k in range(len(pattern)):
         lines.append(f".meas tran q_{k} find v(q) at={edges[k] + PULSE_PERIOD - 0.005}n")
     lines += [f".tran 5p {stop}n", ".end"]
@@ -535,9 +535,8 @@ def hold_deck(corner, schematic_text, offsets):
     vdd = corner[2]
     first, second = HOLD_EDGES
     offsets_text = ", ".join(f"D {edge} {offsets[edge] * 1e3:.0f} ps" for edge in HOLD_DATA)
-    lines = [f"{CELL} hold, {offsets_text}, {corner[0]}", header(corner, schematic_text),
-             f"vdd vdd 0 {vdd}",
-             f"vclk clk 0 PWL({clock_pwl(vdd, HOLD_EDGES, HOLD_CLOCK_HIGH, CLOCK_SLEW, HOLD_STOP)})"]
+    lines = deck_start(corner, schematic_text, f"hold, {offsets_text}", HOLD_EDGES, HOLD_CLOCK_HIGH,
+                       CLOCK_SLEW, HOLD_STOP)
     for edge, (before, stored) in HOLD_DATA.items():
         change = second + offsets[edge] - DATA_SLEW / 2
         levels = [before, stored, before]
