@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 CELLS ?= ilseq_dfq_1
+CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -11,12 +13,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCRIPTS := $(CELLS:%=build/layout/%.py)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+MEASURED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+LIBERTY := $(CORNERS:%=build/lib/ilseq_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all library install template layout lef extract check test kit-gaps clean
+.PHONY: all library install template layout lef extract characterise liberty verilog views \
+	check test kit-gaps clean
 
 all: library
 
-library: install template layout lef extract
+library: install template layout lef extract characterise liberty verilog
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir -e '.[test]'
@@ -46,6 +52,32 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice lef/%.lef
 	$(SIGNOFF) extract signoff/central.toml $*
+
+# measurements of every corner, the corners side by side
+characterise: extract
+	$(MAKE) -j$(words $(CORNERS)) $(MEASURED)
+
+build/char/%.json: build/extracted/$$(notdir $$*).spice cells/$$(notdir $$*)/function.toml tech/corners.toml ilseq/characterise.py
+	$(PYTHON) -m ilseq characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) --jobs $(JOBS)
+
+# Liberty from the kept measurements, with no simulation
+liberty: $(LIBERTY)
+
+build/lib/ilseq_%.lib: $$(addprefix build/char/$$*/,$$(addsuffix .json,$$(CELLS))) ilseq/liberty.py $$(addprefix lef/,$$(addsuffix .lef,$$(CELLS)))
+	$(PYTHON) -m ilseq liberty $* $(CELLS)
+
+# behavioural models from the typical Liberty
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/ilseq_typ_1p20V_25C.lib cells/%/function.toml ilseq/verilog.py
+	$(PYTHON) -m ilseq verilog $* --liberty build/lib/typ_1p20V_25C/$*.lib --out $@
+
+# copy the built views over the committed ones
+views: library
+	cp build/layout/*.py layout/
+	cp build/lef/*.lef lef/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
+	mkdir -p verilog && cp build/verilog/*.v verilog/
 
 kit-gaps:
 	$(PYTHON) -m ilseq kit-gaps

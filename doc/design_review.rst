@@ -53,7 +53,7 @@ Three reviewers worked on the plan, the requirements and the reference papers on
      - serious
      - Multi-load transients, secant constraint searches seeded from neighbouring points and stopped after six steps, 3 by 3 constraint tables, kept measurements, one bounded retention transient, a stage budget for 8 and 2 cores, and stage times printed by CI.
      - the characteriser's run count for each central cell checked in a test; the stage times that .ci/run prints.
-     - stage times printed; characteriser not built yet
+     - characteriser built; ilseq_dfq_1 takes 62 to 64 runs a corner, and tests/test_characterise_figures.py holds it to 260
    * - R7
      - The kit's flip-flops have negative hold times and the pulsed hold is positive, so each port and shift path of the enable bank and scan chain loses 140 to 220 ps of hold slack, and one hold buffer per bit costs the scan cell's whole saving.
      - serious
@@ -193,3 +193,31 @@ The changes above were given to one reviewer with the plan alone, to break them 
      - ilseq_dfq_1 misses its goal and is listed
 
 The reviewer also found these sound: the keeper on QK held the one in every run, and did not worsen the plain cell's re-sampling dip. A tap stack with the CLKI-gated device removed the re-sampling dip (QB peak 0.52 V down to 0.03 V at ss) and raised retention at fs, 1.32 V, 125 C from 1.14 us to 6.68 us. A chain that meets the nominal ratio of 1.2 also met the mean less 4.5 sigma row. The reviewer did not check extracted netlists, real ELM, enable, scan, reset or set cells, or retention under mismatch at other corners.
+
+Findings of the first characterisation
+--------------------------------------
+
+These came up while ilseq_dfq_1 was characterised at the three Liberty corners and judged by `signoff run signoff/central.toml`. Each figure names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - With the clock stopped low and a one stored, X2 floats. At its operating point it settles where PM1 and NM3 leak equally (0.50 V at tt), PM2 turns on against the output keeper, and the cell draws 16.3 uA at tt, 6.4 uA at ss and 0.17 uA at ff (leakage decks of the characterisation). A transient read 10 ns after the state was set gave 0.85 nW at tt and a negative supply current at ff, so a Liberty taken from it was 20,000 times too low for a clock gated low.
+     - serious
+     - Leakage is the operating point of each state, started from the node voltages of a transient that captured the state, with the inputs' sources counted. The Liberty states the contention figure for !CLK&Q. The static X2-keeper variants of the plan remove the state.
+     - the leakage items of the arcs check, which agree with the Liberty at every corner; the retention bench.
+     - Liberty corrected; static variants not drawn yet
+   * - C2
+     - At ss with 0.3 pF on Q, Q had reached 0.948 VDD when the window of the rising energy closed 4 ns after the edge, so taking off the full C V2 of the load would have removed energy that the supply had not yet given.
+     - minor
+     - The rising energy takes off C times VDD times the swing of Q inside the window, and a capture whose Q is not within 0.1 VDD of its rail at the end of the window stops the characterisation.
+     - tests/test_characterise.py (hand calculation of the energy) and tests/test_characterise_figures.py (supply energy between the lightest and heaviest load against C V2).
+     - fixed

@@ -10,6 +10,9 @@ COMMANDS = [
     ("measure", "ilseq.template", "measure the physical template from the kit"),
     ("generate", "ilseq.generate", "write layout/CELL.py from cells/CELL/layout.py"),
     ("lef", "ilseq.lef", "write lef/CELL.lef from build/gds/CELL.gds"),
+    ("verilog", "ilseq.verilog", "write verilog/CELL.v from the typical Liberty"),
+    ("characterise", "ilseq.characterise", "measure the extracted cell at one corner"),
+    ("liberty", "ilseq.liberty", "write Liberty from the kept measurements"),
 ]
 
 

@@ -1,0 +1,867 @@
+"""Characteriser"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ilseq import ROOT
+from ilseq.files import read_toml
+
+CORNERS = ROOT / "tech" / "corners.toml"
+
+# the kit's load index, pF
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+LIGHT_LOAD = 0.001
+
+PUSH_OUT = 0.10
+MAX_STEPS = 6
+STOP_WIDTH = 0.001
+SCAN_STEP = 0.1
+FIRST_SCAN = [round(SCAN_STEP * k, 6) for k in range(-6, 7)]
+SEEDED_SCAN = [round(SCAN_STEP * k, 6) for k in range(-3, 4)]
+PULSE_STEPS = 2
+PULSE_CANDIDATES = 8
+PULSE_RANGE = (0.02, 1.2)
+PIN_SLEW = 0.0966
+HIGH_FRACTION = 0.9
+LOW_FRACTION = 0.1
+
+# delay deck: clock high and low time, D change before the next edge (ns)
+DELAY_HALF = 4.0
+DELAY_D_LEAD = 1.0
+# constraint and pulse decks: first edge and period (ns)
+FIRST_EDGE = 1.5
+PERIOD = 4.0
+CONSTRAINT_PERIOD = 5.0
+D_SETTLE = 1.0
+
+# Largest time step of each deck (ps). ngspice's measures interpolate between
+# steps, and a 20 to 80% slew of 25 ps read off 20 ps steps came out 18% long.
+MAX_STEP = {"delay": 5, "constraint": 10, "pins": 10, "leakage": 50, "pulse": 10}
+
+# constraint searches: name, D level at the first edge, D level after the change, Q edge
+SEARCHES = {
+    "setup_rise": (0, 1, "rise"),
+    "setup_fall": (1, 0, "fall"),
+    "hold_rise": (1, 0, "fall"),
+    "hold_fall": (0, 1, "rise"),
+}
+
+
+class CharacteriseError(ValueError):
+    pass
+
+
+# inputs
+
+def load_corner(name, path=CORNERS):
+    corners = read_toml(path, "corner table")
+    if name not in corners:
+        raise CharacteriseError(f"{path}: no corner {name} (known: {', '.join(corners)})")
+    corner = corners[name]
+    for key in ("process", "vdd", "temp"):
+        if key not in corner:
+            raise CharacteriseError(f"{path}: corner {name} has no {key}")
+    return {"name": name, "process": corner["process"], "vdd": float(corner["vdd"]),
+            "temp": float(corner["temp"])}
+
+
+def load_cell(cell, path=None):
+    path = Path(path or ROOT / "cells" / cell / "function.toml")
+    table = read_toml(path, "function table")
+    for key in ("pins", "ff", "characterise"):
+        if key not in table:
+            raise CharacteriseError(f"{path}: no [{key}] table")
+    pins = table["pins"]
+    ff = table["ff"]
+    settings = table["characterise"]
+    clock = ff.get("clocked_on")
+    data = ff.get("next_state")
+    outputs = [pin for pin, kind in pins.items() if kind == "output"]
+    if clock not in pins or data not in pins or len(outputs) != 1:
+        raise CharacteriseError(f"{path}: the characteriser takes a D flip-flop with one output"
+                                f" (clocked_on, next_state and one output pin)")
+    for key in ("clock_slews", "constraint_clock_slews", "data_slews"):
+        values = settings.get(key)
+        if not isinstance(values, list) or not values or \
+                any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0
+                    for v in values) or \
+                any(b <= a for a, b in zip(values, values[1:])):
+            raise CharacteriseError(f"{path}: [characterise] {key} must be rising positive slews")
+    if settings["constraint_clock_slews"][-1] != settings["clock_slews"][-1]:
+        raise CharacteriseError(f"{path}: the last constraint clock slew must be the clock's"
+                                f" max_transition {settings['clock_slews'][-1]}")
+    return {"clock": clock, "data": data, "output": outputs[0],
+            "clock_slews": [float(v) for v in settings["clock_slews"]],
+            "constraint_clock_slews": [float(v) for v in settings["constraint_clock_slews"]],
+            "data_slews": [float(v) for v in settings["data_slews"]]}
+
+
+def read_ports(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist {netlist} not found")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+
+
+# stimuli
+
+# Every source runs past the end of the transient, because a breakpoint at the
+# stop time once ended a run with "timestep too small".
+STIMULUS_TAIL = 1.0
+
+
+def ramp(slew):
+    # 20 to 80% slew, so the whole ramp takes slew / 0.6
+    return slew / 0.6
+
+
+def clock_pwl(vdd, pulses, slew, stop):
+    """PWL text of a clock with (rise, fall) 50% times; two edges closer than a ramp make a triangle"""
+    width = ramp(slew)
+    edges = []
+    for rise, fall in pulses:
+        if fall <= rise or (edges and rise <= edges[-1][0]):
+            raise CharacteriseError(f"clock pulse ({rise:.4f}, {fall:.4f}) ns out of order")
+        edges += [(rise, 1), (fall, 0)]
+    points = [(0.0, 0.0)]
+    k = 0
+    while k < len(edges):
+        time, level = edges[k]
+        if k + 1 < len(edges) and edges[k + 1][0] - time < width:
+            second, after = edges[k + 1]
+            sign = 1 if level else -1
+            middle = vdd / 2 + sign * vdd * (second - time) / (2 * width)
+            points += [(time - width / 2, vdd * (1 - level)), ((time + second) / 2, middle),
+                       (second + width / 2, vdd * after)]
+            k += 2
+        else:
+            points += [(time - width / 2, vdd * (1 - level)), (time + width / 2, vdd * level)]
+            k += 1
+    points.append((stop + STIMULUS_TAIL, points[-1][1]))
+    return pwl_text(points)
+
+
+def level_pwl(vdd, first, changes, slew, stop):
+    """PWL text of a data input starting at level first, with (50% time, level) changes"""
+    width = ramp(slew)
+    level = first
+    points = [(0.0, vdd * level)]
+    for time, new in changes:
+        if new != level:
+            points += [(time - width / 2, vdd * level), (time + width / 2, vdd * new)]
+            level = new
+    points.append((stop + STIMULUS_TAIL, vdd * level))
+    return pwl_text(points)
+
+
+def pwl_text(points):
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if t1 <= t0:
+            raise CharacteriseError(f"stimulus times out of order at {t1:.4f} ns")
+    return " ".join(f"{t:.5f}n {v:.6g}" for t, v in points)
+
+
+# ngspice
+
+class Ngspice:
+    """Runs decks in their own folders and counts the runs"""
+
+    def __init__(self, folder, corner, netlist, cell, ngspice="ngspice"):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.cell = cell
+        self.ports = read_ports(netlist, cell)
+        self.ngspice = ngspice
+        self.count = 0
+        self.measured = {}
+        self.lock = threading.Lock()
+
+    def header(self, title):
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharacteriseError("PDK_ROOT is not set")
+        corner = self.corner
+        return "\n".join([
+            f"{self.cell} {title}, {corner['name']}",
+            f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+            f" mos_{corner['process']}",
+            f".temp {corner['temp']:g}",
+            f".param vdd={corner['vdd']:g}",
+            f".include {self.netlist}",
+            "",
+        ])
+
+    def instance(self, name, nets):
+        """An instance line with the cell's ports mapped through nets; VSS goes to node 0"""
+        mapped = []
+        for port in self.ports:
+            if port in nets:
+                mapped.append(nets[port])
+            elif port == "VSS":
+                mapped.append("0")
+            else:
+                raise CharacteriseError(f"port {port} of {self.cell} is not driven in the deck")
+        return f"{name} {' '.join(mapped)} {self.cell}"
+
+    def flop(self, cell, copy, clock, data, supply):
+        """Copy number copy of a flip-flop, its output on q{copy}"""
+        return self.instance(f"x{copy}", {cell["clock"]: clock, cell["data"]: data,
+                                          cell["output"]: f"q{copy}", "VDD": supply})
+
+    def run(self, name, title, body, names, optional=()):
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharacteriseError("PDK_ROOT is not set")
+        spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise CharacteriseError(f"{spiceinit} not found")
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        (folder / "deck.sp").write_text(self.header(title) + body.rstrip() + "\n.end\n")
+        with self.lock:
+            self.count += 1
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            result = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
+                                    capture_output=True, text=True)
+        except OSError as error:
+            raise CharacteriseError(f"{folder}: cannot run {self.ngspice}: {error}") from None
+        output = result.stdout + result.stderr
+        (folder / "ngspice.out").write_text(output)
+        if result.returncode != 0:
+            raise CharacteriseError(f"{folder}: ngspice exited with {result.returncode}")
+        values = parse_measures(output, names, optional, folder)
+        with self.lock:
+            self.measured[name] = values
+        return values
+
+
+def parse_measures(output, names, optional=(), where="ngspice output"):
+    """Measured values by name; an optional measure that failed is None"""
+    names = [name.lower() for name in names]
+    optional = [name.lower() for name in optional]
+    failed = set()
+    for line in output.splitlines():
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
+            match = re.match(r"\s*error:\s*measure\s+(\w+)\b", line, re.IGNORECASE)
+            if match and match.group(1).lower() in optional:
+                failed.add(match.group(1).lower())
+                continue
+            raise CharacteriseError(f"{where}: ngspice error: {line.strip()}")
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in names + optional:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{where}: unparsed value in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise CharacteriseError(f"{where}: {match.group(1)} is {match.group(2)}")
+            values[match.group(1).lower()] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"{where}: measurement {', '.join(missing)} missing"
+                                f" from ngspice output")
+    for name in optional:
+        if name not in values and name not in failed:
+            raise CharacteriseError(f"{where}: measurement {name} missing from ngspice output")
+        values.setdefault(name, None)
+    return values
+
+
+# measurement lines
+
+def tran(deck, stop):
+    # End on a whole 0.1 ns past the last measure: a run that stopped at 41.1975 ns
+    # ended in "timestep too small".
+    return f".tran 1p {math.ceil(stop * 10 + 0.5) / 10:.1f}n 0 {MAX_STEP[deck]}p"
+
+
+def delay_measure(name, vdd, start, out, edge):
+    return (f".meas tran {name} trig v(clk) val={vdd / 2:g} rise=1 td={start:.5f}n"
+            f" targ v({out}) val={vdd / 2:g} {edge}=1 td={start:.5f}n")
+
+
+def slew_measure(name, vdd, start, out, edge):
+    low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    return (f".meas tran {name} trig v({out}) val={vdd * low:g} {edge}=1 td={start:.5f}n"
+            f" targ v({out}) val={vdd * high:g} {edge}=1 td={start:.5f}n")
+
+
+def window_measures(name, source, start, stop):
+    # charge in the window and the quiet current just before it, for the leakage share
+    return [f".meas tran q_{name} integ i({source}) from={start:.5f}n to={stop:.5f}n",
+            f".meas tran i_{name} avg i({source}) from={start - 0.3:.5f}n"
+            f" to={start - 0.02:.5f}n"]
+
+
+def window_energy(values, name, vdd, start, stop):
+    """Supply energy in pJ of one window, less the leakage of the state before it"""
+    charge = -values[f"q_{name}"]
+    leakage = -values[f"i_{name}"] * (stop - start) * 1e-9
+    return vdd * (charge - leakage) * 1e12
+
+
+# delay, slew and power rows
+
+def delay_deck(spice, cell, corner, slew):
+    """One clock slew, seven loads: capture a one, re-sample it, capture a zero, re-sample it"""
+    vdd = corner["vdd"]
+    width = ramp(slew)
+    edges = [1.0 + width / 2 + 2 * DELAY_HALF * k for k in range(5)]
+    stop = edges[-1] + 2 * DELAY_HALF
+    pulses = [(edge, edge + DELAY_HALF) for edge in edges]
+    levels = [0, 1, 1, 0, 0]
+    changes = [(edges[k] - DELAY_D_LEAD, levels[k]) for k in range(1, 5)]
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, slew, stop)})",
+             f"vd d 0 PWL({level_pwl(vdd, 0, changes, PIN_SLEW, stop)})"]
+    names = []
+    windows = {}
+    for k, load in enumerate(LOADS):
+        out = f"q{k}"
+        lines += [f"vdd{k} vdd{k} 0 {vdd:g}",
+                  spice.flop(cell, k, "clk", "d", f"vdd{k}"),
+                  f"c{k} {out} 0 {load:g}p"]
+        for edge_index, edge, level in ((1, "rise", 1), (3, "fall", 0)):
+            start = edges[edge_index] - width
+            tag = f"{edge}{k}"
+            window = (edges[edge_index] - width / 2, edges[edge_index] + DELAY_HALF - width / 2)
+            windows[f"e{tag}"] = window
+            lines += [delay_measure(f"t{tag}", vdd, start, out, edge),
+                      slew_measure(f"s{tag}", vdd, start, out, edge),
+                      *window_measures(f"e{tag}", f"vdd{k}", *window),
+                      f".meas tran end{tag} find v({out}) at={window[1] - 0.01:.5f}n",
+                      f".meas tran pre{tag} find v({out}) at={start - 0.01:.5f}n"]
+            names += [f"t{tag}", f"s{tag}", f"q_e{tag}", f"i_e{tag}", f"end{tag}", f"pre{tag}"]
+
+    # clock energy with the output still, on the lightest copy
+    for edge_index, state in ((2, "one"), (4, "zero")):
+        rise = (edges[edge_index] - width / 2, edges[edge_index] + DELAY_HALF - width / 2)
+        fall = (rise[1], edges[edge_index] + 2 * DELAY_HALF - DELAY_D_LEAD - ramp(PIN_SLEW))
+        for name, window in ((f"clk_rise_{state}", rise), (f"clk_fall_{state}", fall)):
+            windows[name] = window
+            lines += window_measures(name, "vdd0", *window)
+            names += [f"q_{name}", f"i_{name}"]
+    lines.append(tran("delay", stop))
+
+    values = spice.run(f"delay_{slew:g}", f"delay row, clock slew {slew:g} ns",
+                       "\n".join(lines), names)
+    return judge_delay(values, windows, vdd, slew)
+
+
+def judge_delay(values, windows, vdd, slew):
+    row = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                               "rise_energy", "fall_energy")}
+    for k, load in enumerate(LOADS):
+        for edge, level in (("rise", 1), ("fall", 0)):
+            tag = f"{edge}{k}"
+            before, after = values[f"pre{tag}"] / vdd, values[f"end{tag}"] / vdd
+            if abs(before - (1 - level)) > LOW_FRACTION or abs(after - level) > LOW_FRACTION:
+                raise CharacteriseError(
+                    f"clock slew {slew:g} ns, load {load:g} pF: Q went from {before:.3f} to"
+                    f" {after:.3f} VDD on the {edge} capture, expected {1 - level} to {level}")
+            # take off what the supply gave the load, which is C V2 once Q has settled
+            energy = window_energy(values, f"e{tag}", vdd, *windows[f"e{tag}"])
+            if level:
+                energy -= load * vdd * (values[f"end{tag}"] - values[f"pre{tag}"])
+            row[f"cell_{edge}"].append(values[f"t{tag}"] * 1e9)
+            row[f"{edge}_transition"].append(values[f"s{tag}"] * 1e9)
+            row[f"{edge}_energy"].append(energy)
+    for state in ("one", "zero"):
+        for edge in ("rise", "fall"):
+            name = f"clk_{edge}_{state}"
+            row[name] = window_energy(values, name, vdd, *windows[name])
+    return row
+
+
+# pin capacitance and data pin energy
+
+def pins_deck(spice, cell, corner):
+    vdd = corner["vdd"]
+    width = ramp(PIN_SLEW)
+    edges = [FIRST_EDGE, FIRST_EDGE + PERIOD]
+    stop = FIRST_EDGE + 3 * PERIOD
+    lines = []
+    names = []
+    windows = {}
+
+    # clock pin with D low and D high, output still
+    for copy, level in ((0, 0), (1, 1)):
+        pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, pulses, PIN_SLEW, stop)})",
+                  f"vd{copy} d{copy} 0 {vdd * level:g}"]
+        for edge, time in (("rise", edges[1]), ("fall", edges[1] + PERIOD / 2)):
+            name = f"c_clk_{edge}_{level}"
+            lines.append(f".meas tran {name} integ i(vclk{copy}) from={time - width / 2:.5f}n"
+                         f" to={time + width / 2 + 0.3:.5f}n")
+            names.append(name)
+
+    # data pin with the clock low and high, after a zero was captured
+    for copy, clock_high in ((2, False), (3, True)):
+        fall = stop if clock_high else edges[0] + PERIOD / 2
+        changes = [(edges[1], 1), (edges[1] + PERIOD, 0)]
+        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edges[0], fall)], PIN_SLEW, stop + 0.1)})",
+                  f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, 0, changes, PIN_SLEW, stop)})"]
+        state = "high" if clock_high else "low"
+        for edge, time in zip(("rise", "fall"), (changes[0][0], changes[1][0])):
+            name = f"c_d_{edge}_{state}"
+            lines.append(f".meas tran {name} integ i(vd{copy}) from={time - width / 2:.5f}n"
+                         f" to={time + width / 2 + 0.3:.5f}n")
+            names.append(name)
+            if not clock_high:
+                energy = f"e_d_{edge}"
+                window = (time - width / 2, time + PERIOD / 2)
+                windows[energy] = window
+                lines += window_measures(energy, f"vdd{copy}", *window)
+                names += [f"q_{energy}", f"i_{energy}"]
+
+    for copy in range(4):
+        lines += [f"vdd{copy} vdd{copy} 0 {vdd:g}",
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran end{copy} find v(q{copy}) at={stop - 0.01:.5f}n"]
+        names.append(f"end{copy}")
+    lines.append(tran("pins", stop))
+
+    values = spice.run("pins", f"pin capacitance, slew {PIN_SLEW:g} ns", "\n".join(lines), names)
+    for copy, level in ((0, 0), (1, 1), (2, 0), (3, 0)):
+        if abs(values[f"end{copy}"] / vdd - level) > LOW_FRACTION:
+            raise CharacteriseError(f"pins deck: Q of copy {copy} ended at"
+                                    f" {values[f'end{copy}'] / vdd:.3f} VDD, expected {level}")
+    result = {"slew": PIN_SLEW, "clock": {}, "data": {}}
+    for pin, states in (("clock", ("0", "1")), ("data", ("low", "high"))):
+        key = "clk" if pin == "clock" else "d"
+        for edge in ("rise", "fall"):
+            # charge over swing, in pF
+            result[pin][edge] = [abs(values[f"c_{key}_{edge}_{state}"]) / vdd * 1e12
+                                 for state in states]
+    result["data_energy"] = {edge: window_energy(values, f"e_d_{edge}", vdd,
+                                                 *windows[f"e_d_{edge}"])
+                             for edge in ("rise", "fall")}
+    return result
+
+
+# leakage
+
+def inner_nodes(netlist, cell, ports):
+    """Nets of the cell's subcircuit that are not ports"""
+    nodes = set()
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            nodes.update(words[1:5])
+        elif inside and keyword[0] in "cr":
+            nodes.update(words[1:3])
+    ports = {port.lower() for port in ports}
+    return sorted(node for node in nodes if node.lower() not in ports and node != "0")
+
+
+def leakage_deck(spice, cell, corner):
+    """Power at the operating point of each state, found from a captured state
+
+    With the clock low the stored level of X2 lasts microseconds only. The
+    operating point is the state after X2 has drifted, which for a stored one
+    holds QB low against PM2 and draws far more than the clocked cell does.
+    """
+    vdd = corner["vdd"]
+    stop = 12.0
+    states = [(clk, d, q) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
+    nodes = inner_nodes(spice.netlist, spice.cell, spice.ports)
+
+    # capture every state in a transient
+    lines = []
+    names = []
+    for copy, (clk, d, q) in enumerate(states):
+        fall = stop + 1.0 if clk else FIRST_EDGE + PERIOD / 2
+        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(FIRST_EDGE, fall)], PIN_SLEW, stop + 2)})",
+                  f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, q, [(FIRST_EDGE + PERIOD, d)], PIN_SLEW, stop)})",
+                  f"vdd{copy} vdd{copy} 0 {vdd:g}",
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran q{copy} find v(q{copy}) at={stop:.5f}n"]
+        names.append(f"q{copy}")
+        for k, node in enumerate(nodes):
+            lines.append(f".meas tran n{copy}_{k} find v(x{copy}.{node}) at={stop:.5f}n")
+            names.append(f"n{copy}_{k}")
+    lines.append(tran("leakage", stop))
+    captured = spice.run("leakage_state", "states for leakage", "\n".join(lines), names)
+
+    # operating point from the captured node voltages
+    lines = []
+    names = []
+    inputs = []
+    for copy, (clk, d, q) in enumerate(states):
+        if abs(captured[f"q{copy}"] / vdd - q) > LOW_FRACTION:
+            raise CharacteriseError(f"leakage deck: Q is {captured[f'q{copy}'] / vdd:.3f} VDD"
+                                    f" in state CLK={clk} D={d}, expected {q}")
+        nodesets = " ".join(f"v(x{copy}.{node})={captured[f'n{copy}_{k}']:.6g}"
+                            for k, node in enumerate(nodes))
+        lines += [f"vclk{copy} clk{copy} 0 {vdd * clk:g}", f"vd{copy} d{copy} 0 {vdd * d:g}",
+                  f"vdd{copy} vdd{copy} 0 {vdd:g}",
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  f".nodeset v(q{copy})={captured[f'q{copy}']:.6g} {nodesets}"]
+        names += [f"leak{copy}", f"level{copy}", f"input{copy}"]
+        inputs.append(f"let input{copy} = {vdd * clk:g} * i(vclk{copy}) + {vdd * d:g} * i(vd{copy})")
+    lines += [".control", "op"]
+    for copy in range(len(states)):
+        lines += [f"let leak{copy} = i(vdd{copy})", f"let level{copy} = v(q{copy})",
+                  inputs[copy], f"print leak{copy} level{copy} input{copy}"]
+    lines.append(".endc")
+    values = spice.run("leakage", "leakage in every state", "\n".join(lines), names)
+
+    result = []
+    for copy, (clk, d, q) in enumerate(states):
+        if abs(values[f"level{copy}"] / vdd - q) > LOW_FRACTION:
+            raise CharacteriseError(f"leakage deck: the operating point has Q at"
+                                    f" {values[f'level{copy}'] / vdd:.3f} VDD in state CLK={clk}"
+                                    f" D={d}, expected {q}")
+        # the inputs' sources count too, as each input's driver pays for its leakage
+        supply = -vdd * values[f"leak{copy}"] * 1e12
+        driven = -values[f"input{copy}"] * 1e12
+        result.append({"when": {cell["clock"]: clk, cell["data"]: d, cell["output"]: q},
+                       "power": supply + driven, "supply_power": supply,
+                       "input_power": driven})
+    return result
+
+
+# setup and hold searches
+
+class Search:
+    """Finds the offset where the push-out crosses its limit; larger offsets give more margin"""
+
+    def __init__(self, name, seed=None, steps=MAX_STEPS):
+        self.name = name
+        self.seed = seed
+        self.steps = steps
+        self.taken = 0
+        self.points = []
+
+    def bracket(self):
+        passing = [x for x, y in self.points if y <= 0]
+        failing = [x for x, y in self.points if y > 0]
+        if not passing or not failing:
+            return None
+        low = max(failing)
+        above = [x for x in passing if x > low]
+        if not above:
+            raise CharacteriseError(f"{self.name}: the push-out does not fall with the offset"
+                                    f" ({self.describe()})")
+        return low, min(above)
+
+    def next_offsets(self):
+        """The offsets of the next step: a scan, points further out, or points inside the bracket"""
+        if not self.points:
+            if self.seed is None:
+                return list(FIRST_SCAN)
+            return [round(self.seed + x, 6) for x in SEEDED_SCAN]
+        limits = self.bracket()
+        if limits is None:
+            reach = SCAN_STEP * 2 ** self.taken
+            if all(y <= 0 for _, y in self.points):
+                base = min(x for x, _ in self.points)
+                return [base - reach * k for k in (1, 2, 3)]
+            base = max(x for x, _ in self.points)
+            return [base + reach * k for k in (1, 2, 3)]
+        low, high = limits
+        excess = dict(self.points)
+        if math.isfinite(excess[low]) and excess[low] != excess[high]:
+            # secant through the bracket's ends, kept clear of them
+            guess = high + (low - high) * (0 - excess[high]) / (excess[low] - excess[high])
+            margin = 0.05 * (high - low)
+            guess = min(max(guess, low + margin), high - margin)
+            return [(low + guess) / 2, guess, (guess + high) / 2]
+        return [low + (high - low) * k / 4 for k in (1, 2, 3)]
+
+    def add_step(self, pairs):
+        """Record one step's (offset, push-out) pairs; a push-out of None is a failed capture"""
+        for offset, push_out in pairs:
+            excess = math.inf if push_out is None else push_out - PUSH_OUT
+            self.points.append((offset, excess))
+        self.taken += 1
+
+    def done(self):
+        if self.taken >= self.steps:
+            return True
+        limits = self.bracket()
+        return limits is not None and limits[1] - limits[0] <= STOP_WIDTH
+
+    def result(self):
+        limits = self.bracket()
+        if limits is None:
+            raise CharacteriseError(f"{self.name}: no offset brackets a {PUSH_OUT:.0%} push-out"
+                                    f" after {self.taken} steps ({self.describe()})")
+        return limits[1]
+
+    def describe(self):
+        return ", ".join(f"{x * 1e3:.1f} ps {'fail' if y > 0 else 'pass'}"
+                         for x, y in sorted(self.points))
+
+
+def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
+    """Push-out of every (search, offset) pair, from one transient at one grid point"""
+    vdd = corner["vdd"]
+    width = ramp(clock_slew)
+    edges = [FIRST_EDGE, FIRST_EDGE + CONSTRAINT_PERIOD]
+    stop = edges[1] + PERIOD
+    pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, clock_slew, stop)})"]
+
+    # the first data change starts its ramp once the first capture is over
+    settle = edges[0] + D_SETTLE + ramp(data_slew) / 2
+    names = []
+    optional = []
+    copies = [("reference_rise", 0, 1, "rise", None), ("reference_fall", 1, 0, "fall", None)]
+    for search, values in offsets.items():
+        first, after, edge = SEARCHES[search]
+        for index, offset in enumerate(values):
+            copies.append((f"{search}_{index}", first, after, edge, (search, offset)))
+    for copy, (name, first, after, edge, point) in enumerate(copies):
+        if point is None:
+            changes = [(settle, after)]
+        elif point[0].startswith("setup"):
+            changes = [(edges[1] - point[1], after)]
+        else:
+            changes = [(settle, after), (edges[1] + point[1], first)]
+        out = f"q{copy}"
+        lines += [f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, first, changes, data_slew, stop)})",
+                  spice.flop(cell, copy, "clk", f"d{copy}", "vdd"),
+                  f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
+                  delay_measure(f"t{copy}", vdd, edges[1] - width, out, edge),
+                  f".meas tran pre{copy} find v({out}) at={edges[1] - width - 0.01:.5f}n",
+                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"pre{copy}", f"end{copy}"]
+        (optional if point else names).append(f"t{copy}")
+    lines += [f"vdd vdd 0 {vdd:g}", tran("constraint", stop)]
+    values = spice.run(tag, f"setup and hold, clock slew {clock_slew:g} ns,"
+                       f" data slew {data_slew:g} ns", "\n".join(lines), names, optional)
+
+    references = {}
+    results = {search: [] for search in offsets}
+    for copy, (name, first, after, edge, point) in enumerate(copies):
+        start_level = 0 if edge == "rise" else 1
+        if abs(values[f"pre{copy}"] / vdd - start_level) > LOW_FRACTION:
+            raise CharacteriseError(f"{tag}: copy {name} did not start from Q={start_level}")
+        delay = values[f"t{copy}"]
+        good = delay is not None and abs(values[f"end{copy}"] / vdd - (1 - start_level)) \
+            <= LOW_FRACTION
+        if point is None:
+            if not good:
+                raise CharacteriseError(f"{tag}: the reference copy {name} did not capture")
+            references[edge] = delay
+        else:
+            results[point[0]].append((point[1], delay if good else None))
+    push_outs = {}
+    for search, pairs in results.items():
+        edge = SEARCHES[search][2]
+        push_outs[search] = [(offset, None if delay is None else delay / references[edge] - 1)
+                             for offset, delay in pairs]
+    return push_outs, {edge: references[edge] * 1e9 for edge in references}
+
+
+def search_point(spice, cell, corner, clock_slew, data_slew, seeds, tag):
+    """The four constraints at one grid point, every search stepping in the same run"""
+    searches = {name: Search(f"{tag} {name}", seeds.get(name)) for name in SEARCHES}
+    history = []
+    step = 0
+    while not all(search.done() for search in searches.values()):
+        offsets = {name: search.next_offsets() for name, search in searches.items()
+                   if not search.done()}
+        push_outs, references = constraint_deck(spice, cell, corner, clock_slew, data_slew,
+                                                offsets, f"{tag}_step{step}")
+        for name, pairs in push_outs.items():
+            searches[name].add_step(pairs)
+            history += [{"search": name, "offset": offset, "push_out": push_out, "step": step}
+                        for offset, push_out in pairs]
+        step += 1
+    brackets = {name: search.bracket() for name, search in searches.items()}
+    results = {name: search.result() for name, search in searches.items()}
+    return results, history, references, brackets
+
+
+def constraint_grid(spice, cell, corner, executor):
+    clock_slews = cell["constraint_clock_slews"]
+    data_slews = cell["data_slews"]
+    found = {}
+    points = []
+    # waves of grid points, each seeded from its neighbour in the wave before
+    for wave in range(len(clock_slews) + len(data_slews) - 1):
+        jobs = {}
+        for i, clock_slew in enumerate(clock_slews):
+            j = wave - i
+            if not 0 <= j < len(data_slews):
+                continue
+            if (i, j) == (0, 0):
+                seeds = {}
+            else:
+                seeds = found[(i - 1, j)] if i > 0 else found[(i, j - 1)]
+            tag = f"constraint_{i}_{j}"
+            jobs[(i, j)] = executor.submit(search_point, spice, cell, corner, clock_slew,
+                                           data_slews[j], seeds, tag)
+        for (i, j), job in jobs.items():
+            values, history, references, brackets = job.result()
+            found[(i, j)] = values
+            points.append({"clock_slew": clock_slews[i], "data_slew": data_slews[j],
+                           "values": values, "brackets": brackets,
+                           "references": references, "history": history})
+    tables = {}
+    for name in SEARCHES:
+        tables[name] = [[found[(i, j)][name] for i in range(len(clock_slews))]
+                        for j in range(len(data_slews))]
+    return tables, points
+
+
+# minimum pulse widths
+
+def pulse_deck(spice, cell, corner, slew, widths, tag):
+    """Does the cell store a one and then a zero through pulses of each width?"""
+    vdd = corner["vdd"]
+    width = ramp(slew)
+    edges = [FIRST_EDGE + PERIOD * k for k in range(3)]
+    stop = edges[2] + PERIOD
+    lines = [f"vdd vdd 0 {vdd:g}"]
+    names = []
+    copies = [("high", w) for w in widths["high"]] + [("low", w) for w in widths["low"]]
+    for copy, (kind, w) in enumerate(copies):
+        if kind == "high":
+            pulses = [(edges[0], edges[0] + PERIOD / 2), (edges[1], edges[1] + w),
+                      (edges[2], edges[2] + w)]
+        else:
+            pulses = [(edges[0], edges[1] - w), (edges[1], edges[2] - w),
+                      (edges[2], edges[2] + PERIOD / 2)]
+        changes = [(edges[0] + D_SETTLE, 1), (edges[1] + D_SETTLE, 0)]
+        out = f"q{copy}"
+        check_one = edges[2] - max(w, 0) - width - 0.02 if kind == "low" else edges[2] - width - 0.02
+        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, pulses, slew, stop)})",
+                  f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, 0, changes, PIN_SLEW, stop)})",
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", "vdd"),
+                  f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran one{copy} find v({out}) at={check_one:.5f}n",
+                  f".meas tran zero{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"one{copy}", f"zero{copy}"]
+    lines.append(tran("pulse", stop))
+    values = spice.run(tag, f"pulse widths, clock slew {slew:g} ns", "\n".join(lines), names)
+    stored = {"high": [], "low": []}
+    for copy, (kind, w) in enumerate(copies):
+        good = values[f"one{copy}"] / vdd >= HIGH_FRACTION and \
+            values[f"zero{copy}"] / vdd <= LOW_FRACTION
+        stored[kind].append((w, good))
+    return stored
+
+
+def narrowest_stored(trials, name):
+    """The narrowest width above which every tried width stored both levels, and the widest failure"""
+    trials = sorted(trials)
+    if not trials or not trials[-1][1]:
+        raise CharacteriseError(f"{name}: even the widest pulse tried"
+                                f" ({trials[-1][0] if trials else 'none'} ns) did not store")
+    narrowest = trials[-1][0]
+    widest_fail = None
+    for w, good in reversed(trials):
+        if not good:
+            widest_fail = w
+            break
+        narrowest = w
+    return narrowest, widest_fail
+
+
+def pulse_search(spice, cell, corner, slew, tag):
+    trials = {"high": [], "low": []}
+    bounds = {"high": PULSE_RANGE, "low": PULSE_RANGE}
+    for step in range(PULSE_STEPS):
+        widths = {}
+        for kind, (low, high) in bounds.items():
+            if step == 0:
+                ratio = (high / low) ** (1 / (PULSE_CANDIDATES - 1))
+                widths[kind] = [low * ratio ** k for k in range(PULSE_CANDIDATES)]
+            else:
+                spacing = (high - low) / (PULSE_CANDIDATES + 1)
+                widths[kind] = [low + spacing * (k + 1) for k in range(PULSE_CANDIDATES)]
+        stored = pulse_deck(spice, cell, corner, slew, widths, f"{tag}_step{step}")
+        for kind in trials:
+            trials[kind] += stored[kind]
+            narrowest, widest_fail = narrowest_stored(trials[kind], f"{tag} {kind}")
+            bounds[kind] = (widest_fail if widest_fail is not None else 0.0, narrowest)
+    return {kind: narrowest_stored(trials[kind], f"{tag} {kind}")[0] for kind in trials}, trials
+
+
+# whole cell
+
+def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngspice="ngspice",
+                 function=None):
+    corner = load_corner(corner_name)
+    cell = load_cell(cell_name, function)
+    netlist = Path(netlist or ROOT / "build" / "extracted" / f"{cell_name}.spice")
+    out = Path(out or ROOT / "build" / "char" / corner_name / f"{cell_name}.json")
+    spice = Ngspice(out.parent / cell_name, corner, netlist, cell_name, ngspice)
+    jobs = jobs or os.cpu_count() or 1
+    print(f"ilseq characterise: {cell_name} at {corner_name} on {jobs} workers")
+
+    with ThreadPoolExecutor(max_workers=jobs) as executor:
+        delay_jobs = [executor.submit(delay_deck, spice, cell, corner, slew)
+                      for slew in cell["clock_slews"]]
+        pins_job = executor.submit(pins_deck, spice, cell, corner)
+        leakage_job = executor.submit(leakage_deck, spice, cell, corner)
+        pulse_jobs = [executor.submit(pulse_search, spice, cell, corner, slew, f"pulse_{i}")
+                      for i, slew in enumerate(cell["constraint_clock_slews"])]
+        constraints, constraint_points = constraint_grid(spice, cell, corner, executor)
+        rows = [job.result() for job in delay_jobs]
+        pins = pins_job.result()
+        leakage = leakage_job.result()
+        pulses = [job.result() for job in pulse_jobs]
+
+    result = {
+        "cell": cell_name, "corner": corner, "netlist": str(netlist),
+        "pins": {"clock": cell["clock"], "data": cell["data"], "output": cell["output"]},
+        "loads": LOADS, "clock_slews": cell["clock_slews"],
+        "constraint_clock_slews": cell["constraint_clock_slews"],
+        "data_slews": cell["data_slews"], "light_load": LIGHT_LOAD,
+        "push_out": PUSH_OUT, "runs": spice.count,
+        "delay": {key: [row[key] for row in rows] for key in rows[0]},
+        "capacitance": {"slew": pins["slew"], "clock": pins["clock"], "data": pins["data"]},
+        "data_energy": pins["data_energy"],
+        "leakage": leakage,
+        "constraints": constraints, "constraint_points": constraint_points,
+        "min_pulse_width": {"high": [p[0]["high"] for p in pulses],
+                            "low": [p[0]["low"] for p in pulses],
+                            "trials": [p[1] for p in pulses]},
+        "measured": dict(sorted(spice.measured.items())),
+    }
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"ilseq characterise: {spice.count} ngspice runs, wrote {out}")
+    return result
+
+
+def add_arguments(parser):
+    parser.add_argument("cell", help="cell name")
+    parser.add_argument("corner", help="corner name from tech/corners.toml")
+    parser.add_argument("--netlist", type=Path,
+                        help="extracted netlist (default build/extracted/CELL.spice)")
+    parser.add_argument("--out", type=Path, help="JSON to write (default build/char/CORNER/CELL.json)")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: every core)")
+
+
+def main(args):
+    characterise(args.cell, args.corner, args.netlist, args.out, args.jobs)
+    return 0

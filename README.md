@@ -2,18 +2,26 @@
 
 ilseq is a library of pulsed hybrid flip-flops for the IHP SG13G2 kit. Its cells are the dual dynamic node hybrid flip-flop (DDFF) and its logic-embedding form (DDFF-ELM), sized for sg13_lv_nmos and sg13_lv_pmos at 1.2 V and drawn in 3.78 um rows that abut sg13g2_stdcell. You place them next to the kit's own cells in a Yosys and OpenROAD flow, where one ilseq cell replaces a kit flip-flop and the mux in front of it.
 
-A Python tool draws every cell with klayout.db and its own PCell library (ILSEQ), writes the LEF abstract, and later characterises the extracted netlist into Liberty and Verilog.
+A Python tool draws every cell with klayout.db and its own PCell library (ILSEQ), writes the LEF abstract, characterises the extracted netlist at the three Liberty corners and writes Liberty and a behavioural Verilog model.
 
 ## Set-up and use
 
 On a fresh machine, from the repository's root:
 
 ```
-make library    # install the package, check the template against the kit, draw, write LEF, extract
+make library    # install, check the template, draw, write LEF, extract, characterise, write Liberty and Verilog
 make test       # run the test suite (builds first if needed)
 ```
 
-The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it makes under `build/`.
+The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it makes under `build/`. Characterisation runs the three corners side by side, each with one ngspice process a core (`JOBS=N` sets the count). `make views` copies the built layout scripts, LEF, Liberty and Verilog over the committed ones after a change.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C |
+
+build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Yosys and OpenROAD. lib/CORNER/CELL.lib holds one cell and is committed. build/char/CORNER/CELL.json keeps every measured point, so the Liberty writer can run again with no simulation.
 
 ## Tools you need
 
@@ -24,13 +32,15 @@ The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it mak
 | Magic, Netgen and KLayout | used by `signoff` for extraction, LVS and DRC |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/central.toml` judges the central cells: DRC and LVS in the kit's decks, extraction, LEF, abutment with kit cells, originality, and later the models and the routed block. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints on every run.
+`signoff run signoff/central.toml` judges the central cells: DRC and LVS in the kit's decks, extraction, LEF, abutment with kit cells, originality, the Liberty and Verilog models against fresh ngspice runs, the planted faults, and later the routed block. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints on every run.
 
 ## Cells
 
 | Cell | Function | Width | Status |
 |---|---|---|---|
-| ilseq_dfq_1 | D flip-flop, no reset | 23 sites (41.73 um2), 29 transistors | drawn; DRC, LVS, LEF and abutment pass in signoff; not characterised yet |
+| ilseq_dfq_1 | D flip-flop, no reset | 23 sites (41.7312 um2), 29 transistors | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass in signoff; not yet routed in a block |
+
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 388 ps rising and 393 ps falling, a setup of -123 ps for either D edge (D may arrive after the clock) and a hold of 213 ps for a rising D and 190 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 16 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty).
 
 doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
@@ -38,10 +48,10 @@ doc/design.md describes the circuit and the rules that every cell keeps. doc/kit
 
 | Folder | Contents |
 |---|---|
-| ilseq/ | the Python package: template, PCells, generator, LEF writer, kit gaps |
-| tech/ | the measured template and the kit's rule values |
+| ilseq/ | the Python package: template, PCells, generator, LEF writer, characteriser, Liberty and Verilog writers, kit gaps |
+| tech/ | the measured template, the kit's rule values and the Liberty corners |
 | cells/CELL/ | the schematic, the layout description and the pin and function table |
-| layout/, lef/ | generated views, committed |
+| layout/, lef/, lib/, verilog/ | generated views, committed |
 | benches/ | schematic sizing benches and sign-off decks |
 | signoff/ | sign-off configuration and the pending list |
 | tests/ | pytest suite, with cases/ for inputs written here and faults/ for planted patches |

@@ -37,3 +37,21 @@ Capture under mismatch is judged at tt and at the study corner with the lowest n
 The longest clock-low time is taken from a deterministic worst case at each process corner at 125 C and 1.32 V: the leaking and contending devices are shifted by 4.5 sigma of their threshold mismatch in the losing direction. The retention transient stops when Q crosses VDD/2.
 
 Minimum pulse widths and constraint searches judge storage on QB and QK at a light fixed load. Cells that feed QK back report its excursion in the resample bench.
+
+## Characterisation
+
+`ilseq characterise CELL CORNER` runs the netlist that `signoff extract` writes, with the kit's PSP models, and keeps every measured value in build/char/CORNER/CELL.json. `ilseq liberty` then writes the Liberty from those values alone. Each ngspice run has its own folder under build/char/CORNER/CELL/ with its deck and output, and runs with one thread.
+
+| Figure | How it is measured |
+|---|---|
+| clock-to-Q delay and output slew | One transient for each clock slew, with seven copies of the cell loaded by the kit's seven loads. A one is captured, sampled again, then a zero is captured and sampled again. Delays run from CLK to Q at 50%, slews from 20 to 80% |
+| Q internal energy | Supply energy of the copy from the clock edge to the next falling clock, less the leakage of the state before it. For a rising Q the energy that the supply gave the load (C times VDD times the swing of Q) is also taken off |
+| CLK internal energy | The same windows on the lightest copy while a stored one or zero is sampled again, so Q does not move (`when` D&Q and !D&!Q) |
+| setup and hold | The data offset at which clock-to-Q is pushed out by 10% over the delay with D settled long before, at 1 fF. A capture that fails counts as an endless push-out. Each grid point's four searches step together in one run a step |
+| minimum pulse width | The narrowest clock high and low pulse after which the cell still stores a one and then a zero |
+| pin capacitance | Charge drawn from the pin's source over a ramp, divided by VDD, with D low and high (CLK) or the clock low and high (D) |
+| leakage | Operating point of each CLK, D and Q state, started from the node voltages of a transient that captured the state. The inputs' sources count as well as VDD |
+
+The setup and hold searches start from a scan of offsets 0.1 ns apart. The first grid point scans 1.2 ns, and each later one scans 0.6 ns around the result of its neighbour (same clock slew, the next data slew, or the next clock slew). Three further offsets a step then go inside the bracket, on the secant when both ends have a push-out and at its quarters when one end failed to capture. A search stops after six steps, or once the bracket is 1 ps wide, and the Liberty takes its passing end. A search that never brackets the push-out is an error.
+
+Note that the leakage of a state with the clock low and a stored one is the state after X2 has drifted. With the clock stopped low, X2 floats and settles where the leakage of PM1 and NM3 balances, about 0.5 V at tt, so PM2 fights the output keeper and the cell draws about 16 uA. The clocked cell does not reach that state, because X2 is refreshed on every rising edge, but a clock that is gated low for long does. The static X2-keeper variants remove this state.
