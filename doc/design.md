@@ -54,4 +54,4 @@ Minimum pulse widths and constraint searches judge storage on QB and QK at a lig
 
 The setup and hold searches start from a scan of offsets 0.1 ns apart. The first grid point scans 1.2 ns, and each later one scans 0.6 ns around the result of its neighbour (same clock slew, the next data slew, or the next clock slew). Three further offsets a step then go inside the bracket, on the secant when both ends have a push-out and at its quarters when one end failed to capture. A search stops after six steps, or once the bracket is 1 ps wide, and the Liberty takes its passing end. A search that never brackets the push-out is an error.
 
-Note that the leakage of a state with the clock low and a stored one is the state after X2 has drifted. With the clock stopped low, X2 floats and settles where the leakage of PM1 and NM3 balances, about 0.5 V at tt, so PM2 fights the output keeper and the cell draws about 16 uA. The clocked cell does not reach that state, because X2 is refreshed on every rising edge, but a clock that is gated low for long does. The static X2-keeper variants remove this state.
+Note that the leakage of a state with the clock low and a stored one is the state after X2 has drifted. With the clock stopped low, X2 floats and settles where the leakage of PM1 and NM3 balances, so PM2 fights the output keeper. The leakage decks of the characterisation put this state at 19.6 uW at typ_1p20V_25C (16.3 uA), 6.9 uW at slow_1p08V_125C and 0.23 uW at fast_1p32V_m40C, against 0.35 to 2.4 nW in the other states. The clocked cell does not reach that state, because X2 is refreshed on every rising edge, but a clock that is gated low for long does. The static X2-keeper variants remove this state.
