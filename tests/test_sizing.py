@@ -64,7 +64,7 @@ def test_garbled_output_fails(tmp_path, capsys):
                             "--ngspice", ngspice])
     error = capsys.readouterr().err
     assert code == 1
-    assert "sizing: measurement tclki, tvm, tflip" in error
+    assert "sizing_0.0966: measurement tclki, tvm, tflip" in error
 
 
 def test_missing_schematic_fails(tmp_path, capsys):
@@ -371,3 +371,26 @@ def test_least_clock_to_q_in_both_orders():
         == ("fall", 0, 1e-10)
     assert run_sizing.least_clock_to_q({"rise": [3e-10, 1e-10], "fall": [2e-10, 4e-10]}) \
         == ("rise", 1, 1e-10)
+
+
+def test_summary_takes_the_least_ratio_of_each_slew():
+    print("summary line from made-up corner results")
+    slow, fast = run_sizing.CLOCK_SLEWS
+    corners = [run_sizing.CORNERS[0], run_sizing.CORNERS[2], run_sizing.CORNERS[3]]
+    results = [
+        {"ratios": {slow: 1.40, fast: 1.30}, "hold_rise": 229e-12, "hold_fall": 209e-12,
+         "tcq_rise": 336e-12, "tcq_fall": 355e-12},
+        {"ratios": {slow: 1.25, fast: 1.31}, "hold_margin": 54e-12},
+        {"ratios": {slow: 1.29, fast: 1.21}},
+    ]
+    line = run_sizing.summary_line(corners, [(result, []) for result in results])
+    print(line)
+    assert "tt hold D rise/fall 229/209 ps" in line
+    assert f"least Tov/Tflip 1.250 (ff, CLK {slow:g} ns)" in line
+    assert f"least Tov/Tflip 1.210 (sf, CLK {fast:g} ns)" in line
+    assert "ff hold margin 54.0 ps" in line
+
+    # the same corners in the other order give the same least ratios
+    line = run_sizing.summary_line(corners[::-1], [(result, []) for result in results[::-1]])
+    assert f"least Tov/Tflip 1.250 (ff, CLK {slow:g} ns)" in line
+    assert f"least Tov/Tflip 1.210 (sf, CLK {fast:g} ns)" in line

@@ -297,6 +297,8 @@ def data_pwl(vdd, levels, changes, slew=0.05):
 PERIOD = 2.0
 FIRST_EDGE = 1.0
 CLOCK_SLEW = 0.3
+# the kit's index slew and CLK's max_transition; the ratio must hold at both
+CLOCK_SLEWS = (0.0966, CLOCK_SLEW)
 PATTERN = [0, 0, 1, 1, 0]
 LOADS = {"xa": 5e-15, "xb": 1e-15, "xc": 50e-15}
 
@@ -320,10 +322,10 @@ def periodic_deck_start(corner, schematic_text, title, first_edge, period, high,
     return lines, edges, stop
 
 
-def sizing_deck(corner, schematic_text, vm):
+def sizing_deck(corner, schematic_text, vm, slew=CLOCK_SLEW):
     vdd = corner[2]
-    lines, edges, stop = periodic_deck_start(corner, schematic_text, "sizing", FIRST_EDGE, PERIOD,
-                                             PERIOD / 2, PATTERN)
+    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"sizing, CLK {slew:g} ns",
+                                             FIRST_EDGE, PERIOD, PERIOD / 2, PATTERN, slew)
     for instance, load in LOADS.items():
         out = "q" + instance[1]
         lines += [f"{instance} {out} clk d vdd 0 {CELL}", f"c{instance} {out} 0 {load:.3g}"]
@@ -666,9 +668,19 @@ def vm_of(corner, schematic_text, folder, ngspice):
 def run_corner(corner, schematic_text, build, ngspice, hold=True):
     folder = build / corner[0]
     vm = vm_of(corner, schematic_text, folder, ngspice)
-    values = run_deck(folder / "sizing", sizing_deck(corner, schematic_text, vm),
-                      sizing_names(), ngspice)
-    result, misses = judge_sizing(corner, values, vm)
+
+    # one sizing deck at each clock slew; the other figures come from CLK at max_transition
+    ratios = {}
+    misses = []
+    for slew in CLOCK_SLEWS:
+        values = run_deck(folder / f"sizing_{slew:g}", sizing_deck(corner, schematic_text, vm, slew),
+                          sizing_names(), ngspice)
+        slew_result, slew_misses = judge_sizing(corner, values, vm)
+        ratios[slew] = slew_result["ratio"]
+        misses += [f"CLK {slew:g} ns: {miss}" for miss in slew_misses]
+        if slew == CLOCK_SLEW:
+            result = slew_result
+    result["ratios"] = ratios
     heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
                      HEAVY_LOAD_NAMES, ngspice)
     result.update(heavy)
@@ -686,8 +698,9 @@ def corner_line(corner, result):
     line = (f"{corner[0]} {corner[2]:.2f} V {corner[3]:4d} C  VM {result['vm']:.3f} V"
             f"  CLKI {result['tclki'] * 1e12:5.1f} ps  Tov {result['tov'] * 1e12:6.1f} ps"
             f"  Tvm {result['tvm'] * 1e12:6.1f} ps"
-            f"  Tflip {result['tflip'] * 1e12:6.1f} ps  Tov/Tflip {result['ratio']:.3f}"
-            f"  resample {result['excursion']:.3f} VDD"
+            f"  Tflip {result['tflip'] * 1e12:6.1f} ps  Tov/Tflip "
+            + " ".join(f"{ratio:.3f} (CLK {slew:g} ns)" for slew, ratio in result["ratios"].items())
+            + f"  resample {result['excursion']:.3f} VDD"
             f"  CLK-Q rise/fall {result['tcq_rise'] * 1e12:.1f}/{result['tcq_fall'] * 1e12:.1f} ps")
     if "q_one_frac" in result:
         line += (f"  heavy load Q one {result['q_one_frac']:.3f} QB {result['qb_one_frac']:.3f}"
@@ -697,6 +710,25 @@ def corner_line(corner, result):
                  f"  least CLK-Q {result['tcq_least'] * 1e12:.1f} ps ({result['tcq_least_at']})"
                  f"  hold margin {result['hold_margin'] * 1e12:.1f} ps")
     return line
+
+
+def summary_line(corners, outcomes):
+    """What one sizing move costs: tt hold and clock-to-Q, least ratio at each slew, ff hold margin"""
+    results = {corner[0]: result for corner, (result, _) in zip(corners, outcomes)}
+    parts = []
+    tt = results.get("tt")
+    if tt and "hold_rise" in tt:
+        parts.append(f"tt hold D rise/fall {tt['hold_rise'] * 1e12:.0f}/{tt['hold_fall'] * 1e12:.0f} ps")
+    if tt:
+        parts.append(f"tt CLK-Q rise/fall {tt['tcq_rise'] * 1e12:.1f}/{tt['tcq_fall'] * 1e12:.1f} ps"
+                     f" at CLK {CLOCK_SLEW:g} ns, 5 fF")
+    for slew in CLOCK_SLEWS:
+        name, ratio = worst_ratio([(name, result["ratios"][slew]) for name, result in results.items()])
+        parts.append(f"least Tov/Tflip {ratio:.3f} ({name}, CLK {slew:g} ns)")
+    ff = results.get(HOLD_CORNER)
+    if ff and "hold_margin" in ff:
+        parts.append(f"ff hold margin {ff['hold_margin'] * 1e12:.1f} ps")
+    return "summary: " + "; ".join(parts)
 
 
 def keeper_study(schematic_text, build, ngspice, report):
@@ -814,9 +846,12 @@ def main(argv=None):
             for note in result.get("notes", []):
                 print(f"note {corner[0]}: {note}", flush=True)
             misses += [f"{corner[0]}: {miss}" for miss in corner_misses]
-        ratios = [(corner[0], result["ratio"]) for corner, (result, _) in zip(corners, outcomes)]
-        name, ratio = worst_ratio(ratios)
-        print(f"least Tov/Tflip {ratio:.3f} at {name}", flush=True)
+        for slew in CLOCK_SLEWS:
+            ratios = [(corner[0], result["ratios"][slew])
+                      for corner, (result, _) in zip(corners, outcomes)]
+            name, ratio = worst_ratio(ratios)
+            print(f"least Tov/Tflip {ratio:.3f} at {name}, CLK {slew:g} ns", flush=True)
+        print(summary_line(corners, outcomes), flush=True)
 
         if args.keeper_study:
             keeper_study(text, build, args.ngspice, lambda line: print(line, flush=True))
