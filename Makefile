@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CELLS ?= ilseq_dfq_1
+KIT_CELLS := sg13g2_dfrbpq_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -13,6 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCRIPTS := $(CELLS:%=build/layout/%.py)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 MEASURED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 LIBERTY := $(CORNERS:%=build/lib/ilseq_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -48,10 +50,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/function.toml ilseq/lef.py
 	$(PYTHON) -m ilseq lef $* --gds $< --out $@
 
 # netlists with parasitics, from sign-off's extraction
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice lef/%.lef
 	$(SIGNOFF) extract signoff/central.toml $*
+
+# the kit's cells, from the kit's own GDS, for the comparison bench
+build/extracted/sg13g2_%.spice:
+	$(SIGNOFF) extract signoff/central.toml sg13g2_$*
 
 # measurements of every corner, the corners side by side
 characterise: extract

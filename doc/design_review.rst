@@ -221,3 +221,55 @@ These came up while ilseq_dfq_1 was characterised at the three Liberty corners a
      - The rising energy takes off C times VDD times the swing of Q inside the window, and a capture whose Q is not within 0.1 VDD of its rail at the end of the window stops the characterisation.
      - tests/test_characterise.py (hand calculation of the energy) and tests/test_characterise_figures.py (supply energy between the lightest and heaviest load against C V2).
      - fixed
+
+Review of the base-cell redraw
+------------------------------
+
+The landed ilseq_dfq_1, extracted by `signoff extract`, was run beside sg13g2_dfrbpq_1 extracted the same way from the kit's GDS (RESET_B high), at tt, 1.2 V and 25 C with a 0.1 ns clock. At 23 fF its clock-to-Q was 388 ps on both edges against 232 and 233 ps (1.67 times), of which the clock input buffer took 94 ps. The least D-to-Q was 0.77 times the kit's, the latest D edge still captured lay 150 ps after the clock against 130 ps before it, and with D held high the cell drew 2.7 times the kit's supply power at 1 GHz (1.4 times with D low). CLKI and X1B ran on Metal2 from x = 1.1 to 8.3 um, where 83 of the kit's 84 cells use no Metal2. The plan gained goals on clock-to-Q, D-to-Q, idle energy, CLK capacitance and hold, and one reviewer, with the plan, the change and the extracted cells, tried to break it on edits of the extracted netlist (ngspice at tt unless stated, no layout drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - A hold of at most 100 ps at tt with Tov/Tflip of at least 1.2 at a 0.3 ns clock: the landed cell is at 1.202 at sf, so its window cannot shorten. Its hold is at least 198 and 170 ps, a wider clock buffer gives 182 ps, no buffer 125 ps but 1.152 at ff, and a chain lengthened to mend that 143 ps.
+     - serious
+     - The hold shrinks only with Tflip, so speed comes from the front end (CLKI to X1B, 129 ps), where Tflip, the window and the hold shrink together. The 100 ps hold stays a goal and is listed with its figure while it is missed.
+     - the summary line of benches/sizing/run_sizing.py gives the tt hold, the least Tov/Tflip at CLK 0.0966 and 0.3 ns and the ff hold margin from one netlist; tests/test_sizing.py picks the least ratio of each slew in both orders.
+     - bench built; redraw not landed
+   * - B2
+     - The clock buffer removed: CLK capacitance 5.4 to 5.6 fF against the kit's 3.3 fF, an ff hold margin of at most 45 ps, Tov/Tflip 1.152 at ff, and Q glitching to 0.09 V at ff with a 0.6 ns clock while a one is sampled again.
+     - serious
+     - The clock input buffer stays, re-sized at most.
+     - the clk_cap_ratio row of the kit_compare bench; the resample figure of the sizing bench, which samples a one again with D high at every corner and both clock slews.
+     - rows in place
+   * - B3
+     - A wider PM2 and NM4 give 295 and 218 ps at tt, but the least clock-to-Q at ff falls to 106 to 130 ps while the hold stays at 100 to 123 ps, a margin of at most 7 ps.
+     - serious
+     - The ff hold margin of at least 50 ps is reported beside every sizing move, and the output stage is sped up only as far as that margin allows.
+     - the ff hold margin of the sizing bench, a miss below 50 ps.
+     - bench built
+   * - B4
+     - With D held high, the X1 precharge costs 16.1 fJ a cycle, X1B 6.6 fJ, the keeper 1.9 fJ and the X2 dip with the QB fight 2.8 fJ. The toggle of X1 and X1B alone is more than the kit's whole cycle (21.8 fJ).
+     - serious
+     - The D-high energy is measured and reported, and its goal (at most 1.5 times the kit's) stays listed until a variant whose evaluation stops when D equals the stored value is studied. The redraw does not chase it.
+     - the energy_high_ratio row of the kit_compare bench, listed in signoff/pending. The split of the supply energy by device, which would be its second simulation, is not built.
+     - row listed
+   * - B5
+     - The kit side of the comparison lies 6 to 11% off the kit's Liberty, and at 23 fF rise and fall differ by 0.3%, so no tolerance that passes a Liberty cross-check catches a swapped edge. The kit's SPICE netlist as a fallback moves the limit by 16 ps.
+     - moderate
+     - No fallback: a failed extraction of the kit cell fails the bench. Each cell's bench clock-to-Q is reported against its own Liberty, and the swapped-edge test runs at 0.3 pF, where the edges differ.
+     - tests/test_kit_compare.py.
+     - built
+   * - B6
+     - An input port with 0.1 ns of minimum input delay: its hold slack is 0.1 ns plus the input path less the clock latency and the hold, so even a 100 ps hold fails once the clock tree is slower than the input path.
+     - moderate
+     - The A/B designs report the hold slack of input-fed registers and count every hold buffer in the area, so the cost is stated.
+     - the A/B tests' hold-buffer count and input hold slack.
+     - not built yet (A/B designs)

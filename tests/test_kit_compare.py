@@ -1,0 +1,244 @@
+"""Comparison bench with the kit's flip-flop"""
+
+import importlib.util
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ilseq.characterise import CharacteriseError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH = ROOT / "benches" / "kit_compare.py"
+spec = importlib.util.spec_from_file_location("kit_compare", BENCH)
+kit_compare = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(kit_compare)
+
+NETLIST = ROOT / "build" / "extracted" / "ilseq_dfq_1.spice"
+KIT_NETLIST = ROOT / kit_compare.KIT_NETLIST
+LIBERTY = ROOT / "build" / "lib" / "ilseq_typ_1p20V_25C.lib"
+VDD = 1.2
+HEAVY_LOAD = 0.3
+
+# small sweeps for the made-up runs
+SWEEPS = {"ilseq": (-40, 0), "kit": (100, 140)}
+
+
+@pytest.fixture
+def environment(tmp_path):
+    """The environment signoff gives the bench at typ, with the header written from the case"""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    for path in (NETLIST, KIT_NETLIST, LIBERTY):
+        assert path.is_file(), f"{path} is missing; run make extract liberty first"
+    header = tmp_path / "header.spice"
+    header.write_text(os.path.expandvars((CASES / "kit_compare_header.spice").read_text()))
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(NETLIST),
+                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="typ_1p20V_25C",
+                SIGNOFF_PROCESS="tt", SIGNOFF_VDD=f"{VDD:g}", SIGNOFF_TEMP="25")
+
+
+def fake_ngspice(tmp_path, case, code=0):
+    """An executable that prints a case file and exits with code"""
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport sys\n"
+                      f"sys.stdout.write(open({str(CASES / case)!r}).read())\n"
+                      f"sys.exit({code})\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return str(script)
+
+
+def made_up_values(cq, dq, energy, capacitance, sweeps=SWEEPS):
+    """Measures of a whole deck from chosen figures; dq maps (tag, edge) to {lead: ps or None}"""
+    values = {}
+    cycles = (kit_compare.ENERGY_WINDOW[1] - kit_compare.ENERGY_WINDOW[0]) / kit_compare.CYCLE
+    for tag in kit_compare.TAGS:
+        for edge in kit_compare.EDGES_OF_Q:
+            values[f"{tag}_cq_{edge}"] = cq[tag][edge] * 1e-12
+        for k, level in enumerate((0, VDD, 0)):
+            values[f"{tag}_cq_level{k}"] = level
+        for level in ("low", "high"):
+            values[f"{tag}_{level}_energy"] = -energy[tag][level] * cycles / VDD * 1e-15
+            values[f"{tag}_{level}_clk_rise"] = -capacitance[tag] * VDD * 1e-15
+            values[f"{tag}_{level}_clk_fall"] = capacitance[tag] * VDD * 1e-15
+            for k in (0, 1):
+                values[f"{tag}_{level}_level{k}"] = VDD if level == "high" else 0.0
+        for edge in kit_compare.EDGES_OF_Q:
+            start, after = (0, VDD) if edge == "rise" else (VDD, 0)
+            for k, lead in enumerate(kit_compare.sweep_leads(tag, sweeps)):
+                delay = dq[(tag, edge)][lead]
+                copy = f"{tag}_{edge}{k}"
+                values[f"{copy}_level0"] = start
+                values[f"{copy}_level1"] = start if delay is None else after
+                values[f"{copy}_dq"] = 4000e-12 if delay is None else delay * 1e-12
+    return values
+
+
+def curve(leads, least_lead, least, slope=2.0):
+    """A D-to-Q curve with its least value at least_lead, no capture below the first lead + 10"""
+    points = {lead: least + slope * abs(lead - least_lead) for lead in leads}
+    points[leads[0]] = None
+    return points
+
+
+# reduction
+
+def test_worse_ratio_picks_the_worse_edge():
+    kit = {"rise": 240.0, "fall": 250.0}
+    for ilseq in ({"rise": 302.5, "fall": 300.0}, {"rise": 288.0, "fall": 315.0}):
+        ratio = kit_compare.worse_ratio(ilseq, kit)
+        print(f"ilseq {ilseq} over kit {kit}: {ratio:.4f}")
+        assert ratio == pytest.approx(1.26, abs=1e-3)
+        assert ratio > 1.25
+
+
+def test_worse_ratio_of_no_delay_fails():
+    print("ratio over a kit delay of 0 ps")
+    with pytest.raises(kit_compare.BenchError):
+        kit_compare.worse_ratio({"rise": 300.0, "fall": 300.0}, {"rise": 0.0, "fall": 250.0})
+
+
+def test_least_d_to_q_picks_the_least():
+    points = [(-50, None), (-40, 340.0), (-30, 331.0), (-20, 330.0), (-10, 333.0), (0, 345.0)]
+    for order in (points, points[::-1]):
+        lead, delay = kit_compare.least_d_to_q(order, "made-up sweep")
+        print(f"sweep {[point[0] for point in order]}: least {delay} ps at {lead} ps")
+        assert (lead, delay) == (-20, 330.0)
+
+    # the least over the kit's 410 ps is just past 0.8
+    assert delay / 410.0 > 0.8
+
+
+def test_least_d_to_q_on_a_sweep_end_fails():
+    cases = {
+        "first": [(-40, 320.0), (-30, 331.0), (-20, 335.0)],
+        "last": [(-40, 340.0), (-30, 331.0), (-20, 320.0)],
+        "next to no capture": [(-50, None), (-40, 320.0), (-30, 331.0), (-20, 335.0)],
+        "no capture": [(-50, None), (-40, None)],
+    }
+    for name, points in cases.items():
+        print(f"least D to Q on {name}")
+        with pytest.raises(kit_compare.BenchError):
+            kit_compare.least_d_to_q(points, name)
+
+
+def test_bench_figures_just_past_each_limit():
+    cq = {"ilseq": {"rise": 290.0, "fall": 302.4}, "kit": {"rise": 232.0, "fall": 240.0}}
+    leads = {tag: kit_compare.sweep_leads(tag, SWEEPS) for tag in SWEEPS}
+    dq = {("ilseq", "rise"): curve(leads["ilseq"], -20, 330.0),
+          ("ilseq", "fall"): curve(leads["ilseq"], -10, 300.0),
+          ("kit", "rise"): curve(leads["kit"], 120, 410.0),
+          ("kit", "fall"): curve(leads["kit"], 120, 400.0)}
+    energy = {"ilseq": {"low": 25.3, "high": 31.6}, "kit": {"low": 21.0, "high": 21.0}}
+    capacitance = {"ilseq": 3.35, "kit": 3.3}
+    figures = kit_compare.bench_figures(made_up_values(cq, dq, energy, capacitance), VDD, SWEEPS)
+    for name in ("cq_ratio", "dq_ratio", "energy_low_ratio", "energy_high_ratio", "clk_cap_ratio",
+                 "ilseq_dq_rise_ps", "kit_dq_rise_ps", "ilseq_clk_cap_ff"):
+        print(f"{name} = {figures[name]:.5g}")
+    assert figures["cq_ratio"] == pytest.approx(1.26) and figures["cq_ratio"] > 1.25
+    assert figures["dq_ratio"] == pytest.approx(330 / 410) and figures["dq_ratio"] > 0.8
+    assert figures["ilseq_dq_rise_lead_ps"] == -20 and figures["kit_dq_fall_lead_ps"] == 120
+    assert figures["energy_low_ratio"] == pytest.approx(25.3 / 21) and figures["energy_low_ratio"] > 1.2
+    assert figures["energy_high_ratio"] == pytest.approx(31.6 / 21) and figures["energy_high_ratio"] > 1.5
+    assert figures["ilseq_energy_low_fj"] == pytest.approx(25.3)
+    assert figures["clk_cap_ratio"] == pytest.approx(3.35 / 3.3) and figures["clk_cap_ratio"] > 1.0
+    assert figures["kit_clk_cap_ff"] == pytest.approx(3.3)
+
+
+def test_lib_error_keeps_the_sign_of_the_edge_further_off():
+    print("bench clock-to-Q against the Liberty")
+    liberty = {"rise": 259.6, "fall": 246.8}
+    error = kit_compare.lib_error({"rise": 232.0, "fall": 232.7}, liberty)
+    print(f"bench against Liberty: {error:.2f}%")
+    assert error == pytest.approx((232.0 - 259.6) / 259.6 * 100)
+    assert kit_compare.lib_error({"rise": 262.0, "fall": 270.0}, liberty) > 9
+
+
+def test_missing_or_wrong_measure_fails():
+    cq = {"ilseq": {"rise": 390.0, "fall": 393.0}, "kit": {"rise": 232.0, "fall": 233.0}}
+    leads = {tag: kit_compare.sweep_leads(tag, SWEEPS) for tag in SWEEPS}
+    dq = {(tag, edge): curve(leads[tag], leads[tag][2], 400.0)
+          for tag in SWEEPS for edge in kit_compare.EDGES_OF_Q}
+    energy = {tag: {"low": 25.0, "high": 30.0} for tag in SWEEPS}
+    good = made_up_values(cq, dq, energy, {"ilseq": 2.2, "kit": 3.3})
+    kit_compare.bench_figures(good, VDD, SWEEPS)
+    broken = {"missing clock to Q": ("kit_cq_fall", None),
+              "Q never rose": ("ilseq_cq_level1", 0.0),
+              "Q of the energy copy wrong": ("kit_high_level1", 0.0),
+              "energy of the wrong sign": ("ilseq_low_energy", 1e-13),
+              "clock charge of the wrong sign": ("kit_low_clk_rise", 3e-15)}
+    for name, (key, number) in broken.items():
+        print(f"reduction with {name}")
+        values = dict(good)
+        values[key] = number
+        with pytest.raises(kit_compare.BenchError):
+            kit_compare.bench_figures(values, VDD, SWEEPS)
+    values = dict(good)
+    del values["ilseq_rise2_level1"]
+    with pytest.raises(kit_compare.BenchError):
+        kit_compare.bench_figures(values, VDD, SWEEPS)
+
+
+# runs that must fail
+
+@pytest.mark.parametrize("case, says", [("kit_compare_garbled_ngspice.txt", "unparsed value"),
+                                        ("kit_compare_short_ngspice.txt", "missing")])
+def test_garbled_or_missing_ngspice_measure_fails(tmp_path, environment, case, says):
+    print(f"ngspice output {case}")
+    with pytest.raises(CharacteriseError, match=says):
+        kit_compare.run(environment, fake_ngspice(tmp_path, case), kit_netlist=KIT_NETLIST,
+                        liberty=LIBERTY)
+
+
+def test_ngspice_error_exit_fails(tmp_path, environment):
+    print("ngspice exits with 1")
+    with pytest.raises(CharacteriseError, match="exited with 1"):
+        kit_compare.run(environment, fake_ngspice(tmp_path, "kit_compare_short_ngspice.txt", 1),
+                        kit_netlist=KIT_NETLIST, liberty=LIBERTY)
+
+
+def test_missing_kit_netlist_fails(tmp_path, environment):
+    print("kit netlist missing")
+    with pytest.raises(kit_compare.BenchError, match="not found"):
+        kit_compare.run(environment, kit_netlist=tmp_path / "none.spice", liberty=LIBERTY)
+
+    # the script itself, from a folder with no build/extracted
+    print("kit_compare.py started where the kit netlist is missing")
+    result = subprocess.run([sys.executable, str(BENCH)], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "sg13g2_dfrbpq_1.spice not found" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_ilseq_liberty_fails(tmp_path, environment):
+    print("ilseq Liberty missing")
+    with pytest.raises(kit_compare.BenchError, match="Liberty .* not found"):
+        kit_compare.run(environment, kit_netlist=KIT_NETLIST, liberty=tmp_path / "none.lib")
+    with pytest.raises(kit_compare.BenchError):
+        kit_compare.liberty_timing(tmp_path / "none.lib", kit_compare.CELL, kit_compare.LOAD)
+
+
+# ngspice
+
+def test_clock_to_q_agrees_with_liberty_at_heavy_load(tmp_path, environment):
+    corner = kit_compare.read_environment(environment)
+    cells = kit_compare.read_cells(NETLIST, KIT_NETLIST)
+    body, names, optional = kit_compare.write_deck(cells, VDD, HEAVY_LOAD, sweeps={})
+    spice = kit_compare.Bench(tmp_path / "run", corner, environment["SIGNOFF_HEADER"], NETLIST,
+                              KIT_NETLIST)
+    print(f"ngspice: both cells at {HEAVY_LOAD} pF")
+    values = spice.run("heavy_load", f"load {HEAVY_LOAD:g} pF", body, names, optional)
+    bench = kit_compare.clock_to_q(values, "ilseq", VDD)
+    liberty = kit_compare.liberty_timing(LIBERTY, kit_compare.CELL, HEAVY_LOAD)
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        error = bench[edge] / liberty[edge] - 1
+        swapped = bench[edge] / liberty[other] - 1
+        print(f"Q {edge}: bench {bench[edge]:.1f} ps, Liberty {liberty[edge]:.1f} ps ({error:+.2%}),"
+              f" against cell_{other} {liberty[other]:.1f} ps ({swapped:+.2%})")
+        assert abs(error) <= 0.03
+        assert abs(swapped) > 0.05
