@@ -173,6 +173,17 @@ def pwl_text(points):
 
 # ngspice
 
+def spiceinit():
+    """The kit's .spiceinit, which loads the PSP models, with ngspice held to one thread"""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} not found")
+    return path.read_text() + "\nset num_threads=1\n"
+
+
 class Ngspice:
     """Runs decks in their own folders and counts the runs"""
 
@@ -220,15 +231,10 @@ class Ngspice:
                                           cell["output"]: f"q{copy}", "VDD": supply})
 
     def run(self, name, title, body, names, optional=()):
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise CharacteriseError("PDK_ROOT is not set")
-        spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
-            raise CharacteriseError(f"{spiceinit} not found")
+        text = spiceinit()
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        (folder / ".spiceinit").write_text(text)
         (folder / "deck.sp").write_text(self.header(title) + body.rstrip() + "\n.end\n")
         with self.lock:
             self.count += 1

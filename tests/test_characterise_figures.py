@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ilseq import ROOT
+from ilseq.characterise import spiceinit
 
 CELL = "ilseq_dfq_1"
 CORNER = "typ_1p20V_25C"
@@ -31,9 +32,8 @@ def measured():
 def ngspice(folder, deck):
     """Run one deck of this file's own and return its measures"""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"))

@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ilseq import characterise  # noqa: E402
+
 CELL = "ilseq_dfq_1"
 SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
 HEAVY_LOAD_DECK = ROOT / "benches" / "heavy_load.sp"
@@ -204,13 +208,10 @@ def inverter_one(text):
 # ngspice
 
 def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not source.is_file():
-        raise BenchError(f"{source} not found")
-    return source.read_text() + "\nset num_threads=1\n"
+    try:
+        return characterise.spiceinit()
+    except characterise.CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 # Every deck ties VSS to node 0, because a 0 V source on VSS once stopped a run at its last step.
