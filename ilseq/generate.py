@@ -29,6 +29,7 @@ class Token:
     width: int = 0
     length: int = 0
     uneven: bool = False      # a node between gates of unequal width
+    split: bool = False       # a gate that ends at its own heads, not joined across the middle
 
 
 @dataclass
@@ -108,12 +109,14 @@ def _parse_token(source, line_number, text, sizes, nets):
         return Token("empty")
     if ":" in text:
         device, _, net = text.partition(":")
+        split = net.endswith("!")
+        net = net.rstrip("!")
         if device not in sizes:
             _fail(source, f"{where}: device {device} has no entry in SIZES")
         if net not in nets:
             _fail(source, f"{where}: unknown net {net}")
         width, length = sizes[device]
-        return Token("gate", net=net, device=device, width=width, length=length)
+        return Token("gate", net=net, device=device, width=width, length=length, split=split)
     contact = not text.endswith("~")
     net = text.rstrip("~")
     if not NAME.match(net):
@@ -587,7 +590,8 @@ class Builder:
         for (row, i), gate in self.gates.items():
             other = "p" if row == "n" else "n"
             token = self.slots[i].rows[other]
-            if token.kind == "gate" and token.net == gate["token"].net:
+            if token.kind == "gate" and token.net == gate["token"].net \
+                    and not (token.split or gate["token"].split):
                 gate["joined"] = True
 
     def wire(self, layer, net, x1, x2, y1, y2):
@@ -640,16 +644,19 @@ class Builder:
                     else:
                         low = min(low, middle - g.poly_width // 2)
                 else:
+                    # reach the nearest head of the gate's net, so that a split gate
+                    # stops short of the poly that passes between its two parts
                     half = token.length // 2
                     left, right = gate["x"] - half, gate["x"] + token.length - half
-                    for shape in heads:
-                        if shape.net != token.net or shape.box.right < left or shape.box.left > right:
-                            continue
-                        centre = (shape.box.bottom + shape.box.top) // 2
-                        if row == "n":
-                            high = max(high, centre)
-                        else:
-                            low = min(low, centre)
+                    centres = [(shape.box.bottom + shape.box.top) // 2 for shape in heads
+                               if shape.net == token.net and shape.box.right >= left
+                               and shape.box.left <= right]
+                    if row == "n":
+                        above = [c for c in centres if c >= gate["top"]]
+                        high = max(high, min(above)) if above else max([high] + centres)
+                    else:
+                        below = [c for c in centres if c <= gate["bottom"]]
+                        low = min(low, max(below)) if below else min([low] + centres)
                 low_ends.append(low - base)
                 high_ends.append(high - base)
             params = dict(params)

@@ -164,6 +164,38 @@ def test_column_takes_the_greater_row_need(tmp_path, lengths):
         assert "sd_x='0.000 1.180'" in line
 
 
+def gate_polys(tmp_path, path):
+    """Merged poly shapes of the drawn inverter, bottom to top"""
+    script = tmp_path / "inv.py"
+    script.write_text(generate("inv", path), encoding="utf-8")
+    gds = tmp_path / "inv.gds"
+    subprocess.run([sys.executable, str(script), "--out", str(gds)], check=True, cwd=ROOT)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(5, 0))).merged()
+    return sorted((p.bbox() for p in poly.each()), key=lambda b: b.bottom)
+
+
+@pytest.mark.parametrize("split", [False, True])
+def test_split_gate_ends_at_its_nearest_heads(tmp_path, split):
+    # a head of A above each row; a split gate stops at the nearer one of each row
+    mark = "!" if split else ""
+    path = variant(tmp_path, "g1    XN:A      XP:A", f"g1    XN:A{mark}     XP:A{mark}")
+    text = path.read_text().replace('"b": 1.68,', '"b": 1.68,\n    "c": 2.30,')
+    text = text.replace("pin   A  g1-0.085 g1-0.085 a b",
+                        "pin   A  g1-0.085 g1-0.085 a b\npoly  A  g1  c  -0.085 v\n"
+                        "jog   A  metal1 g1-0.085 b c")
+    path.write_text(text)
+    polys = gate_polys(tmp_path, path)
+    print("poly shapes:", polys)
+    if split:
+        assert len(polys) == 2
+        assert polys[0].top <= 1410 and polys[1].bottom >= 2150
+    else:
+        assert len(polys) == 1
+
+
 def test_wire_past_the_cell_side_fails(tmp_path):
     path = variant(tmp_path, "pin   A  g1-0.085 g1-0.085 a b", "pin   A  s0-0.2 g1-0.085 a b")
     with pytest.raises(DescriptionError, match="within 0.09 um of a cell side"):
