@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from ilseq import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice"
@@ -394,3 +396,92 @@ def test_summary_takes_the_least_ratio_of_each_slew():
     line = run_sizing.summary_line(corners[::-1], [(result, []) for result in results[::-1]])
     assert f"least Tov/Tflip 1.250 (ff, CLK {slow:g} ns)" in line
     assert f"least Tov/Tflip 1.210 (sf, CLK {fast:g} ns)" in line
+
+
+# extracted netlists and the figures for signoff
+
+def test_extracted_netlist_is_read():
+    text = run_sizing.read_netlist(CASES / "sizing_extracted.spice")
+    inverter = run_sizing.inverter_one(text)
+    print(inverter)
+    assert inverter.count("\n") == 4
+    assert "X5 x1b x1 VDD VDD sg13_lv_pmos" in inverter
+    assert "X30 VSS x1 x1b VSS sg13_lv_nmos" in inverter
+    assert "X16" not in inverter
+
+
+def test_garbled_extracted_netlist_fails():
+    with pytest.raises(run_sizing.BenchError, match="unparsed line"):
+        run_sizing.read_netlist(CASES / "sizing_extracted_garbled.spice")
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(run_sizing.BenchError, match="not found"):
+        run_sizing.read_netlist(tmp_path / "ilseq_dfq_1.spice")
+
+
+def test_signoff_mode_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert run_sizing.main(["--signoff", "--corners", "tt"]) == 1
+    assert "SIGNOFF_NETLIST, SIGNOFF_DIR not set" in capsys.readouterr().err
+
+
+def corner_result(ratios, excursions, captures=0, **extra):
+    return dict({"ratios": ratios, "excursions": excursions, "capture_misses": captures}, **extra)
+
+
+def test_figures_take_the_worst_corner_in_both_orders():
+    slow, fast = run_sizing.CLOCK_SLEWS
+    corners = [run_sizing.CORNERS[0], run_sizing.CORNERS[2], run_sizing.CORNERS[3]]
+    results = [
+        corner_result({slow: 1.40, fast: 1.30}, {slow: 0.002, fast: 0.031},
+                      tcq_rise=336e-12, tcq_fall=355e-12, hold_rise=229e-12, hold_fall=209e-12),
+        corner_result({slow: 1.25, fast: 1.31}, {slow: 0.004, fast: 0.001}, captures=1,
+                      hold_margin=54e-12),
+        corner_result({slow: 1.29, fast: 1.21}, {slow: 0.012, fast: 0.003}, captures=2),
+    ]
+    for order in (1, -1):
+        values = run_sizing.figures(corners[::order], [(r, []) for r in results[::order]])
+        print(values)
+        assert values["least_ratio_index_slew"] == 1.25
+        assert values["least_ratio_max_slew"] == 1.21
+        assert values["resample_vdd"] == 0.031
+        assert values["capture_misses"] == 3
+        assert values["ff_hold_margin_ps"] == pytest.approx(54.0)
+        assert values["tt_hold_ps"] == pytest.approx(229.0)
+        assert values["tt_cq_fall_ps"] == pytest.approx(355.0)
+
+
+def test_capture_misses_are_counted_apart_from_other_misses():
+    result, misses = run_sizing.judge_sizing(TT, sizing_values(ratio=1.1, level=0.89 * 1.2), 0.55)
+    assert len(misses) == 2
+    assert result["capture_misses"] == 1
+
+
+def test_window_and_flip_against_a_second_simulation(tmp_path):
+    # Tov and Tflip of the sizing deck against one rising edge run through the
+    # characteriser's runner, with D held high; a swapped edge or a wrong node misses by far more
+    text, _ = run_sizing.read_schematic(SCHEMATIC)
+    slew = run_sizing.CLOCK_SLEW
+    vm = run_sizing.vm_of(TT, text, tmp_path / "sizing", "ngspice")
+    values = run_sizing.run_deck(tmp_path / "sizing" / "deck", run_sizing.sizing_deck(TT, text, vm, slew),
+                                 run_sizing.sizing_names(), "ngspice")
+
+    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+    spice = characterise.Ngspice(tmp_path / "second", corner, SCHEMATIC, "ilseq_dfq_1")
+    ramp = slew / 0.6
+    body = "\n".join([
+        "vdd vdd 0 1.2",
+        f"vclk clk 0 PWL(0 0 {2 - ramp / 2:.4f}n 0 {2 + ramp / 2:.4f}n 1.2 4n 1.2)",
+        spice.instance("x0", {"CLK": "clk", "D": "vdd", "Q": "q", "VDD": "vdd"}),
+        "cq q 0 5f",
+        ".meas tran tov trig v(clk) val=0.6 rise=1 targ v(x0.clkb) val=0.6 fall=1",
+        ".meas tran tflip trig v(clk) val=0.6 rise=1 targ v(x0.x1b) val=0.6 rise=1",
+        ".tran 1p 3n",
+    ])
+    second = spice.run("edge", "one rising edge, D high", body, ["tov", "tflip"])
+    print(f"sizing deck Tov {values['tov'] * 1e12:.1f} ps Tflip {values['tflip'] * 1e12:.1f} ps;"
+          f" second run Tov {second['tov'] * 1e12:.1f} ps Tflip {second['tflip'] * 1e12:.1f} ps")
+    assert values["tov"] == pytest.approx(second["tov"], rel=0.03)
+    assert values["tflip"] == pytest.approx(second["tflip"], rel=0.03)

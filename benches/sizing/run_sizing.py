@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic sizing bench of ilseq_dfq_1"""
+"""Sizing bench of ilseq_dfq_1, on the schematic or an extracted netlist"""
 
 import argparse
 import os
@@ -131,6 +131,38 @@ def read_schematic(path):
     return text, devices
 
 
+def read_netlist(path):
+    """An extracted netlist of the cell: its devices and capacitors, by any device names"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"netlist {path} not found")
+    text = path.read_text()
+    inside = False
+    devices = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if words[1:] != [CELL] + PORTS:
+                raise BenchError(f"{path}:{number}: expected .subckt {CELL} {' '.join(PORTS)}")
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].upper() == "X":
+            if len(words) < 6 or words[5] not in MODELS.values():
+                raise BenchError(f"{path}:{number}: unparsed device line")
+            devices += 1
+        elif inside and words[0][0].upper() in "CR":
+            if len(words) != 4:
+                raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        elif inside:
+            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
+    if not devices:
+        raise BenchError(f"{path}: no .subckt {CELL} with devices")
+    return text
+
+
 def on_grid(value_um):
     return abs(value_um * 100 - round(value_um * 100)) < 1e-6
 
@@ -199,9 +231,15 @@ def keeper_on_q(text):
 
 
 def inverter_one(text):
-    lines = [line for line in text.splitlines() if line.split()[:1] in (["XPI1"], ["XNI1"])]
+    # INV1 by its nets (gate X1, X1B on the drain or source), so extracted names serve too
+    lines = []
+    for line in text.splitlines():
+        words = [word.upper() for word in line.split()]
+        if len(words) > 5 and words[0].startswith("X") and words[2] == "X1" \
+                and "X1B" in (words[1], words[3]):
+            lines.append(line)
     if len(lines) != 2:
-        raise BenchError("schematic lacks XPI1 or XNI1")
+        raise BenchError("netlist lacks INV1 (two devices with gate X1 and X1B on a diffusion)")
     return "\n".join([".subckt inv1 X1 X1B VDD VSS", *lines, ".ends"]) + "\n"
 
 
@@ -231,7 +269,7 @@ def run_deck(folder, deck, names, ngspice, optional=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
@@ -407,6 +445,7 @@ def judge_sizing(corner, values, vm):
         one = (values[f"{out}_2"] - values[f"{out}_one_dip"]) / vdd
         excursions[instance] = max(zero, one)
     result["excursion"] = worst_excursion(excursions)
+    result["capture_misses"] = len(misses)
     if result["ratio"] < MIN_RATIO:
         misses.append(f"Tov/Tflip {result['ratio']:.3f} below {MIN_RATIO}")
     if result["excursion"] > MAX_EXCURSION:
@@ -672,16 +711,22 @@ def run_corner(corner, schematic_text, build, ngspice, hold=True):
 
     # one sizing deck at each clock slew; the other figures come from CLK at max_transition
     ratios = {}
+    excursions = {}
+    captures = 0
     misses = []
     for slew in CLOCK_SLEWS:
         values = run_deck(folder / f"sizing_{slew:g}", sizing_deck(corner, schematic_text, vm, slew),
                           sizing_names(), ngspice)
         slew_result, slew_misses = judge_sizing(corner, values, vm)
         ratios[slew] = slew_result["ratio"]
+        excursions[slew] = slew_result["excursion"]
+        captures += slew_result["capture_misses"]
         misses += [f"CLK {slew:g} ns: {miss}" for miss in slew_misses]
         if slew == CLOCK_SLEW:
             result = slew_result
     result["ratios"] = ratios
+    result["excursions"] = excursions
+    result["capture_misses"] = captures
     heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
                      HEAVY_LOAD_NAMES, ngspice)
     result.update(heavy)
@@ -730,6 +775,26 @@ def summary_line(corners, outcomes):
     if ff and "hold_margin" in ff:
         parts.append(f"ff hold margin {ff['hold_margin'] * 1e12:.1f} ps")
     return "summary: " + "; ".join(parts)
+
+
+def figures(corners, outcomes):
+    """Figures for signoff's spec rows: the worst over the corners run"""
+    results = [result for result, _ in outcomes]
+    values = {}
+    for slew, name in zip(CLOCK_SLEWS, ("least_ratio_index_slew", "least_ratio_max_slew")):
+        values[name] = worst_ratio([(corner[0], result["ratios"][slew])
+                                    for corner, result in zip(corners, results)])[1]
+    values["resample_vdd"] = max(max(result["excursions"].values()) for result in results)
+    values["capture_misses"] = sum(result["capture_misses"] for result in results)
+    for corner, result in zip(corners, results):
+        if corner[0] == HOLD_CORNER and "hold_margin" in result:
+            values["ff_hold_margin_ps"] = result["hold_margin"] * 1e12
+        if corner[0] == "tt":
+            values["tt_cq_rise_ps"] = result["tcq_rise"] * 1e12
+            values["tt_cq_fall_ps"] = result["tcq_fall"] * 1e12
+            if "hold_rise" in result:
+                values["tt_hold_ps"] = max(result["hold_rise"], result["hold_fall"]) * 1e12
+    return values
 
 
 def keeper_study(schematic_text, build, ngspice, report):
@@ -818,6 +883,10 @@ def main(argv=None):
                         help="search the shortest clock high time at tt with 0.3 pF")
     parser.add_argument("--no-hold", action="store_true",
                         help="leave out the hold search of both D edges")
+    parser.add_argument("--netlist",
+                        help="extracted netlist to run in place of the schematic (no device rules)")
+    parser.add_argument("--signoff", action="store_true",
+                        help="run SIGNOFF_NETLIST in SIGNOFF_DIR and print figures for signoff")
     args = parser.parse_args(argv)
 
     try:
@@ -826,11 +895,21 @@ def main(argv=None):
         if unknown:
             raise BenchError(f"unknown corner {', '.join(unknown)}")
         corners = [c for c in CORNERS if c[0] in names]
-        text, devices = read_schematic(args.schematic)
-        problems = check_devices(devices)
-        if problems:
-            raise BenchError("schematic: " + "; ".join(problems))
         build = Path(args.build)
+        if args.signoff:
+            missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+            if missing:
+                raise BenchError(f"{', '.join(missing)} not set; --signoff runs under signoff")
+            args.netlist = os.environ["SIGNOFF_NETLIST"]
+            build = Path(os.environ["SIGNOFF_DIR"]) / "sizing"
+        if args.netlist:
+            text = read_netlist(args.netlist)
+            devices = re.findall(r"^X", text, re.MULTILINE | re.IGNORECASE)
+        else:
+            text, devices = read_schematic(args.schematic)
+            problems = check_devices(devices)
+            if problems:
+                raise BenchError("schematic: " + "; ".join(problems))
         if build.exists():
             shutil.rmtree(build)
         print(f"sizing {CELL}: {len(devices)} devices, corners {', '.join(names)}", flush=True)
@@ -853,6 +932,9 @@ def main(argv=None):
             name, ratio = worst_ratio(ratios)
             print(f"least Tov/Tflip {ratio:.3f} at {name}, CLK {slew:g} ns", flush=True)
         print(summary_line(corners, outcomes), flush=True)
+        if args.signoff:
+            for name, value in figures(corners, outcomes).items():
+                print(f"{name} = {value:.6g}", flush=True)
 
         if args.keeper_study:
             keeper_study(text, build, args.ngspice, lambda line: print(line, flush=True))
@@ -865,6 +947,10 @@ def main(argv=None):
     for miss in misses:
         print(f"MISS {miss}", flush=True)
     print("sizing FAIL" if misses else "sizing PASS", flush=True)
+
+    # under signoff the rows judge the figures; only a run that failed exits non-zero
+    if args.signoff:
+        return 0
     return 1 if misses else 0
 
 
