@@ -80,8 +80,8 @@ build/verilog/%.v: build/lib/ilseq_typ_1p20V_25C.lib cells/%/function.toml ilseq
 
 # copy the built views over the committed ones
 views: library
-	cp build/layout/*.py layout/
-	cp build/lef/*.lef lef/
+	cp -p build/layout/*.py layout/
+	cp -p build/lef/*.lef lef/
 	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
 	mkdir -p verilog && cp build/verilog/*.v verilog/
 

@@ -96,7 +96,7 @@ A second review read the plan and the specification and simulated nothing. Its f
      - Test or run
      - Status
    * - 1
-     - With the output keeper INV4 fed from the loaded output Q, a captured one is lost when Q is still low as the clock falls. Schematic of ilseq_dfq_1 with INV4 on Q, 0.3 pF on Q, clock high 0.5 ns then held low: with the first sizes QB returned to VDD and Q stayed at 0 at tt and ss (``benches/sizing/run_sizing.py --keeper-study`` at commit 2b9b6a9). With the present sizes the one is lost at tt, sf and fs and kept at ss and ff (benches/heavy_load.sp at schematic level, commit bc8261c). The review's figure of 0.6 ns for clock-to-Q at 0.3 pF holds only at the fast corner. At tt the keeper study at commit 2b9b6a9 measured 1.17 ns.
+     - With the output keeper INV4 fed from the loaded output Q, a captured one is lost when Q is still low as the clock falls. Schematic of ilseq_dfq_1 with INV4 on Q, 0.3 pF on Q, clock high 0.5 ns then held low: with the first sizes QB returned to VDD and Q stayed at 0 at tt and ss (``benches/sizing/run_sizing.py --keeper-study`` at commit 2b9b6a9). With the sizes of commit bc8261c the one was lost at tt, sf and fs and kept at ss and ff (benches/heavy_load.sp at schematic level). With the sizes of the Metal1 redraw it is lost at tt and at ss (tests/test_heavy_load.py, schematic level; ff, sf and fs not run). The review's figure of 0.6 ns for clock-to-Q at 0.3 pF holds only at the fast corner. At tt the keeper study at commit 2b9b6a9 measured 1.17 ns.
      - A small inverter INV5 (QB to QK) feeds the keeper INV4 (QK to QB). INV3 drives only Q. In the enable cell the hold branch reads QK. In the reset and set cells the NAND or NOR that replaces the output keeper takes QK, not Q (finding S2 below).
      - tests/test_heavy_load.py runs both output stages (the first stage at tt and ss, where ss is now a listed miss). The heavy_load rows of central.limits.toml judge the extracted cell at every Liberty corner.
      - fixed in ilseq_dfq_1
@@ -241,8 +241,8 @@ The landed ilseq_dfq_1, extracted by `signoff extract`, was run beside sg13g2_df
      - A hold of at most 100 ps at tt with Tov/Tflip of at least 1.2 at a 0.3 ns clock: the landed cell is at 1.202 at sf, so its window cannot shorten. Its hold is at least 198 and 170 ps, a wider clock buffer gives 182 ps, no buffer 125 ps but 1.152 at ff, and a chain lengthened to mend that 143 ps.
      - serious
      - The hold shrinks only with Tflip, so speed comes from the front end (CLKI to X1B, 129 ps), where Tflip, the window and the hold shrink together. The 100 ps hold stays a goal and is listed with its figure while it is missed.
-     - the summary line of benches/sizing/run_sizing.py gives the tt hold, the least Tov/Tflip at CLK 0.0966 and 0.3 ns and the ff hold margin from one netlist; tests/test_sizing.py picks the least ratio of each slew in both orders.
-     - bench built; redraw not landed
+     - the summary line of benches/sizing/run_sizing.py gives the tt hold, the least Tov/Tflip at CLK 0.0966 and 0.3 ns and the ff hold margin from one netlist, and `signoff run signoff/central.toml` runs it on the extracted cell (the sizing rows); tests/test_sizing.py picks the least ratio of each slew in both orders. doc/sizing_study.md gives the candidates of the redraw.
+     - redraw landed; the hold goal is missed and listed
    * - B2
      - The clock buffer removed: CLK capacitance 5.4 to 5.6 fF against the kit's 3.3 fF, an ff hold margin of at most 45 ps, Tov/Tflip 1.152 at ff, and Q glitching to 0.09 V at ff with a 0.6 ns clock while a one is sampled again.
      - serious
@@ -253,8 +253,8 @@ The landed ilseq_dfq_1, extracted by `signoff extract`, was run beside sg13g2_df
      - A wider PM2 and NM4 give 295 and 218 ps at tt, but the least clock-to-Q at ff falls to 106 to 130 ps while the hold stays at 100 to 123 ps, a margin of at most 7 ps.
      - serious
      - The ff hold margin of at least 50 ps is reported beside every sizing move, and the output stage is sped up only as far as that margin allows.
-     - the ff hold margin of the sizing bench, a miss below 50 ps.
-     - bench built
+     - the sizing_ff_hold_margin row, on the extracted cell in `signoff run signoff/central.toml`.
+     - row in place
    * - B4
      - With D held high, the X1 precharge costs 16.1 fJ a cycle, X1B 6.6 fJ, the keeper 1.9 fJ and the X2 dip with the QB fight 2.8 fJ. The toggle of X1 and X1B alone is more than the kit's whole cycle (21.8 fJ).
      - serious

@@ -34,12 +34,7 @@ def test_drawn_stage_keeps_both_levels(tmp_path, corner_name):
 # The first tabulated output stage (INV4 fed from Q, no INV5) must lose the one,
 # or the deck could not tell the two stages apart. With the sizes of the drawn
 # cell it loses it at tt, sf and fs but keeps it at ss and ff.
-@pytest.mark.parametrize("corner_name", [
-    "tt",
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: with the present sizes the first tabulated stage keeps the one at ss "
-        "(QB 0.000 VDD); it was lost at ss with the first sizes, and is still lost at tt, sf and fs"))),
-])
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_first_stage_loses_the_one(tmp_path, corner_name):
     first = run_sizing.keeper_on_q(SCHEMATIC.read_text())
     values = run_heavy_load(tmp_path, corner_name, first, "keeper_on_q")

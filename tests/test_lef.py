@@ -56,9 +56,21 @@ def test_drawn_cell_abstract(dfq_gds):
     assert f"RECT 0 3.56 {width} 4 ;" in blocks["VDD"]
     assert f"RECT 0 -0.22 {width} 0.22 ;" in blocks["VSS"]
 
-    # inner Metal1 and the Metal2 wires are obstructions
+    # inner Metal1 is the only obstruction, and no Metal2 is drawn
     obstruction = text.split("  OBS\n", 1)[1]
-    assert "LAYER Metal1 ;" in obstruction and "LAYER Metal2 ;" in obstruction
+    assert "LAYER Metal1 ;" in obstruction
+    assert "Metal2" not in text
+
+
+def test_drawn_cell_has_no_metal2_or_via1(dfq_gds):
+    layout = db.Layout()
+    layout.read(str(dfq_gds))
+    top = layout.top_cell()
+    for layer, datatype in ((10, 0), (10, 2), (19, 0)):
+        index = layout.find_layer(layer, datatype)
+        count = 0 if index is None else sum(1 for _ in top.begin_shapes_rec(index))
+        print(f"layer {layer}/{datatype}: {count} shapes")
+        assert count == 0
 
 
 def test_committed_lef_matches_a_fresh_one(dfq_gds):

@@ -123,9 +123,9 @@ def test_area_is_the_lef_size(cell):
     assert match, f"{LEF} has no SIZE"
     size = float(match.group(1)) * float(match.group(2))
     print(f"  LEF SIZE {match.group(1)} x {match.group(2)} = {size:.4f}, Liberty {cell.attribute('area')}")
-    assert cell.attribute("area") == "41.7312"
+    assert cell.attribute("area") == "43.5456"
     assert float(cell.attribute("area")) == pytest.approx(size, abs=1e-9)
-    assert cell_area(CELL) == pytest.approx(41.7312, abs=1e-9)
+    assert cell_area(CELL) == pytest.approx(43.5456, abs=1e-9)
 
 
 def test_cell_leakage_is_the_mean_of_the_states(cell):

@@ -17,10 +17,10 @@ module ilseq_dfq_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.387948, 0.392892);
-    $setuphold(posedge CLK, D, -0.096099, 0.218975, notifier);
-    $width(posedge CLK, 0.136061);
-    $width(negedge CLK, 0.225876);
+    (posedge CLK => (Q +: D)) = (0.354998, 0.377333);
+    $setuphold(posedge CLK, D, -0.071838, 0.202539, notifier);
+    $width(posedge CLK, 0.115636);
+    $width(negedge CLK, 0.262535);
   endspecify
 endmodule
 `endcelldefine

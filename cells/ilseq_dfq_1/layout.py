@@ -1,16 +1,16 @@
 # ilseq_dfq_1 stick diagram
 
-SITES = 23
+SITES = 24
 PORTS = "Q CLK D VDD VSS"
 NETS = "CLKN CLKI CD1 CD2 CLKB X1 X1B X2 QB QK N1 N2 N3"
 LABELS = "X1 X1B X2 QB CLKB"
 
 # device: (width, length) in um
 SIZES = {
-    "XPC1": (0.64, 0.13),
-    "XNC1": (0.42, 0.13),
-    "XPC2": (0.84, 0.13),
-    "XNC2": (0.55, 0.13),
+    "XPC1": (0.90, 0.13),
+    "XNC1": (0.60, 0.13),
+    "XPC2": (1.12, 0.13),
+    "XNC2": (0.64, 0.13),
     "XPD1": (0.15, 0.13),
     "XND1": (0.15, 0.13),
     "XPD2": (0.15, 0.17),
@@ -21,37 +21,50 @@ SIZES = {
     "XNM0": (0.64, 0.13),
     "XNM1": (0.64, 0.13),
     "XNM2": (0.64, 0.13),
-    "XPI1": (0.40, 0.13),
-    "XNI1": (0.55, 0.13),
+    "XPI1": (0.45, 0.13),
+    "XNI1": (0.30, 0.13),
     "XPI2": (0.15, 0.30),
     "XNI2": (0.15, 0.30),
     "XPM1": (0.20, 0.13),
-    "XNM3": (0.42, 0.13),
+    "XNM3": (0.34, 0.13),
     "XNM5": (0.20, 0.13),
     "XPM2": (0.50, 0.13),
     "XNM4": (0.42, 0.13),
     "XPI5": (0.42, 0.13),
-    "XNI5": (0.30, 0.13),
+    "XNI5": (0.50, 0.13),
     "XPI4": (0.15, 0.13),
     "XNI4": (0.15, 0.13),
     "XPI3": (1.12, 0.13),
     "XNI3": (0.74, 0.13),
 }
 
-# track name: y in um (heads on a, b and e lie 0.48 apart; qlo to qhi spans the output pin)
+# track name: y in um
+#   a   heads and tunnels below the spine (n side)
+#   s   CLKI spine in poly
+#   m   Metal1 and poly between the spine and the upper tunnels
+#   u   upper tunnel of D3, under the wide XPD3
+#   h   head of that tunnel
+#   t   X1 in poly and its heads
+#   k   X1B head and tunnel into INV2, clear of INV1's pMOS
+#   d   heads over narrow pMOS
+#   qlo to qhi spans the output pin
 TRACKS = {
     "qlo": 0.84,
     "a": 1.34,
-    "b": 1.82,
-    "c": 2.22,
-    "e": 2.30,
+    "s": 1.735,
+    "m": 1.82,
+    "u": 2.045,
+    "h": 2.13,
+    "t": 2.22,
+    "k": 2.63,
     "d": 2.70,
     "qhi": 2.94,
 }
 
 # slot  nMOS  pMOS, left to right
-#   NET contacted node, NET~ node without contact, DEV:GATE gate,
-#   = diffusion with no gate, - nothing, | diffusion break, slot+SPACE adds um before it
+#   NET contacted node, NET~ node without contact, DEV:GATE gate, DEV:GATE! gate that
+#   ends at its own heads, = diffusion with no gate, - nothing, | diffusion break,
+#   slot+SPACE adds um before it
 COLUMNS = """
 s0    CLKN        CLKN
 g1    XNC1:CLK    XPC1:CLK
@@ -62,38 +75,40 @@ b5    |           |
 s6    CD1         CD1
 g7    XND1:CLKI   XPD1:CLKI
 s8    VSS         VDD
-g9    XND2:CD1    XPD2:CD1
+g9    XND2:CD1!   XPD2:CD1!
 s10   CD2         CD2
 b11   |           |
 s12   CLKB        CLKB
-g13   XND3:CD2    XPD3:CD2
+g13   XND3:CD2!   XPD3:CD2!
 s14   VSS         VDD
 g15   XNM2:D      =
 s16   N2~         VDD~
 g17   XNM1:CLKB   =
 s18   N1~         VDD~
-g19   XNM0:CLKI   XPM0:CLKI
+g19+0.17 XNM0:CLKI XPM0:CLKI
 s20   X1          X1
-g21   XNI2:X1B    XPI2:X1B
-s22   VSS         VDD
-g23   XNI1:X1     XPI1:X1
-s24   X1B         X1B
-b25   |           |
-s26   X2          -
-g27   XNM3:CLKI   -
-s28   N3~         X2
-g29   XNM5:X1     XPM1:X1
-s30   VSS         VDD
-g31   XNM4:X1B    XPM2:X2
-s32   QB          QB
-g33   XNI4:QK     XPI4:QK
-s34   VSS         VDD
-g35   XNI5:QB     XPI5:QB
-s36   QK          QK
-b37   |           |
-s38   Q           Q
-g39   XNI3:QB     XPI3:QB
-s40   VSS         VDD
+b21   |           |
+s22   X2          X2
+g23   XNM3:CLKI   =
+s24   N3~         X2~
+g25   XNM5:X1     XPM1:X1
+s26   VSS         VDD
+g27   XNI1:X1!    XPI1:X1!
+s28   X1B         X1B
+b29   |           |
+s30   X1          X1
+g31   XNI2:X1B!   XPI2:X1B!
+s32   VSS         VDD
+g33   XNM4:X1B    XPM2:X2
+s34   QB          QB
+g35   XNI4:QK     XPI4:QK
+s36   VSS         VDD
+g37   XNI5:QB     XPI5:QB
+s38   QK          QK
+b39   |           |
+s40   Q           Q
+g41   XNI3:QB     XPI3:QB
+s42   VSS         VDD
 """
 
 # wire NET LAYER TRACK FROM TO | jog NET LAYER AT TRACK TRACK | poly NET AT TRACK [DX] [h|v]
@@ -102,65 +117,67 @@ ROUTES = """
 # clock input buffer
 poly  CLK   g1     a  +0.085 v
 pin   CLK   g1+0.085 g3-0.1 a a
-poly  CLKN  g3     b  -0.085 v
-wire  CLKN  metal1 b  s0 g3-0.085
+poly  CLKN  g3     m  -0.085 v
+wire  CLKN  metal1 m  s0 g3-0.085
 
-# CLKI on Metal2 to the chain, the precharge and the X2 pull-down
-via   CLKI  s4     c  v
-poly  CLKI  g7     e  +0.11 v
-via   CLKI  g7     e  +0.11 v
-jog   CLKI  metal1 g7+0.11 e d
-poly  CLKI  g19    e  -0.11 v
-via   CLKI  g19    e  -0.11 v
-jog   CLKI  metal1 g19-0.11 e d
-wire  CLKI  metal2 c  s4 s22
-jog   CLKI  metal2 s22 a c
-wire  CLKI  metal2 a  s22 g27+0.11
-poly  CLKI  g27    a  +0.11 v
-via   CLKI  g27    a  +0.11 v
-jog   CLKI  metal1 g27+0.11 a b
+# CLKI into the break, then a poly spine under the chain and the stack to XNM3
+poly  CLKI  s6-0.37 s v
+wire  CLKI  metal1 s  s4 s6-0.37
+wire  CLKI  poly   s  s6-0.37 g23
 
-# delay chain
-poly  CD1   g9     b  -0.085 v
-wire  CD1   metal1 b  s6 g9-0.085
-poly  CD2   s10+0.14 a v
-wire  CD2   poly   a  s10+0.14 g13
-poly  CLKB  g17    b  -0.085 v
-wire  CLKB  metal1 b  s12 g17-0.085
+# delay chain: CD1 to both heads of the split D2, CD2 under CLKB into the split D3
+poly  CD1   g9     a  -0.085 v
+poly  CD1   g9     d  -0.085 v
+wire  CD1   metal1 a  s6 g9-0.085
+wire  CD1   metal1 d  s6 g9-0.085
+poly  CD2   s12-0.37 a v
+poly  CD2   s12-0.37 h v
+wire  CD2   metal1 a  s10 s12-0.37
+wire  CD2   metal1 h  s10 s12-0.37
+wire  CD2   poly   a  s12-0.37 g13
+wire  CD2   poly   u  s12-0.37 g13
 
-# data input
-poly  D     g15    a  -0.085 v
-pin   D     s12+0.34 g15-0.085 a a
+# data input and CLKB over the spine
+poly  D     g15    a  -0.1 v
+wire  D     metal1 a  g15-0.3 g15+0.015
+pin   D     g15-0.3 g15+0.015 a a
+wire  CLKB  metal1 m  s12 g17+0.085
+jog   CLKB  metal1 g17+0.085 m a
+poly  CLKB  g17    a  +0.085 v
 
-# X1 pair, X1 on poly and X1B on Metal2 to the X2 stage
-poly  X1    g23    c  -0.085 v
-wire  X1    metal1 c  s20 g23-0.085
-wire  X1    poly   b  g23 g29
-poly  X1B   g21    a  +0.085 v
-wire  X1B   metal1 a  g21+0.085 s24
-via   X1B   s24    b  v
-wire  X1B   metal2 b  s24 g31-0.11
-jog   X1B   metal2 g31-0.11 a b
-poly  X1B   g31    a  -0.11 v
-via   X1B   g31    a  -0.11 v
-jog   X1B   metal1 g31-0.11 a b
+# X1 into the break, under X2 to XNM5 and XPM1, then around the X2 head to INV1 and on to INV2
+poly  X1    s22-0.37 t v
+wire  X1    metal1 t  s20 s22-0.37
+wire  X1    poly   t  s22-0.37 g25
+wire  X1    poly   a  g25 g27
+wire  X1    poly   t  g25 s30+0.08
+poly  X1    s30    t  +0.08 v
 
-# X2 and the output pull-up
-poly  X2    g31    c  -0.085 v
-wire  X2    metal1 c  s26 g31-0.085
+# X2 over XNM5 to a head inside the X1 loop, then in poly to XPM2
+wire  X2    metal1 m  s22 g25+0.4
+poly  X2    g25+0.4 m v
+wire  X2    poly   m  g25+0.4 g33
+
+# X1B into the break, under X1 into the split INV2, and on to XNM4
+poly  X1B   s30-0.37 a v
+poly  X1B   s30-0.37 k v
+wire  X1B   metal1 a  s28 s30-0.37
+wire  X1B   metal1 k  s28 s30-0.37
+wire  X1B   poly   a  s30-0.37 g33
+wire  X1B   poly   k  s30-0.37 g31
 
 # output pair and driver
-poly  QB    g35    a  -0.085 v
-wire  QB    metal1 a  s32 g35-0.085
-poly  QK    g33    b  +0.085 v
-wire  QK    metal1 b  g33+0.085 s36
-wire  QB    poly   b  g35 g39
-pin   Q     s38-0.02 s38 qlo qhi
+poly  QB    g37    a  -0.085 v
+wire  QB    metal1 a  s34 g37-0.085
+poly  QK    g35    m  +0.085 v
+wire  QK    metal1 m  g35+0.085 s38
+wire  QB    poly   m  g37 g41
+pin   Q     s40-0.13 s40 qlo qhi
 
 # inner nets for the benches
-label X1    s20    b
-label X1B   s24    a
-label X2    s26    b
-label QB    s32    b
+label X1    s20    m
+label X1B   s28    m
+label X2    s22    a
+label QB    s34    m
 label CLKB  s12    a
 """

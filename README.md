@@ -38,11 +38,13 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 
 | Cell | Function | Width | Status |
 |---|---|---|---|
-| ilseq_dfq_1 | D flip-flop, no reset | 23 sites (41.7312 um2), 29 transistors | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass in signoff; not yet routed in a block |
+| ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; not yet routed in a block |
 
-At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 388 ps rising and 393 ps falling, a setup of -123 ps for either D edge (D may arrive after the clock) and a hold of 213 ps for a rising D and 190 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 16 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty).
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 355 ps rising and 377 ps falling, a setup of -100 ps for a rising D and -101 ps for a falling D (D may arrive after the clock) and a hold of 197 ps for a rising D and 171 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty).
 
-Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20), ilseq_dfq_1 takes 0.85 times the area, 1.69 times the clock-to-Q, 0.78 times the least D-to-Q, 0.67 times the CLK capacitance, and 1.40 and 2.72 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy and hold miss the library's goals and are listed in signoff/pending until the cell is redrawn.
+The cell uses no Metal2, so every vertical Metal2 track over it stays free for the router. Its layout and the sizing that came with it are described in doc/design.md (section Layout) and doc/sizing_study.md.
+
+Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20, after the Metal1 redraw), ilseq_dfq_1 takes 0.89 times the area, 1.62 times the clock-to-Q, 0.74 times the least D-to-Q, 0.84 times the CLK capacitance, and 1.41 and 2.75 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy, hold and width miss the library's goals and are listed in signoff/pending.
 
 doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 

@@ -24,7 +24,37 @@ The cell keeps its state in two split dynamic nodes. X1 drives the output pull-d
 
 The schematic in cells/ilseq_dfq_1/ilseq_dfq_1.spice gives every width and length. The layout is drawn from its own description in cells/ilseq_dfq_1/layout.py, so that LVS compares two independent views.
 
-The window opens when CLKI rises and closes when CLKB falls, through XND1, XPD2 and XND3. XPD1, XND2 and XPD3 act only on the falling clock, where they raise CLKB again before the next precharge ends. The chain is sized so that the window is at least 1.2 times Tflip (CLK at 50% to X1B rising through VDD/2) at tt, ss, ff, sf and fs at schematic level. benches/sizing/run_sizing.py measures it.
+The window opens when CLKI rises and closes when CLKB falls, through XND1, XPD2 and XND3. XPD1, XND2 and XPD3 act only on the falling clock, where they raise CLKB again before the next precharge ends. The chain is sized so that the window is at least 1.2 times Tflip (CLK at 50% to X1B rising through VDD/2) at tt, ss, ff, sf and fs, with CLK at 0.0966 and 0.3 ns. benches/sizing/run_sizing.py measures it on the schematic or on an extracted netlist, and `signoff run signoff/central.toml` runs it on the extracted cell (the sizing rows of signoff/central.limits.toml). INV1 is skewed to a high switching threshold (XPI1 0.45 um against XNI1 0.30 um), so that X1B rises early in the fall of X1. The sf corner with a 0.3 ns clock and the hold margin at ff bind the sizes: the window cannot shorten without failing sf, and the output stage cannot speed up without eating the ff margin.
+
+## Layout
+
+The cell is drawn in Metal1 and poly only, as the kit's cells are, so that a router keeps every vertical Metal2 track over it. It is 24 sites (11.52 um) wide. Two kinds of column cross the middle of the row. A Metal1 strap that joins an nMOS and a pMOS drain blocks every Metal1 wire, and a gate shared by an nMOS and a pMOS blocks every poly wire. A net that must pass both kinds changes layer at a contact in a diffusion break and runs in poly under the straps. The gates that such a poly line passes are split (`DEV:NET!` in the description), and each half ends at its own head or at a poly line of its own net.
+
+| Net | Route |
+|---|---|
+| CLKI | Metal1 from the clock buffer into the first break, then one poly line (track s) under CD1, CD2, CLKB, X1 and X2 to XND1/XPD1, XNM0/XPM0 and XNM3 |
+| CD1 | Metal1 over XND1/XPD1 to both heads of the split D2 |
+| CD2 | contacts in the second break, then poly under CLKB into both halves of the split D3 |
+| CLKB | Metal1 over the spine to a head on XNM1 |
+| X1 | a contact in the break after XNM0/XPM0, poly under X2 to XNM5/XPM1, two poly stubs to the split INV1, and poly under X1B to INV2's drain |
+| X2 | Metal1 over XNM5/XPM1 to a contact inside the X1 stubs, then poly under X1B and X1 to XPM2 |
+| X1B | contacts in the break after INV1, poly under X1 into both halves of the split INV2 and on to XNM4 |
+
+The poly lines set limits on the widths, because a head or a line must stay 0.07 um from Activ and a contact 0.14 um.
+
+| Devices | Widest | Set by |
+|---|---|---|
+| XNC2, XND2, XNM1, XNM2, XNI1 | 0.64 um | a head on track a above the device or beside its drain |
+| XND3, XNI2, XNM4 | 0.72 um | a poly line on track a above the device |
+| XNM0 | as XNM1 | an uncontacted node between gates of unequal width takes 0.12 um more |
+| XPI1 | 0.45 um | the X1B contact in the break after INV1, below the drain of XPI1 |
+| XPD2 | 0.38 um | the CD1 head on track d |
+| XPD3 | 1.12 um | the upper CD2 line on track u |
+| XPM0, XPM1 | 0.86 um | the X1 contact in the break after XNM0/XPM0 |
+
+The CLKI line is 4.7 um of 0.13 um poly. At the 7 ohm per square of the kit's silicided poly (the rsil resistor of the kit's models) that is about 250 ohm, and with about 3 fF of gate on it the added delay is below 1 ps, so the capacitance-only extraction of `signoff extract` leaves out nothing that matters here. The X1 and X2 lines are about half as long.
+
+Note that the columns need 11.46 um, so 23 sites (11.04 um) would need one diffusion break fewer. Four of the five breaks hold the contacts where CLKI, CD2, X1 and X1B change from Metal1 to poly, and the fifth parts QK from Q. The sizing study of this redraw found INV1's pMOS at 0.70 to 1.00 um worth 15 to 25 ps of Tflip. Room for it needs 0.2 um more in the break after INV1, and the description has 0.06 um to spare.
 
 ## Rules for every cell
 
@@ -54,4 +84,4 @@ Minimum pulse widths and constraint searches judge storage on QB and QK at a lig
 
 The setup and hold searches start from a scan of offsets 0.1 ns apart. The first grid point scans 1.2 ns, and each later one scans 0.6 ns around the result of its neighbour (same clock slew, the next data slew, or the next clock slew). Three further offsets a step then go inside the bracket, on the secant when both ends have a push-out and at its quarters when one end failed to capture. A search stops after six steps, or once the bracket is 1 ps wide, and the Liberty takes its passing end. A search that never brackets the push-out is an error.
 
-Note that the leakage of a state with the clock low and a stored one is the state after X2 has drifted. With the clock stopped low, X2 floats and settles where the leakage of PM1 and NM3 balances, so PM2 fights the output keeper. The leakage decks of the characterisation put this state at 19.6 uW at typ_1p20V_25C (16.3 uA), 6.9 uW at slow_1p08V_125C and 0.23 uW at fast_1p32V_m40C, against 0.35 to 2.4 nW in the other states. The clocked cell does not reach that state, because X2 is refreshed on every rising edge, but a clock that is gated low for long does. The static X2-keeper variants remove this state.
+Note that the leakage of a state with the clock low and a stored one is the state after X2 has drifted. With the clock stopped low, X2 floats and settles where the leakage of PM1 and NM3 balances, so PM2 fights the output keeper. The leakage decks of the characterisation put this state at 9.06 uW at typ_1p20V_25C (7.6 uA), 1.69 uW at slow_1p08V_125C and 0.032 uW at fast_1p32V_m40C, against 0.37 to 0.43 nW in the other states at typ (the Liberty of the Metal1 redraw). The clocked cell does not reach that state, because X2 is refreshed on every rising edge, but a clock that is gated low for long does. The static X2-keeper variants remove this state.
