@@ -6,6 +6,7 @@ KIT_CELLS := sg13g2_dfrbpq_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -20,7 +21,7 @@ LIBERTY := $(CORNERS:%=build/lib/ilseq_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all library install template layout lef extract characterise liberty verilog views \
-	check test kit-gaps clean
+	block check test kit-gaps clean
 
 all: library
 
@@ -78,6 +79,17 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/ilseq_typ_1p20V_25C.lib cells/%/function.toml ilseq/verilog.py
 	$(PYTHON) -m ilseq verilog $* --liberty build/lib/typ_1p20V_25C/$*.lib --out $@
 
+# the routed central block, by the OpenROAD flow scripts in a folder of its own
+BLOCK_DIR := build/block/results/ihp-sg13g2/central_block/base
+BLOCK_ODB := $(BLOCK_DIR)/6_final.odb
+
+block: $(BLOCK_ODB)
+
+$(BLOCK_ODB): tests/cases/central_block.v $(wildcard flow/central_block/*) $(LIBERTY) $(GDS) $(CELLS:%=lef/%.lef)
+	rm -rf build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/central_block/config.mk \
+		WORK_HOME=$(CURDIR)/build/block FLOW_HOME=$(FLOW_HOME)
+
 # copy the built views over the committed ones
 views: library
 	cp -p build/layout/*.py layout/
@@ -88,10 +100,10 @@ views: library
 kit-gaps:
 	$(PYTHON) -m ilseq kit-gaps
 
-check: library
+check: library block
 	$(SIGNOFF) run signoff/central.toml
 
-test: library
+test: library block
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 ```
 make library    # install, check the template, draw, write LEF, extract, characterise, write Liberty and Verilog
-make test       # run the test suite (builds first if needed)
+make test       # route the central block and run the test suite (builds first if needed)
 ```
 
 The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it makes under `build/`. Characterisation runs the three corners side by side, each with one ngspice process a core (`JOBS=N` sets the count). `make views` copies the built layout scripts, LEF, Liberty and Verilog over the committed ones after a change.
@@ -30,6 +30,7 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 | Python 3.11 with klayout and numpy | drawing, LEF, measurements (`make library` installs the package) |
 | ngspice 45 with the kit's OSDI models | sizing and study benches |
 | Magic, Netgen and KLayout | used by `signoff` for extraction, LVS and DRC |
+| OpenROAD flow scripts (`$FLOW_HOME`, default /opt/orfs/flow) with OpenROAD, Yosys and OpenSTA | the routed central block (`make block`) and its checks |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/central.toml` judges the central cells: DRC and LVS in the kit's decks, extraction, LEF, abutment with kit cells, originality, the Liberty and Verilog models against fresh ngspice runs, the planted faults, and later the routed block. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints on every run.
@@ -38,13 +39,27 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 
 | Cell | Function | Width | Status |
 |---|---|---|---|
-| ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; not yet routed in a block |
+| ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; routed in the central block |
 
 At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 355 ps rising and 377 ps falling, a setup of -100 ps for a rising D and -101 ps for a falling D (D may arrive after the clock) and a hold of 197 ps for a rising D and 171 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty).
 
 The cell uses no Metal2, so every vertical Metal2 track over it stays free for the router. Its layout and the sizing that came with it are described in doc/design.md (section Layout) and doc/sizing_study.md.
 
 Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20, after the Metal1 redraw), ilseq_dfq_1 takes 0.89 times the area, 1.62 times the clock-to-Q, 0.74 times the least D-to-Q, 0.84 times the CLK capacitance, and 1.41 and 2.75 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy, hold and width miss the library's goals and are listed in signoff/pending.
+
+## Routed central block
+
+`make block` runs tests/cases/central_block.v, an 8-bit shift register and a 4-bit counter whose twelve flip-flops are ilseq_dfq_1 and whose logic is kit cells, through the OpenROAD flow scripts on the ihp-sg13g2 platform (flow/central_block/config.mk). The flow works in build/block, and `signoff run signoff/central.toml` checks the DRC and LVS of its 6_final.gds and 6_final.odb (the routed check). The ilseq views come in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS, ADDITIONAL_LEFS and ADDITIONAL_GDS, because the platform reads no ADDITIONAL_LIBS. tests/test_central_block.py fails the run when `make print-LIB_FILES` lacks the ilseq Liberty, when the routed netlist lacks a central cell or holds a cell of another library, or when OpenSTA finds an instance with no Liberty cell.
+
+| Figure (flow run of 2026-12-20) | Value |
+|---|---|
+| instances in the routed netlist | 49, of which 12 are ilseq_dfq_1 |
+| design area | 887 um2 at 11% utilisation (the platform's TopMetal straps need a core of about 80 um) |
+| hold buffers (sg13g2_dlygate4sd3_1) | 4, all on inputs |
+| worst setup slack, 1.0 ns clock | -0.09 ns at the slow corner, from the enable input through a hold buffer |
+| flow wall time | 92 s on 8 cores |
+
+Note that the flow's timing is reported but not signed off here. The long hold of ilseq_dfq_1 (about 0.3 ns at the slow corner) makes the flow put delay cells on inputs with 0.1 ns of minimum input delay, and one of them costs the setup slack above.
 
 doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
@@ -58,5 +73,6 @@ doc/design.md describes the circuit and the rules that every cell keeps. doc/kit
 | layout/, lef/, lib/, verilog/ | generated views, committed |
 | benches/ | schematic sizing benches and sign-off decks |
 | signoff/ | sign-off configuration and the pending list |
+| flow/ | OpenROAD flow scripts configurations of the routed blocks |
 | tests/ | pytest suite, with cases/ for inputs written here and faults/ for planted patches |
 | doc/ | circuit design, kit gaps, design review |
