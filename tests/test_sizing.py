@@ -428,7 +428,8 @@ def test_signoff_mode_needs_its_environment(monkeypatch, capsys):
 
 
 def corner_result(ratios, excursions, captures=0, **extra):
-    return dict({"ratios": ratios, "excursions": excursions, "capture_misses": captures}, **extra)
+    times = {"tov": 330e-12, "tvm": 180e-12, "tflip": 245e-12}
+    return dict({"ratios": ratios, "excursions": excursions, "capture_misses": captures}, **times, **extra)
 
 
 def test_figures_take_the_worst_corner_in_both_orders():
@@ -485,3 +486,15 @@ def test_window_and_flip_against_a_second_simulation(tmp_path):
           f" second run Tov {second['tov'] * 1e12:.1f} ps Tflip {second['tflip'] * 1e12:.1f} ps")
     assert values["tov"] == pytest.approx(second["tov"], rel=0.03)
     assert values["tflip"] == pytest.approx(second["tflip"], rel=0.03)
+
+
+def test_timing_model_relations_by_hand():
+    # relation (1): Thold1 - Tvm; relation (2): Thold0 - (Tov - Tvm)
+    result = {"tov": 330e-12, "tvm": 180e-12, "tflip": 245e-12, "hold_rise": 220e-12, "hold_fall": 240e-12}
+    values = run_sizing.timing_model(TT, result)
+    print(values)
+    assert values["tt_thold1_ps"] == pytest.approx(240.0)
+    assert values["tt_thold0_ps"] == pytest.approx(220.0)
+    assert values["tt_relation1_ps"] == pytest.approx(60.0)
+    assert values["tt_relation2_ps"] == pytest.approx(70.0)
+    assert "tt_thold1_ps" not in run_sizing.timing_model(TT, {"tov": 1e-10, "tvm": 1e-10, "tflip": 1e-10})

@@ -789,11 +789,26 @@ def figures(corners, outcomes):
     for corner, result in zip(corners, results):
         if corner[0] == HOLD_CORNER and "hold_margin" in result:
             values["ff_hold_margin_ps"] = result["hold_margin"] * 1e12
+        values.update(timing_model(corner, result))
         if corner[0] == "tt":
             values["tt_cq_rise_ps"] = result["tcq_rise"] * 1e12
             values["tt_cq_fall_ps"] = result["tcq_fall"] * 1e12
             if "hold_rise" in result:
                 values["tt_hold_ps"] = max(result["hold_rise"], result["hold_fall"]) * 1e12
+    return values
+
+
+def timing_model(corner, result):
+    """The DDFF paper's times at one corner (CLK 0.3 ns), and the slack of its two hold relations"""
+    name = corner[0]
+    values = {f"{name}_{key}_ps": result[key] * 1e12 for key in ("tov", "tvm", "tflip")}
+    if "hold_fall" in result:
+        # a stored one is upset by D falling, a stored zero by D rising
+        hold_one, hold_zero = result["hold_fall"], result["hold_rise"]
+        values[f"{name}_thold1_ps"] = hold_one * 1e12
+        values[f"{name}_thold0_ps"] = hold_zero * 1e12
+        values[f"{name}_relation1_ps"] = (hold_one - result["tvm"]) * 1e12
+        values[f"{name}_relation2_ps"] = (hold_zero - (result["tov"] - result["tvm"])) * 1e12
     return values
 
 
