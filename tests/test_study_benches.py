@@ -122,3 +122,72 @@ def test_sharing_dip_comes_from_the_preceding_one(tmp_path):
     print(f"X1 dip after a one {dip * 1e3:.0f} mV, with D low throughout {quiet_dip * 1e3:.0f} mV")
     assert dip > 0.05 * vdd
     assert quiet_dip < 0.3 * dip
+
+
+# power
+
+power = load("power")
+
+
+def power_values(q_ok=True, clock_on=-1e-12, kit_clock_on=-1.2e-12):
+    # integrated supply currents (negative: the source delivers) and Q levels
+    values = {}
+    for tag, clock in (("ilseq", clock_on), ("kit", kit_clock_on)):
+        for activity, pattern in power.ACTIVITIES.items():
+            on, off = f"{tag}_{activity}_on", f"{tag}_{activity}_off"
+            values[f"{on}_c"], values[f"{off}_c"] = clock, -0.5e-12
+            values[f"{on}_d"], values[f"{off}_d"] = -0.3e-12, -0.2e-12
+            values[f"{on}_f"] = -2e-12
+            values[f"{on}_q"] = int(pattern[-1]) * 1.2 if q_ok else 0.6
+    return values
+
+
+def test_power_activities_have_8_and_16_transitions():
+    assert power.transitions(power.ACTIVITIES[25]) == 8
+    assert power.transitions(power.ACTIVITIES[50]) == 16
+    assert all(len(pattern) == power.CYCLES for pattern in power.ACTIVITIES.values())
+
+
+def test_power_driving_power_by_hand():
+    # (1.0 - 0.5) pC over 32 ns at 1.2 V is 18.75 uW; the kit's (1.2 - 0.5) pC is 26.25 uW
+    result = power.figures(power_values(), 1.2)
+    assert result["ilseq_clock_25_uw"] == pytest.approx(18.75)
+    assert result["kit_clock_25_uw"] == pytest.approx(26.25)
+    assert result["clock_ratio"] == pytest.approx(18.75 / 26.25)
+
+
+def test_power_ratio_takes_the_larger_activity_in_both_orders():
+    values = power_values()
+    values["ilseq_50_on_c"] = -1.1e-12
+    forward = power.figures(values, 1.2)["clock_ratio"]
+    power.ACTIVITIES = dict(reversed(list(power.ACTIVITIES.items())))
+    try:
+        backward = power.figures(values, 1.2)["clock_ratio"]
+    finally:
+        power.ACTIVITIES = dict(reversed(list(power.ACTIVITIES.items())))
+    assert forward == backward == pytest.approx((1.1 - 0.5) / (1.2 - 0.5))
+
+
+def test_power_wrong_q_or_no_driving_power_fails():
+    with pytest.raises(power.BenchError, match="Q is"):
+        power.figures(power_values(q_ok=False), 1.2)
+    with pytest.raises(power.BenchError, match="clock-driving power"):
+        power.figures(power_values(clock_on=-0.5e-12), 1.2)
+
+
+def test_power_clock_driving_power_against_c_v2_f(tmp_path):
+    # second check: the clock-driving power against the Liberty CLK capacitance times VDD^2 f
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n.lib {power.kit_compare.os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/"
+                      f"ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "typ_1p20V_25C",
+                   "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+                   "PDK_ROOT": power.kit_compare.os.environ["PDK_ROOT"]}
+    result = power.run(environment, kit_netlist=ROOT / "build" / "extracted" / "sg13g2_dfrbpq_1.spice")
+    liberty = (ROOT / "build" / "lib" / "typ_1p20V_25C" / "ilseq_dfq_1.lib").read_text()
+    clk = liberty[liberty.index("pin (CLK)"):]
+    capacitance = float(clk[clk.index("capacitance :") + 13:].split(";")[0]) * 1e-12
+    expected = capacitance * 1.2 ** 2 * 1e9 * 1e6
+    print(f"clock-driving power {result['ilseq_clock_25_uw']:.3f} uW, C V2 f {expected:.3f} uW")
+    assert result["ilseq_clock_25_uw"] == pytest.approx(expected, rel=0.25)
