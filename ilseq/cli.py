@@ -13,6 +13,7 @@ COMMANDS = [
     ("verilog", "ilseq.verilog", "write verilog/CELL.v from the typical Liberty"),
     ("characterise", "ilseq.characterise", "measure the extracted cell at one corner"),
     ("liberty", "ilseq.liberty", "write Liberty from the kept measurements"),
+    ("datasheet", "ilseq.datasheet", "write doc/datasheets/CELL.md from the last sign-off run"),
 ]
 
 

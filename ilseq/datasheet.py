@@ -1,0 +1,280 @@
+"""Datasheet writer"""
+
+import csv
+import datetime
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ilseq import ROOT
+from ilseq.characterise import spiceinit
+from ilseq.files import read_toml
+from ilseq.liberty import cell_area
+
+VALUES = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
+OUT = ROOT / "doc" / "datasheets"
+TYP = "typ_1p20V_25C"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# capture waveforms: a one at the first edge, a zero at the second (ns)
+WAVE_NODES = ["clk", "xdut.clki", "xdut.clkb", "xdut.x1", "xdut.x1b", "xdut.x2", "xdut.qb", "q"]
+WAVE_LABELS = ["CLK", "CLKI", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
+WAVE_EDGES = (1.0, 3.0)
+WAVE_STOP = 4.5
+WAVE_STEP = 0.005
+
+
+class DatasheetError(ValueError):
+    """A datasheet input that is missing or cannot be read."""
+
+
+# figures of the last sign-off run
+
+def read_values(path=VALUES):
+    """Figures of spec/values.csv by (figure, corner)"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found: run `signoff run signoff/central.toml` first")
+    values = {}
+    with path.open(newline="") as handle:
+        for number, row in enumerate(csv.reader(handle), 1):
+            if not row or row[0] == "row":
+                continue
+            if len(row) < 3:
+                raise DatasheetError(f"{path}:{number}: cannot read {row!r}")
+            try:
+                values[(row[0], row[1])] = float(row[2])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {row[2]!r} is not a number") from None
+    if not values:
+        raise DatasheetError(f"{path}: no figures")
+    return values
+
+
+def bench_figures(folder):
+    """Every 'name = number' line of the bench logs under a sign-off run folder"""
+    figures = {}
+    for log in sorted(Path(folder).glob("*/*/command.log")):
+        bench = log.parent.parent.name
+        for line in log.read_text().splitlines():
+            match = re.match(r"^(\w+) = (\S+)$", line)
+            if match:
+                figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
+    if not figures:
+        raise DatasheetError(f"{folder}: no bench figures")
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise DatasheetError(f"figure {name} is missing from the sign-off run")
+    return figures[name]
+
+
+# plots
+
+def capture_deck(netlist, cell):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise DatasheetError("PDK_ROOT is not set")
+    first, second = WAVE_EDGES
+    clock = " ".join(f"{t:.3f}n {v}" for t, v in [
+        (0, 0), (first - 0.05, 0), (first + 0.05, 1.2), (first + 0.95, 1.2), (first + 1.05, 0),
+        (second - 0.05, 0), (second + 0.05, 1.2), (second + 0.95, 1.2), (second + 1.05, 0)])
+    data = f"0 1.2 {first + 0.9:.3f}n 1.2 {first + 0.95:.3f}n 0"
+    lines = [f"{cell} capture of a one and a zero, tt",
+             f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+             ".temp 25", f".include {Path(netlist).resolve()}",
+             "vdd vdd 0 1.2", f"vclk clk 0 PWL({clock})", f"vd d 0 PWL({data})",
+             f"xdut q clk d vdd 0 {cell}", "cq q 0 23.4f",
+             f".tran 1p {WAVE_STOP}n",
+             ".control", "run",
+             f"wrdata waves.txt {' '.join(f'v({node})' for node in WAVE_NODES)}",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_capture(netlist, cell, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(capture_deck(netlist, cell))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "waves.txt").is_file():
+        raise DatasheetError(f"{folder}: the capture run failed")
+    return read_waves(folder / "waves.txt")
+
+
+def read_waves(path):
+    """Time and one column a node from ngspice's wrdata (time, value pairs)"""
+    times, columns = [], [[] for _ in WAVE_NODES]
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 * len(WAVE_NODES):
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        times.append(float(words[0]))
+        for k in range(len(WAVE_NODES)):
+            columns[k].append(float(words[2 * k + 1]))
+    if not times:
+        raise DatasheetError(f"{path}: no samples")
+    return times, columns
+
+
+def waves_svg(times, columns, title, source="ilseq datasheet"):
+    """A stacked plot of each node against time, one lane a node"""
+    width, lane, left, top = 760, 46, 60, 30
+    height = top + lane * len(columns) + 40
+    stop = times[-1]
+    parts = [f"<!-- generated by `{source}` -->",
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}"'
+             f' font-family="sans-serif" font-size="12">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<text x="{left}" y="18">{title}</text>']
+    span = width - left - 20
+    for k, (label, values) in enumerate(zip(WAVE_LABELS, columns)):
+        base = top + lane * (k + 1) - 8
+        points = []
+        step = max(1, len(times) // 600)
+        for t, v in zip(times[::step], values[::step]):
+            x = left + t / stop * span
+            y = base - max(0.0, min(1.3, v)) / 1.3 * (lane - 12)
+            points.append(f"{x:.1f},{y:.1f}")
+        parts += [f'<text x="8" y="{base - 10}">{label}</text>',
+                  f'<line x1="{left}" y1="{base}" x2="{left + span}" y2="{base}" stroke="#ccc"/>',
+                  f'<polyline fill="none" stroke="#1f4e9c" stroke-width="1.2" points="{" ".join(points)}"/>']
+    axis = top + lane * len(columns) + 10
+    for ns in range(int(stop * 1e9 + 1e-6) + 1):
+        x = left + ns * 1e-9 / stop * span
+        parts.append(f'<text x="{x - 8:.1f}" y="{axis + 14}">{ns} ns</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def layout_png(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(str(png), int(box.width() * 80), int(box.height() * 80))
+
+
+# page
+
+def page(cell, values, figures, run="the last sign-off run"):
+    pins = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")["pins"]
+    area = cell_area(cell)
+
+    def v(name, corner=TYP):
+        if (name, corner) not in values:
+            raise DatasheetError(f"row {name} at {corner} is missing from the sign-off run")
+        return values[(name, corner)]
+
+    lines = [f"<!-- generated by `ilseq datasheet {cell}` from the last `signoff run signoff/central.toml` -->",
+             f"# {cell}", "",
+             f"{cell} is a D flip-flop with no reset, a dual dynamic node hybrid flip-flop (DDFF) of the kit's "
+             f"3.78 um row. It stores D at the rising edge of CLK. Every figure on this page comes from "
+             f"{run} (`signoff run signoff/central.toml`), from the bench named in its section, on the netlist "
+             f"that `signoff extract` takes from the layout.", "",
+             "| Pin | Direction |", "|---|---|"]
+    lines += [f"| {pin} | {direction} |" for pin, direction in pins.items()]
+    lines += ["", f"Area: {area:.4f} um2 ({area / 1.8144:.0f} sites). Function: Q = D at the rising edge of CLK.", "",
+              "## Timing model", "",
+              "From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.3 ns, 5 fF on Q. "
+              "Thold1 is the hold of a stored one against D falling, Thold0 of a stored zero against D rising, "
+              "each where the clock-to-Q is pushed out by 10%. The DDFF paper's relations are (1) Thold1 >= Tvm "
+              "and (2) Thold0 >= Tov - Tvm. The last two columns give Thold1 - Tvm and Thold0 - (Tov - Tvm).", "",
+              "| Corner | Tov (ps) | Tvm (ps) | Tflip (ps) | Tov/Tflip | Thold1 (ps) | Thold0 (ps) | (1) slack (ps) | (2) slack (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        tov = need(figures, f"sizing.{corner}_tov_ps")
+        tflip = need(figures, f"sizing.{corner}_tflip_ps")
+        lines.append(f"| {corner} | {tov:.0f} | {need(figures, f'sizing.{corner}_tvm_ps'):.0f} | {tflip:.0f} | "
+                     f"{tov / tflip:.3f} | {need(figures, f'sizing.{corner}_thold1_ps'):.0f} | "
+                     f"{need(figures, f'sizing.{corner}_thold0_ps'):.0f} | "
+                     f"{need(figures, f'sizing.{corner}_relation1_ps'):.0f} | "
+                     f"{need(figures, f'sizing.{corner}_relation2_ps'):.0f} |")
+    retention = v("retention")
+    lines += ["", f"The least Tov/Tflip is {v('sizing_ratio_index_slew'):.3f} at CLK 0.0966 ns and "
+              f"{v('sizing_ratio_max_slew'):.3f} at 0.3 ns, and the hold of D at ff lies "
+              f"{v('sizing_ff_hold_margin'):.1f} ps inside the least clock-to-Q there.", "",
+              "## Clock limits", "",
+              f"With the clock stopped low after a one was stored, Q holds for {retention:.2f} us at the worst "
+              f"process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically "
+              f"while the clock is high, so the longest clock-low time sets the lowest clock rate: "
+              f"{1 / (2 * retention * 1e-6) / 1e3:.0f} kHz at a 50% duty cycle. "
+              f"CLK accepts at most 0.3 ns of slew.", "",
+              "## Charge sharing", "",
+              f"At ss, 1.08 V and 125 C, with D high through the preceding low phase, X1 falls to "
+              f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V during the rising clock, "
+              f"{v('charge_sharing'):.3f} VDD above INV1's threshold of {need(figures, 'charge_sharing.vm_v'):.3f} V "
+              f"(charge_sharing bench).", "",
+              "## Power beside sg13g2_dfrbpq_1", "",
+              "The DDFF paper's bench at typ: an inverter drives CLK and one drives D, 1 GHz, 50 fF on Q. "
+              "The driving power is the difference in each inverter's power with and without the flip-flop "
+              "(power bench).", "",
+              "| Data activity | ilseq clock (uW) | kit clock (uW) | ilseq data (uW) | kit data (uW) | ilseq cell (uW) | kit cell (uW) |",
+              "|---|---|---|---|---|---|---|"]
+    for activity in (25, 50):
+        lines.append(f"| {activity}% | " + " | ".join(
+            f"{need(figures, f'power.{name}_{activity}_uw'):.2f}" for name in
+            ("ilseq_clock", "kit_clock", "ilseq_data", "kit_data", "ilseq_cell", "kit_cell")) + " |")
+    lines += ["", "## Beside sg13g2_dfrbpq_1 at the kit's index point", "",
+              "kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted and run in one deck.", "",
+              "| Figure | ilseq_dfq_1 | sg13g2_dfrbpq_1 | Ratio |", "|---|---|---|---|",
+              f"| clock-to-Q rise / fall | {need(figures, 'kit_compare.ilseq_cq_rise_ps'):.0f} / "
+              f"{need(figures, 'kit_compare.ilseq_cq_fall_ps'):.0f} ps | {need(figures, 'kit_compare.kit_cq_rise_ps'):.0f} / "
+              f"{need(figures, 'kit_compare.kit_cq_fall_ps'):.0f} ps | {v('kit_compare_cq'):.2f} |",
+              f"| least D-to-Q rise / fall | {need(figures, 'kit_compare.ilseq_dq_rise_ps'):.0f} / "
+              f"{need(figures, 'kit_compare.ilseq_dq_fall_ps'):.0f} ps | {need(figures, 'kit_compare.kit_dq_rise_ps'):.0f} / "
+              f"{need(figures, 'kit_compare.kit_dq_fall_ps'):.0f} ps | {v('kit_compare_dq'):.2f} |",
+              f"| CLK capacitance | {need(figures, 'kit_compare.ilseq_clk_cap_ff'):.2f} fF | "
+              f"{need(figures, 'kit_compare.kit_clk_cap_ff'):.2f} fF | {v('kit_compare_clk_cap'):.2f} |",
+              f"| energy per 1 GHz cycle, D low | {need(figures, 'kit_compare.ilseq_energy_low_fj'):.1f} fJ | "
+              f"{need(figures, 'kit_compare.kit_energy_low_fj'):.1f} fJ | {v('kit_compare_energy_low'):.2f} |",
+              f"| energy per 1 GHz cycle, D high | {need(figures, 'kit_compare.ilseq_energy_high_fj'):.1f} fJ | "
+              f"{need(figures, 'kit_compare.kit_energy_high_fj'):.1f} fJ | {v('kit_compare_energy_high'):.2f} |",
+              f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |",
+              "", "## Plots", "",
+              f"![Capture of a one and then a zero at tt, 23.4 fF on Q]({cell}_capture.svg)", "",
+              "The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, CLK slew 0.1 ns, 23.4 fF on Q). "
+              "X1 falls inside the window between CLKI rising and CLKB falling, and X1B flips and pulls QB low. "
+              "With D low, X1 stays high and X2 is pulled low, so PM2 raises QB.", "",
+              f"![Layout of {cell}]({cell}_layout.png)", ""]
+    return "\n".join(lines) + "\n"
+
+
+def write(cell, values_path=VALUES, out=OUT, run_folder=None):
+    values = read_values(values_path)
+    figures = bench_figures(Path(values_path).parent)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    day = datetime.date.fromtimestamp(Path(values_path).stat().st_mtime).isoformat()
+    text = page(cell, values, figures, f"the sign-off run of {day}")
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise DatasheetError(f"{netlist} not found")
+    times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell)
+    (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, f"{cell}: capture of a one and a zero at tt",
+                                                       f"ilseq datasheet {cell}"))
+    layout_png(ROOT / "build" / "gds" / f"{cell}.gds", out / f"{cell}_layout.png")
+    (out / f"{cell}.md").write_text(text)
+    return out / f"{cell}.md"
+
+
+def add_arguments(parser):
+    parser.add_argument("cell")
+    parser.add_argument("--values", type=Path, default=VALUES)
+    parser.add_argument("--out", type=Path, default=OUT)
+
+
+def main(args):
+    path = write(args.cell, args.values, args.out)
+    print(f"ilseq datasheet: wrote {path}")
+    return 0

@@ -1,0 +1,56 @@
+"""Datasheet writer tests"""
+
+import pytest
+
+from ilseq import datasheet
+
+
+def test_values_are_read_by_figure_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nretention,typ_1p20V_25C,4.39,us,layout\n"
+                    "retention,slow_1p08V_125C,4.39,us,layout\n")
+    values = datasheet.read_values(path)
+    assert values[("retention", "typ_1p20V_25C")] == 4.39
+
+
+@pytest.mark.parametrize("text, message", [
+    ("retention,typ_1p20V_25C,four,us\n", "not a number"),
+    ("retention\n", "cannot read"),
+    ("", "no figures"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_bench_figures_come_from_every_log(tmp_path):
+    for bench, line in (("power", "clock_ratio = 0.845"), ("retention", "retention_worst_us = 4.39")):
+        folder = tmp_path / bench / "typ_1p20V_25C"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"power: a note\n{line}\n")
+    figures = datasheet.bench_figures(tmp_path)
+    assert figures == {"power.clock_ratio": 0.845, "retention.retention_worst_us": 4.39}
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.need(figures, "power.kit_clock_25_uw")
+    with pytest.raises(datasheet.DatasheetError, match="no bench figures"):
+        datasheet.bench_figures(tmp_path / "power" / "typ_1p20V_25C")
+
+
+def test_waves_are_read_and_drawn(tmp_path):
+    count = len(datasheet.WAVE_NODES)
+    path = tmp_path / "waves.txt"
+    path.write_text("".join(" ".join(f"{t * 1e-9:.3e} {v}" for v in [0.6] * count) + "\n"
+                            for t in range(5)))
+    times, columns = datasheet.read_waves(path)
+    svg = datasheet.waves_svg(times, columns, "test")
+    assert svg.count("<polyline") == count and "4 ns" in svg
+    path.write_text("0 1 2\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.read_waves(path)
