@@ -61,7 +61,7 @@ Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (be
 
 Note that the flow's timing is reported but not signed off here. The long hold of ilseq_dfq_1 (about 0.3 ns at the slow corner) makes the flow put delay cells on inputs with 0.1 ns of minimum input delay, and one of them costs the setup slack above.
 
-doc/datasheets/ilseq_dfq_1.md is the cell's datasheet, written by `python3 -m ilseq datasheet ilseq_dfq_1` from the last `signoff run signoff/central.toml`. doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
+doc/user_guide.md tells you how to add the library to a flow and which limits to keep. doc/datasheets/ilseq_dfq_1.md is the cell's datasheet, written by `python3 -m ilseq datasheet ilseq_dfq_1` from the last `signoff run signoff/central.toml`. doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
 ## Repository
 

@@ -1,0 +1,42 @@
+# Using ilseq in a block
+
+ilseq cells sit in the rows of sg13g2_stdcell and abut its cells. You add them to an OpenROAD flow scripts run on the ihp-sg13g2 platform, and Yosys and OpenROAD then place, route and time them like the kit's own cells.
+
+## Adding the library to a flow
+
+The ihp-sg13g2 platform builds its Liberty lists from the kit's files and three additional lists, and it reads no ADDITIONAL_LIBS. Give the ilseq views in your design's config.mk:
+
+```
+export ADDITIONAL_TYP_LIBS  = $(ILSEQ)/build/lib/ilseq_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(ILSEQ)/build/lib/ilseq_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(ILSEQ)/build/lib/ilseq_fast_1p32V_m40C.lib
+export ADDITIONAL_LEFS      = $(ILSEQ)/lef/ilseq_dfq_1.lef
+export ADDITIONAL_GDS       = $(ILSEQ)/build/gds/ilseq_dfq_1.gds
+```
+
+`make print-LIB_FILES` must then name the ilseq Liberty. flow/central_block/config.mk is a complete example, with the track grid (MAKE_TRACKS at 0.48 um across and 0.42 um up), the global routing adjustment, the clock tree settings for the kit's fanout limit of 8 and the fill cells that the platform needs. Instantiate ilseq_dfq_1 by name (CLK, D, Q) as tests/cases/central_block.v does. The register-mapping cells (enable and scan) are not drawn yet.
+
+## Limits
+
+| Limit | Value | Why |
+|---|---|---|
+| CLK slew | at most 0.3 ns | the window between CLKI and CLKB must stay 1.2 times Tflip at every study corner, which the sizing rows check at 0.3 ns |
+| clock-low time | less than 4 us | with the clock stopped low, a stored one is lost after 4.4 us at fs, 1.32 V and 125 C (retention bench) |
+| lowest clock rate | about 114 kHz at a 50% duty cycle | the clock-low limit above; the cell is static while the clock is high |
+| load on Q | at most 0.3 pF | the Liberty's max_capacitance, where the output keeper still holds a captured level |
+
+Note that a clock gated low for long leaves a stored one drawing about 7.6 uA at typ, because X2 floats and drifts until PM2 fights the output keeper. Gate the clock high, or keep gated periods short.
+
+## Hold time
+
+The hold of D is about 200 ps at typ and 0.3 ns at the slow corner (lib/CORNER/ilseq_dfq_1.lib). A register fed straight from an input port or from a short path needs hold buffers, and the flow inserts them. In the routed central block, with 0.1 ns of minimum input delay, the flow put four sg13g2_dlygate4sd3_1 on the inputs, and one of them cost 0.09 ns of setup slack at the slow corner with a 1.0 ns clock. Count these buffers in the area when you compare a block with ilseq against the kit alone.
+
+## Views
+
+| View | Where |
+|---|---|
+| Liberty, one file a corner | build/lib/ilseq_CORNER.lib (built), lib/CORNER/CELL.lib (committed, one cell) |
+| LEF | lef/CELL.lef |
+| GDS | build/gds/CELL.gds, drawn from layout/CELL.py |
+| Verilog model | verilog/CELL.v |
+| datasheet | doc/datasheets/CELL.md |
