@@ -191,3 +191,56 @@ def test_power_clock_driving_power_against_c_v2_f(tmp_path):
     expected = capacitance * 1.2 ** 2 * 1e9 * 1e6
     print(f"clock-driving power {result['ilseq_clock_25_uw']:.3f} uW, C V2 f {expected:.3f} uW")
     assert result["ilseq_clock_25_uw"] == pytest.approx(expected, rel=0.25)
+
+
+# capture at the Liberty offsets
+
+capture = load("capture")
+LIBERTY = ROOT / "build" / "lib" / "ilseq_typ_1p20V_25C.lib"
+
+
+def test_capture_offsets_take_the_latest_of_the_liberties_in_both_orders():
+    slow = ROOT / "build" / "lib" / "ilseq_slow_1p08V_125C.lib"
+    forward = capture.offsets([LIBERTY, slow])
+    backward = capture.offsets([slow, LIBERTY])
+    typ = capture.offsets([LIBERTY])
+    print(forward)
+    assert forward == backward
+    assert all(forward[key] >= typ[key] for key in typ)
+    assert forward[("hold", "rise")] > typ[("hold", "rise")]
+
+
+def test_capture_cases_by_hand():
+    worst = {("setup", "rise"): -0.1, ("setup", "fall"): -0.12, ("hold", "rise"): 0.3, ("hold", "fall"): 0.35}
+    cases = dict((name, (start, offset, expected)) for name, start, offset, expected in capture.cases(worst))
+    # a negative setup lets the new level arrive after the edge; a hold keeps the old level
+    assert cases["setup_rise"] == (1, pytest.approx(0.1), 1)
+    assert cases["setup_fall"] == (0, pytest.approx(0.12), 0)
+    assert cases["hold_rise"] == (0, 0.3, 0)
+    assert cases["hold_fall"] == (1, 0.35, 1)
+
+
+def test_capture_level_just_past_the_limits_fails():
+    worst = {("setup", "rise"): -0.1, ("setup", "fall"): -0.1, ("hold", "rise"): 0.3, ("hold", "fall"): 0.3}
+    expected = [e for _, _, _, e in capture.cases(worst)]
+    values = {f"q{k}": (0.9 if e else 0.1) * 1.2 for k, e in enumerate(expected)}
+    assert capture.judge(values, worst, 1.2) == []
+    values = {f"q{k}": (0.899 if e else 0.101) * 1.2 for k, e in enumerate(expected)}
+    assert capture.judge(values, worst, 1.2) == [name for name, _, _, _ in capture.cases(worst)]
+
+
+def test_capture_missing_liberty_fails(tmp_path):
+    with pytest.raises(BenchError, match="not found"):
+        capture.offsets([tmp_path / "none.lib"])
+
+
+def test_capture_fails_with_d_far_past_the_offsets(tmp_path):
+    # second simulation: D arriving 0.5 ns after the edge, or leaving before it, must be missed
+    late = {("setup", "rise"): -0.5, ("setup", "fall"): -0.5, ("hold", "rise"): -0.3, ("hold", "fall"): -0.3}
+    text = capture.run_sizing.read_netlist(NETLIST)
+    corner = ("tt_1.2V_25C", "tt", 1.2, 25, False)
+    names = [f"q{k}" for k in range(4)]
+    values = capture.run_sizing.run_deck(tmp_path / "late", capture.deck(text, corner, late), names, "ngspice")
+    failed = capture.judge(values, late, 1.2)
+    print("cases missed with D far past the offsets:", failed)
+    assert failed == [name for name, _, _, _ in capture.cases(late)]
