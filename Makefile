@@ -6,7 +6,6 @@ KIT_CELLS := sg13g2_dfrbpq_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -86,6 +85,7 @@ BLOCK_ODB := $(BLOCK_DIR)/6_final.odb
 block: $(BLOCK_ODB)
 
 $(BLOCK_ODB): tests/cases/central_block.v $(wildcard flow/central_block/*) $(LIBERTY) $(GDS) $(CELLS:%=lef/%.lef)
+	@test -n "$(FLOW_HOME)" || { echo 'FLOW_HOME is not set: the OpenROAD flow scripts are needed'; exit 1; }
 	rm -rf build/block
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/central_block/config.mk \
 		WORK_HOME=$(CURDIR)/build/block FLOW_HOME=$(FLOW_HOME)

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from ilseq import ROOT
 
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = ROOT / "flow" / "central_block" / "config.mk"
 WORK = ROOT / "build" / "block"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "central_block" / "base"
@@ -24,12 +23,21 @@ class BlockError(ValueError):
 
 # Liberty files of the flow
 
-def lib_files(config=CONFIG, flow_home=FLOW_HOME, work=WORK):
+def flow_home():
+    """The OpenROAD flow scripts' flow folder, from the environment"""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise BlockError(f"FLOW_HOME ({home or 'not set'}) is not the OpenROAD flow scripts' flow folder")
+    return Path(home)
+
+
+def lib_files(config=CONFIG, flow=None, work=WORK):
     """LIB_FILES as the flow's own `make print-LIB_FILES` gives them"""
+    flow = flow or flow_home()
     config = Path(config)
     if not config.is_file():
         raise BlockError(f"flow configuration {config} not found")
-    command = ["make", "-s", "-C", str(flow_home), f"DESIGN_CONFIG={config.resolve()}",
+    command = ["make", "-s", "-C", str(flow), f"DESIGN_CONFIG={config.resolve()}",
                f"WORK_HOME={Path(work).resolve()}", "print-LIB_FILES"]
     try:
         result = subprocess.run(command, capture_output=True, text=True)

@@ -11,7 +11,7 @@ from ilseq import ROOT, block
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = block.RESULTS / "6_final.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
-KIT_TYP = block.FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_TYP = Path("platforms") / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def central_cells():
@@ -49,6 +49,15 @@ def test_garbled_print_output_fails():
         block.parse_lib_files("make: Nothing to be done\n")
     with pytest.raises(block.BlockError, match="LIB_FILES is empty"):
         block.parse_lib_files("LIB_FILES: \n")
+
+
+def test_flow_home_must_be_the_flow_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(block.BlockError, match="not the OpenROAD flow scripts"):
+        block.flow_home()
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(block.BlockError, match="not set"):
+        block.lib_files()
 
 
 def test_missing_config_fails(tmp_path):
@@ -91,7 +100,7 @@ def test_every_instance_has_a_liberty_cell(tmp_path):
 
 
 def test_kit_liberty_alone_leaves_the_ilseq_instances_unlinked(tmp_path):
-    missing = block.unlinked(NETLIST, [KIT_TYP], "central_block", tmp_path)
+    missing = block.unlinked(NETLIST, [block.flow_home() / KIT_TYP], "central_block", tmp_path)
     counts = block.instantiated(NETLIST)
     print(f"{len(missing)} instances without a Liberty cell")
     assert len(missing) == sum(n for cell, n in counts.items() if cell.startswith("ilseq_"))

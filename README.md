@@ -30,7 +30,7 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 | Python 3.11 with klayout and numpy | drawing, LEF, measurements (`make library` installs the package) |
 | ngspice 45 with the kit's OSDI models | sizing and study benches |
 | Magic, Netgen and KLayout | used by `signoff` for extraction, LVS and DRC |
-| OpenROAD flow scripts (`$FLOW_HOME`, default /opt/orfs/flow) with OpenROAD, Yosys and OpenSTA | the routed central block (`make block`) and its checks |
+| OpenROAD flow scripts (`$FLOW_HOME`) with OpenROAD, Yosys and OpenSTA | the routed central block (`make block`) and its checks |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/central.toml` judges the central cells: DRC and LVS in the kit's decks, extraction, LEF, abutment with kit cells, originality, the Liberty and Verilog models against fresh ngspice runs, the planted faults, and later the routed block. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints on every run.
