@@ -100,6 +100,30 @@ def deck(netlist_text, corner, worst):
     return "\n".join(lines) + "\n"
 
 
+# a 1 GHz clock, high 0.5 ns, storing ones and zeros in turn
+GHZ_PATTERN = [1, 0, 1, 0, 0, 1, 1, 0]
+GHZ_FIRST = 1.0
+
+
+def ghz_deck(netlist_text, corner):
+    vdd = corner[2]
+    edges = [GHZ_FIRST + k for k in range(len(GHZ_PATTERN))]
+    stop = edges[-1] + 1.0
+    lines = run_sizing.deck_start(corner, netlist_text, "1 GHz capture", edges, 0.5, CLOCK_SLEW, stop)
+    changes = [edge - 0.5 for edge in edges]
+    lines += [f"vd d 0 PWL({run_sizing.data_pwl(vdd, GHZ_PATTERN, changes)})",
+              f"xdut q clk d vdd 0 {CELL}", "cq q 0 5f"]
+    lines += [f".meas tran g{k} find v(q) at={edge + 0.995}n" for k, edge in enumerate(edges)]
+    lines += [f".tran 2p {stop}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def judge_ghz(values, vdd):
+    """Cycles after which Q is not the level just stored"""
+    return [k for k, level in enumerate(GHZ_PATTERN)
+            if not run_sizing.level_ok(level, values[f"g{k}"] / vdd)]
+
+
 def judge(values, worst, vdd):
     """Names of the cases whose Q is not the level D held at the edge"""
     failed = []
@@ -110,8 +134,10 @@ def judge(values, worst, vdd):
 
 
 def corners():
+    """The study corners, and tt at 1.2 V and 25 C, where the typical Liberty was taken"""
     return [(f"{process}_{vdd:g}V_{temp}C", process, vdd, temp, False)
-            for process in PROCESSES for vdd in SUPPLIES for temp in TEMPERATURES]
+            for process in PROCESSES for vdd in SUPPLIES for temp in TEMPERATURES] \
+        + [("tt_1.2V_25C", "tt", 1.2, 25, False)]
 
 
 def run(netlist, build, ngspice="ngspice", liberties=LIBERTIES, chosen=None):
@@ -122,7 +148,9 @@ def run(netlist, build, ngspice="ngspice", liberties=LIBERTIES, chosen=None):
     def one(corner):
         names = [f"q{k}" for k in range(len(cases(worst)))]
         values = run_sizing.run_deck(Path(build) / corner[0], deck(text, corner, worst), names, ngspice)
-        return corner[0], judge(values, worst, corner[2])
+        ghz = run_sizing.run_deck(Path(build) / corner[0] / "ghz", ghz_deck(text, corner),
+                                  [f"g{k}" for k in range(len(GHZ_PATTERN))], ngspice)
+        return corner[0], (judge(values, worst, corner[2]), judge_ghz(ghz, corner[2]))
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         return worst, dict(pool.map(one, chosen))
@@ -142,12 +170,15 @@ def main(argv=None):
         return 1
     print("capture: offsets (ns) " + ", ".join(f"{kind} {edge} {value:+.3f}" for (kind, edge), value
                                                in sorted(worst.items())))
-    failures = 0
-    for name, failed in results.items():
-        print(f"capture at {name}: " + (", ".join(failed) + " wrong" if failed else "every case right"))
+    failures = ghz_failures = 0
+    for name, (failed, cycles) in results.items():
+        print(f"capture at {name}: " + (", ".join(failed) + " wrong" if failed else "every case right")
+              + "; at 1 GHz " + (f"Q wrong after cycles {cycles}" if cycles else "every cycle right"))
         failures += len(failed)
+        ghz_failures += len(cycles)
     print(f"cases = {len(results) * len(cases(worst))}")
     print(f"failures = {failures}")
+    print(f"ghz_failures = {ghz_failures}")
     return 0
 
 

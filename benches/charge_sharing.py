@@ -11,6 +11,8 @@ import run_sizing  # noqa: E402
 
 CELL = run_sizing.CELL
 SLOW = ("ss", "ss", 1.08, 125, True)
+# the slow process at its low supply, hot and cold: the cold case precharges X1 last
+CORNERS = (SLOW, ("ss_cold", "ss", 1.08, -40, False))
 MIN_MARGIN = 0.1
 LOW = 0.1
 
@@ -18,7 +20,7 @@ LOW = 0.1
 # LEADS ps before the second edge, which must store a zero (ns)
 EDGES = (1.0, 3.0)
 CLOCK_HIGH = 1.0
-SLEW = 0.1
+SLEW = 0.3
 LEADS = (50, 100, 200, 400)
 STOP = 5.0
 
@@ -67,8 +69,9 @@ def least(margins):
 
 def run(netlist, build, ngspice="ngspice", corner=SLOW):
     text = run_sizing.read_netlist(netlist)
-    vm = run_sizing.vm_of(corner, text, Path(build), ngspice)
-    values = run_sizing.run_deck(Path(build) / "charge_sharing", deck(text, corner), names(), ngspice)
+    folder = Path(build) / corner[0]
+    vm = run_sizing.vm_of(corner, text, folder, ngspice)
+    values = run_sizing.run_deck(folder / "charge_sharing", deck(text, corner), names(), ngspice)
     return vm, values, judge(values, vm, corner[2])
 
 
@@ -80,19 +83,20 @@ def main(argv=None):
         print("charge_sharing: give a netlist or run under signoff (SIGNOFF_NETLIST)", file=sys.stderr)
         return 1
     try:
-        vm, values, margins = run(netlist, Path(folder) / "charge_sharing")
+        results = {corner: run(netlist, Path(folder) / "charge_sharing", corner=corner) for corner in CORNERS}
     except run_sizing.BenchError as error:
         print(f"charge_sharing: {error}", file=sys.stderr)
         return 1
-    vdd = SLOW[2]
-    print(f"charge_sharing at {SLOW[0]}, {vdd} V, {SLOW[3]} C: VM of INV1 {vm:.3f} V")
-    for k, lead in enumerate(LEADS):
-        print(f"D falling {lead} ps before the edge: lowest X1 {values[f'x1_low{k}']:.3f} V,"
-              f" {margins[lead]:.3f} VDD above VM")
-    lead, margin = least(margins)
+    for corner, (vm, values, margins) in results.items():
+        print(f"charge_sharing at {corner[1]}, {corner[2]} V, {corner[3]} C: VM of INV1 {vm:.3f} V")
+        for k, lead in enumerate(LEADS):
+            print(f"  D falling {lead} ps before the edge: lowest X1 {values[f'x1_low{k}']:.3f} V,"
+                  f" {margins[lead]:.3f} VDD above VM")
+    worst_corner, (vm, values, margins) = min(results.items(), key=lambda item: least(item[1][2])[1])
+    print(f"charge_sharing: least margin at {worst_corner[1]}, {worst_corner[3]} C")
     print(f"x1_low_v = {min(values[f'x1_low{k}'] for k in range(len(LEADS))):.6g}")
     print(f"vm_v = {vm:.6g}")
-    print(f"margin_vdd = {margin:.6g}")
+    print(f"margin_vdd = {least(margins)[1]:.6g}")
     return 0
 
 

@@ -273,3 +273,67 @@ The landed ilseq_dfq_1, extracted by `signoff extract`, was run beside sg13g2_df
      - The A/B designs report the hold slack of input-fed registers and count every hold buffer in the area, so the cost is stated.
      - the A/B tests' hold-buffer count and input hold slack.
      - not built yet (A/B designs)
+
+Review of the Metal1 redraw
+---------------------------
+
+The redraw moved INV1 from a low switching threshold (XPI1 0.40, XNI1 0.55 um, VM 0.568 V at tt) to a high one (XPI1 0.45, XNI1 0.30 um, VM 0.603 V), because the window ratio at sf with a 0.3 ns clock fell below 1.2 with the low one, and it routed CLKI, X1, X2, CD2 and X1B in poly. One reviewer, with the plan and this change only, ran the sizing bench and decks of its own on the extracted cell (and on copies with INV1 put back, with poly resistors added, and with XPM0 at 0.6 um) at the twenty study corners and at tt, 1.2 V and 25 C. Figures marked "before the fix" are of the drawn cell with XPM0 at 0.30 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - With the threshold raised, XPM0 (0.30 um) needs longer to pull X1 above VM against the keeper's nMOS. Before the fix X1 was never precharged after a one at fs, 1.08 V and -40 C, so the cell stuck at one. The precharge took 1832 ps at fs, 1.08 V and 25 C and 1112 ps at ss, 1.08 V and -40 C. With the old INV1 the first case failed too, so the hazard predates the redraw.
+     - serious
+     - XPM0 widened to 0.60 um, which fits the 24 sites. The reviewer measured a precharge of 422 ps at fs, 1.08 V and -40 C with it.
+     - the capture_1ghz row (benches/capture.py): eight captures at 1 GHz, 0.5 ns high, at the twenty study corners and at tt, 1.2 V and 25 C.
+     - fixed; the row passes on the redrawn cell
+   * - V2
+     - At 1 GHz with 0.5 ns high, before the fix every zero was lost at tt, 1.08 V and -40 C at both clock slews, and at ss, 1.08 V and 125 C X1B fell to 0.1 VDD only 28 ps before the next CLKI rise. The slow Liberty's least low pulse (0.405 ns) allows this clock.
+     - serious
+     - As V1.
+     - the capture_1ghz row.
+     - fixed; the row passes
+   * - V3
+     - D rising at the Liberty's own hold offset is captured wrongly at all three Liberty corners: it fails at 392 ps and passes at 397 ps at ss against a Liberty hold of 391.8 ps, and fails 5 ps inside the Liberty's hold at tt and ff. Q falls on time, then X1 hangs at VM until the clock falls and Q flips 1.1 ns after the edge. The old INV1 passes at the same offsets.
+     - serious
+     - Not fixed. The hold search should judge the level after the clock falls and require X1 at least 0.1 VDD above VM when CLKB closes, or add a guard band of about 10 ps, and the cell should be characterised again.
+     - a capture at each Liberty corner's own hold offsets is not built; benches/capture.py uses the latest offsets of the three corners, which are later than a corner's own.
+     - open; listed in signoff/pending
+   * - V4
+     - Before the fix the charge-sharing row failed at ss, 1.08 V and -40 C (0.098 VDD, 0.212 with the old INV1) with a 2 ns clock of 0.3 ns slew, because the precharge did not finish. At ss, 1.08 V and 125 C it passed with 0.357 VDD.
+     - moderate
+     - As V1. The charge_sharing bench now runs ss at 1.08 V hot and cold with a 0.3 ns clock.
+     - the charge_sharing row.
+     - fixed; 0.367 VDD at ss, 125 C and 0.40 VDD at -40 C after the fix
+   * - V5
+     - The ff hold margin fell below 50 ps when D's edge was sharp: the hold was 167 ps with the bench's 50 ps D ramp and 172 ps with 20 ps, against a least clock-to-Q of 220.8 ps. The Q ramp of another ilseq_dfq_1 is about 27.5 ps.
+     - moderate
+     - The sizing bench's hold search now uses the Liberty's sharpest D slew (0.0186 ns from 20 to 80%).
+     - the sizing_ff_hold_margin row.
+     - fixed in the bench; 52.1 ps after the fix
+   * - V6
+     - The plan does not say which Liberty's offsets the capture row uses at the other study corners. With the fast Liberty's holds, 2 to 4 of 8 cases fail at every 1.32 V corner but ff at -40 C.
+     - moderate
+     - benches/capture.py takes the latest setup and hold of the three Liberty corners at CLK 0.3 ns and D 0.0966 ns.
+     - the capture row.
+     - defined; the cold 1.08 V corners still miss (listed)
+   * - V7
+     - Poly resistance is not extracted. With 7 ohm per square and 15 ohm per contact from the kit's process data, CLKI sees 213 ohm to XNM0 and 268 ohm to XNM3. The least ratio moves from 1.235 to 1.230, Tflip by 1.5 ps and clock-to-Q by 1.6 ps, and at three times the resistance no figure moves more than 5 ps.
+     - minor
+     - None needed.
+     - the reviewer's copies with poly resistors; an extraction with resistance would settle it.
+     - passes
+   * - V8
+     - D toggling every 50 ps in the clock-high phase with a zero stored.
+     - minor
+     - None needed: X1 stays at least 0.42 VDD above VM and X1B peaks at 0.003 VDD at every corner that stored the zero.
+     - the reviewer's decks.
+     - passes

@@ -211,7 +211,7 @@ def page(cell, values, figures, run="the last sign-off run"):
               f"{1 / (2 * retention * 1e-6) / 1e3:.0f} kHz at a 50% duty cycle. "
               f"CLK accepts at most 0.3 ns of slew.", "",
               "## Charge sharing", "",
-              f"At ss, 1.08 V and 125 C, with D high through the preceding low phase, X1 falls to "
+              f"At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew and D high through the preceding low phase, X1 falls to "
               f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V during the rising clock, "
               f"{v('charge_sharing'):.3f} VDD above INV1's threshold of {need(figures, 'charge_sharing.vm_v'):.3f} V "
               f"(charge_sharing bench).", "",

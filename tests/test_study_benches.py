@@ -244,3 +244,21 @@ def test_capture_fails_with_d_far_past_the_offsets(tmp_path):
     failed = capture.judge(values, late, 1.2)
     print("cases missed with D far past the offsets:", failed)
     assert failed == [name for name, _, _, _ in capture.cases(late)]
+
+
+def test_capture_1ghz_level_just_past_the_limits_fails():
+    good = {f"g{k}": (0.9 if level else 0.1) * 1.2 for k, level in enumerate(capture.GHZ_PATTERN)}
+    assert capture.judge_ghz(good, 1.2) == []
+    bad = dict(good, g1=0.101 * 1.2, g2=0.899 * 1.2)
+    assert capture.judge_ghz(bad, 1.2) == [1, 2]
+
+
+def test_capture_1ghz_pattern_stores_both_levels_in_turn():
+    pattern = capture.GHZ_PATTERN
+    assert 0 in pattern and 1 in pattern
+    assert any(a == 1 and b == 0 for a, b in zip(pattern, pattern[1:]))
+
+
+def test_sharing_runs_hot_and_cold_at_the_low_supply():
+    assert {corner[3] for corner in charge_sharing.CORNERS} == {125, -40}
+    assert all(corner[1] == "ss" and corner[2] == 1.08 for corner in charge_sharing.CORNERS)

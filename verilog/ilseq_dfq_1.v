@@ -17,10 +17,10 @@ module ilseq_dfq_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.354998, 0.377333);
-    $setuphold(posedge CLK, D, -0.071838, 0.202539, notifier);
-    $width(posedge CLK, 0.115636);
-    $width(negedge CLK, 0.262535);
+    (posedge CLK => (Q +: D)) = (0.359196, 0.378579);
+    $setuphold(posedge CLK, D, -0.07381, 0.206424, notifier);
+    $width(posedge CLK, 0.125849);
+    $width(negedge CLK, 0.115636);
   endspecify
 endmodule
 `endcelldefine

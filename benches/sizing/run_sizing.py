@@ -566,7 +566,8 @@ HOLD_LOADS = (1e-15, 5e-15)
 HOLD_CORNER = "ff"
 MAX_PUSH_OUT = 1.1
 MIN_HOLD_MARGIN = 50e-12
-DATA_SLEW = 0.05
+# full D ramp of the Liberty's sharpest D slew (0.0186 ns from 20 to 80%), where the hold is longest
+DATA_SLEW = 0.031
 
 # D edge after the clock edge: level before the first edge, level stored at the second
 HOLD_DATA = {"rise": (1, 0), "fall": (0, 1)}

@@ -10,7 +10,7 @@ XPD2 CD2 CD1 VDD VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 ad=5.1e-14 as=5.1e-14
 XND2 CD2 CD1 VSS VSS sg13_lv_nmos w=640.00n l=170.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
 XPD3 CLKB CD2 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
 XND3 CLKB CD2 VSS VSS sg13_lv_nmos w=150.00n l=130.00n ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07 m=1
-XPM0 X1 CLKI VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1
+XPM0 X1 CLKI VDD VDD sg13_lv_pmos w=600.00n l=130.00n ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 m=1
 XNM0 X1 CLKI N1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
 XNM1 N1 CLKB N2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
 XNM2 N2 D VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1

@@ -41,11 +41,11 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 |---|---|---|---|
 | ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; routed in the central block |
 
-At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 355 ps rising and 377 ps falling, a setup of -100 ps for a rising D and -101 ps for a falling D (D may arrive after the clock) and a hold of 197 ps for a rising D and 171 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.4 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -103 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 197 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
 
 The cell uses no Metal2, so every vertical Metal2 track over it stays free for the router. Its layout and the sizing that came with it are described in doc/design.md (section Layout) and doc/sizing_study.md.
 
-Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20, after the Metal1 redraw), ilseq_dfq_1 takes 0.89 times the area, 1.62 times the clock-to-Q, 0.74 times the least D-to-Q, 0.84 times the CLK capacitance, and 1.41 and 2.75 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy, hold and width miss the library's goals and are listed in signoff/pending.
+Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20, after the Metal1 redraw), ilseq_dfq_1 takes 0.89 times the area, 1.63 times the clock-to-Q, 0.75 times the least D-to-Q, 0.84 times the CLK capacitance, and 1.43 and 2.53 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy, hold and width miss the library's goals, and one capture at the Liberty's offsets fails at ss, 1.08 V and -40 C. All are listed in signoff/pending.
 
 ## Routed central block
 

@@ -12,7 +12,7 @@ The cell keeps its state in two split dynamic nodes. X1 drives the output pull-d
 | XPD1 to XPD3, XND1 to XND3 | CLKI, CD1, CD2 | CLKI to CD1 to CD2 to CLKB | delay chain that sets the window |
 | XPM0 | CLKI | VDD and X1 | precharges X1 while CLK is low |
 | XNM0, XNM1, XNM2 | CLKI, CLKB, D | X1 to VSS in series, in this order | evaluation stack |
-| XPI1, XNI1 | X1 | X1 to X1B | INV1, skewed to a low switching threshold |
+| XPI1, XNI1 | X1 | X1 to X1B | INV1, skewed to a high switching threshold (design review V1 to V4) |
 | XPI2, XNI2 | X1B | X1B to X1 | INV2, weak keeper |
 | XPM1 | X1 | VDD and X2 | holds X2 high while X1 is low |
 | XNM3, XNM5 | CLKI, X1 | X2 to VSS in series | pulls X2 low while the clock and X1 are high |

@@ -17,7 +17,7 @@ Two sets were run:
 - The ff hold margin is the least clock-to-Q at ff less the ff hold. Every move that speeds Q at tt also speeds it at ff, so the output stage can only be sped up as far as the hold drops with it. A wider XPM2 (C17) or a longer XNI4 (C16) takes 60 to 70 ps off the tt fall but leaves 34 to 38 ps of margin.
 - The window is shortest at ff for a given ratio at sf when the falling CLKB path takes its delay from long nMOS (XND1 0.35 to 0.40 um, XND3 0.45 to 0.50 um) with a fast XPD2. These candidates (C19, C37 to C39) also shed XPD3, which fought XND3, and so the energy with D held low drops to 25.4 fJ (C37).
 - A stronger INV5 nMOS (XNI5 0.50 um) turns the output keeper off sooner when QB rises, and XNM3 at 0.34 um lightens CLKI. Both cost nothing at ff (C18, C27).
-- XPM0 must stay at 0.30 um once INV1's threshold is raised. At 0.20 um X1 precharged only to 0.54 V in 1 ns at ss against the INV2 keeper, and ss stored no zero (C11, L1).
+- XPM0 must not shrink once INV1's threshold is raised. At 0.20 um X1 precharged only to 0.54 V in 1 ns at ss against the INV2 keeper, and ss stored no zero (C11, L1). Even 0.30 um left X1 unprecharged at fs, 1.08 V and -40 C (design review V1), so the drawn cell has 0.60 um.
 
 ## Candidates on the redrawn layout
 
@@ -32,7 +32,7 @@ The sizing columns are from `run_sizing.py --netlist` (tt clock-to-Q and hold at
 | L5 | XPC1 0.90, XNC1 0.60, XPC2 1.12, XNC2 0.74, XNM0 0.74, XNM1 0.64, XNM2 0.64, XPI1 0.45, XNI1 0.30 | 347/379 | 246/224 | 1.332 / 1.253 (sf) | 53.0 | 1.662 / 1.441 |
 | L6 | as L5 with XNM5 0.42, XPD3 0.80 | 351/360 | 233/227 | 1.249 / 1.190 (sf) | 50.4 | not run |
 
-The drawn point is L5 with XNC2 and XNM0 at 0.64 um, which the layout needs (a head beside XNC2's drain, and an uncontacted node between XNM1 and XNM0 that would otherwise take 0.12 um more), and with XNI5 0.50 and XNM3 0.34 from C18 and C27. On its own extraction it gives 349/370 ps and a hold of 242/222 ps at tt, a least ratio of 1.307 and 1.235 (sf) and an ff margin of 52.8 ps (`run_sizing.py --netlist build/extracted/ilseq_dfq_1.spice` after the final `make extract`). Its kit_compare figures are in the README.
+The drawn point is L5 with XNC2 and XNM0 at 0.64 um, which the layout needs (a head beside XNC2's drain, and an uncontacted node between XNM1 and XNM0 that would otherwise take 0.12 um more), with XNI5 0.50 and XNM3 0.34 from C18 and C27, and with XPM0 at 0.60 um. XPM0 was widened after the review of the redraw (doc/design_review.rst, V1 to V4): with INV1's threshold raised, X1 was not precharged in time at the cold 1.08 V corners. At the same time the bench's hold search moved to the Liberty's sharpest D slew (V5). On its own extraction the drawn point gives 353/372 ps and a hold of 246/222 ps at tt, a least ratio of 1.286 and 1.220 (sf) and an ff margin of 52.1 ps (`run_sizing.py --netlist build/extracted/ilseq_dfq_1.spice` after the final `make extract`). Its kit_compare figures are in the README.
 
 ## Points the layout cannot take
 
@@ -53,4 +53,4 @@ All three use a stack of 0.74 um, XPI1 at 0.70 um and a chain of long nMOS (XND1
 - No candidate other than the drawn point was laid out or characterised.
 - The kit comparison ran at typ only, and not for every candidate.
 - The sizing bench's keeper study and pulse-width search did not run on any candidate.
-- The fs hold margin has no rule. It is 51.5 ps in the drawn point and fell to 27 to 44 ps in C37 to C39.
+- The fs hold margin has no rule. It was 51.5 ps in the drawn point before XPM0 was widened and fell to 27 to 44 ps in C37 to C39.

@@ -21,8 +21,8 @@ export ADDITIONAL_GDS       = $(ILSEQ)/build/gds/ilseq_dfq_1.gds
 | Limit | Value | Why |
 |---|---|---|
 | CLK slew | at most 0.3 ns | the window between CLKI and CLKB must stay 1.2 times Tflip at every study corner, which the sizing rows check at 0.3 ns |
-| clock-low time | less than 4 us | with the clock stopped low, a stored one is lost after 4.4 us at fs, 1.32 V and 125 C (retention bench) |
-| lowest clock rate | about 114 kHz at a 50% duty cycle | the clock-low limit above; the cell is static while the clock is high |
+| clock-low time | less than 4 us | with the clock stopped low, a stored one is lost after 4.3 us at fs, 1.32 V and 125 C (retention bench) |
+| lowest clock rate | about 117 kHz at a 50% duty cycle | the clock-low limit above; the cell is static while the clock is high |
 | load on Q | at most 0.3 pF | the Liberty's max_capacitance, where the output keeper still holds a captured level |
 
 Note that a clock gated low for long leaves a stored one drawing about 7.6 uA at typ, because X2 floats and drifts until PM2 fights the output keeper. Gate the clock high, or keep gated periods short.

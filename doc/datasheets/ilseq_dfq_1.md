@@ -19,21 +19,21 @@ From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.
 
 | Corner | Tov (ps) | Tvm (ps) | Tflip (ps) | Tov/Tflip | Thold1 (ps) | Thold0 (ps) | (1) slack (ps) | (2) slack (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 333 | 182 | 245 | 1.361 | 222 | 242 | 40 | 91 |
-| ss | 537 | 264 | 368 | 1.461 | 328 | 386 | 64 | 112 |
-| ff | 228 | 128 | 169 | 1.354 | 155 | 168 | 27 | 68 |
-| sf | 429 | 258 | 347 | 1.235 | 323 | 294 | 65 | 123 |
-| fs | 286 | 137 | 191 | 1.497 | 164 | 214 | 27 | 66 |
+| tt | 334 | 185 | 249 | 1.344 | 222 | 246 | 37 | 97 |
+| ss | 539 | 269 | 374 | 1.441 | 330 | 391 | 61 | 121 |
+| ff | 229 | 131 | 171 | 1.338 | 153 | 170 | 22 | 72 |
+| sf | 431 | 263 | 353 | 1.220 | 323 | 299 | 60 | 131 |
+| fs | 287 | 141 | 195 | 1.475 | 166 | 216 | 25 | 70 |
 
-The least Tov/Tflip is 1.307 at CLK 0.0966 ns and 1.235 at 0.3 ns, and the hold of D at ff lies 52.8 ps inside the least clock-to-Q there.
+The least Tov/Tflip is 1.286 at CLK 0.0966 ns and 1.220 at 0.3 ns, and the hold of D at ff lies 52.1 ps inside the least clock-to-Q there.
 
 ## Clock limits
 
-With the clock stopped low after a one was stored, Q holds for 4.40 us at the worst process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically while the clock is high, so the longest clock-low time sets the lowest clock rate: 114 kHz at a 50% duty cycle. CLK accepts at most 0.3 ns of slew.
+With the clock stopped low after a one was stored, Q holds for 4.27 us at the worst process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically while the clock is high, so the longest clock-low time sets the lowest clock rate: 117 kHz at a 50% duty cycle. CLK accepts at most 0.3 ns of slew.
 
 ## Charge sharing
 
-At ss, 1.08 V and 125 C, with D high through the preceding low phase, X1 falls to 0.935 V during the rising clock, 0.359 VDD above INV1's threshold of 0.547 V (charge_sharing bench).
+At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew and D high through the preceding low phase, X1 falls to 0.944 V during the rising clock, 0.367 VDD above INV1's threshold of 0.547 V (charge_sharing bench).
 
 ## Power beside sg13g2_dfrbpq_1
 
@@ -41,8 +41,8 @@ The DDFF paper's bench at typ: an inverter drives CLK and one drives D, 1 GHz, 5
 
 | Data activity | ilseq clock (uW) | kit clock (uW) | ilseq data (uW) | kit data (uW) | ilseq cell (uW) | kit cell (uW) |
 |---|---|---|---|---|---|---|
-| 25% | 4.27 | 5.05 | 0.22 | 0.39 | 57.61 | 37.50 |
-| 50% | 4.27 | 5.05 | 0.45 | 0.78 | 70.98 | 53.77 |
+| 25% | 4.27 | 5.05 | 0.22 | 0.39 | 55.78 | 37.50 |
+| 50% | 4.27 | 5.05 | 0.45 | 0.78 | 69.13 | 53.77 |
 
 ## Beside sg13g2_dfrbpq_1 at the kit's index point
 
@@ -50,12 +50,12 @@ kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted
 
 | Figure | ilseq_dfq_1 | sg13g2_dfrbpq_1 | Ratio |
 |---|---|---|---|
-| clock-to-Q rise / fall | 355 / 377 ps | 232 / 233 ps | 1.62 |
-| least D-to-Q rise / fall | 306 / 280 ps | 412 / 396 ps | 0.74 |
+| clock-to-Q rise / fall | 359 / 379 ps | 232 / 233 ps | 1.63 |
+| least D-to-Q rise / fall | 309 / 278 ps | 412 / 396 ps | 0.75 |
 | CLK capacitance | 2.80 fF | 3.32 fF | 0.84 |
-| energy per 1 GHz cycle, D low | 30.1 fJ | 21.4 fJ | 1.41 |
-| energy per 1 GHz cycle, D high | 58.8 fJ | 21.4 fJ | 2.75 |
-| hold of D (Liberty) | 203 ps | | |
+| energy per 1 GHz cycle, D low | 30.5 fJ | 21.4 fJ | 1.43 |
+| energy per 1 GHz cycle, D high | 54.3 fJ | 21.4 fJ | 2.53 |
+| hold of D (Liberty) | 206 ps | | |
 
 ## Plots
 
