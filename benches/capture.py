@@ -114,6 +114,9 @@ def ghz_deck(netlist_text, corner):
     lines += [f"vd d 0 PWL({run_sizing.data_pwl(vdd, GHZ_PATTERN, changes)})",
               f"xdut q clk d vdd 0 {CELL}", "cq q 0 5f"]
     lines += [f".meas tran g{k} find v(q) at={edge + 0.995}n" for k, edge in enumerate(edges)]
+    # clock-to-Q of the one stored after a zero at the third edge, which shows each sample's mismatch
+    lines.append(f".meas tran tcq trig v(clk) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} rise=1"
+                 f" td={edges[2]}n")
     lines += [f".tran 2p {stop}n", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,8 +159,45 @@ def run(netlist, build, ngspice="ngspice", liberties=LIBERTIES, chosen=None):
         return worst, dict(pool.map(one, chosen))
 
 
+def with_header(deck_text, header):
+    """The deck with signoff's header (models, seed, temperature) in place of its own model lines"""
+    lines = deck_text.split("\n")
+    kept = [line for line in lines if not line.startswith((".lib ", ".temp ", ".param vdd="))]
+    return "\n".join([kept[0], f".include {Path(header).resolve()}"] + kept[1:])
+
+
+def run_sample(environment, ngspice="ngspice", liberties=LIBERTIES):
+    """The capture cases and the 1 GHz pattern at signoff's own corner and mismatch sample"""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                 "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environment.get(name)]
+    if missing:
+        raise run_sizing.BenchError(f"{', '.join(missing)} not set; --sample runs under signoff")
+    corner = (environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
+              float(environment["SIGNOFF_TEMP"]), True)
+    text = run_sizing.read_netlist(environment["SIGNOFF_NETLIST"])
+    worst = offsets(liberties)
+    build = Path(environment["SIGNOFF_DIR"]) / "capture_sample"
+    header = environment["SIGNOFF_HEADER"]
+    names = [f"q{k}" for k in range(len(cases(worst)))]
+    values = run_sizing.run_deck(build / "offsets", with_header(deck(text, corner, worst), header), names, ngspice)
+    ghz = run_sizing.run_deck(build / "ghz", with_header(ghz_deck(text, corner), header),
+                              [f"g{k}" for k in range(len(GHZ_PATTERN))] + ["tcq"], ngspice)
+    return judge(values, worst, corner[2]), judge_ghz(ghz, corner[2]), ghz["tcq"]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--sample"]:
+        try:
+            failed, cycles, delay = run_sample(os.environ)
+        except (run_sizing.BenchError, LibertyError) as error:
+            print(f"capture: {error}", file=sys.stderr)
+            return 1
+        print("capture sample: " + (", ".join(failed) + " wrong" if failed else "every case right")
+              + "; at 1 GHz " + (f"Q wrong after cycles {cycles}" if cycles else "every cycle right"))
+        print(f"failures = {len(failed) + len(cycles)}")
+        print(f"tcq_ps = {delay * 1e12:.6g}")
+        return 0
     netlist = argv[0] if argv else os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR", "build/capture")
     if not netlist:

@@ -262,3 +262,18 @@ def test_capture_1ghz_pattern_stores_both_levels_in_turn():
 def test_sharing_runs_hot_and_cold_at_the_low_supply():
     assert {corner[3] for corner in charge_sharing.CORNERS} == {125, -40}
     assert all(corner[1] == "ss" and corner[2] == 1.08 for corner in charge_sharing.CORNERS)
+
+
+def test_capture_sample_deck_takes_signoffs_header(tmp_path):
+    text = capture.run_sizing.read_netlist(NETLIST)
+    corner = ("typ_1p20V_25C", "tt", 1.2, 25, True)
+    deck = capture.with_header(capture.ghz_deck(text, corner), tmp_path / "header.spice")
+    print(deck.splitlines()[:3])
+    assert deck.splitlines()[1] == f".include {(tmp_path / 'header.spice').resolve()}"
+    assert not any(line.startswith((".lib ", ".temp ", ".param vdd=")) for line in deck.splitlines())
+    assert "vdd vdd 0 1.2" in deck and ".subckt ilseq_dfq_1" in deck
+
+
+def test_capture_sample_needs_signoffs_environment():
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
+        capture.run_sample({"SIGNOFF_NETLIST": str(NETLIST)})
