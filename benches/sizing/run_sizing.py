@@ -94,12 +94,13 @@ def spice_number(text):
 
 # schematic
 
-def read_schematic(path):
+def cell_lines(path, what):
+    """The text of a netlist and each line inside its .subckt of the cell, as (number, words, line)"""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"schematic {path} not found")
+        raise BenchError(f"{what} {path} not found")
     text = path.read_text()
-    devices = {}
+    inner = []
     inside = False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -111,21 +112,29 @@ def read_schematic(path):
             inside = True
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0].upper().startswith("X"):
-            if len(words) < 6:
-                raise BenchError(f"{path}:{number}: unparsed device line")
-            params = {}
-            for word in words[6:]:
-                if "=" not in word:
-                    raise BenchError(f"{path}:{number}: unparsed parameter {word!r}")
-                key, value = word.split("=", 1)
-                params[key.lower()] = spice_number(value)
-            if words[0] in devices:
-                raise BenchError(f"{path}:{number}: {words[0]} appears twice")
-            devices[words[0]] = {
-                "nets": words[1:5], "model": words[5], "params": params, "line": number}
         elif inside:
+            inner.append((number, words, line))
+    return path, text, inner
+
+
+def read_schematic(path):
+    path, text, inner = cell_lines(path, "schematic")
+    devices = {}
+    for number, words, line in inner:
+        if not words[0].upper().startswith("X"):
             raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        if len(words) < 6:
+            raise BenchError(f"{path}:{number}: unparsed device line")
+        params = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise BenchError(f"{path}:{number}: unparsed parameter {word!r}")
+            key, value = word.split("=", 1)
+            params[key.lower()] = spice_number(value)
+        if words[0] in devices:
+            raise BenchError(f"{path}:{number}: {words[0]} appears twice")
+        devices[words[0]] = {
+            "nets": words[1:5], "model": words[5], "params": params, "line": number}
     if not devices:
         raise BenchError(f"{path}: no .subckt {CELL} with devices")
     return text, devices
@@ -133,30 +142,15 @@ def read_schematic(path):
 
 def read_netlist(path):
     """An extracted netlist of the cell: its devices and capacitors, by any device names"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"netlist {path} not found")
-    text = path.read_text()
-    inside = False
+    path, text, inner = cell_lines(path, "netlist")
     devices = 0
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            if words[1:] != [CELL] + PORTS:
-                raise BenchError(f"{path}:{number}: expected .subckt {CELL} {' '.join(PORTS)}")
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0].upper() == "X":
+    for number, words, line in inner:
+        kind = words[0][0].upper()
+        if kind == "X":
             if len(words) < 6 or words[5] not in MODELS.values():
                 raise BenchError(f"{path}:{number}: unparsed device line")
             devices += 1
-        elif inside and words[0][0].upper() in "CR":
-            if len(words) != 4:
-                raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
-        elif inside:
+        elif kind not in "CR" or len(words) != 4:
             raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
     if not devices:
         raise BenchError(f"{path}: no .subckt {CELL} with devices")
