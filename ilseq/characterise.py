@@ -44,6 +44,14 @@ D_SETTLE = 1.0
 # steps, and a 20 to 80% slew of 25 ps read off 20 ps steps came out 18% long.
 MAX_STEP = {"delay": 5, "constraint": 10, "pins": 10, "leakage": 50, "pulse": 10}
 
+# A capture counts only if X1 is 0.1 VDD clear of VDD/2 when CLKB closes the window.
+# An X1 left near INV1's threshold there puts Q on time and flips it once the clock
+# falls, so a push-out limit alone put the hold inside that cliff (VM of INV1 is
+# within 3% of VDD/2 at the Liberty corners).
+WINDOW_NODE = "x1"
+CLOSE_NODE = "clkb"
+WINDOW_MARGIN = 0.1
+
 # constraint searches: name, D level at the first edge, D level after the change, Q edge
 SEARCHES = {
     "setup_rise": (0, 1, "rise"),
@@ -624,6 +632,18 @@ class Search:
                          for x, y in sorted(self.points))
 
 
+def window_measure(name, vdd, start, instance):
+    return (f".meas tran {name} find v({instance}.{WINDOW_NODE}) when"
+            f" v({instance}.{CLOSE_NODE})={vdd / 2:g} fall=1 td={start:.5f}n")
+
+
+def window_resolved(x1, vdd, stored):
+    """Whether X1 is clear of INV1's threshold, on the stored level's side, as the window closes"""
+    if stored:
+        return x1 / vdd <= 0.5 - WINDOW_MARGIN
+    return x1 / vdd >= 0.5 + WINDOW_MARGIN
+
+
 def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
     """Push-out of every (search, offset) pair, from one transient at one grid point"""
     vdd = corner["vdd"]
@@ -655,8 +675,9 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
                   f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
                   delay_measure(f"t{copy}", vdd, edges[1] - width, out, edge),
                   f".meas tran pre{copy} find v({out}) at={edges[1] - width - 0.01:.5f}n",
-                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n"]
-        names += [f"pre{copy}", f"end{copy}"]
+                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n",
+                  window_measure(f"w{copy}", vdd, edges[1] - width, f"x{copy}")]
+        names += [f"pre{copy}", f"end{copy}", f"w{copy}"]
         (optional if point else names).append(f"t{copy}")
     lines += [f"vdd vdd 0 {vdd:g}", tran("constraint", stop)]
     values = spice.run(tag, f"setup and hold, clock slew {clock_slew:g} ns,"
@@ -670,7 +691,7 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
             raise CharacteriseError(f"{tag}: copy {name} did not start from Q={start_level}")
         delay = values[f"t{copy}"]
         good = delay is not None and abs(values[f"end{copy}"] / vdd - (1 - start_level)) \
-            <= LOW_FRACTION
+            <= LOW_FRACTION and window_resolved(values[f"w{copy}"], vdd, 1 - start_level)
         if point is None:
             if not good:
                 raise CharacteriseError(f"{tag}: the reference copy {name} did not capture")

@@ -12,8 +12,8 @@ import pytest
 from ilseq import ROOT
 from ilseq.characterise import (
     FIRST_SCAN, LOADS, MAX_STEPS, SEEDED_SCAN, STOP_WIDTH, CharacteriseError, Ngspice, Search,
-    clock_pwl, inner_nodes, judge_delay, level_pwl, load_cell, load_corner, narrowest_stored,
-    parse_measures, ramp, read_ports, window_energy)
+    WINDOW_MARGIN, clock_pwl, constraint_deck, inner_nodes, judge_delay, level_pwl, load_cell,
+    load_corner, narrowest_stored, parse_measures, ramp, read_ports, window_energy, window_resolved)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = CASES / "characterise_small.spice"
@@ -70,6 +70,74 @@ def run_search(search, push_out):
         steps.append(offsets)
         search.add_step([(x, push_out(x)) for x in offsets])
     return steps
+
+
+class FakeConstraintRun:
+    """Answers a constraint deck as a cell that captures every copy on time; x1 overrides X1 at the window's close"""
+
+    def __init__(self, x1=None):
+        self.x1 = x1 or {}
+        self.names = []
+
+    def flop(self, cell, copy, clock, data, supply):
+        return f"x{copy} q{copy} {clock} {data} {supply} 0 {CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.names = list(names) + list(optional)
+        values = {}
+        for line in body.splitlines():
+            match = re.match(r"\.meas tran (\w+) ", line)
+            if not match:
+                continue
+            key = match.group(1)
+            copy = int(re.sub(r"^\D+", "", key))
+            # the delay measure's target edge tells whether the copy stores a one
+            delay = next(text for text in body.splitlines() if text.startswith(f".meas tran t{copy} "))
+            rising = "rise=1" in delay.split("targ")[1]
+            if key.startswith("pre"):
+                values[key] = 0.0 if rising else VDD
+            elif key.startswith("end"):
+                values[key] = VDD if rising else 0.0
+            elif key.startswith("t"):
+                values[key] = 300e-12
+            elif key.startswith("w"):
+                values[key] = self.x1.get(copy, 0.05 * VDD if rising else 0.95 * VDD)
+        return values
+
+
+CONSTRAINT_CELL = {"clock": "CLK", "data": "D", "output": "Q"}
+
+
+def test_window_close_just_past_the_margin_fails_the_capture():
+    low, high = 0.5 - WINDOW_MARGIN, 0.5 + WINDOW_MARGIN
+    assert window_resolved(low * VDD, VDD, 1) and not window_resolved((low + 0.001) * VDD, VDD, 1)
+    assert window_resolved(high * VDD, VDD, 0) and not window_resolved((high - 0.001) * VDD, VDD, 0)
+    # the wrong side of the threshold never counts
+    assert not window_resolved(0.95 * VDD, VDD, 1) and not window_resolved(0.05 * VDD, VDD, 0)
+
+
+def test_constraint_copy_with_x1_near_threshold_is_a_failed_capture():
+    # copies: 0 and 1 are the references, 2 and 3 the hold_rise offsets (a zero stored)
+    corner = {"vdd": VDD}
+    offsets = {"hold_rise": [0.2, 0.25]}
+    run = FakeConstraintRun({2: (0.5 + WINDOW_MARGIN - 0.001) * VDD})
+    push_outs, _ = constraint_deck(run, CONSTRAINT_CELL, corner, 0.0966, 0.0186, offsets, "t")
+    print(f"  push-outs {push_outs}")
+    assert push_outs["hold_rise"][0] == (0.2, None)
+    assert push_outs["hold_rise"][1] == (0.25, pytest.approx(0.0))
+    assert {"w0", "w1", "w2", "w3"} <= set(run.names)
+
+
+def test_reference_with_x1_near_threshold_fails():
+    run = FakeConstraintRun({0: 0.5 * VDD})
+    with pytest.raises(CharacteriseError, match="reference copy reference_rise did not capture"):
+        constraint_deck(run, CONSTRAINT_CELL, {"vdd": VDD}, 0.0966, 0.0186, {"hold_rise": [0.2]}, "t")
+
+
+def test_missing_window_measure_fails():
+    output = "pre0 = 0\nend0 = 1.2\nt0 = 3e-10\n"
+    with pytest.raises(CharacteriseError, match="w0 missing"):
+        parse_measures(output, ["pre0", "end0", "w0", "t0"])
 
 
 # setup and hold search
