@@ -2,6 +2,7 @@
 """Charge sharing on X1 after a preceding one discharged the stack"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,165 @@ def run(netlist, build, ngspice="ngspice", corner=SLOW):
     vm = run_sizing.vm_of(corner, text, folder, ngspice)
     values = run_sizing.run_deck(folder / "charge_sharing", deck(text, corner), names(), ngspice)
     return vm, values, judge(values, vm, corner[2])
+
+
+# hand figure of the dip
+
+# stack levels from 0 to VDD, and the frequency of the AC capacitance runs
+STACK_LEVELS = 25
+FREQUENCY = 1e6
+
+
+def stack_nets(text):
+    """X1, N1, N2 and NM0's name in a netlist, found from the nMOS gated by D and by CLKB"""
+    nmos = []
+    inside = False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == CELL.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 \
+                and words[5] == run_sizing.MODELS["n"]:
+            nmos.append((words[0], words[2], {words[1], words[3]}))
+
+    def only(what, devices):
+        if len(devices) != 1:
+            raise run_sizing.BenchError(f"netlist has {len(devices)} nMOS {what}, expected one")
+        return devices[0]
+
+    # walk the stack up from VSS
+    _, _, data = only("gated by D", [device for device in nmos if device[1] == "d"])
+    if "vss" not in data or len(data) != 2:
+        raise run_sizing.BenchError(f"the nMOS gated by D lies between {' and '.join(sorted(data))},"
+                                    " not on VSS")
+    n2 = (data - {"vss"}).pop()
+    _, _, clocked = only(f"gated by CLKB on {n2}",
+                         [device for device in nmos if device[1] == "clkb" and n2 in device[2]])
+    n1 = (clocked - {n2}).pop()
+    nm0, _, top = only(f"gated by CLKI on {n1}",
+                       [device for device in nmos if device[1] == "clki" and n1 in device[2]])
+    x1 = (top - {n1}).pop()
+    if x1 != "x1":
+        raise run_sizing.BenchError(f"the stack ends on {x1}, not on x1, which the bench probes")
+    return {"x1": x1, "n1": n1, "n2": n2, "nm0": nm0}
+
+
+def wiring(text, net):
+    """Sum of the extracted wiring capacitors on one net"""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) == 4 and words[0].startswith("c") and net in words[1:3]:
+            total += run_sizing.spice_number(words[3])
+    return total
+
+
+def capacitance_deck(text, nets, corner=SLOW):
+    """X1 held at VDD and the stack swept from 0 to VDD, with CLKI and CLKB high and D low"""
+    vdd = corner[2]
+    header = re.compile(rf"^(\.subckt\s+{CELL}\s.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+    text, count = header.subn(rf"\1 {nets['x1']} {nets['n1']} {nets['n2']} clkb", text)
+    if count != 1:
+        raise run_sizing.BenchError(f"netlist has {count} .subckt {CELL} lines, expected one")
+    omega = f"(2 * pi * {FREQUENCY:g})"
+    lines = [f"{CELL} capacitances of X1 and the stack, {corner[0]}",
+             run_sizing.header(corner, text),
+             f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", "vd d 0 0", f"vclkb clkb 0 {vdd}",
+             f"vx1 x1 0 dc {vdd} ac 0", "vn1 n1 0 dc 0 ac 0", "vn2 n2 0 dc 0 ac 0",
+             f"xcell q clk d vdd 0 x1 n1 n2 clkb {CELL}",
+             ".control"]
+    for k in range(STACK_LEVELS):
+        level = vdd * k / (STACK_LEVELS - 1)
+        lines += [
+            f"alter @vn1[dc] = {level:.6g}", f"alter @vn2[dc] = {level:.6g}",
+
+            # read NM0's threshold
+            "op",
+            f"let vth_{k} = @n.xcell.{nets['nm0']}.nsg13_lv_nmos[vth]",
+            f"print vth_{k}",
+
+            # move X1 alone
+            "alter @vx1[acmag] = 1", "alter @vn1[acmag] = 0", "alter @vn2[acmag] = 0",
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let x1_x1_{k} = -imag(i(vx1)) / {omega}",
+            f"let stack_x1_{k} = -imag(i(vn1) + i(vn2)) / {omega}",
+            f"print x1_x1_{k} stack_x1_{k}",
+
+            # move N1 and N2 together
+            "alter @vx1[acmag] = 0", "alter @vn1[acmag] = 1", "alter @vn2[acmag] = 1",
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let x1_stack_{k} = -imag(i(vx1)) / {omega}",
+            f"let n1_stack_{k} = -imag(i(vn1)) / {omega}",
+            f"let n2_stack_{k} = -imag(i(vn2)) / {omega}",
+            f"print x1_stack_{k} n1_stack_{k} n2_stack_{k}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_names():
+    kinds = ("vth", "x1_x1", "stack_x1", "x1_stack", "n1_stack", "n2_stack")
+    return [f"{kind}_{k}" for k in range(STACK_LEVELS) for kind in kinds]
+
+
+def average(levels, values, top):
+    """Mean of a piecewise-linear curve from levels[0] to top"""
+    area = 0.0
+    for (v0, c0), (v1, c1) in zip(zip(levels, values), zip(levels[1:], values[1:])):
+        if v0 >= top:
+            break
+        end = min(v1, top)
+        c_end = c0 + (c1 - c0) * (end - v0) / (v1 - v0)
+        area += (c0 + c_end) / 2 * (end - v0)
+    return area / (top - levels[0])
+
+
+def hand_dip(text, folder, ngspice="ngspice", corner=SLOW):
+    """Dip of X1 by charge balance with the stack, from the capacitances and Vt at the corner"""
+    # Through the low phase CLKB is high and D holds N1 and N2 at VSS. D falls 50 to 400 ps before
+    # the edge and leaves both floating; at the edge NM0 opens while CLKB stays high until the
+    # window closes, so X1 shares with N1 and N2 together.
+    nets = stack_nets(text)
+    values = run_sizing.run_deck(Path(folder), capacitance_deck(text, nets, corner),
+                                 capacitance_names(), ngspice)
+    vdd = corner[2]
+    levels = [vdd * k / (STACK_LEVELS - 1) for k in range(STACK_LEVELS)]
+
+    # the stack stops where its level plus NM0's Vt, body effect included, reaches VDD
+    excess = [level + values[f"vth_{k}"] - vdd for k, level in enumerate(levels)]
+    rise = None
+    for (v0, e0), (v1, e1) in zip(zip(levels, excess), zip(levels[1:], excess[1:])):
+        if e0 < 0 <= e1:
+            rise = v0 - e0 * (v1 - v0) / (e1 - e0)
+            break
+    if rise is None:
+        raise run_sizing.BenchError("NM0's source level plus its Vt never crosses VDD")
+
+    # Each figure counts charge drawn from the rest of the cell: the coupling of X1 to the stack,
+    # NM0's channel among it, moves charge inside the pair and drops out of the balance.
+    x1 = [values[f"x1_x1_{k}"] + values[f"stack_x1_{k}"] for k in range(STACK_LEVELS)]
+    n1 = [values[f"n1_stack_{k}"] for k in range(STACK_LEVELS)]
+    n2 = [values[f"n2_stack_{k}"] for k in range(STACK_LEVELS)]
+    coupling = [values[f"x1_stack_{k}"] for k in range(STACK_LEVELS)]
+    figures = {"c_x1": average(levels, x1, rise), "c_n1": average(levels, n1, rise),
+               "c_n2": average(levels, n2, rise), "c_coupling": average(levels, coupling, rise)}
+    figures["c_shared"] = figures["c_n1"] + figures["c_n2"] + figures["c_coupling"]
+    if figures["c_x1"] <= 0 or figures["c_shared"] <= 0:
+        raise run_sizing.BenchError(f"capacitance of X1 {figures['c_x1']:.3g} F or of the stack"
+                                    f" {figures['c_shared']:.3g} F not positive")
+
+    # X1 gives up the stack's charge, unless the two meet below VDD - Vt and end level
+    figures["vt"] = vdd - rise
+    figures["rise"] = rise
+    figures["dip"] = min(figures["c_shared"] * rise / figures["c_x1"],
+                         figures["c_shared"] * vdd / (figures["c_x1"] + figures["c_shared"]))
+    figures.update({f"wiring_{name}": wiring(text, nets[name]) for name in ("x1", "n1", "n2")})
+    figures["nets"] = nets
+    return figures
 
 
 def main(argv=None):

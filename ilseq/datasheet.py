@@ -188,7 +188,7 @@ def page(cell, values, figures, run="the last sign-off run"):
               "## Timing model", "",
               "From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.3 ns, 5 fF on Q. "
               "Thold1 is the hold of a stored one against D falling, Thold0 of a stored zero against D rising, "
-              "each where the clock-to-Q is pushed out by 10%. The DDFF paper's relations are (1) Thold1 >= Tvm "
+              "each the latest D change that still leaves the wrong level stored, found by bisection. The DDFF paper's relations are (1) Thold1 >= Tvm "
               "and (2) Thold0 >= Tov - Tvm. The last two columns give Thold1 - Tvm and Thold0 - (Tov - Tvm).", "",
               "| Corner | Tov (ps) | Tvm (ps) | Tflip (ps) | Tov/Tflip | Thold1 (ps) | Thold0 (ps) | (1) slack (ps) | (2) slack (ps) |",
               "|---|---|---|---|---|---|---|---|---|"]

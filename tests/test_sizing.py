@@ -363,6 +363,73 @@ def test_hold_margin_is_judged_at_ff_only():
     assert result["hold_margin"] < 0 and misses == []
 
 
+def test_bisection_finds_each_first_wrong_capture():
+    # push-out binds at 0.69 ns on both edges, the level alone at 0.1234 and 0.2019 ns
+    decks = []
+
+    def run(offsets, label):
+        decks.append(label)
+        return hold_values(offsets, {"rise": 0.1234, "fall": 0.2019}, slope=1e-10)
+
+    result, misses = run_sizing.hold_searches(FF, run)
+    print(f"holds {result} after {len(decks)} decks: {decks}")
+    assert 0.1234 - 0.002 <= result["level_hold_rise"] * 1e9 < 0.1234
+    assert 0.2019 - 0.002 <= result["level_hold_fall"] * 1e9 < 0.2019
+    assert result["hold_rise"] * 1e9 == pytest.approx(0.69, abs=0.002)
+    assert result["hold_fall"] * 1e9 == pytest.approx(0.69, abs=0.002)
+
+    # the shared bounds and first step run once; the margin keeps the push-out hold
+    assert "high" in decks and "low" in decks and "level_high" not in decks
+    assert len(decks) == 2 * (2 + run_sizing.HOLD_STEPS) - 3
+    assert result["hold_margin"] == pytest.approx(2.1e-10 - 0.69e-9, abs=2e-12)
+    assert len(misses) == 1 and "less than 50 ps" in misses[0]
+
+
+def test_bisection_runs_once_when_push_out_does_not_bind():
+    decks = []
+
+    def run(offsets, label):
+        decks.append(label)
+        return hold_values(offsets, {"rise": 0.3, "fall": 0.25})
+
+    result, _ = run_sizing.hold_searches(TT, run)
+    print(f"{len(decks)} decks for both searches")
+    assert len(decks) == 2 + run_sizing.HOLD_STEPS
+    assert result["level_hold_rise"] < result["hold_rise"] <= result["level_hold_rise"] + 2.001e-12
+
+
+def test_wrong_level_just_past_limit_fails_with_small_push_out():
+    values = hold_values({"rise": 0.5, "fall": 0.5}, {"rise": 0.1, "fall": 0.1})
+    reference = [values["tcq_fall0"], values["tcq_fall1"]]
+    values["after_fall1"] = 1.32 * 0.8999
+    assert not run_sizing.judge_hold_trial(values, "fall", 1.32, reference, None)[0]
+    values["after_fall1"] = 1.32 * 0.9001
+    assert run_sizing.judge_hold_trial(values, "fall", 1.32, reference, None)[0]
+
+    # the level alone passes a push-out that the 10% limit rejects
+    reference = [values["tcq_fall0"] / 1.5, values["tcq_fall1"] / 1.5]
+    assert run_sizing.judge_hold_trial(values, "fall", 1.32, reference, None)[0]
+    assert not run_sizing.judge_hold_trial(values, "fall", 1.32, reference)[0]
+
+
+@pytest.mark.parametrize("name, value", [("after_rise1", None), ("after_fall0", float("nan")),
+                                         ("before_fall1", float("inf")),
+                                         ("tcq_rise0", float("nan")), ("tcq_fall1", -1e-12)])
+def test_bisection_with_a_garbled_measure_fails(name, value):
+    # garbled in the first deck of the bisection that the push-out search did not run
+    def run(offsets, label):
+        values = hold_values(offsets, {"rise": 0.1, "fall": 0.7}, slope=1e-10)
+        if label.startswith("level_"):
+            if value is None:
+                values.pop(name, None)
+            else:
+                values[name] = value
+        return values
+
+    with pytest.raises(run_sizing.BenchError, match=f"{name[:-1]}|clock-to-Q"):
+        run_sizing.hold_searches(TT, run)
+
+
 def test_worst_hold_in_both_orders():
     assert run_sizing.worst_hold({"rise": 0.16, "fall": 0.15}) == ("rise", 0.16)
     assert run_sizing.worst_hold({"fall": 0.16, "rise": 0.15}) == ("fall", 0.16)
@@ -437,7 +504,8 @@ def test_figures_take_the_worst_corner_in_both_orders():
     corners = [run_sizing.CORNERS[0], run_sizing.CORNERS[2], run_sizing.CORNERS[3]]
     results = [
         corner_result({slow: 1.40, fast: 1.30}, {slow: 0.002, fast: 0.031},
-                      tcq_rise=336e-12, tcq_fall=355e-12, hold_rise=229e-12, hold_fall=209e-12),
+                      tcq_rise=336e-12, tcq_fall=355e-12, hold_rise=229e-12, hold_fall=209e-12,
+                      level_hold_rise=227e-12, level_hold_fall=208e-12),
         corner_result({slow: 1.25, fast: 1.31}, {slow: 0.004, fast: 0.001}, captures=1,
                       hold_margin=54e-12),
         corner_result({slow: 1.29, fast: 1.21}, {slow: 0.012, fast: 0.003}, captures=2),
@@ -451,6 +519,7 @@ def test_figures_take_the_worst_corner_in_both_orders():
         assert values["capture_misses"] == 3
         assert values["ff_hold_margin_ps"] == pytest.approx(54.0)
         assert values["tt_hold_ps"] == pytest.approx(229.0)
+        assert values["tt_thold0_ps"] == pytest.approx(227.0)
         assert values["tt_cq_fall_ps"] == pytest.approx(355.0)
 
 
@@ -460,41 +529,122 @@ def test_capture_misses_are_counted_apart_from_other_misses():
     assert result["capture_misses"] == 1
 
 
-def test_window_and_flip_against_a_second_simulation(tmp_path):
-    # Tov and Tflip of the sizing deck against one rising edge run through the
-    # characteriser's runner, with D held high; a swapped edge or a wrong node misses by far more
+@pytest.fixture(scope="module")
+def tt_sizing(tmp_path_factory):
+    # the sizing deck at tt and CLK 0.3 ns, for the second simulations below
+    print("running the sizing deck at tt")
+    folder = tmp_path_factory.mktemp("sizing")
     text, _ = run_sizing.read_schematic(SCHEMATIC)
-    slew = run_sizing.CLOCK_SLEW
-    vm = run_sizing.vm_of(TT, text, tmp_path / "sizing", "ngspice")
-    values = run_sizing.run_deck(tmp_path / "sizing" / "deck", run_sizing.sizing_deck(TT, text, vm, slew),
-                                 run_sizing.sizing_names(), "ngspice")
+    vm = run_sizing.vm_of(TT, text, folder, "ngspice")
+    deck = run_sizing.sizing_deck(TT, text, vm, run_sizing.CLOCK_SLEW)
+    return run_sizing.run_deck(folder / "deck", deck, run_sizing.sizing_names(), "ngspice")
 
+
+def one_rising_edge(folder, measures):
+    # one rising edge of CLK at 0.3 ns slew through the characteriser's runner, D held high, 5 fF on Q
     corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-    spice = characterise.Ngspice(tmp_path / "second", corner, SCHEMATIC, "ilseq_dfq_1")
-    ramp = slew / 0.6
+    spice = characterise.Ngspice(folder, corner, SCHEMATIC, "ilseq_dfq_1")
+    ramp = run_sizing.CLOCK_SLEW / 0.6
     body = "\n".join([
         "vdd vdd 0 1.2",
         f"vclk clk 0 PWL(0 0 {2 - ramp / 2:.4f}n 0 {2 + ramp / 2:.4f}n 1.2 4n 1.2)",
         spice.instance("x0", {"CLK": "clk", "D": "vdd", "Q": "q", "VDD": "vdd"}),
         "cq q 0 5f",
-        ".meas tran tov trig v(clk) val=0.6 rise=1 targ v(x0.clkb) val=0.6 fall=1",
-        ".meas tran tflip trig v(clk) val=0.6 rise=1 targ v(x0.x1b) val=0.6 rise=1",
+        *(f".meas tran {name} {text}" for name, text in measures.items()),
         ".tran 1p 3n",
     ])
-    second = spice.run("edge", "one rising edge, D high", body, ["tov", "tflip"])
-    print(f"sizing deck Tov {values['tov'] * 1e12:.1f} ps Tflip {values['tflip'] * 1e12:.1f} ps;"
+    return spice.run("edge", "one rising edge, D high", body, list(measures))
+
+
+def test_window_and_flip_against_a_second_simulation(tmp_path, tt_sizing):
+    # a swapped edge or a wrong node misses by far more than 3%
+    second = one_rising_edge(tmp_path / "second", {
+        "tov": "trig v(clk) val=0.6 rise=1 targ v(x0.clkb) val=0.6 fall=1",
+        "tflip": "trig v(clk) val=0.6 rise=1 targ v(x0.x1b) val=0.6 rise=1",
+    })
+    print(f"sizing deck Tov {tt_sizing['tov'] * 1e12:.1f} ps Tflip {tt_sizing['tflip'] * 1e12:.1f} ps;"
           f" second run Tov {second['tov'] * 1e12:.1f} ps Tflip {second['tflip'] * 1e12:.1f} ps")
-    assert values["tov"] == pytest.approx(second["tov"], rel=0.03)
-    assert values["tflip"] == pytest.approx(second["tflip"], rel=0.03)
+    assert tt_sizing["tov"] == pytest.approx(second["tov"], rel=0.03)
+    assert tt_sizing["tflip"] == pytest.approx(second["tflip"], rel=0.03)
+
+
+# CLK to CLKN to CLKI, then the delay chain CLKI to CD1 to CD2 to CLKB
+STAGES = [("clk", "rise", "clkn", "fall"), ("clkn", "fall", "clki", "rise"),
+          ("clki", "rise", "cd1", "fall"), ("cd1", "fall", "cd2", "rise"),
+          ("cd2", "rise", "clkb", "fall")]
+
+
+def test_window_against_the_inverter_delays(tmp_path, tt_sizing):
+    def node(net):
+        return "v(clk)" if net == "clk" else f"v(x0.{net})"
+
+    measures = {f"{start}_{end}": f"trig {node(start)} val=0.6 {start_edge}=1"
+                                  f" targ {node(end)} val=0.6 {end_edge}=1"
+                for start, start_edge, end, end_edge in STAGES}
+    delays = one_rising_edge(tmp_path / "stages", measures)
+    for name, delay in delays.items():
+        print(f"stage {name}: {delay * 1e12:.1f} ps")
+    assert all(delays[name] > 0 for name in measures)
+
+    # the window is the sum of the stages, and the chain is the larger part
+    total = sum(delays[name] for name in measures)
+    chain = delays["clki_cd1"] + delays["cd1_cd2"] + delays["cd2_clkb"]
+    print(f"sizing deck Tov {tt_sizing['tov'] * 1e12:.1f} ps; sum of the stages {total * 1e12:.1f} ps,"
+          f" CLK to CLKI {(total - chain) * 1e12:.1f} ps, chain {chain * 1e12:.1f} ps")
+    assert tt_sizing["tov"] == pytest.approx(total, rel=0.03)
+    assert chain > total - chain
 
 
 def test_timing_model_relations_by_hand():
     # relation (1): Thold1 - Tvm; relation (2): Thold0 - (Tov - Tvm)
-    result = {"tov": 330e-12, "tvm": 180e-12, "tflip": 245e-12, "hold_rise": 220e-12, "hold_fall": 240e-12}
+    result = {"tov": 330e-12, "tvm": 180e-12, "tflip": 245e-12, "hold_rise": 226e-12,
+              "hold_fall": 251e-12, "level_hold_rise": 220e-12, "level_hold_fall": 240e-12}
     values = run_sizing.timing_model(TT, result)
     print(values)
     assert values["tt_thold1_ps"] == pytest.approx(240.0)
     assert values["tt_thold0_ps"] == pytest.approx(220.0)
+    assert values["tt_thold1_push_out_ps"] == pytest.approx(251.0)
+    assert values["tt_thold0_push_out_ps"] == pytest.approx(226.0)
     assert values["tt_relation1_ps"] == pytest.approx(60.0)
     assert values["tt_relation2_ps"] == pytest.approx(70.0)
     assert "tt_thold1_ps" not in run_sizing.timing_model(TT, {"tov": 1e-10, "tvm": 1e-10, "tflip": 1e-10})
+
+
+def test_thold1_is_the_hold_that_stores_a_one():
+    # D falling after the edge upsets a stored one
+    assert run_sizing.HOLD_DATA["fall"][1] == 1 and run_sizing.HOLD_DATA["rise"][1] == 0
+    assert run_sizing.edge_storing(1) == "fall" and run_sizing.edge_storing(0) == "rise"
+    for rise, fall in ((150e-12, 260e-12), (260e-12, 150e-12)):
+        result = {"tov": 330e-12, "tvm": 180e-12, "tflip": 245e-12, "hold_rise": rise + 5e-12,
+                  "hold_fall": fall + 5e-12, "level_hold_rise": rise, "level_hold_fall": fall}
+        values = run_sizing.timing_model(TT, result)
+        assert values["tt_thold1_ps"] == pytest.approx(fall * 1e12)
+        assert values["tt_thold0_ps"] == pytest.approx(rise * 1e12)
+
+
+def test_least_relation_slack_in_both_orders():
+    corners = [run_sizing.CORNERS[0], run_sizing.CORNERS[1]]
+    results = [
+        corner_result({0.0966: 1.4, 0.3: 1.3}, {0.0966: 0.0, 0.3: 0.0}, tcq_rise=3e-10,
+                      tcq_fall=3e-10, hold_rise=230e-12,
+                      hold_fall=250e-12, level_hold_rise=130e-12, level_hold_fall=245e-12),
+        corner_result({0.0966: 1.4, 0.3: 1.3}, {0.0966: 0.0, 0.3: 0.0}, hold_rise=300e-12,
+                      hold_fall=200e-12, level_hold_rise=296e-12, level_hold_fall=170e-12),
+    ]
+    for order in (1, -1):
+        values = run_sizing.figures(corners[::order], [(r, []) for r in results[::order]])
+        print(values)
+        assert values["least_relation1_ps"] == pytest.approx(170 - 180)
+        assert values["least_relation2_ps"] == pytest.approx(130 - 150)
+        assert values["ss_thold0_ps"] == pytest.approx(296)
+        assert values["ss_thold0_push_out_ps"] == pytest.approx(300)
+
+
+def test_corner_line_prints_both_holds():
+    result = corner_result({0.0966: 1.4, 0.3: 1.3}, {0.0966: 0.0, 0.3: 0.0}, vm=0.6, tclki=1e-10,
+                           excursion=0.0, tcq_rise=3e-10, tcq_fall=3e-10, hold_rise=230e-12,
+                           hold_fall=250e-12, level_hold_rise=228e-12, level_hold_fall=247e-12,
+                           hold_margin=5e-11, tcq_least=2.8e-10, tcq_least_at="Q rising, 1 fF")
+    line = run_sizing.corner_line(TT, result)
+    print(line)
+    assert "Thold1/Thold0 247/228 ps (push-out 250/230 ps)  slack of (1)/(2) 67/78 ps" in line

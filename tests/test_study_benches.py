@@ -124,6 +124,49 @@ def test_sharing_dip_comes_from_the_preceding_one(tmp_path):
     assert quiet_dip < 0.3 * dip
 
 
+def test_sharing_stack_nets_follow_the_gates():
+    text = (ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text()
+    renamed = text.replace(" N1 ", " a_12_40# ").replace(" N2 ", " a_12_80# ")
+    nets = charge_sharing.stack_nets(renamed)
+    print(nets)
+    assert (nets["x1"], nets["n1"], nets["n2"], nets["nm0"]) == ("x1", "a_12_40#", "a_12_80#", "xnm0")
+
+
+def test_sharing_stack_without_its_devices_fails():
+    text = (ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text()
+    for device, gate in (("XNM2", "gated by D"), ("XNM1", "gated by CLKB"), ("XNM0", "gated by CLKI")):
+        lines = [line for line in text.splitlines() if not line.startswith(device + " ")]
+        with pytest.raises(BenchError, match=gate):
+            charge_sharing.stack_nets("\n".join(lines))
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="hand dip 251 mV (2.11 fF shared over 4.65 fF of X1, times 0.554 V) against"
+                          " 136 mV from the bench, ratio 0.54: INV2 and PM0 feed X1 through the sharing")
+def test_sharing_dip_against_a_hand_calculation(tmp_path):
+    # second simulation: AC capacitances and NM0's threshold at the slow corner
+    text = charge_sharing.run_sizing.read_netlist(NETLIST)
+    hand = charge_sharing.hand_dip(text, tmp_path / "capacitance")
+    nets = hand["nets"]
+    print(f"X1 {hand['c_x1'] * 1e15:.2f} fF ({hand['wiring_x1'] * 1e15:.2f} fF wiring),"
+          f" N1 ({nets['n1']}) {hand['c_n1'] * 1e15:.2f} fF ({hand['wiring_n1'] * 1e15:.3f} fF wiring),"
+          f" N2 ({nets['n2']}) {hand['c_n2'] * 1e15:.2f} fF ({hand['wiring_n2'] * 1e15:.3f} fF wiring),"
+          f" NM0's channel term {hand['c_coupling'] * 1e15:.2f} fF, shared {hand['c_shared'] * 1e15:.2f} fF")
+    print(f"Vt of NM0 ({nets['nm0']}) by PSP's vth with its source at {hand['rise']:.3f} V:"
+          f" {hand['vt']:.3f} V")
+
+    # measure the bench's dip
+    _, values, _ = charge_sharing.run(NETLIST, tmp_path / "bench")
+    vdd = charge_sharing.SLOW[2]
+    dip = vdd - min(values[f"x1_low{k}"] for k in range(len(charge_sharing.LEADS)))
+    ratio = dip / hand["dip"]
+    print(f"X1 dip by hand {hand['dip'] * 1e3:.0f} mV, from the bench {dip * 1e3:.0f} mV, ratio {ratio:.2f}")
+
+    # INV2 and PM0 feed X1 while it shares and D's fall starts the stack below VSS, so the bench
+    # may fall short of or pass the ideal; 0.6 to 1.6 allows both and still catches a factor of 2.
+    assert 0.6 <= ratio <= 1.6
+
+
 # power
 
 power = load("power")

@@ -2,6 +2,7 @@
 """Sizing bench of ilseq_dfq_1, on the schematic or an extracted netlist"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -600,31 +601,45 @@ def hold_names():
     return names, optional
 
 
-def judge_hold_trial(values, edge, vdd, reference=None):
-    """Whether every copy stores the level with at most 10% push-out; its clock-to-Q."""
+def hold_level(values, name):
+    # Stop at a missing or non-finite level, because it would read as a wrong capture and move the hold.
+    value = values.get(name)
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"hold: {name} is {'missing' if value is None else value}")
+    return value
+
+
+def judge_hold_trial(values, edge, vdd, reference=None, max_push_out=MAX_PUSH_OUT):
+    """Whether every copy stores the level, and with a reference and max_push_out not None
+    within that push-out of its clock-to-Q; the clock-to-Q of each copy"""
     before, stored = HOLD_DATA[edge]
     passes = True
     delays = []
     for k in range(len(HOLD_LOADS)):
-        if not level_ok(before, values[f"before_{edge}{k}"] / vdd):
-            raise BenchError(f"hold: Q of the D {edge} copy {k} is"
-                             f" {values[f'before_{edge}{k}'] / vdd:.3f} VDD before the second edge,"
-                             f" expected {before}")
+        start = hold_level(values, f"before_{edge}{k}")
+        end = hold_level(values, f"after_{edge}{k}")
+        if not level_ok(before, start / vdd):
+            raise BenchError(f"hold: Q of the D {edge} copy {k} is {start / vdd:.3f} VDD before"
+                             f" the second edge, expected {before}")
         delay = values.get(f"tcq_{edge}{k}")
-        stored_ok = level_ok(stored, values[f"after_{edge}{k}"] / vdd)
+        if delay is not None and not (math.isfinite(delay) and delay > 0):
+            raise BenchError(f"hold: clock-to-Q of the D {edge} copy {k} is {delay}")
+        stored_ok = level_ok(stored, end / vdd)
         if stored_ok and delay is None:
             raise BenchError(f"hold: Q of the D {edge} copy {k} reached {stored} with no"
                              f" clock-to-Q measured")
         if not stored_ok:
             passes = False
-        elif reference is not None and delay > MAX_PUSH_OUT * reference[k]:
+        elif reference is not None and max_push_out is not None \
+                and delay > max_push_out * reference[k]:
             passes = False
         delays.append(delay)
     return passes, delays
 
 
-def hold_search(run, vdd, steps=HOLD_STEPS, low=HOLD_LOW, high=HOLD_HIGH):
-    """Bisect the D offset of both edges at once; run(offsets, label) returns one deck's values."""
+def hold_search(run, vdd, steps=HOLD_STEPS, low=HOLD_LOW, high=HOLD_HIGH, max_push_out=MAX_PUSH_OUT):
+    """Bisect the D offset of both edges at once; run(offsets, label) returns one deck's values.
+    With max_push_out None only the level stored counts, and the lows are the first wrong captures."""
 
     # reference clock-to-Q with D far after the edge
     values = run({edge: high for edge in HOLD_DATA}, "high")
@@ -639,7 +654,7 @@ def hold_search(run, vdd, steps=HOLD_STEPS, low=HOLD_LOW, high=HOLD_HIGH):
     # D at the low bound must upset the capture
     values = run({edge: low for edge in HOLD_DATA}, "low")
     for edge in HOLD_DATA:
-        if judge_hold_trial(values, edge, vdd, reference[edge])[0]:
+        if judge_hold_trial(values, edge, vdd, reference[edge], max_push_out)[0]:
             raise BenchError(f"hold: D {edge} {low * 1e3:.0f} ps after the edge still stores,"
                              f" the search does not bracket the hold")
 
@@ -650,7 +665,7 @@ def hold_search(run, vdd, steps=HOLD_STEPS, low=HOLD_LOW, high=HOLD_HIGH):
         offsets = {edge: round((lows[edge] + highs[edge]) / 2, 3) for edge in HOLD_DATA}
         values = run(offsets, f"step{step}")
         for edge in HOLD_DATA:
-            if judge_hold_trial(values, edge, vdd, reference[edge])[0]:
+            if judge_hold_trial(values, edge, vdd, reference[edge], max_push_out)[0]:
                 highs[edge] = offsets[edge]
             else:
                 lows[edge] = offsets[edge]
@@ -683,6 +698,29 @@ def judge_hold(corner, holds, reference):
     return result, misses
 
 
+def hold_searches(corner, run):
+    """The push-out holds and their margin, then each edge bisected to its first wrong capture"""
+    decks = {}
+
+    def run_once(offsets, label):
+        # the two searches share their bounds, and their steps while the push-out does not bind
+        key = tuple(offsets[edge] for edge in HOLD_DATA)
+        if key not in decks:
+            decks[key] = run(offsets, label)
+        return decks[key]
+
+    def run_level(offsets, label):
+        return run_once(offsets, f"level_{label}")
+
+    vdd = corner[2]
+    holds, _, reference = hold_search(run_once, vdd)
+    _, wrong, _ = hold_search(run_level, vdd, max_push_out=None)
+    result, misses = judge_hold(corner, holds, reference)
+    for edge in HOLD_DATA:
+        result[f"level_hold_{edge}"] = wrong[edge] * 1e-9
+    return result, misses
+
+
 def run_hold(corner, schematic_text, folder, ngspice):
     names, optional = hold_names()
 
@@ -690,8 +728,7 @@ def run_hold(corner, schematic_text, folder, ngspice):
         return run_deck(folder / label, hold_deck(corner, schematic_text, offsets), names,
                         ngspice, optional)
 
-    holds, _, reference = hold_search(run, corner[2])
-    return judge_hold(corner, holds, reference)
+    return hold_searches(corner, run)
 
 
 # runs
@@ -750,6 +787,14 @@ def corner_line(corner, result):
         line += (f"  hold D rise/fall {result['hold_rise'] * 1e12:.0f}/{result['hold_fall'] * 1e12:.0f} ps"
                  f"  least CLK-Q {result['tcq_least'] * 1e12:.1f} ps ({result['tcq_least_at']})"
                  f"  hold margin {result['hold_margin'] * 1e12:.1f} ps")
+    model = timing_model(corner, result)
+    name = corner[0]
+    if f"{name}_thold1_ps" in model:
+        line += (f"  Thold1/Thold0 {model[f'{name}_thold1_ps']:.0f}/{model[f'{name}_thold0_ps']:.0f} ps"
+                 f" (push-out {model[f'{name}_thold1_push_out_ps']:.0f}"
+                 f"/{model[f'{name}_thold0_push_out_ps']:.0f} ps)"
+                 f"  slack of (1)/(2) {model[f'{name}_relation1_ps']:.0f}"
+                 f"/{model[f'{name}_relation2_ps']:.0f} ps")
     return line
 
 
@@ -781,27 +826,42 @@ def figures(corners, outcomes):
                                     for corner, result in zip(corners, results)])[1]
     values["resample_vdd"] = max(max(result["excursions"].values()) for result in results)
     values["capture_misses"] = sum(result["capture_misses"] for result in results)
+    slacks = {"relation1": [], "relation2": []}
     for corner, result in zip(corners, results):
         if corner[0] == HOLD_CORNER and "hold_margin" in result:
             values["ff_hold_margin_ps"] = result["hold_margin"] * 1e12
-        values.update(timing_model(corner, result))
+        model = timing_model(corner, result)
+        values.update(model)
+        for relation, least in slacks.items():
+            if f"{corner[0]}_{relation}_ps" in model:
+                least.append(model[f"{corner[0]}_{relation}_ps"])
         if corner[0] == "tt":
             values["tt_cq_rise_ps"] = result["tcq_rise"] * 1e12
             values["tt_cq_fall_ps"] = result["tcq_fall"] * 1e12
             if "hold_rise" in result:
                 values["tt_hold_ps"] = max(result["hold_rise"], result["hold_fall"]) * 1e12
+    for relation, least in slacks.items():
+        if least:
+            values[f"least_{relation}_ps"] = min(least)
     return values
+
+
+def edge_storing(level):
+    return next(edge for edge, (_, stored) in HOLD_DATA.items() if stored == level)
 
 
 def timing_model(corner, result):
     """The DDFF paper's times at one corner (CLK 0.3 ns), and the slack of its two hold relations"""
     name = corner[0]
     values = {f"{name}_{key}_ps": result[key] * 1e12 for key in ("tov", "tvm", "tflip")}
-    if "hold_fall" in result:
-        # a stored one is upset by D falling, a stored zero by D rising
-        hold_one, hold_zero = result["hold_fall"], result["hold_rise"]
+    one, zero = edge_storing(1), edge_storing(0)
+    if f"hold_{one}" in result:
+        # holds to the first wrong capture, the push-out holds beside them
+        hold_one, hold_zero = result[f"level_hold_{one}"], result[f"level_hold_{zero}"]
         values[f"{name}_thold1_ps"] = hold_one * 1e12
         values[f"{name}_thold0_ps"] = hold_zero * 1e12
+        values[f"{name}_thold1_push_out_ps"] = result[f"hold_{one}"] * 1e12
+        values[f"{name}_thold0_push_out_ps"] = result[f"hold_{zero}"] * 1e12
         values[f"{name}_relation1_ps"] = (hold_one - result["tvm"]) * 1e12
         values[f"{name}_relation2_ps"] = (hold_zero - (result["tov"] - result["tvm"])) * 1e12
     return values
@@ -892,7 +952,7 @@ def main(argv=None):
     parser.add_argument("--pulse-width", action="store_true",
                         help="search the shortest clock high time at tt with 0.3 pF")
     parser.add_argument("--no-hold", action="store_true",
-                        help="leave out the hold search of both D edges")
+                        help="leave out both hold searches of both D edges")
     parser.add_argument("--netlist",
                         help="extracted netlist to run in place of the schematic (no device rules)")
     parser.add_argument("--signoff", action="store_true",
