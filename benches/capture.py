@@ -14,7 +14,6 @@ import run_sizing  # noqa: E402
 from ilseq.liberty_reader import LibertyError, read_liberty  # noqa: E402
 from ilseq.verilog import Reader  # noqa: E402
 
-CELL = run_sizing.CELL
 LIBERTIES = [ROOT / "build" / "lib" / f"ilseq_{corner}.lib"
              for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")]
 CLOCK_SLEW = 0.3
@@ -48,17 +47,17 @@ def offsets(paths=LIBERTIES):
             raise run_sizing.BenchError(f"Liberty {path} not found")
         library = read_liberty(path)
         reader = SlewReader(library, path)
-        cells = [group for group in library.children("cell") if group.name == CELL]
+        cells = [group for group in library.children("cell") if group.name == run_sizing.CELL]
         if len(cells) != 1:
-            raise LibertyError(path, library.line, f"has {len(cells)} cells {CELL}")
+            raise LibertyError(path, library.line, f"has {len(cells)} cells {run_sizing.CELL}")
         pins = [group for group in cells[0].children("pin") if "D" in group.args]
         timings = {timing.attribute("timing_type"): timing for pin in pins for timing in pin.children("timing")
                    if timing.attribute("related_pin") == "CLK"}
         for kind in ("setup_rising", "hold_rising"):
             if kind not in timings:
-                raise LibertyError(path, cells[0].line, f"cell {CELL} pin D has no {kind} from CLK")
+                raise LibertyError(path, cells[0].line, f"cell {run_sizing.CELL} pin D has no {kind} from CLK")
             for edge, table in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
-                value = reader.table(timings[kind], table, f"cell {CELL} pin D {kind}")
+                value = reader.table(timings[kind], table, f"cell {run_sizing.CELL} pin D {kind}")
                 if value is None:
                     raise LibertyError(path, timings[kind].line, f"{kind} has no {table}")
                 key = (kind.split("_")[0], edge)
@@ -94,7 +93,7 @@ def deck(netlist_text, corner, worst):
                       (change, start), (change + ramp, 1 - start)]
         text = " ".join(f"{t * 1e-9:.6e} {vdd * v:g}" for t, v in points)
         lines += [f"vd{k} d{k} 0 PWL({text})",
-                  f"x{k} q{k} clk d{k} vdd 0 {CELL}", f"c{k} q{k} 0 1f",
+                  f"x{k} q{k} clk d{k} vdd 0 {run_sizing.CELL}", f"c{k} q{k} 0 1f",
                   f".meas tran q{k} find v(q{k}) at={second + CLOCK_HIGH + 0.5}n"]
     lines += [f".tran 2p {STOP}n", ".end"]
     return "\n".join(lines) + "\n"
@@ -112,7 +111,7 @@ def ghz_deck(netlist_text, corner):
     lines = run_sizing.deck_start(corner, netlist_text, "1 GHz capture", edges, 0.5, CLOCK_SLEW, stop)
     changes = [edge - 0.5 for edge in edges]
     lines += [f"vd d 0 PWL({run_sizing.data_pwl(vdd, GHZ_PATTERN, changes)})",
-              f"xdut q clk d vdd 0 {CELL}", "cq q 0 5f"]
+              f"xdut q clk d vdd 0 {run_sizing.CELL}", "cq q 0 5f"]
     lines += [f".meas tran g{k} find v(q) at={edge + 0.995}n" for k, edge in enumerate(edges)]
     # clock-to-Q of the one stored after a zero at the third edge, which shows each sample's mismatch
     lines.append(f".meas tran tcq trig v(clk) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} rise=1"

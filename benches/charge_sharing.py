@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
 import run_sizing  # noqa: E402
 
-CELL = run_sizing.CELL
 SLOW = ("ss", "ss", 1.08, 125, True)
 # the slow process at its low supply, hot and cold: the cold case precharges X1 last
 CORNERS = (SLOW, ("ss_cold", "ss", 1.08, -40, False))
@@ -36,7 +35,7 @@ def deck(netlist_text, corner=SLOW, before=1):
         change = second - lead * 1e-3
         lines += [
             f"vd{k} d{k} 0 PWL({run_sizing.data_pwl(vdd, [before, before, 0], [0.0, 0.0, change], 0.05)})",
-            f"x{k} q{k} clk d{k} vdd 0 {CELL}",
+            f"x{k} q{k} clk d{k} vdd 0 {run_sizing.CELL}",
             f"c{k} q{k} 0 5f",
             f".meas tran q_one{k} find v(q{k}) at={second - 0.005}n",
             f".meas tran x1_low{k} min v(x{k}.x1) from={second - 0.2}n to={second + CLOCK_HIGH}n",
@@ -92,7 +91,7 @@ def stack_nets(text):
         if not words:
             continue
         if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL.lower()
+            inside = len(words) > 1 and words[1] == run_sizing.CELL.lower()
         elif words[0] == ".ends":
             inside = False
         elif inside and words[0].startswith("x") and len(words) > 5 \
@@ -134,16 +133,16 @@ def wiring(text, net):
 def capacitance_deck(text, nets, corner=SLOW):
     """X1 held at VDD and the stack swept from 0 to VDD, with CLKI and CLKB high and D low"""
     vdd = corner[2]
-    header = re.compile(rf"^(\.subckt\s+{CELL}\s.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+    header = re.compile(rf"^(\.subckt\s+{run_sizing.CELL}\s.*?)\s*$", re.IGNORECASE | re.MULTILINE)
     text, count = header.subn(rf"\1 {nets['x1']} {nets['n1']} {nets['n2']} clkb", text)
     if count != 1:
-        raise run_sizing.BenchError(f"netlist has {count} .subckt {CELL} lines, expected one")
+        raise run_sizing.BenchError(f"netlist has {count} .subckt {run_sizing.CELL} lines, expected one")
     omega = f"(2 * pi * {FREQUENCY:g})"
-    lines = [f"{CELL} capacitances of X1 and the stack, {corner[0]}",
+    lines = [f"{run_sizing.CELL} capacitances of X1 and the stack, {corner[0]}",
              run_sizing.header(corner, text),
              f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", "vd d 0 0", f"vclkb clkb 0 {vdd}",
              f"vx1 x1 0 dc {vdd} ac 0", "vn1 n1 0 dc 0 ac 0", "vn2 n2 0 dc 0 ac 0",
-             f"xcell q clk d vdd 0 x1 n1 n2 clkb {CELL}",
+             f"xcell q clk d vdd 0 x1 n1 n2 clkb {run_sizing.CELL}",
              ".control"]
     for k in range(STACK_LEVELS):
         level = vdd * k / (STACK_LEVELS - 1)

@@ -63,8 +63,22 @@ def read_cells(netlist, kit_netlist):
     if not kit_netlist.is_file():
         raise BenchError(f"{kit_netlist} not found: extract the kit cell first"
                          f" (signoff extract signoff/central.toml {KIT_CELL})")
-    return {"ilseq": (CELL, read_ports(netlist, CELL)),
+    cell = ilseq_cell(netlist)
+    return {"ilseq": (cell, read_ports(netlist, cell)),
             "kit": (KIT_CELL, read_ports(kit_netlist, KIT_CELL))}
+
+
+def ilseq_cell(netlist):
+    """The one ilseq cell that a netlist defines"""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} not found")
+    names = [line.split()[1] for line in netlist.read_text().splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"
+             and line.split()[1].startswith("ilseq_")]
+    if len(names) != 1:
+        raise BenchError(f"{netlist} defines {len(names)} ilseq cells, expected one")
+    return names[0]
 
 
 def instance(name, cell, ports, nets, supply):
@@ -366,14 +380,14 @@ class Bench(Ngspice):
     """Ngspice runs whose decks include signoff's header and netlist and the kit cell"""
 
     def __init__(self, folder, corner, header, netlist, kit_netlist, ngspice="ngspice"):
-        super().__init__(folder, corner, netlist, CELL, ngspice)
+        super().__init__(folder, corner, netlist, ilseq_cell(netlist), ngspice)
         header = Path(header)
         if not header.is_file():
             raise BenchError(f"header {header} not found")
         self.includes = [header.resolve(), self.netlist, Path(kit_netlist).resolve()]
 
     def header(self, title):
-        lines = [f"{CELL} and {KIT_CELL} {title}, {self.corner['name']}"]
+        lines = [f"{self.cell} and {KIT_CELL} {title}, {self.corner['name']}"]
         lines += [f".include {path}" for path in self.includes]
         return "\n".join(lines + [""])
 
@@ -390,7 +404,8 @@ def run(environment, ngspice="ngspice", load=LOAD, sweeps=SWEEPS, kit_netlist=KI
     # read both Liberties before the run
     liberty = Path(liberty or LIBERTY.format(corner=corner["name"]))
     kit_liberty = Path(kit_liberty or Path(pdk_root) / KIT_LIBERTY.format(corner=corner["name"]))
-    libraries = {"ilseq": liberty_timing(liberty, CELL, load),
+    cell = cells["ilseq"][0]
+    libraries = {"ilseq": liberty_timing(liberty, cell, load),
                  "kit": liberty_timing(kit_liberty, KIT_CELL, load)}
     print(f"kit_compare: read {liberty} and {kit_liberty}")
 
@@ -399,7 +414,7 @@ def run(environment, ngspice="ngspice", load=LOAD, sweeps=SWEEPS, kit_netlist=KI
                   environment["SIGNOFF_NETLIST"], kit_netlist, ngspice)
     body, names, optional = write_deck(cells, corner["vdd"], load, sweeps)
     copies = sum(line.startswith("x_") for line in body.splitlines())
-    print(f"kit_compare: {CELL} and {KIT_CELL} at {corner['name']}, {load:g} pF on Q,"
+    print(f"kit_compare: {cell} and {KIT_CELL} at {corner['name']}, {load:g} pF on Q,"
           f" {copies} copies in one deck")
     values = spice.run("compare", f"clock slew {SLEW:g} ns, load {load:g} pF", body, names, optional)
     figures = bench_figures(values, corner["vdd"], sweeps)

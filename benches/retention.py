@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
 import run_sizing  # noqa: E402
 
-CELL = run_sizing.CELL
 VDD = 1.32
 TEMP = 125
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -36,7 +35,7 @@ def deck(netlist_text, process):
     settle = EDGE + CLOCK_HIGH + 1.0
     lines += [
         f"vd d 0 {VDD}",
-        f"xdut q clk d vdd 0 {CELL}",
+        f"xdut q clk d vdd 0 {run_sizing.CELL}",
         f"cq q 0 {LOAD:.3g}",
         f".meas tran q_stored find v(q) at={settle}n",
         f".meas tran t_lost when v(q)={VDD / 2} fall=1 td={settle}n",

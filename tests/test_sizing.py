@@ -123,6 +123,41 @@ def test_wrong_ports_fail(tmp_path):
 
 def test_schematic_keeps_the_rules():
     assert run_sizing.check_devices(devices()) == []
+
+
+RESET_SCHEMATIC = ROOT / "cells" / "ilseq_dfrq_1" / "ilseq_dfrq_1.spice"
+
+
+@pytest.fixture
+def reset_cell():
+    yield
+    run_sizing.use_cell("ilseq_dfq_1")
+
+
+def test_reset_schematic_has_reset_b_tied_high(reset_cell):
+    text, parsed = run_sizing.read_schematic(RESET_SCHEMATIC)
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    print(f"  {header}")
+    assert run_sizing.CELL == "ilseq_dfrq_1"
+    assert header.split()[2:] == ["Q", "CLK", "D", "VDD", "VSS"]
+    assert "vtie_reset_b RESET_B VDD 0" in text.splitlines()
+    assert run_sizing.check_devices(parsed) == []
+
+
+def test_reset_schematic_without_its_nand_fails(reset_cell, tmp_path):
+    path = tmp_path / "ilseq_dfrq_1.spice"
+    path.write_text("\n".join(line for line in RESET_SCHEMATIC.read_text().splitlines()
+                              if not line.startswith("XPR1 ")) + "\n")
+    problems = run_sizing.check_devices(run_sizing.read_schematic(path)[1])
+    print(f"  {problems}")
+    assert problems == ["missing devices XPR1"]
+
+
+def test_unknown_cell_fails(tmp_path):
+    path = tmp_path / "nokit_dfq_1.spice"
+    path.write_text(SCHEMATIC.read_text().replace("ilseq_dfq_1", "nokit_dfq_1"))
+    with pytest.raises(run_sizing.BenchError, match="expected .subckt of one of"):
+        run_sizing.read_schematic(path)
     assert len(devices()) == 29
 
 

@@ -22,6 +22,14 @@ HEAVY_LOAD_DECK = ROOT / "benches" / "heavy_load.sp"
 BUILD = ROOT / "build" / "sizing"
 PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
 
+# cells the benches run, with their ports; RESET_B is tied high inside the cell's
+# .subckt, so every deck instantiates Q CLK D VDD VSS and probes the same inner nets
+CELL_PORTS = {
+    "ilseq_dfq_1": ["Q", "CLK", "D", "VDD", "VSS"],
+    "ilseq_dfrq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
+}
+TIED_HIGH = ("RESET_B",)
+
 # name, process, vdd, temperature, Liberty corner
 CORNERS = [
     ("tt", "tt", 1.20, 25, True),
@@ -68,6 +76,16 @@ DEVICES = {
     "XPI3": ("QB", "Q", "VDD", "p"),
     "XNI3": ("QB", "Q", "VSS", "n"),
 }
+# the NAND-based reset: XNI2 and XNI4 reach VSS through a RESET_B nMOS, a RESET_B pMOS on X1 and QB
+RESET_DEVICES = dict(DEVICES, **{
+    "XNI2": ("X1B", "X1", "NR1", "n"),
+    "XNR1": ("RESET_B", "NR1", "VSS", "n"),
+    "XPR1": ("RESET_B", "X1", "VDD", "p"),
+    "XNI4": ("QK", "QB", "NR2", "n"),
+    "XNR2": ("RESET_B", "NR2", "VSS", "n"),
+    "XPR2": ("RESET_B", "QB", "VDD", "p"),
+})
+CELL_DEVICES = {"ilseq_dfq_1": DEVICES, "ilseq_dfrq_1": RESET_DEVICES}
 CHAIN = {"XPD1", "XND1", "XPD2", "XND2", "XPD3", "XND3"}
 KEEPERS = {"XPI2", "XNI2", "XPI4", "XNI4"}
 MAX_WIDTH = {"n": 0.74, "p": 1.12}
@@ -95,6 +113,29 @@ def spice_number(text):
 
 # schematic
 
+def use_cell(name):
+    """Point the benches at one cell of CELL_PORTS"""
+    global CELL, PORTS
+    if name not in CELL_PORTS:
+        raise BenchError(f"no bench knows the cell {name}")
+    CELL, PORTS = name, CELL_PORTS[name]
+
+
+def tie_high(text):
+    """The netlist with each RESET_B-like port tied to VDD inside the cell and left off its .subckt line"""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            tied = [word for word in words[2:] if word in TIED_HIGH]
+            line = " ".join(word for word in words if word not in TIED_HIGH)
+            lines.append(line)
+            lines += [f"vtie_{word.lower()} {word} VDD 0" for word in tied]
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def cell_lines(path, what):
     """The text of a netlist and each line inside its .subckt of the cell, as (number, words, line)"""
     path = Path(path)
@@ -108,8 +149,10 @@ def cell_lines(path, what):
         if not words or line.startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            if words[1:] != [CELL] + PORTS:
-                raise BenchError(f"{path}:{number}: expected .subckt {CELL} {' '.join(PORTS)}")
+            if len(words) < 2 or words[2:] != CELL_PORTS.get(words[1]):
+                known = "; ".join(f"{name} {' '.join(ports)}" for name, ports in CELL_PORTS.items())
+                raise BenchError(f"{path}:{number}: expected .subckt of one of: {known}")
+            use_cell(words[1])
             inside = True
         elif words[0].lower() == ".ends":
             inside = False
@@ -138,7 +181,7 @@ def read_schematic(path):
             "nets": words[1:5], "model": words[5], "params": params, "line": number}
     if not devices:
         raise BenchError(f"{path}: no .subckt {CELL} with devices")
-    return text, devices
+    return tie_high(text), devices
 
 
 def read_netlist(path):
@@ -155,7 +198,7 @@ def read_netlist(path):
             raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
     if not devices:
         raise BenchError(f"{path}: no .subckt {CELL} with devices")
-    return text
+    return tie_high(text)
 
 
 def on_grid(value_um):
@@ -163,17 +206,18 @@ def on_grid(value_um):
 
 
 def check_devices(devices):
+    table = CELL_DEVICES[CELL]
     problems = []
-    missing = sorted(set(DEVICES) - set(devices))
-    extra = sorted(set(devices) - set(DEVICES))
+    missing = sorted(set(table) - set(devices))
+    extra = sorted(set(devices) - set(table))
     if missing:
         problems.append(f"missing devices {' '.join(missing)}")
     if extra:
         problems.append(f"unexpected devices {' '.join(extra)}")
     for name, device in devices.items():
-        if name not in DEVICES:
+        if name not in table:
             continue
-        gate, one, other, kind = DEVICES[name]
+        gate, one, other, kind = table[name]
         drain, gate_net, source, bulk = device["nets"]
         bulk_expected = "VDD" if kind == "p" else "VSS"
         if gate_net != gate or {drain, source} != {one, other} or bulk != bulk_expected:
@@ -466,7 +510,8 @@ def heavy_load_deck(corner, schematic_text, deck_path=HEAVY_LOAD_DECK):
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise BenchError(f"{deck_path} not found")
-    lines = deck_path.read_text().splitlines()
+    # the deck instantiates the base cell; another cell takes its place with RESET_B tied
+    lines = [re.sub(r"\bilseq_dfq_1\b", CELL, line) for line in deck_path.read_text().splitlines()]
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([lines[0], header(corner, schematic_text), *body, ".end"]) + "\n"
 
