@@ -60,6 +60,10 @@ SEARCHES = {
     "hold_fall": (0, 1, "rise"),
 }
 
+# Reset release searches, both offsets positive on the safe side as the kit signs
+# them: recovery is the release's lead on the clock edge, removal its lag behind it.
+RESET_SEARCHES = ("recovery", "removal")
+
 
 class CharacteriseError(ValueError):
     pass
@@ -104,10 +108,28 @@ def load_cell(cell, path=None):
     if settings["constraint_clock_slews"][-1] != settings["clock_slews"][-1]:
         raise CharacteriseError(f"{path}: the last constraint clock slew must be the clock's"
                                 f" max_transition {settings['clock_slews'][-1]}")
-    return {"clock": clock, "data": data, "output": outputs[0],
+    window_check = settings.get("window_check", True)
+    if not isinstance(window_check, bool):
+        raise CharacteriseError(f"{path}: [characterise] window_check must be true or false")
+    return {"clock": clock, "data": data, "output": outputs[0], "reset": clear_pin(ff, pins, path),
             "clock_slews": [float(v) for v in settings["clock_slews"]],
             "constraint_clock_slews": [float(v) for v in settings["constraint_clock_slews"]],
-            "data_slews": [float(v) for v in settings["data_slews"]]}
+            "data_slews": [float(v) for v in settings["data_slews"]],
+            "window_check": window_check}
+
+
+def clear_pin(ff, pins, path):
+    """The input named by an active-low clear, or None for a cell without one"""
+    if "preset" in ff:
+        raise CharacteriseError(f"{path}: the characteriser has no preset measurements")
+    clear = ff.get("clear")
+    if clear is None:
+        return None
+    match = re.fullmatch(r"\s*!\s*(\w+)\s*", clear) if isinstance(clear, str) else None
+    if not match or pins.get(match.group(1)) != "input":
+        raise CharacteriseError(f"{path}: clear must be an active-low input such as"
+                                f" \"!RESET_B\", not {clear!r}")
+    return match.group(1)
 
 
 def read_ports(netlist, cell):
@@ -135,11 +157,20 @@ def ramp(slew):
 
 def clock_pwl(vdd, pulses, slew, stop):
     """PWL text of a clock with (rise, fall) 50% times; two edges closer than a ramp make a triangle"""
+    return pwl_text(pulse_points(vdd, pulses, slew, stop))
+
+
+def low_pulse_pwl(vdd, pulses, slew, stop):
+    """PWL text of an input resting high, with (fall, rise) 50% times of its low pulses"""
+    return pwl_text([(t, vdd - v) for t, v in pulse_points(vdd, pulses, slew, stop)])
+
+
+def pulse_points(vdd, pulses, slew, stop):
     width = ramp(slew)
     edges = []
     for rise, fall in pulses:
         if fall <= rise or (edges and rise <= edges[-1][0]):
-            raise CharacteriseError(f"clock pulse ({rise:.4f}, {fall:.4f}) ns out of order")
+            raise CharacteriseError(f"pulse ({rise:.4f}, {fall:.4f}) ns out of order")
         edges += [(rise, 1), (fall, 0)]
     points = [(0.0, 0.0)]
     k = 0
@@ -156,7 +187,7 @@ def clock_pwl(vdd, pulses, slew, stop):
             points += [(time - width / 2, vdd * (1 - level)), (time + width / 2, vdd * level)]
             k += 1
     points.append((stop + STIMULUS_TAIL, points[-1][1]))
-    return pwl_text(points)
+    return points
 
 
 def level_pwl(vdd, first, changes, slew, stop):
@@ -233,10 +264,13 @@ class Ngspice:
                 raise CharacteriseError(f"port {port} of {self.cell} is not driven in the deck")
         return f"{name} {' '.join(mapped)} {self.cell}"
 
-    def flop(self, cell, copy, clock, data, supply):
-        """Copy number copy of a flip-flop, its output on q{copy}"""
-        return self.instance(f"x{copy}", {cell["clock"]: clock, cell["data"]: data,
-                                          cell["output"]: f"q{copy}", "VDD": supply})
+    def flop(self, cell, copy, clock, data, supply, reset=None):
+        """Copy number copy of a flip-flop, its output on q{copy}; a clear left undriven is held off"""
+        nets = {cell["clock"]: clock, cell["data"]: data, cell["output"]: f"q{copy}",
+                "VDD": supply}
+        if cell.get("reset"):
+            nets[cell["reset"]] = reset or supply
+        return self.instance(f"x{copy}", nets)
 
     def run(self, name, title, body, names, optional=()):
         text = spiceinit()
@@ -304,8 +338,8 @@ def tran(deck, stop):
     return f".tran 1p {math.ceil(stop * 10 + 0.5) / 10:.1f}n 0 {MAX_STEP[deck]}p"
 
 
-def delay_measure(name, vdd, start, out, edge):
-    return (f".meas tran {name} trig v(clk) val={vdd / 2:g} rise=1 td={start:.5f}n"
+def delay_measure(name, vdd, start, out, edge, trigger="clk", trigger_edge="rise"):
+    return (f".meas tran {name} trig v({trigger}) val={vdd / 2:g} {trigger_edge}=1 td={start:.5f}n"
             f" targ v({out}) val={vdd / 2:g} {edge}=1 td={start:.5f}n")
 
 
@@ -442,22 +476,44 @@ def pins_deck(spice, cell, corner):
                 lines += window_measures(energy, f"vdd{copy}", *window)
                 names += [f"q_{energy}", f"i_{energy}"]
 
-    for copy in range(4):
+    # clear pin with the clock low and high, asserted over a stored zero
+    ends = [(0, 0), (1, 1), (2, 0), (3, 0)]
+    resets = {}
+    if cell.get("reset"):
+        for copy, clock_high in ((4, False), (5, True)):
+            fall = stop if clock_high else edges[0] + PERIOD / 2
+            changes = [(edges[1], 0), (edges[1] + PERIOD, 1)]
+            lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edges[0], fall)], PIN_SLEW, stop + 0.1)})",
+                      f"vd{copy} d{copy} 0 0",
+                      f"vrst{copy} rst{copy} 0 PWL({level_pwl(vdd, 1, changes, PIN_SLEW, stop)})"]
+            resets[copy] = f"rst{copy}"
+            ends.append((copy, 0))
+            state = "high" if clock_high else "low"
+            for edge, time in (("fall", changes[0][0]), ("rise", changes[1][0])):
+                name = f"c_rst_{edge}_{state}"
+                lines.append(f".meas tran {name} integ i(vrst{copy}) from={time - width / 2:.5f}n"
+                             f" to={time + width / 2 + 0.3:.5f}n")
+                names.append(name)
+
+    for copy, _ in ends:
         lines += [f"vdd{copy} vdd{copy} 0 {vdd:g}",
-                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}", resets.get(copy)),
                   f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
                   f".meas tran end{copy} find v(q{copy}) at={stop - 0.01:.5f}n"]
         names.append(f"end{copy}")
     lines.append(tran("pins", stop))
 
     values = spice.run("pins", f"pin capacitance, slew {PIN_SLEW:g} ns", "\n".join(lines), names)
-    for copy, level in ((0, 0), (1, 1), (2, 0), (3, 0)):
+    for copy, level in ends:
         if abs(values[f"end{copy}"] / vdd - level) > LOW_FRACTION:
             raise CharacteriseError(f"pins deck: Q of copy {copy} ended at"
                                     f" {values[f'end{copy}'] / vdd:.3f} VDD, expected {level}")
     result = {"slew": PIN_SLEW, "clock": {}, "data": {}}
-    for pin, states in (("clock", ("0", "1")), ("data", ("low", "high"))):
-        key = "clk" if pin == "clock" else "d"
+    pins = [("clock", "clk", ("0", "1")), ("data", "d", ("low", "high"))]
+    if resets:
+        result["reset"] = {}
+        pins.append(("reset", "rst", ("low", "high")))
+    for pin, key, states in pins:
         for edge in ("rise", "fall"):
             # charge over swing, in pF
             result[pin][edge] = [abs(values[f"c_{key}_{edge}_{state}"]) / vdd * 1e12
@@ -500,18 +556,25 @@ def leakage_deck(spice, cell, corner):
     """
     vdd = corner["vdd"]
     stop = 12.0
-    states = [(clk, d, q) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
+    reset = cell.get("reset")
+    states = [(clk, d, q, 1) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
+    if reset:
+        # with the clear asserted only Q low is reachable
+        states += [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
     nodes = inner_nodes(spice.netlist, spice.cell, spice.ports)
 
     # capture every state in a transient
     lines = []
     names = []
-    for copy, (clk, d, q) in enumerate(states):
+    for copy, (clk, d, q, rst) in enumerate(states):
         fall = stop + 1.0 if clk else FIRST_EDGE + PERIOD / 2
         lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(FIRST_EDGE, fall)], PIN_SLEW, stop + 2)})",
                   f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, q, [(FIRST_EDGE + PERIOD, d)], PIN_SLEW, stop)})",
-                  f"vdd{copy} vdd{copy} 0 {vdd:g}",
-                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  f"vdd{copy} vdd{copy} 0 {vdd:g}"]
+        if reset:
+            lines.append(f"vrst{copy} rst{copy} 0 {vdd * rst:g}")
+        lines += [spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}",
+                             f"rst{copy}" if reset else None),
                   f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
                   f".meas tran q{copy} find v(q{copy}) at={stop:.5f}n"]
         names.append(f"q{copy}")
@@ -525,18 +588,23 @@ def leakage_deck(spice, cell, corner):
     lines = []
     names = []
     inputs = []
-    for copy, (clk, d, q) in enumerate(states):
+    for copy, (clk, d, q, rst) in enumerate(states):
         if abs(captured[f"q{copy}"] / vdd - q) > LOW_FRACTION:
             raise CharacteriseError(f"leakage deck: Q is {captured[f'q{copy}'] / vdd:.3f} VDD"
-                                    f" in state CLK={clk} D={d}, expected {q}")
+                                    f" in state {state_text(cell, clk, d, rst)}, expected {q}")
         nodesets = " ".join(f"v(x{copy}.{node})={captured[f'n{copy}_{k}']:.6g}"
                             for k, node in enumerate(nodes))
         lines += [f"vclk{copy} clk{copy} 0 {vdd * clk:g}", f"vd{copy} d{copy} 0 {vdd * d:g}",
-                  f"vdd{copy} vdd{copy} 0 {vdd:g}",
-                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}"),
+                  f"vdd{copy} vdd{copy} 0 {vdd:g}"]
+        driven = f"let input{copy} = {vdd * clk:g} * i(vclk{copy}) + {vdd * d:g} * i(vd{copy})"
+        if reset:
+            lines.append(f"vrst{copy} rst{copy} 0 {vdd * rst:g}")
+            driven += f" + {vdd * rst:g} * i(vrst{copy})"
+        lines += [spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}",
+                             f"rst{copy}" if reset else None),
                   f".nodeset v(q{copy})={captured[f'q{copy}']:.6g} {nodesets}"]
         names += [f"leak{copy}", f"level{copy}", f"input{copy}"]
-        inputs.append(f"let input{copy} = {vdd * clk:g} * i(vclk{copy}) + {vdd * d:g} * i(vd{copy})")
+        inputs.append(driven)
     lines += [".control", "op"]
     for copy in range(len(states)):
         lines += [f"let leak{copy} = i(vdd{copy})", f"let level{copy} = v(q{copy})",
@@ -545,18 +613,26 @@ def leakage_deck(spice, cell, corner):
     values = spice.run("leakage", "leakage in every state", "\n".join(lines), names)
 
     result = []
-    for copy, (clk, d, q) in enumerate(states):
+    for copy, (clk, d, q, rst) in enumerate(states):
         if abs(values[f"level{copy}"] / vdd - q) > LOW_FRACTION:
             raise CharacteriseError(f"leakage deck: the operating point has Q at"
-                                    f" {values[f'level{copy}'] / vdd:.3f} VDD in state CLK={clk}"
-                                    f" D={d}, expected {q}")
+                                    f" {values[f'level{copy}'] / vdd:.3f} VDD in state"
+                                    f" {state_text(cell, clk, d, rst)}, expected {q}")
         # the inputs' sources count too, as each input's driver pays for its leakage
         supply = -vdd * values[f"leak{copy}"] * 1e12
         driven = -values[f"input{copy}"] * 1e12
-        result.append({"when": {cell["clock"]: clk, cell["data"]: d, cell["output"]: q},
-                       "power": supply + driven, "supply_power": supply,
+        when = {cell["clock"]: clk, cell["data"]: d}
+        if reset:
+            when[reset] = rst
+        when[cell["output"]] = q
+        result.append({"when": when, "power": supply + driven, "supply_power": supply,
                        "input_power": driven})
     return result
+
+
+def state_text(cell, clk, d, rst):
+    text = f"CLK={clk} D={d}"
+    return f"{text} {cell['reset']}={rst}" if cell.get("reset") else text
 
 
 # setup and hold searches
@@ -657,6 +733,7 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
     settle = edges[0] + D_SETTLE + ramp(data_slew) / 2
     names = []
     optional = []
+    check = cell.get("window_check", True)
     copies = [("reference_rise", 0, 1, "rise", None), ("reference_fall", 1, 0, "fall", None)]
     for search, values in offsets.items():
         first, after, edge = SEARCHES[search]
@@ -675,9 +752,11 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
                   f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
                   delay_measure(f"t{copy}", vdd, edges[1] - width, out, edge),
                   f".meas tran pre{copy} find v({out}) at={edges[1] - width - 0.01:.5f}n",
-                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n",
-                  window_measure(f"w{copy}", vdd, edges[1] - width, f"x{copy}")]
-        names += [f"pre{copy}", f"end{copy}", f"w{copy}"]
+                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"pre{copy}", f"end{copy}"]
+        if check:
+            lines.append(window_measure(f"w{copy}", vdd, edges[1] - width, f"x{copy}"))
+            names.append(f"w{copy}")
         (optional if point else names).append(f"t{copy}")
     lines += [f"vdd vdd 0 {vdd:g}", tran("constraint", stop)]
     values = spice.run(tag, f"setup and hold, clock slew {clock_slew:g} ns,"
@@ -691,7 +770,8 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
             raise CharacteriseError(f"{tag}: copy {name} did not start from Q={start_level}")
         delay = values[f"t{copy}"]
         good = delay is not None and abs(values[f"end{copy}"] / vdd - (1 - start_level)) \
-            <= LOW_FRACTION and window_resolved(values[f"w{copy}"], vdd, 1 - start_level)
+            <= LOW_FRACTION and (not check or window_resolved(values[f"w{copy}"], vdd,
+                                                              1 - start_level))
         if point is None:
             if not good:
                 raise CharacteriseError(f"{tag}: the reference copy {name} did not capture")
@@ -706,16 +786,17 @@ def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
     return push_outs, {edge: references[edge] * 1e9 for edge in references}
 
 
-def search_point(spice, cell, corner, clock_slew, data_slew, seeds, tag):
-    """The four constraints at one grid point, every search stepping in the same run"""
-    searches = {name: Search(f"{tag} {name}", seeds.get(name)) for name in SEARCHES}
+def search_point(spice, cell, corner, clock_slew, data_slew, seeds, tag, deck=constraint_deck,
+                 names=SEARCHES):
+    """The constraints at one grid point, every search stepping in the same run"""
+    searches = {name: Search(f"{tag} {name}", seeds.get(name)) for name in names}
     history = []
     step = 0
     while not all(search.done() for search in searches.values()):
         offsets = {name: search.next_offsets() for name, search in searches.items()
                    if not search.done()}
-        push_outs, references = constraint_deck(spice, cell, corner, clock_slew, data_slew,
-                                                offsets, f"{tag}_step{step}")
+        push_outs, references = deck(spice, cell, corner, clock_slew, data_slew, offsets,
+                                     f"{tag}_step{step}")
         for name, pairs in push_outs.items():
             searches[name].add_step(pairs)
             history += [{"search": name, "offset": offset, "push_out": push_out, "step": step}
@@ -726,7 +807,8 @@ def search_point(spice, cell, corner, clock_slew, data_slew, seeds, tag):
     return results, history, references, brackets
 
 
-def constraint_grid(spice, cell, corner, executor):
+def constraint_grid(spice, cell, corner, executor, deck=constraint_deck, names=SEARCHES,
+                    prefix="constraint"):
     clock_slews = cell["constraint_clock_slews"]
     data_slews = cell["data_slews"]
     found = {}
@@ -742,9 +824,9 @@ def constraint_grid(spice, cell, corner, executor):
                 seeds = {}
             else:
                 seeds = found[(i - 1, j)] if i > 0 else found[(i, j - 1)]
-            tag = f"constraint_{i}_{j}"
+            tag = f"{prefix}_{i}_{j}"
             jobs[(i, j)] = executor.submit(search_point, spice, cell, corner, clock_slew,
-                                           data_slews[j], seeds, tag)
+                                           data_slews[j], seeds, tag, deck, names)
         for (i, j), job in jobs.items():
             values, history, references, brackets = job.result()
             found[(i, j)] = values
@@ -752,7 +834,7 @@ def constraint_grid(spice, cell, corner, executor):
                            "values": values, "brackets": brackets,
                            "references": references, "history": history})
     tables = {}
-    for name in SEARCHES:
+    for name in names:
         tables[name] = [[found[(i, j)][name] for i in range(len(clock_slews))]
                         for j in range(len(data_slews))]
     return tables, points
@@ -796,12 +878,12 @@ def pulse_deck(spice, cell, corner, slew, widths, tag):
     return stored
 
 
-def narrowest_stored(trials, name):
+def narrowest_stored(trials, name, outcome="store"):
     """The narrowest width above which every tried width stored both levels, and the widest failure"""
     trials = sorted(trials)
     if not trials or not trials[-1][1]:
         raise CharacteriseError(f"{name}: even the widest pulse tried"
-                                f" ({trials[-1][0] if trials else 'none'} ns) did not store")
+                                f" ({trials[-1][0] if trials else 'none'} ns) did not {outcome}")
     narrowest = trials[-1][0]
     widest_fail = None
     for w, good in reversed(trials):
@@ -812,24 +894,238 @@ def narrowest_stored(trials, name):
     return narrowest, widest_fail
 
 
+def pulse_widths(low, high, step):
+    """Widths to try: a geometric scan first, then even steps inside the bracket"""
+    if step == 0:
+        ratio = (high / low) ** (1 / (PULSE_CANDIDATES - 1))
+        return [low * ratio ** k for k in range(PULSE_CANDIDATES)]
+    spacing = (high - low) / (PULSE_CANDIDATES + 1)
+    return [low + spacing * (k + 1) for k in range(PULSE_CANDIDATES)]
+
+
 def pulse_search(spice, cell, corner, slew, tag):
     trials = {"high": [], "low": []}
     bounds = {"high": PULSE_RANGE, "low": PULSE_RANGE}
     for step in range(PULSE_STEPS):
-        widths = {}
-        for kind, (low, high) in bounds.items():
-            if step == 0:
-                ratio = (high / low) ** (1 / (PULSE_CANDIDATES - 1))
-                widths[kind] = [low * ratio ** k for k in range(PULSE_CANDIDATES)]
-            else:
-                spacing = (high - low) / (PULSE_CANDIDATES + 1)
-                widths[kind] = [low + spacing * (k + 1) for k in range(PULSE_CANDIDATES)]
+        widths = {kind: pulse_widths(low, high, step) for kind, (low, high) in bounds.items()}
         stored = pulse_deck(spice, cell, corner, slew, widths, f"{tag}_step{step}")
         for kind in trials:
             trials[kind] += stored[kind]
             narrowest, widest_fail = narrowest_stored(trials[kind], f"{tag} {kind}")
             bounds[kind] = (widest_fail if widest_fail is not None else 0.0, narrowest)
     return {kind: narrowest_stored(trials[kind], f"{tag} {kind}")[0] for kind in trials}, trials
+
+
+# clear arc
+
+def clear_deck(spice, cell, corner, slew):
+    """One clear slew, seven loads: store a one, then clear it with the clock low"""
+    vdd = corner["vdd"]
+    width = ramp(slew)
+
+    # Clear as long after the capture as the delay rows' edges are apart: 4 ns
+    # after it, Q on 0.3 pF still drew 3.3 uA and spoilt the leakage share.
+    clear = FIRST_EDGE + 2 * DELAY_HALF
+    start = clear - width
+    window = (clear - width / 2, clear - width / 2 + DELAY_HALF)
+    stop = window[1] + 0.1
+    clock = [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)]
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, clock, PIN_SLEW, stop)})",
+             f"vd d 0 {vdd:g}",
+             f"vrst rst 0 PWL({level_pwl(vdd, 1, [(clear, 0)], slew, stop)})"]
+    names = []
+    for k, load in enumerate(LOADS):
+        out = f"q{k}"
+        lines += [f"vdd{k} vdd{k} 0 {vdd:g}",
+                  spice.flop(cell, k, "clk", "d", f"vdd{k}", "rst"),
+                  f"c{k} {out} 0 {load:g}p",
+                  delay_measure(f"t{k}", vdd, start, out, "fall", "rst", "fall"),
+                  slew_measure(f"s{k}", vdd, start, out, "fall"),
+                  *window_measures(f"e{k}", f"vdd{k}", *window),
+                  f".meas tran pre{k} find v({out}) at={start - 0.01:.5f}n",
+                  f".meas tran end{k} find v({out}) at={window[1] - 0.01:.5f}n"]
+        names += [f"t{k}", f"s{k}", f"q_e{k}", f"i_e{k}", f"pre{k}", f"end{k}"]
+    lines.append(tran("delay", stop))
+
+    values = spice.run(f"clear_{slew:g}", f"clear row, {cell['reset']} slew {slew:g} ns",
+                       "\n".join(lines), names)
+    return judge_clear(values, window, vdd, slew)
+
+
+def judge_clear(values, window, vdd, slew):
+    row = {"cell_fall": [], "fall_transition": [], "fall_energy": []}
+    for k, load in enumerate(LOADS):
+        before, after = values[f"pre{k}"] / vdd, values[f"end{k}"] / vdd
+        if abs(before - 1) > LOW_FRACTION or abs(after) > LOW_FRACTION:
+            raise CharacteriseError(
+                f"clear slew {slew:g} ns, load {load:g} pF: Q went from {before:.3f} to"
+                f" {after:.3f} VDD on the clear, expected 1 to 0")
+        # Q falls, so the supply gave the load nothing to take off
+        row["cell_fall"].append(values[f"t{k}"] * 1e9)
+        row["fall_transition"].append(values[f"s{k}"] * 1e9)
+        row["fall_energy"].append(window_energy(values, f"e{k}", vdd, *window))
+    return row
+
+
+# recovery and removal
+
+def reset_deck(spice, cell, corner, clock_slew, reset_slew, offsets, tag):
+    """Recovery push-out and removal outcome of every (search, offset) pair, from one transient
+
+    Every copy is held clear from the start with D low at the first edge, then
+    D rises and the clear is released around the second edge. A removal copy
+    passes with a push-out of zero when the edge's capture is blocked.
+    """
+    vdd = corner["vdd"]
+    width = ramp(clock_slew)
+    edges = [FIRST_EDGE, FIRST_EDGE + CONSTRAINT_PERIOD]
+    stop = edges[1] + PERIOD
+    start = edges[1] - width
+    pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+    check = cell.get("window_check", True)
+    settle = edges[0] + D_SETTLE + ramp(PIN_SLEW) / 2
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, clock_slew, stop)})",
+             f"vd d 0 PWL({level_pwl(vdd, 0, [(settle, 1)], PIN_SLEW, stop)})",
+             f"vdd vdd 0 {vdd:g}"]
+
+    # place each copy's release
+    copies = [("reference", edges[0] + D_SETTLE + ramp(reset_slew) / 2, None)]
+    for search, values in offsets.items():
+        for index, offset in enumerate(values):
+            release = edges[1] - offset if search == "recovery" else edges[1] + offset
+            copies.append((f"{search}_{index}", release, (search, offset)))
+    names = []
+    optional = []
+    for copy, (name, release, point) in enumerate(copies):
+        out = f"q{copy}"
+        lines += [f"vrst{copy} rst{copy} 0 PWL({level_pwl(vdd, 0, [(release, 1)], reset_slew, stop)})",
+                  spice.flop(cell, copy, "clk", "d", "vdd", f"rst{copy}"),
+                  f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran pre{copy} find v({out}) at={start - 0.01:.5f}n",
+                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"pre{copy}", f"end{copy}"]
+        if point is None or point[0] == "recovery":
+            lines.append(delay_measure(f"t{copy}", vdd, start, out, "rise"))
+            (optional if point else names).append(f"t{copy}")
+            if check:
+                lines.append(window_measure(f"w{copy}", vdd, start, f"x{copy}"))
+                names.append(f"w{copy}")
+        else:
+            lines.append(f".meas tran peak{copy} max v({out}) from={start:.5f}n"
+                         f" to={stop - 0.05:.5f}n")
+            names.append(f"peak{copy}")
+            if check:
+                lines.append(f".meas tran x1end{copy} find v(x{copy}.{WINDOW_NODE})"
+                             f" at={stop - 0.05:.5f}n")
+                names.append(f"x1end{copy}")
+    lines.append(tran("constraint", stop))
+    values = spice.run(tag, f"recovery and removal, clock slew {clock_slew:g} ns,"
+                       f" {cell['reset']} slew {reset_slew:g} ns", "\n".join(lines), names,
+                       optional)
+    return judge_reset(values, copies, vdd, check, tag)
+
+
+def judge_reset(values, copies, vdd, check, tag):
+    reference = None
+    results = {}
+    for copy, (name, _, point) in enumerate(copies):
+        if values[f"pre{copy}"] / vdd > LOW_FRACTION:
+            raise CharacteriseError(f"{tag}: copy {name} was not held at Q=0 before the edge")
+        end = values[f"end{copy}"] / vdd
+        if point is None or point[0] == "recovery":
+            # a capture of a one, with X1 resolved as the window closes
+            delay = values[f"t{copy}"]
+            good = delay is not None and end >= 1 - LOW_FRACTION and \
+                (not check or window_resolved(values[f"w{copy}"], vdd, 1))
+            if point is None:
+                if not good:
+                    raise CharacteriseError(f"{tag}: the reference copy did not capture a one")
+                reference = delay
+                continue
+            results.setdefault(point[0], []).append((point[1], delay if good else None))
+        else:
+            # Q never leaves low, and X1 settles high once the clear lets go
+            blocked = values[f"peak{copy}"] / vdd <= LOW_FRACTION and end <= LOW_FRACTION and \
+                (not check or window_resolved(values[f"x1end{copy}"], vdd, 0))
+            results.setdefault(point[0], []).append((point[1], 0.0 if blocked else None))
+    push_outs = {}
+    for search, pairs in results.items():
+        if search == "recovery":
+            pairs = [(offset, None if delay is None else delay / reference - 1)
+                     for offset, delay in pairs]
+        push_outs[search] = pairs
+    return push_outs, {"rise": reference * 1e9}
+
+
+def check_release(tables, reset_slews, clock_slews):
+    """A release cannot both let an edge capture and block it, so recovery and removal add to zero or more"""
+    for j, reset_slew in enumerate(reset_slews):
+        for i, clock_slew in enumerate(clock_slews):
+            recovery = tables["recovery"][j][i]
+            removal = tables["removal"][j][i]
+            if recovery + removal < -STOP_WIDTH:
+                raise CharacteriseError(
+                    f"reset slew {reset_slew:g} ns, clock slew {clock_slew:g} ns: recovery"
+                    f" {recovery * 1e3:.1f} ps and removal {removal * 1e3:.1f} ps overlap")
+
+
+# clear pulse width
+
+def reset_pulse_deck(spice, cell, corner, slews, widths, tag):
+    """Does a low pulse of each width on the clear take a stored one away, at each slew?"""
+    vdd = corner["vdd"]
+    clear = FIRST_EDGE + PERIOD
+    check = cell.get("window_check", True)
+    copies = [(j, slew, w) for j, slew in enumerate(slews) for w in widths[j]]
+    stop = clear + max(w + ramp(slew) for _, slew, w in copies) + PERIOD / 2
+    clock = [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)]
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, clock, PIN_SLEW, stop)})",
+             f"vd d 0 {vdd:g}", f"vdd vdd 0 {vdd:g}"]
+    names = []
+    for copy, (_, slew, w) in enumerate(copies):
+        out = f"q{copy}"
+        lines += [f"vrst{copy} rst{copy} 0 PWL({low_pulse_pwl(vdd, [(clear, clear + w)], slew, stop)})",
+                  spice.flop(cell, copy, "clk", "d", "vdd", f"rst{copy}"),
+                  f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran one{copy} find v({out}) at={clear - ramp(slew) / 2 - 0.02:.5f}n",
+                  f".meas tran zero{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"one{copy}", f"zero{copy}"]
+        if check:
+            lines.append(f".meas tran x1end{copy} find v(x{copy}.{WINDOW_NODE})"
+                         f" at={stop - 0.05:.5f}n")
+            names.append(f"x1end{copy}")
+    lines.append(tran("pulse", stop))
+    values = spice.run(tag, f"{cell['reset']} low pulse widths", "\n".join(lines), names)
+    return judge_reset_pulses(values, copies, len(slews), vdd, check, tag)
+
+
+def judge_reset_pulses(values, copies, count, vdd, check, tag):
+    cleared = [[] for _ in range(count)]
+    for copy, (j, slew, w) in enumerate(copies):
+        if values[f"one{copy}"] / vdd < HIGH_FRACTION:
+            raise CharacteriseError(f"{tag}: copy {copy} (slew {slew:g} ns, {w:.4f} ns) did not"
+                                    f" hold a one before the pulse")
+        good = values[f"zero{copy}"] / vdd <= LOW_FRACTION and \
+            (not check or window_resolved(values[f"x1end{copy}"], vdd, 0))
+        cleared[j].append((w, good))
+    return cleared
+
+
+def reset_pulse_search(spice, cell, corner, slews, tag="reset_pulse"):
+    """Narrowest clearing pulse at every slew, all slews stepping in the same run"""
+    trials = [[] for _ in slews]
+    # the widest trial covers the whole ramp as well as the clock's widest pulse
+    bounds = [(PULSE_RANGE[0], PULSE_RANGE[1] + ramp(slew)) for slew in slews]
+    for step in range(PULSE_STEPS):
+        widths = [pulse_widths(low, high, step) for low, high in bounds]
+        cleared = reset_pulse_deck(spice, cell, corner, slews, widths, f"{tag}_step{step}")
+        for j, slew in enumerate(slews):
+            trials[j] += cleared[j]
+            narrowest, widest_fail = narrowest_stored(trials[j], f"{tag} slew {slew:g}", "clear")
+            bounds[j] = (widest_fail if widest_fail is not None else 0.0, narrowest)
+    widths = [narrowest_stored(trials[j], f"{tag} slew {slew:g}", "clear")[0]
+              for j, slew in enumerate(slews)]
+    return widths, trials
 
 
 # whole cell
@@ -842,20 +1138,40 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
     out = Path(out or ROOT / "build" / "char" / corner_name / f"{cell_name}.json")
     spice = Ngspice(out.parent / cell_name, corner, netlist, cell_name, ngspice)
     jobs = jobs or os.cpu_count() or 1
-    print(f"ilseq characterise: {cell_name} at {corner_name} on {jobs} workers")
+    reset = cell["reset"]
+    extras = [f"clear {reset}"] if reset else []
+    if not cell["window_check"]:
+        extras.append(f"no {WINDOW_NODE} window check")
+    print(f"ilseq characterise: {cell_name} at {corner_name} on {jobs} workers"
+          + "".join(f", {extra}" for extra in extras))
 
-    with ThreadPoolExecutor(max_workers=jobs) as executor:
+    # The reset grid waits on its own thread, outside the pool, so that a pool
+    # of one worker cannot hold the grid while the grid waits for that worker.
+    with ThreadPoolExecutor(max_workers=jobs) as executor, \
+            ThreadPoolExecutor(max_workers=1) as coordinator:
         delay_jobs = [executor.submit(delay_deck, spice, cell, corner, slew)
                       for slew in cell["clock_slews"]]
         pins_job = executor.submit(pins_deck, spice, cell, corner)
         leakage_job = executor.submit(leakage_deck, spice, cell, corner)
         pulse_jobs = [executor.submit(pulse_search, spice, cell, corner, slew, f"pulse_{i}")
                       for i, slew in enumerate(cell["constraint_clock_slews"])]
+        if reset:
+            reset_job = coordinator.submit(constraint_grid, spice, cell, corner, executor,
+                                           reset_deck, RESET_SEARCHES, "reset")
+            clear_jobs = [executor.submit(clear_deck, spice, cell, corner, slew)
+                          for slew in cell["clock_slews"]]
+            reset_pulse_job = executor.submit(reset_pulse_search, spice, cell, corner,
+                                              cell["data_slews"])
         constraints, constraint_points = constraint_grid(spice, cell, corner, executor)
         rows = [job.result() for job in delay_jobs]
         pins = pins_job.result()
         leakage = leakage_job.result()
         pulses = [job.result() for job in pulse_jobs]
+        if reset:
+            release, release_points = reset_job.result()
+            check_release(release, cell["data_slews"], cell["constraint_clock_slews"])
+            clears = [job.result() for job in clear_jobs]
+            reset_pulses, reset_trials = reset_pulse_job.result()
 
     result = {
         "cell": cell_name, "corner": corner, "netlist": str(netlist),
@@ -872,8 +1188,19 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
         "min_pulse_width": {"high": [p[0]["high"] for p in pulses],
                             "low": [p[0]["low"] for p in pulses],
                             "trials": [p[1] for p in pulses]},
-        "measured": dict(sorted(spice.measured.items())),
     }
+    if reset:
+        # the clear arc's slews are the clock's, as in the kit's clear tables
+        result["pins"]["reset"] = reset
+        result["reset"] = {
+            "slews": cell["clock_slews"],
+            "clear": {key: [row[key] for row in clears] for key in clears[0]},
+            "recovery": release["recovery"], "removal": release["removal"],
+            "points": release_points,
+            "min_pulse_width": reset_pulses, "pulse_trials": reset_trials,
+            "capacitance": pins["reset"],
+        }
+    result["measured"] = dict(sorted(spice.measured.items()))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
     print(f"ilseq characterise: {spice.count} ngspice runs, wrote {out}")

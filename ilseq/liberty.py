@@ -172,10 +172,32 @@ def header(name, corner):
 
 # cell
 
+def clear_pin(data, ff):
+    """The clear input of the cell, or None; the function table and the measurements must agree"""
+    if "preset" in ff:
+        raise LibertyWriteError(f"{data['cell']}: a preset has no measurements to write")
+    clear = ff.get("clear")
+    measured = data.get("reset")
+    if clear is None and measured is None:
+        return None
+    if clear is None:
+        raise LibertyWriteError(f"{data['cell']}: reset measurements for a cell whose function"
+                                f" table has no clear")
+    if measured is None:
+        raise LibertyWriteError(f"{data['cell']}: the function table clears on {clear!r} but the"
+                                f" measurements hold no reset data")
+    pin = data["pins"].get("reset")
+    if clear.replace(" ", "") != f"!{pin}":
+        raise LibertyWriteError(f"{data['cell']}: clear {clear!r} does not match the measured"
+                                f" active-low reset {pin}")
+    return pin
+
+
 def cell_group(data, function, area):
     pins = data["pins"]
     clock, d, q = pins["clock"], pins["data"], pins["output"]
     ff = function["ff"]
+    reset = clear_pin(data, ff)
     state = ff.get("state", ["IQ", "IQN"])
     loads = data["loads"]
     clock_slews = data["clock_slews"]
@@ -185,6 +207,11 @@ def cell_group(data, function, area):
         raise LibertyWriteError(f"{data['cell']}: no leakage states")
     if function["pins"].get(q) != "output" or function["function"].get(q) is None:
         raise LibertyWriteError(f"{data['cell']}: the function table has no output {q}")
+    if reset:
+        for entry in leakage:
+            if reset not in entry["when"]:
+                raise LibertyWriteError(f"{data['cell']}: leakage state"
+                                        f" {when_text(entry['when'])} does not name {reset}")
 
     lines = [f"  cell ({data['cell']}) {{",
              f"    area : {number(area)};",
@@ -192,7 +219,10 @@ def cell_group(data, function, area):
     for entry in leakage:
         lines += ["    leakage_power () {", f"      value : {number(entry['power'])};",
                   f'      when : "{when_text(entry["when"])}";', "    }"]
-    lines += [f"    ff ({state[0]}, {state[1]}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
+    lines.append(f"    ff ({state[0]}, {state[1]}) {{")
+    if reset:
+        lines.append(f'      clear : "!{reset}";')
+    lines += [f'      clocked_on : "{ff["clocked_on"]}";',
               f'      next_state : "{ff["next_state"]}";', "    }"]
 
     # output pin
@@ -204,10 +234,24 @@ def cell_group(data, function, area):
               "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         lines += table(kind, "ilseq_delay", clock_slews, delay[kind], loads)
-    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+    lines.append("      }")
+    if reset:
+        clear = data["reset"]["clear"]
+        reset_slews = data["reset"]["slews"]
+        lines += ["      timing () {", f'        related_pin : "{reset}";',
+                  "        timing_sense : positive_unate;", "        timing_type : clear;"]
+        for kind in ("cell_fall", "fall_transition"):
+            lines += table(kind, "ilseq_delay", reset_slews, clear[kind], loads)
+        lines.append("      }")
+    lines += ["      internal_power () {", f'        related_pin : "{clock}";']
     lines += table("rise_power", "ilseq_power", clock_slews, delay["rise_energy"], loads)
     lines += table("fall_power", "ilseq_power", clock_slews, delay["fall_energy"], loads)
-    lines += ["      }", "    }"]
+    lines.append("      }")
+    if reset:
+        lines += ["      internal_power () {", f'        related_pin : "{reset}";']
+        lines += table("fall_power", "ilseq_power", reset_slews, clear["fall_energy"], loads)
+        lines.append("      }")
+    lines.append("    }")
 
     # clock pin
     capacitance = data["capacitance"]
@@ -222,7 +266,8 @@ def cell_group(data, function, area):
     lines += table("fall_constraint", "ilseq_pulse", constraint_slews, pulse["low"])
     lines.append("      }")
     for level, name in ((1, "one"), (0, "zero")):
-        condition = when_text({d: level, q: level})
+        # measured with the clear released
+        condition = when_text({d: level, reset: 1, q: level} if reset else {d: level, q: level})
         lines += ["      internal_power () {", f'        when : "{condition}";']
         lines += table("rise_power", "ilseq_passive", clock_slews, delay[f"clk_rise_{name}"])
         lines += table("fall_power", "ilseq_passive", clock_slews, delay[f"clk_fall_{name}"])
@@ -245,7 +290,30 @@ def cell_group(data, function, area):
     lines += ["      internal_power () {"]
     lines += scalar("rise_power", data["data_energy"]["rise"])
     lines += scalar("fall_power", data["data_energy"]["fall"])
-    lines += ["      }", "    }", "  }"]
+    lines += ["      }", "    }"]
+    if reset:
+        lines += reset_pin(data, reset, clock)
+    lines.append("  }")
+    return lines
+
+
+def reset_pin(data, reset, clock):
+    """The clear input: its release checks against the clock and its narrowest low pulse"""
+    measured = data["reset"]
+    data_slews = data["data_slews"]
+    lines = [f"    pin ({reset}) {{", '      direction : "input";',
+             f"      max_transition : {number(data_slews[-1])};"]
+    lines += capacitance_lines(measured["capacitance"])
+    for check in ("recovery", "removal"):
+        lines += ["      timing () {", f'        related_pin : "{clock}";',
+                  f"        timing_type : {check}_rising;"]
+        lines += table("rise_constraint", "ilseq_constraint", data_slews,
+                       constraint_rows(measured[check]), data["constraint_clock_slews"])
+        lines.append("      }")
+    lines += ["      timing () {", f'        related_pin : "{reset}";',
+              "        timing_type : min_pulse_width;"]
+    lines += table("fall_constraint", "ilseq_pulse", data_slews, measured["min_pulse_width"])
+    lines += ["      }", "    }"]
     return lines
 
 
@@ -274,7 +342,7 @@ def library_name(corner_name):
     return f"{LIBRARY}_{corner_name}"
 
 
-def render(corner_name, measurements, source_names):
+def render(corner_name, measurements, source_names, lef=None):
     """One whole library holding the given cells, each from its measurements"""
     corner = measurements[0]["corner"]
     for data in measurements:
@@ -287,7 +355,8 @@ def render(corner_name, measurements, source_names):
     for data in measurements:
         function = read_toml(ROOT / "cells" / data["cell"] / "function.toml", "function table")
         try:
-            lines += cell_group(data, function, cell_area(data["cell"]))
+            area = cell_area(data["cell"], lef and Path(lef) / f"{data['cell']}.lef")
+            lines += cell_group(data, function, area)
         except (KeyError, TypeError, IndexError) as error:
             raise LibertyWriteError(f"{data['cell']}: measurements lack or garble"
                                     f" {error!s}") from None
@@ -295,7 +364,7 @@ def render(corner_name, measurements, source_names):
     return "\n".join(lines) + "\n"
 
 
-def write(corner_name, cells, char=None, out=None):
+def write(corner_name, cells, char=None, out=None, lef=None):
     char = Path(char or ROOT / "build" / "char")
     out = Path(out or ROOT / "build" / "lib")
     measurements = []
@@ -311,10 +380,10 @@ def write(corner_name, cells, char=None, out=None):
     for data, source in zip(measurements, sources):
         path = out / corner_name / f"{data['cell']}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(corner_name, [data], [source]))
+        path.write_text(render(corner_name, [data], [source], lef))
         written.append(path)
     merged = out / f"{library_name(corner_name)}.lib"
-    merged.write_text(render(corner_name, measurements, sources))
+    merged.write_text(render(corner_name, measurements, sources, lef))
     written.append(merged)
     return written
 
@@ -324,9 +393,10 @@ def add_arguments(parser):
     parser.add_argument("cells", nargs="+", help="cells of the library")
     parser.add_argument("--char", type=Path, help="measurement folder (default build/char)")
     parser.add_argument("--out", type=Path, help="Liberty folder (default build/lib)")
+    parser.add_argument("--lef", type=Path, help="folder of the cells' LEF, for their area (default lef)")
 
 
 def main(args):
-    for path in write(args.corner, args.cells, args.char, args.out):
+    for path in write(args.corner, args.cells, args.char, args.out, args.lef):
         print(f"ilseq liberty: wrote {path}")
     return 0

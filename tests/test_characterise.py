@@ -5,15 +5,20 @@ import re
 import os
 import stat
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from ilseq import ROOT
 from ilseq.characterise import (
-    FIRST_SCAN, LOADS, MAX_STEPS, SEEDED_SCAN, STOP_WIDTH, CharacteriseError, Ngspice, Search,
-    WINDOW_MARGIN, clock_pwl, constraint_deck, inner_nodes, judge_delay, level_pwl, load_cell,
-    load_corner, narrowest_stored, parse_measures, ramp, read_ports, window_energy, window_resolved)
+    CONSTRAINT_PERIOD, FIRST_EDGE, FIRST_SCAN, LOADS, MAX_STEPS, PULSE_STEPS, SEEDED_SCAN,
+    STOP_WIDTH, WINDOW_MARGIN, CharacteriseError, Ngspice, Search, characterise, check_release,
+    clear_deck, clock_pwl, constraint_deck, inner_nodes, judge_clear, judge_delay,
+    judge_reset_pulses, leakage_deck, level_pwl, load_cell, load_corner, low_pulse_pwl,
+    narrowest_stored, parse_measures, ramp, read_ports, reset_deck, reset_pulse_search,
+    window_energy, window_resolved)
+from ilseq.liberty_reader import read_liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = CASES / "characterise_small.spice"
@@ -674,3 +679,519 @@ def test_window_energy_by_hand():
     # a supply taking charge back gives negative energy
     values = {"q_w": 2e-13, "i_w": 0.0}
     assert window_energy(values, "w", VDD, 10.0, 14.0) == pytest.approx(-0.24, abs=1e-12)
+
+
+# active-low clear
+
+RESET_CELL = "ilseq_dfrq_1"
+RESET_SCHEMATIC = ROOT / "cells" / RESET_CELL / f"{RESET_CELL}.spice"
+RESET_FUNCTION = ROOT / "cells" / RESET_CELL / "function.toml"
+RESET = {"clock": "CLK", "data": "D", "output": "Q", "reset": "RESET_B", "window_check": True}
+SECOND_EDGE = FIRST_EDGE + CONSTRAINT_PERIOD
+
+
+def source_points(body, source):
+    """The PWL points of one voltage source line of a deck"""
+    line = next(text for text in body.splitlines() if text.startswith(f"{source} "))
+    return pwl_points(re.search(r"PWL\((.*)\)", line).group(1))
+
+
+class FakeResetRun:
+    """Answers a recovery and removal deck as a cell whose every copy behaves; values override by name"""
+
+    def __init__(self, values=None):
+        self.values = values or {}
+        self.body = ""
+        self.names = []
+
+    def flop(self, cell, copy, clock, data, supply, reset=None):
+        return f"x{copy} q{copy} {clock} {data} {reset} {supply} 0 {RESET_CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.body = body
+        self.names = list(names) + list(optional)
+        capturing = {int(key[1:]) for key in self.names if re.fullmatch(r"t\d+", key)}
+        defaults = {"pre": 0.0, "t": 300e-12, "w": 0.05 * VDD, "peak": 0.01 * VDD,
+                    "x1end": 0.95 * VDD}
+        values = {}
+        for key in self.names:
+            kind, copy = re.fullmatch(r"([a-z]+\d?[a-z]*?)(\d+)", key).groups()
+            if kind == "end":
+                values[key] = VDD if int(copy) in capturing else 0.0
+            else:
+                values[key] = defaults[kind]
+        values.update(self.values)
+        return values
+
+
+def test_load_cell_reads_the_clear():
+    cell = load_cell(RESET_CELL)
+    print(f"  {cell}")
+    assert cell["reset"] == "RESET_B" and cell["window_check"] is True
+    assert load_cell(CELL)["reset"] is None
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('clear = "!RESET_B"', 'clear = "RESET_B"', "clear must be an active-low input"),
+    ('clear = "!RESET_B"', 'clear = "!CLEAR_B"', "clear must be an active-low input"),
+    ('clear = "!RESET_B"', 'clear = "!Q"', "clear must be an active-low input"),
+    ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!RESET_B"', "no preset measurements"),
+    ("data_slews = [0.0186, 0.51636, 1.263]", "data_slews = [0.0186, 0.51636, 1.263]\nwindow_check = 0",
+     "window_check must be true or false"),
+], ids=["active high", "unknown pin", "output pin", "preset", "window check not a bool"])
+def test_bad_clear_fails(tmp_path, old, new, message):
+    text = RESET_FUNCTION.read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in {RESET_FUNCTION}"
+    path = tmp_path / "function.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CharacteriseError, match=message) as error:
+        load_cell(RESET_CELL, path)
+    print(f"  {error.value}")
+
+
+def test_flop_drives_the_clear_or_holds_it_off(tmp_path):
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), RESET_SCHEMATIC, RESET_CELL)
+    driven = spice.flop(RESET, 3, "clk", "d3", "vdd", "rst3")
+    held = spice.flop(RESET, 3, "clk", "d3", "vdd3")
+    print(f"  {driven}\n  {held}")
+    assert driven == "x3 q3 clk d3 rst3 vdd 0 ilseq_dfrq_1"
+    assert held == "x3 q3 clk d3 vdd3 vdd3 0 ilseq_dfrq_1"
+    with pytest.raises(CharacteriseError, match="port RESET_B of ilseq_dfrq_1 is not driven"):
+        spice.flop({"clock": "CLK", "data": "D", "output": "Q"}, 3, "clk", "d3", "vdd")
+
+
+def test_low_pulse_falls_and_rises_where_asked():
+    slew = 0.0966
+    points = pwl_points(low_pulse_pwl(VDD, [(2.0, 2.5)], slew, 5.0))
+    print(f"  {points}")
+    assert points[0] == (0.0, VDD) and points[-1] == (6.0, VDD)
+    assert crossings(points, VDD / 2) == pytest.approx([2.0, 2.5], abs=2e-5)
+    assert min(v for _, v in points) == 0.0
+
+    # narrower than a ramp: a triangle whose trough lies 0.6 V less 7.2 V/ns * 0.025 ns
+    triangle = pwl_points(low_pulse_pwl(VDD, [(2.0, 2.05)], 0.1, 5.0))
+    assert crossings(triangle, VDD / 2) == pytest.approx([2.0, 2.05], abs=2e-5)
+    assert min(v for _, v in triangle) == pytest.approx(0.42, abs=1e-5)
+
+
+# clear arc
+
+def clear_values():
+    """Measures of a clear deck: 0.3 pC per window, 1 nA before it"""
+    values = {}
+    for k in range(len(LOADS)):
+        values.update({f"pre{k}": 1.188, f"end{k}": 0.012, f"t{k}": (100 + 20 * k) * 1e-12,
+                       f"s{k}": (30 + 10 * k) * 1e-12, f"q_e{k}": -0.3e-12, f"i_e{k}": -1e-9})
+    return values
+
+
+def test_clear_row_in_ns_and_pj():
+    row = judge_clear(clear_values(), (9.5, 13.5), VDD, 0.0186)
+    print(f"  {row}")
+    assert row["cell_fall"][0] == pytest.approx(0.100) and row["cell_fall"][6] == pytest.approx(0.220)
+    assert row["fall_transition"][3] == pytest.approx(0.060)
+
+    # 1.2 V * (0.3 pC - 1 nA * 4 ns), nothing taken off for the load as Q falls
+    assert row["fall_energy"] == pytest.approx([1.2 * (0.3e-12 - 4e-18) * 1e12] * len(LOADS), abs=1e-12)
+    assert sorted(row) == ["cell_fall", "fall_energy", "fall_transition"]
+
+
+@pytest.mark.parametrize("key, level", [("pre2", 0.899), ("end5", 0.101), ("pre6", 0.5),
+                                        ("end0", 0.899)])
+def test_clear_off_the_rail_fails(key, level):
+    values = clear_values()
+    values[key] = level * VDD
+    with pytest.raises(CharacteriseError, match="clear slew 0.0186 ns, load .* pF: Q went from") as error:
+        judge_clear(values, (9.5, 13.5), VDD, 0.0186)
+    print(f"  {error.value}")
+
+
+def test_clear_at_the_rail_limits_passes():
+    values = clear_values()
+    values["pre2"] = 0.901 * VDD
+    values["end5"] = 0.099 * VDD
+    print(f"  {judge_clear(values, (9.5, 13.5), VDD, 0.0186)['cell_fall']}")
+
+
+def test_clear_deck_reads_a_real_output(tmp_path, pdk_root):
+    ngspice = fake_ngspice(tmp_path, "reset_clear_ngspice.txt")
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), RESET_SCHEMATIC, RESET_CELL, ngspice)
+    row = clear_deck(spice, RESET, load_corner(CORNER), 0.0186)
+    print(f"  cell_fall {row['cell_fall']}")
+    assert row["cell_fall"][0] == pytest.approx(0.1008549) and row["cell_fall"][6] == pytest.approx(0.775627)
+    assert row["fall_transition"][6] == pytest.approx(0.8996437)
+    deck = (tmp_path / "char" / "clear_0.0186" / "deck.sp").read_text()
+    assert "x0 q0 clk d rst vdd0 0 ilseq_dfrq_1" in deck
+    assert ".meas tran t0 trig v(rst) val=0.6 fall=1" in deck
+    assert "targ v(q0) val=0.6 fall=1" in deck
+
+
+@pytest.mark.parametrize("case, message", [("reset_garbled_ngspice.txt", "unparsed value in 's3 "),
+                                           ("reset_short_ngspice.txt", "measurement t5, s5, q_e5")])
+def test_clear_deck_with_a_bad_output_fails(tmp_path, pdk_root, case, message):
+    ngspice = fake_ngspice(tmp_path, case)
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), RESET_SCHEMATIC, RESET_CELL, ngspice)
+    with pytest.raises(CharacteriseError, match=re.escape(message)) as error:
+        clear_deck(spice, RESET, load_corner(CORNER), 0.0186)
+    print(f"  {error.value}")
+    assert spice.measured == {}
+
+
+def test_clear_deck_with_an_empty_output_fails(tmp_path, pdk_root):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!{sys.executable}\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), RESET_SCHEMATIC, RESET_CELL, str(script))
+    with pytest.raises(CharacteriseError, match="measurement t0, s0") as error:
+        clear_deck(spice, RESET, load_corner(CORNER), 0.0186)
+    print(f"  {error.value}")
+
+
+# recovery and removal
+
+def test_releases_lead_for_recovery_and_lag_for_removal():
+    run = FakeResetRun()
+    offsets = {"recovery": [0.12, -0.05], "removal": [-0.1, 0.2]}
+    reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186, offsets, "signs")
+    releases = [crossings(source_points(run.body, f"vrst{copy}"), VDD / 2) for copy in range(5)]
+    print(f"  second edge {SECOND_EDGE} ns, releases {releases}")
+    assert all(len(times) == 1 for times in releases)
+    assert releases[1][0] == pytest.approx(SECOND_EDGE - 0.12, abs=2e-5)
+    assert releases[2][0] == pytest.approx(SECOND_EDGE + 0.05, abs=2e-5)
+    assert releases[3][0] == pytest.approx(SECOND_EDGE - 0.1, abs=2e-5)
+    assert releases[4][0] == pytest.approx(SECOND_EDGE + 0.2, abs=2e-5)
+
+    # the reference lets go long before, and every copy starts held clear
+    assert releases[0][0] < SECOND_EDGE - 2.0
+    assert all(source_points(run.body, f"vrst{copy}")[0] == (0.0, 0.0) for copy in range(5))
+    assert {"t0", "t1", "t2", "w0", "w1", "w2", "peak3", "peak4", "x1end3", "x1end4"} <= set(run.names)
+    assert not {"t3", "t4", "peak1", "w3"} & set(run.names)
+
+
+def test_recovery_push_out_just_past_the_limit_fails():
+    # 300 ps reference: 330.03 ps is 10.01% late, 329.97 ps 9.99%
+    run = FakeResetRun({"t1": 330.03e-12, "t2": 329.97e-12})
+    push_outs, references = reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186,
+                                       {"recovery": [0.1, 0.2]}, "limit")
+    print(f"  {push_outs}, reference {references}")
+    assert references == {"rise": pytest.approx(0.3)}
+    assert push_outs["recovery"][0] == (0.1, pytest.approx(0.1001))
+    assert push_outs["recovery"][1] == (0.2, pytest.approx(0.0999))
+    search = Search("recovery")
+    search.add_step(push_outs["recovery"])
+    assert search.bracket() == (0.1, 0.2) and search.result() == 0.2
+
+
+@pytest.mark.parametrize("values", [
+    {"w1": (0.5 - WINDOW_MARGIN + 0.001) * VDD},
+    {"end1": 0.899 * VDD},
+    {"t1": None},
+], ids=["x1 unresolved", "q short of the rail", "no capture"])
+def test_recovery_copy_that_fails_to_capture(values):
+    run = FakeResetRun(values)
+    push_outs, _ = reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186,
+                              {"recovery": [0.1, 0.2]}, "capture")
+    print(f"  {push_outs}")
+    assert push_outs["recovery"][0] == (0.1, None)
+    assert push_outs["recovery"][1] == (0.2, pytest.approx(0.0))
+
+
+@pytest.mark.parametrize("values, blocked", [
+    ({"peak1": 0.101 * VDD}, False), ({"peak1": 0.099 * VDD}, True),
+    ({"end1": 0.101 * VDD}, False), ({"end1": 0.099 * VDD}, True),
+    ({"x1end1": (0.5 + WINDOW_MARGIN - 0.001) * VDD}, False),
+    ({"x1end1": (0.5 + WINDOW_MARGIN + 0.001) * VDD}, True),
+], ids=["q glitch past", "q glitch inside", "q end past", "q end inside", "x1 past", "x1 inside"])
+def test_removal_limits(values, blocked):
+    run = FakeResetRun(values)
+    push_outs, _ = reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186,
+                              {"removal": [0.15, 0.3]}, "removal")
+    print(f"  {values}: {push_outs}")
+    assert push_outs["removal"][0] == (0.15, 0.0 if blocked else None)
+    assert push_outs["removal"][1] == (0.3, 0.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"end0": 0.0}, "the reference copy did not capture a one"),
+    ({"w0": 0.5 * VDD}, "the reference copy did not capture a one"),
+    ({"pre2": 0.101 * VDD}, "copy removal_0 was not held at Q=0 before the edge"),
+    ({"pre1": VDD}, "copy recovery_0 was not held at Q=0 before the edge"),
+])
+def test_bad_reset_copy_fails(values, message):
+    run = FakeResetRun(values)
+    with pytest.raises(CharacteriseError, match=message) as error:
+        reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186,
+                   {"recovery": [0.1], "removal": [0.2]}, "bad")
+    print(f"  {error.value}")
+
+
+def test_reset_deck_without_window_check_reads_no_x1():
+    run = FakeResetRun()
+    cell = dict(RESET, window_check=False)
+    push_outs, _ = reset_deck(run, cell, {"vdd": VDD}, 0.0966, 0.0186,
+                              {"recovery": [0.1], "removal": [0.2]}, "no window")
+    print(f"  {run.names}")
+    assert not [name for name in run.names if name.startswith(("w", "x1end"))]
+    assert ".x1)" not in run.body
+    assert push_outs == {"recovery": [(0.1, pytest.approx(0.0))], "removal": [(0.2, 0.0)]}
+
+
+def test_removal_search_converges_on_a_blocking_edge():
+    # a model cell: the capture is blocked from a release 123.4 ps after the edge
+    def outcome(x):
+        return 0.0 if x >= 0.1234 else None
+
+    search = Search("removal")
+    steps = run_search(search, outcome)
+    print(f"  {len(steps)} steps, bracket {search.bracket()}")
+    low, high = search.bracket()
+    assert low < 0.1234 <= high and high - low <= STOP_WIDTH
+    assert len(steps) <= MAX_STEPS and search.result() == high
+
+    # the same points in the other order give the same bracket
+    backward = Search("removal")
+    backward.add_step([(x, outcome(x)) for step in steps for x in step][::-1])
+    assert backward.bracket() == (low, high)
+
+
+def test_overlapping_recovery_and_removal_fail():
+    tables = {"recovery": [[0.05, -0.1], [0.3, 0.2]], "removal": [[-0.05, 0.1], [-0.3, -0.1989]]}
+    check_release(tables, [0.0186, 1.263], [0.0186, 0.3])
+    print("  sums down to -1 ps pass")
+    tables["removal"][1][1] = -0.2011
+    with pytest.raises(CharacteriseError, match=r"reset slew 1.263 ns, clock slew 0.3 ns: recovery"
+                                                r" 200.0 ps and removal -201.1 ps overlap") as error:
+        check_release(tables, [0.0186, 1.263], [0.0186, 0.3])
+    print(f"  {error.value}")
+
+
+# clear pulse width
+
+def test_pulse_that_just_fails_to_clear():
+    copies = [(0, 0.0186, 0.08), (0, 0.0186, 0.07), (1, 1.263, 0.3), (1, 1.263, 0.5)]
+    values = {"one0": VDD, "one1": VDD, "one2": VDD, "one3": VDD,
+              "zero0": 0.099 * VDD, "zero1": 0.101 * VDD, "zero2": 0.0, "zero3": 0.0,
+              "x1end0": 0.95 * VDD, "x1end1": 0.95 * VDD,
+              "x1end2": (0.5 + WINDOW_MARGIN - 0.001) * VDD, "x1end3": 0.95 * VDD}
+    cleared = judge_reset_pulses(values, copies, 2, VDD, True, "pulse")
+    print(f"  {cleared}")
+    assert cleared == [[(0.08, True), (0.07, False)], [(0.3, False), (0.5, True)]]
+
+    # the narrowest clearing width, whatever order the trials came in
+    assert narrowest_stored(cleared[0], "fast", "clear") == (0.08, 0.07)
+    assert narrowest_stored(cleared[0][::-1], "fast", "clear") == (0.08, 0.07)
+    assert narrowest_stored(cleared[1], "slow", "clear") == (0.5, 0.3)
+    assert narrowest_stored(cleared[1][::-1], "slow", "clear") == (0.5, 0.3)
+
+    # without the window check X1 is not read
+    del values["x1end2"]
+    assert judge_reset_pulses(values, copies, 2, VDD, False, "pulse")[1] == [(0.3, True), (0.5, True)]
+
+
+def test_pulse_without_a_stored_one_fails():
+    values = {"one0": 0.899 * VDD, "zero0": 0.0, "x1end0": VDD}
+    with pytest.raises(CharacteriseError,
+                       match=r"copy 0 \(slew 0.0186 ns, 0.0800 ns\) did not hold a one") as error:
+        judge_reset_pulses(values, [(0, 0.0186, 0.08)], 1, VDD, True, "pulse")
+    print(f"  {error.value}")
+
+
+def test_no_pulse_clearing_fails():
+    with pytest.raises(CharacteriseError,
+                       match=r"even the widest pulse tried \(3.3 ns\) did not clear") as error:
+        narrowest_stored([(0.5, True), (3.3, False)], "reset_pulse slew 1.263", "clear")
+    print(f"  {error.value}")
+
+
+class FakePulseRun:
+    """Answers clear pulse decks as a cell needing a width that grows with the slew"""
+
+    def __init__(self, needed):
+        self.needed = needed
+        self.count = 0
+
+    def flop(self, cell, copy, clock, data, supply, reset=None):
+        return f"x{copy} q{copy} {clock} {data} {reset} {supply} 0 {RESET_CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.count += 1
+        values = {}
+        for line in body.splitlines():
+            match = re.match(r"vrst(\d+) ", line)
+            if not match:
+                continue
+            copy = match.group(1)
+            points = source_points(body, f"vrst{copy}")
+            fall, rise = crossings(points, VDD / 2)
+            steepest = max(abs(v1 - v0) / (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+            slew = min(self.needed, key=lambda s: abs(s - 0.6 * VDD / steepest))
+            cleared = rise - fall >= self.needed[slew]
+            values.update({f"one{copy}": VDD, f"zero{copy}": 0.0 if cleared else VDD,
+                           f"x1end{copy}": VDD if cleared else 0.0})
+        return values
+
+
+def test_pulse_search_lands_just_above_the_needed_width():
+    needed = {0.0186: 0.0712, 0.51636: 0.4321, 1.263: 2.5}
+    run = FakePulseRun(needed)
+    widths, trials = reset_pulse_search(run, RESET, {"vdd": VDD}, list(needed))
+    print(f"  {widths} after {run.count} runs")
+    assert run.count == PULSE_STEPS
+    for width, (slew, least), tried in zip(widths, needed.items(), trials):
+        failing = max(w for w, good in tried if not good)
+        assert least <= width and failing < least
+        # the second step's spacing: a ninth of the first bracket
+        assert width - failing <= (1.2 + ramp(slew)) / 9
+
+
+# leakage
+
+class FakeLeakageRun:
+    """Answers both leakage runs with each state held and 100 nA drawn from every supply"""
+
+    def __init__(self, states):
+        self.states = states
+        self.netlist = RESET_SCHEMATIC
+        self.cell = RESET_CELL
+        self.ports = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+        self.bodies = []
+
+    def flop(self, cell, copy, clock, data, supply, reset=None):
+        return f"x{copy} q{copy} {clock} {data} {reset} {supply} 0 {RESET_CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.bodies.append(body)
+        values = {}
+        for key in names:
+            copy = int(re.search(r"(\d+)(_\d+)?$", key).group(1))
+            q = self.states[copy][2]
+            if key.startswith(("q", "level")):
+                values[key] = VDD * q
+            elif key.startswith("n"):
+                values[key] = 0.6
+            elif key.startswith("leak"):
+                values[key] = -100e-9
+            else:
+                values[key] = 0.0
+        return values
+
+
+def test_leakage_states_name_the_clear():
+    states = [(clk, d, q, 1) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
+    states += [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
+    run = FakeLeakageRun(states)
+    result = leakage_deck(run, RESET, {"vdd": VDD})
+    whens = [entry["when"] for entry in result]
+    print(f"  {len(result)} states, first {whens[0]}, last {whens[-1]}")
+    assert len(result) == 12
+    assert all(list(when) == ["CLK", "D", "RESET_B", "Q"] for when in whens)
+    assert {(w["CLK"], w["D"], w["Q"], w["RESET_B"]) for w in whens} == set(states)
+    assert result[0]["supply_power"] == pytest.approx(120000.0)
+    capture, operating = run.bodies
+    assert "vrst11 rst11 0 0" in capture and "vrst0 rst0 0 1.2" in capture
+    assert "+ 1.2 * i(vrst0)" in operating and "+ 0 * i(vrst11)" in operating
+
+
+# the kit's own reset flip-flop against its Liberty
+
+KIT_CELL = "sg13g2_dfrbpq_1"
+KIT_NETLIST = ROOT / "build" / "extracted" / f"{KIT_CELL}.spice"
+KIT_FUNCTION = CASES / "reset_kit_function.toml"
+KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT_SHARE = 0.15
+KIT_TIME = 0.04
+
+
+def kit_table(pin, timing_type, related, kind):
+    """Index and values of one table of a kit pin's timing group"""
+    groups = [group for group in pin.children("timing")
+              if group.attribute("timing_type") == timing_type
+              and group.attribute("related_pin") == related]
+    assert len(groups) == 1, f"{pin.name}: {len(groups)} {timing_type} groups related to {related}"
+    tables = groups[0].children(kind)
+    assert len(tables) == 1, f"{pin.name} {timing_type}: {len(tables)} {kind} tables"
+    found = {name: args for name, args, _ in tables[0].complex_attributes}
+    index_1 = [float(v) for v in found["index_1"][0].split(",")]
+    values = [[float(v) for v in row.split(",")] for row in found["values"]]
+    return index_1, values
+
+
+def agrees(ours, kit):
+    return abs(ours - kit) <= max(KIT_SHARE * abs(kit), KIT_TIME)
+
+
+def capture_bracket(point):
+    """The latest lead with no capture and the earliest with one, from a recovery search"""
+    tried = [(entry["offset"], entry["push_out"]) for entry in point["history"]
+             if entry["search"] == "recovery"]
+    lost = [offset for offset, push_out in tried if push_out is None]
+    captured = [offset for offset, push_out in tried if push_out is not None]
+    assert lost and captured, f"the recovery search never straddled the capture: {tried}"
+    return max(lost), min(offset for offset in captured if offset > max(lost))
+
+
+def test_kit_reset_cell_against_its_liberty(tmp_path, pdk_root):
+    assert KIT_NETLIST.is_file(), f"{KIT_NETLIST} is missing; run make extract first"
+    liberty = pdk_root / KIT_LIBERTY
+    assert liberty.is_file(), f"{liberty} not found"
+    kit = only_cell(read_liberty(liberty), KIT_CELL)
+
+    # characterise the extracted kit cell
+    start = time.monotonic()
+    data = characterise(KIT_CELL, CORNER, KIT_NETLIST, tmp_path / "char" / f"{KIT_CELL}.json",
+                        function=KIT_FUNCTION)
+    print(f"  {data['runs']} ngspice runs in {time.monotonic() - start:.0f} s")
+    reset = data["reset"]
+    q, reset_pin = kit_pin(kit, "Q"), kit_pin(kit, "RESET_B")
+
+    # clear delay and slew over the loads at the sharpest RESET_B
+    for kind in ("cell_fall", "fall_transition"):
+        index_1, table = kit_table(q, "clear", "RESET_B", kind)
+        assert index_1[0] == reset["slews"][0] == 0.0186
+        print(f"  {kind}: ours {[round(v, 4) for v in reset['clear'][kind][0]]}")
+        print(f"  {kind}: kit  {table[0]}")
+        for ours, theirs in zip(reset["clear"][kind][0], table[0]):
+            assert agrees(ours, theirs), f"{kind} {ours:.4f} ns against the kit's {theirs:.4f} ns"
+
+    # removal at both RESET_B slews, with the kit's sign
+    index_1, removal = kit_table(reset_pin, "removal_rising", "CLK", "rise_constraint")
+    for j, slew in enumerate(data["data_slews"]):
+        row = index_1.index(slew)
+        ours, theirs = reset["removal"][j][0], removal[row][0]
+        print(f"  removal at {slew:g} ns: ours {ours:.4f} ns, kit {theirs:.4f} ns")
+        assert agrees(ours, theirs)
+        assert not agrees(-ours, theirs) and abs(-ours - theirs) > 2 * KIT_TIME
+
+    # The kit's recovery is the latest release that still captures, whatever the
+    # push-out; ours also holds the push-out to 10%, so it can only lie earlier.
+    index_1, recovery = kit_table(reset_pin, "recovery_rising", "CLK", "rise_constraint")
+    for j, slew in enumerate(data["data_slews"]):
+        theirs = recovery[index_1.index(slew)][0]
+        ours = reset["recovery"][j][0]
+        point = next(p for p in reset["points"] if p["data_slew"] == slew)
+        lost, captured = capture_bracket(point)
+        print(f"  recovery at {slew:g} ns: ours {ours:.4f} ns (10% push-out), capture lost at"
+              f" {lost:.4f} and made at {captured:.4f} ns, kit {theirs:.4f} ns")
+        assert lost - KIT_TIME <= theirs <= captured + KIT_TIME
+        assert ours >= theirs - KIT_TIME
+        assert abs(-theirs - captured) > 2 * KIT_TIME
+
+    # narrowest clearing low pulse at the sharpest RESET_B
+    index_1, widths = kit_table(reset_pin, "min_pulse_width", "RESET_B", "fall_constraint")
+    ours, theirs = reset["min_pulse_width"][0], widths[0][index_1.index(0.0186)]
+    print(f"  RESET_B low pulse: ours {ours:.4f} ns, kit {theirs:.4f} ns")
+    assert agrees(ours, theirs)
+
+
+def only_cell(library, name):
+    cells = [group for group in library.children("cell") if group.name == name]
+    assert len(cells) == 1, f"{len(cells)} cells {name} in the kit's Liberty"
+    return cells[0]
+
+
+def kit_pin(cell, name):
+    pins = [group for group in cell.children("pin") if group.name == name]
+    assert len(pins) == 1, f"{cell.name}: {len(pins)} pins {name}"
+    return pins[0]

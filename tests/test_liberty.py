@@ -223,3 +223,184 @@ def test_generated_line_names_the_json_read(written):
     print(f"  {first}")
     read = written[0].parent.parent.parent / "char" / CORNER / f"{CELL}.json"
     assert str(read) in first
+
+
+# active-low clear
+
+RESET_SMALL = CASES / "reset_liberty_small.json"
+RESET_CELL = "ilseq_dfrq_1"
+NO_RESET = CASES / "reset_none_liberty_small.lib"
+
+
+def reset_measurements():
+    return json.loads(RESET_SMALL.read_text())
+
+
+def reset_folders(tmp_path, data, cell=RESET_CELL):
+    """Measurement and LEF folders for one cell; the LEF only gives the area"""
+    folder = tmp_path / "char" / CORNER
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    (lef / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 6.72 BY 3.78 ;\nEND {cell}\n")
+    return tmp_path / "char", lef
+
+
+@pytest.fixture(scope="module")
+def reset_cell(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("reset_liberty")
+    char, lef = reset_folders(tmp_path, reset_measurements())
+    paths = write(CORNER, [RESET_CELL], char, tmp_path / "lib", lef)
+    for path in paths:
+        print(f"  wrote {path}")
+    library = read_liberty(paths[-1])
+    return only([group for group in library.children("cell") if group.name == RESET_CELL], "cell")
+
+
+def pin_of(cell, name):
+    return only([group for group in cell.children("pin") if group.name == name], f"pin {name}")
+
+
+def test_cell_without_clear_is_written_as_before(written):
+    text = written[0].read_text().splitlines()[1:]
+    expected = NO_RESET.read_text().splitlines()[1:]
+    print(f"  {len(text)} lines against {len(expected)} in {NO_RESET.name}")
+    assert text == expected
+    assert not any("RESET_B" in line or "clear" in line for line in text)
+
+
+def test_ff_clears_on_reset_b(reset_cell):
+    ff = only(reset_cell.children("ff"), "ff")
+    print(f"  ff {ff.args}: clear {ff.attribute('clear')}")
+    assert ff.attribute("clear") == "!RESET_B"
+    assert ff.attribute("clocked_on") == "CLK" and ff.attribute("next_state") == "D"
+    assert ff.attribute("clear_preset_var1") is None and ff.attribute("clear_preset_var2") is None
+    assert ff.attribute("preset") is None
+
+
+def test_reset_pin_holds_recovery_removal_and_pulse_width(reset_cell):
+    data = reset_measurements()
+    pin = pin_of(reset_cell, "RESET_B")
+    assert pin.attribute("direction") == "input"
+    assert float(pin.attribute("max_transition")) == data["data_slews"][-1]
+    # (0.00239 + 0.00238 + 0.00237 + 0.00236) / 4
+    assert float(pin.attribute("capacitance")) == pytest.approx(0.002375, abs=1e-9)
+    assert float(pin.attribute("rise_capacitance")) == pytest.approx(0.002385, abs=1e-9)
+    for check in ("recovery", "removal"):
+        arc = timing(pin, f"{check}_rising")
+        assert arc.attribute("related_pin") == "CLK"
+        rise = only(arc.children("rise_constraint"), f"{check} rise table")
+        print(f"  {check} {table_values(rise)}")
+        assert not arc.children("fall_constraint")
+        assert index(rise, "index_1") == data["data_slews"]
+        assert index(rise, "index_2") == data["constraint_clock_slews"]
+        assert table_values(rise) == data["reset"][check]
+
+    # signs as measured: this recovery lets the release trail the edge, this removal does not
+    recovery = table_values(only(timing(pin, "recovery_rising").children("rise_constraint"), "t"))
+    removal = table_values(only(timing(pin, "removal_rising").children("rise_constraint"), "t"))
+    assert recovery[0][0] == -0.0981 and removal[0][0] == 0.1672 and removal[1][0] == -0.0515
+
+    pulse = timing(pin, "min_pulse_width")
+    assert pulse.attribute("related_pin") == "RESET_B"
+    low = only(pulse.children("fall_constraint"), "pulse fall table")
+    assert not pulse.children("rise_constraint")
+    assert index(low, "index_1") == data["data_slews"]
+    assert table_values(low) == [data["reset"]["min_pulse_width"]]
+
+
+def test_clear_arc_on_q(reset_cell):
+    data = reset_measurements()
+    pin = pin_of(reset_cell, "Q")
+    arc = timing(pin, "clear")
+    print(f"  clear arc: related {arc.attribute('related_pin')}, sense {arc.attribute('timing_sense')}")
+    assert arc.attribute("related_pin") == "RESET_B"
+    assert arc.attribute("timing_sense") == "positive_unate"
+    assert not arc.children("cell_rise") and not arc.children("rise_transition")
+    for kind in ("cell_fall", "fall_transition"):
+        group = only(arc.children(kind), kind)
+        assert index(group, "index_1") == data["reset"]["slews"]
+        assert index(group, "index_2") == data["loads"]
+        assert table_values(group) == data["reset"]["clear"][kind]
+
+    # the clock arc keeps its own tables
+    clock_arc = timing(pin, "rising_edge")
+    assert table_values(only(clock_arc.children("cell_fall"), "cell_fall")) == data["delay"]["cell_fall"]
+    powers = {group.attribute("related_pin"): group for group in pin.children("internal_power")}
+    assert sorted(powers) == ["CLK", "RESET_B"]
+    clear_power = powers["RESET_B"]
+    assert not clear_power.children("rise_power")
+    fall = only(clear_power.children("fall_power"), "clear fall_power")
+    assert table_values(fall) == data["reset"]["clear"]["fall_energy"]
+
+
+def test_leakage_and_clock_power_name_reset_b(reset_cell):
+    whens = [group.attribute("when") for group in reset_cell.children("leakage_power")]
+    print(f"  {whens}")
+    assert len(whens) == 12 and all("RESET_B" in when for when in whens)
+    assert "!CLK&!D&!RESET_B&!Q" in whens and "CLK&D&RESET_B&Q" in whens
+    clock = pin_of(reset_cell, "CLK")
+    powers = [group.attribute("when") for group in clock.children("internal_power")]
+    assert powers == ["D&RESET_B&Q", "!D&RESET_B&!Q"]
+    # (410 + 460 + 426 + 456 + 8579000 + 8579040 + 476 + 496 + 391 + 441 + 407 + 437) / 12
+    # = 1430203.3, written to six digits
+    assert reset_cell.attribute("cell_leakage_power") == "1.4302e+06"
+
+
+def reset_changed(change):
+    data = reset_measurements()
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("reset"), "clears on '!RESET_B' but the measurements hold no reset data"),
+    (lambda data: data["leakage"][9]["when"].pop("RESET_B"),
+     "leakage state !CLK&D&!Q does not name RESET_B"),
+    (lambda data: data["reset"]["recovery"][1].pop(), "a table row has 1 values, expected 2"),
+    (lambda data: data["reset"]["min_pulse_width"].append(0.9),
+     "fall_constraint: 3 values for 2 index values"),
+    (lambda data: data["reset"]["clear"]["cell_fall"][0].__setitem__(2, None), "not a finite number: None"),
+    (lambda data: data["reset"]["removal"][0].__setitem__(0, float("nan")), "not a finite number: nan"),
+    (lambda data: data["reset"].pop("removal"), "measurements lack or garble 'removal'"),
+    (lambda data: data["pins"].__setitem__("reset", "CLEAR_B"),
+     "clear '!RESET_B' does not match the measured active-low reset CLEAR_B"),
+], ids=["no reset data", "leakage without RESET_B", "short recovery row", "long pulse list",
+        "missing clear value", "nan removal", "no removal", "another reset pin"])
+def test_bad_reset_measurements_fail(tmp_path, change, message):
+    char, lef = reset_folders(tmp_path, reset_changed(change))
+    with pytest.raises(LibertyWriteError, match=re.escape(message)) as error:
+        write(CORNER, [RESET_CELL], char, tmp_path / "lib", lef)
+    print(f"  {error.value}")
+    assert not (tmp_path / "lib" / CORNER / f"{RESET_CELL}.lib").exists()
+
+
+def test_reset_data_for_a_cell_without_clear_fails(tmp_path):
+    data = measurements()
+    data["reset"] = reset_measurements()["reset"]
+    data["pins"]["reset"] = "RESET_B"
+    char, lef = reset_folders(tmp_path, data, CELL)
+    with pytest.raises(LibertyWriteError,
+                       match="reset measurements for a cell whose function table has no clear"):
+        write(CORNER, [CELL], char, tmp_path / "lib", lef)
+
+
+def test_command_takes_a_lef_folder(tmp_path, capsys):
+    char, lef = reset_folders(tmp_path, reset_measurements())
+    status = cli.main(["liberty", CORNER, RESET_CELL, "--char", str(char),
+                       "--out", str(tmp_path / "lib"), "--lef", str(lef)])
+    output = capsys.readouterr()
+    print(output.out)
+    assert status == 0 and (tmp_path / "lib" / CORNER / f"{RESET_CELL}.lib").is_file()
+    library = read_liberty(tmp_path / "lib" / f"{LIBRARY}.lib")
+    cell = only(library.children("cell"), "cell")
+    assert float(cell.attribute("area")) == pytest.approx(6.72 * 3.78, abs=1e-9)
+
+    # without a LEF in the folder the area is unknown
+    (lef / f"{RESET_CELL}.lef").unlink()
+    status = cli.main(["liberty", CORNER, RESET_CELL, "--char", str(char),
+                       "--out", str(tmp_path / "again"), "--lef", str(lef)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "LEF is missing" in error
