@@ -98,7 +98,13 @@ def load_cell(cell, path=None):
     if clock not in pins or data not in pins or len(outputs) != 1:
         raise CharacteriseError(f"{path}: the characteriser takes a D flip-flop with one output"
                                 f" (clocked_on, next_state and one output pin)")
-    for key in ("clock_slews", "constraint_clock_slews", "data_slews"):
+    reset = clear_pin(ff, pins, path)
+    if reset and "reset_slews" not in settings:
+        raise CharacteriseError(f"{path}: [characterise] needs reset_slews, the slews of {reset}'s"
+                                f" clear arc")
+    if not reset and "reset_slews" in settings:
+        raise CharacteriseError(f"{path}: [characterise] has reset_slews but [ff] has no clear")
+    for key in ("clock_slews", "constraint_clock_slews", "data_slews") + (("reset_slews",) if reset else ()):
         values = settings.get(key)
         if not isinstance(values, list) or not values or \
                 any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0
@@ -108,10 +114,14 @@ def load_cell(cell, path=None):
     if settings["constraint_clock_slews"][-1] != settings["clock_slews"][-1]:
         raise CharacteriseError(f"{path}: the last constraint clock slew must be the clock's"
                                 f" max_transition {settings['clock_slews'][-1]}")
+    if reset and settings["reset_slews"][-1] != settings["data_slews"][-1]:
+        raise CharacteriseError(f"{path}: the last reset slew must be {reset}'s max_transition"
+                                f" {settings['data_slews'][-1]}, the last data slew")
     window_check = settings.get("window_check", True)
     if not isinstance(window_check, bool):
         raise CharacteriseError(f"{path}: [characterise] window_check must be true or false")
-    return {"clock": clock, "data": data, "output": outputs[0], "reset": clear_pin(ff, pins, path),
+    return {"clock": clock, "data": data, "output": outputs[0], "reset": reset,
+            "reset_slews": [float(v) for v in settings.get("reset_slews", [])],
             "clock_slews": [float(v) for v in settings["clock_slews"]],
             "constraint_clock_slews": [float(v) for v in settings["constraint_clock_slews"]],
             "data_slews": [float(v) for v in settings["data_slews"]],
@@ -1159,7 +1169,7 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
             reset_job = coordinator.submit(constraint_grid, spice, cell, corner, executor,
                                            reset_deck, RESET_SEARCHES, "reset")
             clear_jobs = [executor.submit(clear_deck, spice, cell, corner, slew)
-                          for slew in cell["clock_slews"]]
+                          for slew in cell["reset_slews"]]
             reset_pulse_job = executor.submit(reset_pulse_search, spice, cell, corner,
                                               cell["data_slews"])
         constraints, constraint_points = constraint_grid(spice, cell, corner, executor)
@@ -1190,10 +1200,10 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
                             "trials": [p[1] for p in pulses]},
     }
     if reset:
-        # the clear arc's slews are the clock's, as in the kit's clear tables
+        # the clear arc runs to RESET_B's max_transition, so no tool extrapolates it
         result["pins"]["reset"] = reset
         result["reset"] = {
-            "slews": cell["clock_slews"],
+            "slews": cell["reset_slews"],
             "clear": {key: [row[key] for row in clears] for key in clears[0]},
             "recovery": release["recovery"], "removal": release["removal"],
             "points": release_points,

@@ -738,7 +738,16 @@ def test_load_cell_reads_the_clear():
     ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!RESET_B"', "no preset measurements"),
     ("data_slews = [0.0186, 0.51636, 1.263]", "data_slews = [0.0186, 0.51636, 1.263]\nwindow_check = 0",
      "window_check must be true or false"),
-], ids=["active high", "unknown pin", "output pin", "preset", "window check not a bool"])
+    ("reset_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.952, 1.263]", "",
+     "needs reset_slews"),
+    ("reset_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.952, 1.263]",
+     "reset_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.952, 1.262]",
+     "the last reset slew must be RESET_B's max_transition 1.263"),
+    ("reset_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.952, 1.263]",
+     "reset_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.952, 0.6408, 1.263]",
+     "reset_slews must be rising positive slews"),
+], ids=["active high", "unknown pin", "output pin", "preset", "window check not a bool", "no reset slews",
+        "reset slews short of max_transition", "reset slews out of order"])
 def test_bad_clear_fails(tmp_path, old, new, message):
     text = RESET_FUNCTION.read_text()
     assert text.count(old) == 1, f"{old!r} is not once in {RESET_FUNCTION}"
@@ -747,6 +756,13 @@ def test_bad_clear_fails(tmp_path, old, new, message):
     with pytest.raises(CharacteriseError, match=message) as error:
         load_cell(RESET_CELL, path)
     print(f"  {error.value}")
+
+
+def test_reset_slews_without_a_clear_fail(tmp_path):
+    path = tmp_path / "function.toml"
+    path.write_text(FUNCTION.read_text() + "reset_slews = [0.0186, 1.263]\n")
+    with pytest.raises(CharacteriseError, match="has reset_slews but \\[ff\\] has no clear"):
+        load_cell(CELL, path)
 
 
 def test_flop_drives_the_clear_or_holds_it_off(tmp_path):

@@ -23,4 +23,5 @@ Q = "IQ"
 clock_slews = [0.0186]
 constraint_clock_slews = [0.0186]
 data_slews = [0.0186, 0.51636]
+reset_slews = [0.0186, 0.51636]
 window_check = false
