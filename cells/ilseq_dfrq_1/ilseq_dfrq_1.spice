@@ -14,7 +14,7 @@ XPM0 X1 CLKI VDD VDD sg13_lv_pmos w=600.00n l=130.00n ng=1 ad=2.04e-13 as=2.04e-
 XNM0 X1 CLKI N1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
 XNM1 N1 CLKB N2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
 XNM2 N2 D VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 ad=2.176e-13 as=2.176e-13 pd=1.96e-06 ps=1.96e-06 m=1
-XPI1 X1B X1 VDD VDD sg13_lv_pmos w=450.00n l=130.00n ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-06 ps=1.58e-06 m=1
+XPI1 X1B X1 VDD VDD sg13_lv_pmos w=900.00n l=130.00n ng=1 ad=3.06e-13 as=3.06e-13 pd=2.48e-06 ps=2.48e-06 m=1
 XNI1 X1B X1 VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1
 XPI2 X1 X1B VDD VDD sg13_lv_pmos w=150.00n l=300.00n ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07 m=1
 XNI2 X1 X1B NR1 VSS sg13_lv_nmos w=150.00n l=300.00n ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07 m=1
