@@ -935,9 +935,11 @@ def clear_deck(spice, cell, corner, slew):
 
     # Clear as long after the capture as the delay rows' edges are apart: 4 ns
     # after it, Q on 0.3 pF still drew 3.3 uA and spoilt the leakage share.
+    # The window runs DELAY_HALF past the end of the ramp: at ss a 1.263 ns clear
+    # into 0.3 pF still had Q at 0.104 VDD 4 ns after the ramp began.
     clear = FIRST_EDGE + 2 * DELAY_HALF
     start = clear - width
-    window = (clear - width / 2, clear - width / 2 + DELAY_HALF)
+    window = (clear - width / 2, clear + width / 2 + DELAY_HALF)
     stop = window[1] + 0.1
     clock = [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)]
     lines = [f"vclk clk 0 PWL({clock_pwl(vdd, clock, PIN_SLEW, stop)})",
