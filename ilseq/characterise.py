@@ -929,27 +929,28 @@ def pulse_search(spice, cell, corner, slew, tag):
 # clear arc
 
 def clear_deck(spice, cell, corner, slew):
-    """One clear slew, seven loads: store a one, then clear it with the clock low"""
+    """One clear slew, seven loads, with the clock low and with it high: store a one, then clear it"""
     vdd = corner["vdd"]
     width = ramp(slew)
 
-    # Clear as long after the capture as the delay rows' edges are apart: 4 ns
-    # after it, Q on 0.3 pF still drew 3.3 uA and spoilt the leakage share.
     # The window runs DELAY_HALF past the end of the ramp: at ss a 1.263 ns clear
     # into 0.3 pF still had Q at 0.104 VDD 4 ns after the ramp began.
     clear = FIRST_EDGE + 2 * DELAY_HALF
     start = clear - width
     window = (clear - width / 2, clear + width / 2 + DELAY_HALF)
     stop = window[1] + 0.1
-    clock = [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)]
-    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, clock, PIN_SLEW, stop)})",
-             f"vd d 0 {vdd:g}",
-             f"vrst rst 0 PWL({level_pwl(vdd, 1, [(clear, 0)], slew, stop)})"]
+
+    # The clear is slower with the clock high, where X2 is pulled low only once X1
+    # has risen (8 to 9% at the three corners), so each load runs in both states.
+    clocks = {"clk": [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)], "clkh": [(FIRST_EDGE, stop + STIMULUS_TAIL / 2)]}
+    lines = [f"v{name} {name} 0 PWL({clock_pwl(vdd, pulses, PIN_SLEW, stop)})"
+             for name, pulses in clocks.items()]
+    lines += [f"vd d 0 {vdd:g}", f"vrst rst 0 PWL({level_pwl(vdd, 1, [(clear, 0)], slew, stop)})"]
     names = []
-    for k, load in enumerate(LOADS):
+    for k, (clock, load) in enumerate((clock, load) for clock in clocks for load in LOADS):
         out = f"q{k}"
         lines += [f"vdd{k} vdd{k} 0 {vdd:g}",
-                  spice.flop(cell, k, "clk", "d", f"vdd{k}", "rst"),
+                  spice.flop(cell, k, clock, "d", f"vdd{k}", "rst"),
                   f"c{k} {out} 0 {load:g}p",
                   delay_measure(f"t{k}", vdd, start, out, "fall", "rst", "fall"),
                   slew_measure(f"s{k}", vdd, start, out, "fall"),
@@ -965,17 +966,22 @@ def clear_deck(spice, cell, corner, slew):
 
 
 def judge_clear(values, window, vdd, slew):
+    """Each load's clear from the slower of its clock-low and clock-high copies"""
     row = {"cell_fall": [], "fall_transition": [], "fall_energy": []}
-    for k, load in enumerate(LOADS):
+    count = len(LOADS)
+    for k in range(2 * count):
+        load = LOADS[k % count]
         before, after = values[f"pre{k}"] / vdd, values[f"end{k}"] / vdd
         if abs(before - 1) > LOW_FRACTION or abs(after) > LOW_FRACTION:
             raise CharacteriseError(
-                f"clear slew {slew:g} ns, load {load:g} pF: Q went from {before:.3f} to"
-                f" {after:.3f} VDD on the clear, expected 1 to 0")
+                f"clear slew {slew:g} ns, load {load:g} pF, clock {'high' if k >= count else 'low'}:"
+                f" Q went from {before:.3f} to {after:.3f} VDD on the clear, expected 1 to 0")
+    for k in range(count):
+        slower = max((k, k + count), key=lambda copy: values[f"t{copy}"])
         # Q falls, so the supply gave the load nothing to take off
-        row["cell_fall"].append(values[f"t{k}"] * 1e9)
-        row["fall_transition"].append(values[f"s{k}"] * 1e9)
-        row["fall_energy"].append(window_energy(values, f"e{k}", vdd, *window))
+        row["cell_fall"].append(values[f"t{slower}"] * 1e9)
+        row["fall_transition"].append(values[f"s{slower}"] * 1e9)
+        row["fall_energy"].append(window_energy(values, f"e{slower}", vdd, *window))
     return row
 
 

@@ -793,12 +793,26 @@ def test_low_pulse_falls_and_rises_where_asked():
 # clear arc
 
 def clear_values():
-    """Measures of a clear deck: 0.3 pC per window, 1 nA before it"""
+    """Measures of a clear deck: 0.3 pC per window, 1 nA before it; the clock-high copies 5 ps faster"""
     values = {}
-    for k in range(len(LOADS)):
-        values.update({f"pre{k}": 1.188, f"end{k}": 0.012, f"t{k}": (100 + 20 * k) * 1e-12,
-                       f"s{k}": (30 + 10 * k) * 1e-12, f"q_e{k}": -0.3e-12, f"i_e{k}": -1e-9})
+    count = len(LOADS)
+    for k in range(2 * count):
+        delay = 100 + 20 * (k % count) - (5 if k >= count else 0)
+        values.update({f"pre{k}": 1.188, f"end{k}": 0.012, f"t{k}": delay * 1e-12,
+                       f"s{k}": (30 + 10 * (k % count)) * 1e-12, f"q_e{k}": -0.3e-12, f"i_e{k}": -1e-9})
     return values
+
+
+def test_clear_takes_the_slower_clock_state_in_both_orders():
+    values = clear_values()
+    count = len(LOADS)
+    assert judge_clear(values, (9.5, 13.5), VDD, 0.0186)["cell_fall"][2] == pytest.approx(0.140)
+    values["t9"], values["s9"] = 150e-12, 90e-12
+    row = judge_clear(values, (9.5, 13.5), VDD, 0.0186)
+    print(f"  {row['cell_fall']}")
+    assert row["cell_fall"][2] == pytest.approx(0.150) and row["fall_transition"][2] == pytest.approx(0.090)
+    assert row["cell_fall"][3] == pytest.approx(0.160)
+    assert count == 7
 
 
 def test_clear_row_in_ns_and_pj():
@@ -813,11 +827,11 @@ def test_clear_row_in_ns_and_pj():
 
 
 @pytest.mark.parametrize("key, level", [("pre2", 0.899), ("end5", 0.101), ("pre6", 0.5),
-                                        ("end0", 0.899)])
+                                        ("end0", 0.899), ("end13", 0.101), ("pre8", 0.899)])
 def test_clear_off_the_rail_fails(key, level):
     values = clear_values()
     values[key] = level * VDD
-    with pytest.raises(CharacteriseError, match="clear slew 0.0186 ns, load .* pF: Q went from") as error:
+    with pytest.raises(CharacteriseError, match="clear slew 0.0186 ns, load .* pF, clock (low|high): Q went from") as error:
         judge_clear(values, (9.5, 13.5), VDD, 0.0186)
     print(f"  {error.value}")
 
@@ -834,8 +848,8 @@ def test_clear_deck_reads_a_real_output(tmp_path, pdk_root):
     spice = Ngspice(tmp_path / "char", load_corner(CORNER), RESET_SCHEMATIC, RESET_CELL, ngspice)
     row = clear_deck(spice, RESET, load_corner(CORNER), 0.0186)
     print(f"  cell_fall {row['cell_fall']}")
-    assert row["cell_fall"][0] == pytest.approx(0.1008549) and row["cell_fall"][6] == pytest.approx(0.775627)
-    assert row["fall_transition"][6] == pytest.approx(0.8996437)
+    assert row["cell_fall"][0] == pytest.approx(0.1399089) and row["cell_fall"][6] == pytest.approx(0.8054746)
+    assert row["fall_transition"][6] == pytest.approx(0.8977373)
     deck = (tmp_path / "char" / "clear_0.0186" / "deck.sp").read_text()
     assert "x0 q0 clk d rst vdd0 0 ilseq_dfrq_1" in deck
     assert ".meas tran t0 trig v(rst) val=0.6 fall=1" in deck
