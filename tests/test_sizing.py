@@ -301,6 +301,7 @@ def hold_values(offsets, holds, vdd=1.32, delay=2e-10, slope=0.0):
         for k in range(len(run_sizing.HOLD_LOADS)):
             values[f"before_{edge}{k}"] = vdd * before
             values[f"after_{edge}{k}"] = vdd * (stored if kept else before)
+            values[f"window_{edge}{k}"] = vdd * ((0.05 if stored else 0.95) if kept else 0.5)
             if kept:
                 values[f"tcq_{edge}{k}"] = delay + k * 1e-11 + slope * (1 - offsets[edge])
     return values
@@ -683,3 +684,18 @@ def test_corner_line_prints_both_holds():
     line = run_sizing.corner_line(TT, result)
     print(line)
     assert "Thold1/Thold0 247/228 ps (push-out 250/230 ps)  slack of (1)/(2) 67/78 ps" in line
+
+
+def test_hold_trial_with_x1_near_threshold_fails_the_push_out_rule_only():
+    # D falls 300 ps after the edge and a one is stored on time, but X1 sits 0.001 VDD
+    # inside the margin as CLKB closes: the Liberty's rule fails it, the level rule does not
+    values = hold_values({"rise": 0.9, "fall": 0.9}, {"rise": 0.2, "fall": 0.2})
+    values["window_fall1"] = 1.32 * (0.5 - run_sizing.characterise.WINDOW_MARGIN + 0.001)
+    reference = [2e-10, 2.1e-10]
+    assert not run_sizing.judge_hold_trial(values, "fall", 1.32, reference)[0]
+    assert run_sizing.judge_hold_trial(values, "fall", 1.32, reference, max_push_out=None)[0]
+    values["window_fall1"] = 1.32 * (0.5 - run_sizing.characterise.WINDOW_MARGIN)
+    assert run_sizing.judge_hold_trial(values, "fall", 1.32, reference)[0]
+    del values["window_fall1"]
+    with pytest.raises(run_sizing.BenchError):
+        run_sizing.judge_hold_trial(values, "fall", 1.32, reference)

@@ -632,6 +632,7 @@ def hold_deck(corner, schematic_text, offsets):
                 f"x{edge}{k} {out} clk d{edge} vdd 0 {CELL}", f"c{edge}{k} {out} 0 {load:.3g}",
                 f".meas tran before_{edge}{k} find v({out}) at={second - 0.005}n",
                 f".meas tran after_{edge}{k} find v({out}) at={HOLD_STOP - 0.005}n",
+                characterise.window_measure(f"window_{edge}{k}", vdd, second - 0.3, f"x{edge}{k}"),
                 f".meas tran tcq_{edge}{k} trig v(clk) val={vdd / 2} rise=1 td={second - 0.3}n"
                 f" targ v({out}) val={vdd / 2} {direction}=1 td={second - 0.3}n",
             ]
@@ -641,7 +642,7 @@ def hold_deck(corner, schematic_text, offsets):
 
 def hold_names():
     names = [f"{kind}_{edge}{k}" for edge in HOLD_DATA for k in range(len(HOLD_LOADS))
-             for kind in ("before", "after")]
+             for kind in ("before", "after", "window")]
     optional = [f"tcq_{edge}{k}" for edge in HOLD_DATA for k in range(len(HOLD_LOADS))]
     return names, optional
 
@@ -677,6 +678,10 @@ def judge_hold_trial(values, edge, vdd, reference=None, max_push_out=MAX_PUSH_OU
             passes = False
         elif reference is not None and max_push_out is not None \
                 and delay > max_push_out * reference[k]:
+            passes = False
+        elif max_push_out is not None and not characterise.window_resolved(
+                hold_level(values, f"window_{edge}{k}"), vdd, stored):
+            # the Liberty's capture rule: X1 clear of VDD/2 as CLKB closes the window
             passes = False
         delays.append(delay)
     return passes, delays
