@@ -1,7 +1,7 @@
 # ilseq build: one target a step
 
 PYTHON ?= python3
-CELLS ?= ilseq_dfq_1
+CELLS ?= ilseq_dfq_1 ilseq_dfrq_1
 KIT_CELLS := sg13g2_dfrbpq_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff

@@ -306,7 +306,7 @@ The redraw moved INV1 from a low switching threshold (XPI1 0.40, XNI1 0.55 um, V
      - serious
      - Not fixed. The hold search should judge the level after the clock falls and require X1 at least 0.1 VDD above VM when CLKB closes, or add a guard band of about 10 ps, and the cell should be characterised again.
      - a capture at each Liberty corner's own hold offsets is not built; benches/capture.py uses the latest offsets of the three corners, which are later than a corner's own.
-     - open; listed in signoff/pending
+     - fixed in the characteriser, which now needs X1 0.1 VDD clear of VDD/2 as CLKB falls (the typ hold of a rising D moved from 164 to 186 ps at the sharpest D slew and from -59 to 23 ps at the slowest); the bench at each corner's own offsets is listed
    * - V4
      - Before the fix the charge-sharing row failed at ss, 1.08 V and -40 C (0.098 VDD, 0.212 with the old INV1) with a 2 ns clock of 0.3 ns slew, because the precharge did not finish. At ss, 1.08 V and 125 C it passed with 0.357 VDD.
      - moderate
@@ -337,3 +337,67 @@ The redraw moved INV1 from a low switching threshold (XPI1 0.40, XNI1 0.55 um, V
      - None needed: X1 stays at least 0.42 VDD above VM and X1B peaks at 0.003 VDD at every corner that stored the zero.
      - the reviewer's decks.
      - passes
+
+Review of the reset cell
+------------------------
+
+The reset cell ilseq_dfrq_1 (NAND-based reset on both pairs, XPR1 0.60 um, output keeper pull-down of two 0.38 um devices), the reset_under_clock bench, the RESET_B tie of the study benches and the X1 rule of the characteriser's setup and hold searches were given to one reviewer with the plan and the change only. The reviewer ran ngspice on the schematic as first committed (XPI1 0.45 um), on the schematic and extraction with XPI1 at 0.90 um (the fix of RC2, committed while the review ran), and on the characteriser's own searches. The cell was characterised again after the clear arc was fixed (last row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RC1
+     - The sizing_ff_hold_margin row used push-out and the final level only, while the Liberty's holds also need X1 0.1 VDD clear of VDD/2 as CLKB falls. With the characteriser's rule the reset cell's ff margin was 46 to 48 ps on the schematic and 50.3 ps on the extraction, against 54 and 59.6 ps from the row.
+     - serious
+     - The sizing bench's push-out hold search now applies the characteriser's rule (window_resolved). The cells are not re-sized yet.
+     - tests/test_sizing.py (a hold trial whose X1 sits 0.001 VDD inside the margin fails the push-out rule and passes the level rule); the sizing rows.
+     - bench fixed; on the extracted cells the ff margin is now 39.1 ps (ilseq_dfq_1) and 47.6 ps (ilseq_dfrq_1), both below 50 and listed
+   * - RC2
+     - The window ratio at sf, 1.08 V, -40 C with a 0.3 ns clock: 1.220 on the reset cell's schematic, 1.190 on the base cell's extraction with the reset devices added, 1.159 on the first extraction of the drawn cell.
+     - serious
+     - INV1's pMOS widened to 0.90 um (1.220 on the extraction). It raises INV1's threshold by 0.02 to 0.04 VDD, so the X1 margin under reset at fs, 1.32 V, 125 C fell from 0.191 to 0.153 VDD. Taking the reset load off X1 (cutting the stack with RESET_B so that XPR1 can be small) is not tried.
+     - the dfrq sizing rows, reset_under_clock and dfrq_charge_sharing on the extracted cell.
+     - fixed by re-sizing
+   * - RC3
+     - Removal of RESET_B is positive and about equal to the cell's own clock-to-Q: at ff, -40 C, Q stays reset only if RESET_B rises 155 ps after a 0.0186 ns CLK edge, where clock-to-Q is 154 ps. A reset released by a flip-flop on the same clock fails removal at the fast corner, and the kit's removal is -100 ps at typ.
+     - moderate
+     - None yet. A removal margin like the hold margin, and reset-net buffers counted in the A/B designs.
+     - a removal-margin row (not written).
+     - open, listed (ilseq:bench:removal_margin)
+   * - RC4
+     - A RESET_B release with a 1.263 ns slew (its max_transition) near a clock edge at 1 GHz with D high: Q pulses full swing for 68 to 360 ps in 6 to 8 of 50 release phases at tt, ff and fs, because RESET_B crosses XPR1's threshold slowly while the stack pulls X1. None at 0.0966 or 0.3 ns.
+     - moderate
+     - None yet. RESET_B's max_transition capped at 0.3 ns, or evaluation gated during the reset.
+     - a release sweep at every RESET_B slew up to max_transition (not written).
+     - open, listed (ilseq:char:reset_slew)
+   * - RC5
+     - The X1 rule is referred to VDD/2, but the X1 pair resolves near 0.42 to 0.44 VDD, so a zero gets about 0.16 VDD of margin and a one about 0.04 VDD. At the slowest D slew the rule adds 76 to 84 ps to the rising-D hold.
+     - minor
+     - Refer the rule to the resolving level measured at each corner, with equal margins.
+     - the reviewer's scans.
+     - open, listed (ilseq:char:window_rule)
+   * - RC6
+     - RESET_B's narrowest low pulse was not characterised in the change; it is worst with the clock low (250 ps at ss, 1.08 V, -40 C).
+     - minor
+     - The characteriser searches it with the clock low at the three Liberty corners.
+     - the RESET_B min_pulse_width of the Liberty; signoff's arcs.
+     - fixed
+   * - RC7
+     - Retention with the clock stopped low at fs, 1.32 V, 125 C: 2.40 us for the base cell and 2.26 us for the reset cell in the reviewer's deck; the reset cell's falling clock-to-Q is up to 8.7% slower.
+     - minor
+     - The reset cell's datasheet quotes its own retention bench.
+     - retention_dfrq.
+     - passes the 1 us row
+   * - RC8
+     - Found by signoff's arcs check in the first sign-off run of the reset cell, not by the reviewer: the clear arc is 8 to 9% slower with the clock high than the Liberty, which was measured with the clock low.
+     - serious
+     - The clear arc takes the slower of the clock-low and clock-high states at each load.
+     - signoff's arcs; tests/test_characterise.py (the slower state in both orders).
+     - fixed

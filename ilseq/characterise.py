@@ -46,8 +46,9 @@ MAX_STEP = {"delay": 5, "constraint": 10, "pins": 10, "leakage": 50, "pulse": 10
 
 # A capture counts only if X1 is 0.1 VDD clear of VDD/2 when CLKB closes the window.
 # An X1 left near INV1's threshold there puts Q on time and flips it once the clock
-# falls, so a push-out limit alone put the hold inside that cliff (VM of INV1 is
-# within 3% of VDD/2 at the Liberty corners).
+# falls, so a push-out limit alone put the hold inside that cliff. VM of INV1 lies
+# between 0.50 and 0.54 VDD at the Liberty corners, and the pair was seen to resolve
+# near 0.43 VDD, so the rule leaves a zero more margin than a one.
 WINDOW_NODE = "x1"
 CLOSE_NODE = "clkb"
 WINDOW_MARGIN = 0.1

@@ -8,9 +8,11 @@ import subprocess
 from pathlib import Path
 
 from ilseq import ROOT
-from ilseq.characterise import spiceinit
+from ilseq.characterise import CharacteriseError, read_ports, spiceinit
 from ilseq.files import read_toml
 from ilseq.liberty import cell_area
+from ilseq.liberty_reader import LibertyError, read_liberty
+from ilseq.verilog import Reader
 
 VALUES = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
 OUT = ROOT / "doc" / "datasheets"
@@ -23,6 +25,10 @@ WAVE_LABELS = ["CLK", "CLKI", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
 WAVE_EDGES = (1.0, 3.0)
 WAVE_STOP = 4.5
 WAVE_STEP = 0.005
+
+
+# each cell's bench suffix and spec row prefix in signoff/central.toml
+NAMES = {"ilseq_dfq_1": ("", ""), "ilseq_dfrq_1": ("_dfrq", "dfrq_")}
 
 
 class DatasheetError(ValueError):
@@ -66,7 +72,7 @@ def bench_figures(folder):
     return figures
 
 
-def need(figures, name):
+def need_figure(figures, name):
     if name not in figures:
         raise DatasheetError(f"figure {name} is missing from the sign-off run")
     return figures[name]
@@ -87,12 +93,25 @@ def capture_deck(netlist, cell):
              f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
              ".temp 25", f".include {Path(netlist).resolve()}",
              "vdd vdd 0 1.2", f"vclk clk 0 PWL({clock})", f"vd d 0 PWL({data})",
-             f"xdut q clk d vdd 0 {cell}", "cq q 0 23.4f",
+             instance_line(netlist, cell), "cq q 0 23.4f",
              f".tran 1p {WAVE_STOP}n",
              ".control", "run",
              f"wrdata waves.txt {' '.join(f'v({node})' for node in WAVE_NODES)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def instance_line(netlist, cell):
+    """The cell on q, clk and d, with RESET_B held high"""
+    nets = {"Q": "q", "CLK": "clk", "D": "d", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+    try:
+        ports = read_ports(netlist, cell)
+    except CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise DatasheetError(f"{netlist}: no net for port {', '.join(unknown)} of {cell}")
+    return f"xdut {' '.join(nets[port] for port in ports)} {cell}"
 
 
 def run_capture(netlist, cell, folder):
@@ -167,24 +186,75 @@ def layout_png(gds, png):
 
 # page
 
-def page(cell, values, figures, run="the last sign-off run"):
-    pins = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")["pins"]
+def liberty_reset(cell, path):
+    """Clear delay, recovery, removal and RESET_B's narrowest low pulse at the kit's index point (ps)"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    try:
+        library = read_liberty(path)
+        reader = Reader(library, path)
+        groups = [group for group in library.children("cell") if group.name == cell]
+        if len(groups) != 1:
+            raise DatasheetError(f"{path}: {len(groups)} cells {cell}")
+        found = {}
+        for pin in groups[0].children("pin"):
+            for timing in pin.children("timing"):
+                kind = timing.attribute("timing_type")
+                for table in ("cell_fall", "rise_constraint", "fall_constraint"):
+                    value = reader.table(timing, table, f"cell {cell} pin {pin.name}")
+                    if value is not None:
+                        found[(kind, table)] = value.ns * 1e3
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    wanted = {"clear": ("clear", "cell_fall"), "recovery": ("recovery_rising", "rise_constraint"),
+              "removal": ("removal_rising", "rise_constraint"), "pulse": ("min_pulse_width", "fall_constraint")}
+    result = {}
+    for name, key in wanted.items():
+        if key not in found:
+            raise DatasheetError(f"{path}: cell {cell} has no {key[0]} {key[1]}")
+        result[name] = found[key]
+    return result
+
+
+def page(cell, values, figures, run="the last sign-off run", reset=None):
+    table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
+    pins = table["pins"]
+    clear = table.get("ff", {}).get("clear")
     area = cell_area(cell)
+    if cell not in NAMES:
+        raise DatasheetError(f"no bench names of {cell} in signoff/central.toml")
+    suffix, prefix = NAMES[cell]
+    if clear and reset is None:
+        raise DatasheetError(f"{cell} clears on {clear} but no reset figures were read")
 
     def v(name, corner=TYP):
+        name = prefix + name
         if (name, corner) not in values:
             raise DatasheetError(f"row {name} at {corner} is missing from the sign-off run")
         return values[(name, corner)]
 
+    def need(figures, name):
+        bench, _, figure = name.partition(".")
+        return need_figure(figures, f"{bench}{suffix}.{figure}")
+
+    if clear:
+        summary = (f"{cell} is a D flip-flop with an active-low asynchronous reset, a dual dynamic node hybrid "
+                   f"flip-flop (DDFF) whose two keepers are NAND-based reset circuits (DDFF paper, III.B.1). "
+                   f"It stores D at the rising edge of CLK, and RESET_B low forces Q low.")
+        function = "Q = D at the rising edge of CLK, Q = 0 while RESET_B is low"
+    else:
+        summary = (f"{cell} is a D flip-flop with no reset, a dual dynamic node hybrid flip-flop (DDFF) of the "
+                   f"kit's 3.78 um row. It stores D at the rising edge of CLK.")
+        function = "Q = D at the rising edge of CLK"
     lines = [f"<!-- generated by `ilseq datasheet {cell}` from the last `signoff run signoff/central.toml` -->",
              f"# {cell}", "",
-             f"{cell} is a D flip-flop with no reset, a dual dynamic node hybrid flip-flop (DDFF) of the kit's "
-             f"3.78 um row. It stores D at the rising edge of CLK. Every figure on this page comes from "
+             f"{summary} Every figure on this page comes from "
              f"{run} (`signoff run signoff/central.toml`), from the bench named in its section, on the netlist "
              f"that `signoff extract` takes from the layout.", "",
              "| Pin | Direction |", "|---|---|"]
     lines += [f"| {pin} | {direction} |" for pin, direction in pins.items()]
-    lines += ["", f"Area: {area:.4f} um2 ({area / 1.8144:.0f} sites). Function: Q = D at the rising edge of CLK.", "",
+    lines += ["", f"Area: {area:.4f} um2 ({area / 1.8144:.0f} sites). Function: {function}.", "",
               "## Timing model", "",
               "From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.3 ns, 5 fF on Q. "
               "Thold1 is the hold of a stored one against D falling, Thold0 of a stored zero against D rising, "
@@ -227,7 +297,7 @@ def page(cell, values, figures, run="the last sign-off run"):
             ("ilseq_clock", "kit_clock", "ilseq_data", "kit_data", "ilseq_cell", "kit_cell")) + " |")
     lines += ["", "## Beside sg13g2_dfrbpq_1 at the kit's index point", "",
               "kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted and run in one deck.", "",
-              "| Figure | ilseq_dfq_1 | sg13g2_dfrbpq_1 | Ratio |", "|---|---|---|---|",
+              f"| Figure | {cell} | sg13g2_dfrbpq_1 | Ratio |", "|---|---|---|---|",
               f"| clock-to-Q rise / fall | {need(figures, 'kit_compare.ilseq_cq_rise_ps'):.0f} / "
               f"{need(figures, 'kit_compare.ilseq_cq_fall_ps'):.0f} ps | {need(figures, 'kit_compare.kit_cq_rise_ps'):.0f} / "
               f"{need(figures, 'kit_compare.kit_cq_fall_ps'):.0f} ps | {v('kit_compare_cq'):.2f} |",
@@ -240,8 +310,25 @@ def page(cell, values, figures, run="the last sign-off run"):
               f"{need(figures, 'kit_compare.kit_energy_low_fj'):.1f} fJ | {v('kit_compare_energy_low'):.2f} |",
               f"| energy per 1 GHz cycle, D high | {need(figures, 'kit_compare.ilseq_energy_high_fj'):.1f} fJ | "
               f"{need(figures, 'kit_compare.kit_energy_high_fj'):.1f} fJ | {v('kit_compare_energy_high'):.2f} |",
-              f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |",
-              "", "## Plots", "",
+              f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |", ""]
+    if clear:
+        lines += ["## Reset", "",
+                  "From the typical Liberty at the kit's index point (RESET_B and CLK slew 0.0966 ns, 23.4 fF on Q). "
+                  "Recovery is how long before the rising CLK RESET_B must rise for that edge to capture, and "
+                  "removal how long after it RESET_B must stay low for the edge to be ignored. A negative "
+                  "recovery means that a release up to that long after the edge still lets the edge capture, "
+                  "because the window stays open after the edge.", "",
+                  "| Figure | Value |", "|---|---|",
+                  f"| clear, RESET_B falling to Q falling | {reset['clear']:.0f} ps |",
+                  f"| recovery of RESET_B | {reset['recovery']:.0f} ps |",
+                  f"| removal of RESET_B | {reset['removal']:.0f} ps |",
+                  f"| narrowest RESET_B low pulse | {reset['pulse']:.0f} ps |", "",
+                  f"With RESET_B held low over eight 1 GHz clock edges and D high, Q stays below "
+                  f"{need_figure(figures, 'reset_under_clock.q_max_vdd'):.4f} VDD "
+                  f"and X1 above {need_figure(figures, 'reset_under_clock.x1_min_vdd'):.3f} VDD at every study "
+                  f"corner, and the cell draws at most {need_figure(figures, 'reset_under_clock.current_max_ua'):.1f} uA "
+                  f"from VDD (reset_under_clock bench, which includes the clock's own switching).", ""]
+    lines += ["## Plots", "",
               f"![Capture of a one and then a zero at tt, 23.4 fF on Q]({cell}_capture.svg)", "",
               "The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, CLK slew 0.1 ns, 23.4 fF on Q). "
               "X1 falls inside the window between CLKI rising and CLKB falling, and X1B flips and pulls QB low. "
@@ -256,7 +343,11 @@ def write(cell, values_path=VALUES, out=OUT, run_folder=None):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     day = datetime.date.fromtimestamp(Path(values_path).stat().st_mtime).isoformat()
-    text = page(cell, values, figures, f"the sign-off run of {day}")
+    table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
+    reset = None
+    if table.get("ff", {}).get("clear"):
+        reset = liberty_reset(cell, ROOT / "build" / "lib" / TYP / f"{cell}.lib")
+    text = page(cell, values, figures, f"the sign-off run of {day}", reset)
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise DatasheetError(f"{netlist} not found")

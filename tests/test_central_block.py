@@ -75,6 +75,15 @@ def test_netlist_holds_every_central_cell_and_only_kit_cells():
     assert block.foreign_cells(counts) == []
 
 
+def test_no_ilseq_instance_is_swapped_out_after_synthesis():
+    # the resizer once swapped ilseq_dfrq_1 for sg13g2_dfrbpq_2, whose Liberty function is the same
+    synthesized = block.instantiated(block.RESULTS / "1_2_yosys.v")
+    final = block.instantiated(NETLIST)
+    for cell in central_cells():
+        print(f"{cell}: {synthesized[cell]} after synthesis, {final[cell]} routed")
+        assert final[cell] == synthesized[cell] > 0
+
+
 def test_foreign_cell_is_found():
     counts = block.instantiated(CASES / "block_foreign_cell.v")
     assert counts["ilseq_dfq_1"] == 2

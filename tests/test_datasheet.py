@@ -38,7 +38,7 @@ def test_bench_figures_come_from_every_log(tmp_path):
     figures = datasheet.bench_figures(tmp_path)
     assert figures == {"power.clock_ratio": 0.845, "retention.retention_worst_us": 4.39}
     with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.need(figures, "power.kit_clock_25_uw")
+        datasheet.need_figure(figures, "power.kit_clock_25_uw")
     with pytest.raises(datasheet.DatasheetError, match="no bench figures"):
         datasheet.bench_figures(tmp_path / "power" / "typ_1p20V_25C")
 
@@ -54,3 +54,48 @@ def test_waves_are_read_and_drawn(tmp_path):
     path.write_text("0 1 2\n")
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.read_waves(path)
+
+
+def test_reset_figures_come_from_the_liberty(tmp_path):
+    library = tmp_path / "reset.lib"
+    library.write_text("""library (small) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  cell (ilseq_dfrq_1) {
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        cell_fall (scalar) { values ("0.2"); }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) { values ("-0.1"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (scalar) { values ("0.18"); }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) { values ("0.08"); }
+      }
+    }
+  }
+}
+""")
+    reset = datasheet.liberty_reset("ilseq_dfrq_1", library)
+    print(reset)
+    assert reset == pytest.approx({"clear": 200, "recovery": -100, "removal": 180, "pulse": 80})
+    library.write_text(library.read_text().replace("removal_rising", "removal_falling"))
+    with pytest.raises(datasheet.DatasheetError, match="no removal_rising"):
+        datasheet.liberty_reset("ilseq_dfrq_1", library)
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.liberty_reset("ilseq_dfrq_1", tmp_path / "none.lib")

@@ -18,7 +18,7 @@ module ilseq_dfq_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.359196, 0.378579);
-    $setuphold(posedge CLK, D, -0.07381, 0.206424, notifier);
+    $setuphold(posedge CLK, D, -0.073628, 0.206359, notifier);
     $width(posedge CLK, 0.125849);
     $width(negedge CLK, 0.115636);
   endspecify

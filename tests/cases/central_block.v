@@ -2,6 +2,7 @@
 
 module central_block (
     input  wire       clk,
+    input  wire       rst_n,
     input  wire       din,
     input  wire       clear,
     input  wire       enable,
@@ -13,14 +14,14 @@ module central_block (
     wire [7:0] shift_next = {shift[6:0], din};
     wire [3:0] count_next = clear ? 4'd0 : (enable ? count + 4'd1 : count);
 
-    // every register bit is an ilseq flip-flop
+    // every register bit is an ilseq flip-flop, the counter's with the reset
     genvar i;
     generate
         for (i = 0; i < 8; i = i + 1) begin : shift_bit
             ilseq_dfq_1 flop (.CLK(clk), .D(shift_next[i]), .Q(shift[i]));
         end
         for (i = 0; i < 4; i = i + 1) begin : count_bit
-            ilseq_dfq_1 flop (.CLK(clk), .D(count_next[i]), .Q(count[i]));
+            ilseq_dfrq_1 flop (.CLK(clk), .D(count_next[i]), .RESET_B(rst_n), .Q(count[i]));
         end
     endgenerate
 

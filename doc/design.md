@@ -26,6 +26,21 @@ The schematic in cells/ilseq_dfq_1/ilseq_dfq_1.spice gives every width and lengt
 
 The window opens when CLKI rises and closes when CLKB falls, through XND1, XPD2 and XND3. XPD1, XND2 and XPD3 act only on the falling clock, where they raise CLKB again before the next precharge ends. The chain is sized so that the window is at least 1.2 times Tflip (CLK at 50% to X1B rising through VDD/2) at tt, ss, ff, sf and fs, with CLK at 0.0966 and 0.3 ns. benches/sizing/run_sizing.py measures it on the schematic or on an extracted netlist, and `signoff run signoff/central.toml` runs it on the extracted cell (the sizing rows of signoff/central.limits.toml). INV1 is skewed to a high switching threshold (XPI1 0.45 um against XNI1 0.30 um), so that X1B rises early in the fall of X1. The sf corner with a 0.3 ns clock and the hold margin at ff bind the sizes: the window cannot shorten without failing sf, and the output stage cannot speed up without eating the ff margin.
 
+## ilseq_dfrq_1
+
+The reset cell is ilseq_dfq_1 with both keepers replaced by the NAND-based reset circuit of the DDFF paper (III.B.1). RESET_B low forces X1 and QB high, so Q falls, and with RESET_B high each NAND acts as the keeper it replaces.
+
+| Devices | Gate | Between | Role |
+|---|---|---|---|
+| XPI2 and XPR1 | X1B, RESET_B | VDD and X1, in parallel | the X1 NAND's pull-up; XPR1 (0.60 um) holds X1 high against the stack while the clock runs during a reset |
+| XNI2 and XNR1 | X1B, RESET_B | X1 to VSS in series | the X1 NAND's pull-down, the keeper of a captured one |
+| XPI4 and XPR2 | QK, RESET_B | VDD and QB, in parallel | the output NAND's pull-up; XPR2 (0.40 um) raises QB on a reset |
+| XNI4 and XNR2 | QK, RESET_B | QB to VSS in series | the output NAND's pull-down, the keeper of a stored one |
+
+XPR1 was chosen with the reset_under_clock bench on the schematic (RESET_B low over eight 1 GHz edges with D high, worst of 21 corners): X1 fell to 0.30 VDD with 0.30 um, 0.53 VDD with 0.45 um, 0.66 VDD with 0.60 um and 0.79 VDD with 0.90 um. The output NAND's series pull-down is two 0.38 um devices. With two 0.30 um devices the keeper fought a falling Q less than the base cell's INV4, Q fell earlier at ff, and the hold margin there fell to 38 ps at schematic level (54 ps with 0.38 um, at the cost of 34 ps of falling clock-to-Q at typ with 5 fF).
+
+INV1's pMOS is 0.90 um here, against 0.45 um in the base cell. The reset devices and the longer X1 and X1B wires of the 26-site layout made Tflip 20 ps longer at sf, and the first extraction with 0.45 um gave a window of only 1.159 Tflip at sf with a 0.3 ns clock. With 0.90 um the same extracted netlist gave 1.218 (benches/sizing/run_sizing.py on an edited copy of the extraction). The wider pMOS raises INV1's threshold to 0.640 V at tt.
+
 ## Layout
 
 The cell is drawn in Metal1 and poly only, as the kit's cells are, so that a router keeps every vertical Metal2 track over it. It is 24 sites (11.52 um) wide. Two kinds of column cross the middle of the row. A Metal1 strap that joins an nMOS and a pMOS drain blocks every Metal1 wire, and a gate shared by an nMOS and a pMOS blocks every poly wire. A net that must pass both kinds changes layer at a contact in a diffusion break and runs in poly under the straps. The gates that such a poly line passes are split (`DEV:NET!` in the description), and each half ends at its own head or at a poly line of its own net.
@@ -56,6 +71,33 @@ The CLKI line is 4.7 um of 0.13 um poly. At the 7 ohm per square of the kit's si
 
 Note that the columns need 11.46 um, so 23 sites (11.04 um) would need one diffusion break fewer. Four of the five breaks hold the contacts where CLKI, CD2, X1 and X1B change from Metal1 to poly, and the fifth parts QK from Q. The sizing study of this redraw found INV1's pMOS at 0.70 to 1.00 um worth 15 to 25 ps of Tflip. Room for it needs 0.2 um more in the break after INV1, and the description has 0.06 um to spare.
 
+### ilseq_dfrq_1
+
+The reset cell keeps the base cell's columns up to the break after XNM0/XPM0 and redraws the tail. The two RESET_B columns add 1.02 um, because XPR1 and XPR2 stand in parallel with pMOS already drawn and each needs a contacted node of its own. The columns need 12.48 um, exactly 26 sites. A search of every diffusion order of the 19 devices after that break found none under 12.36 um, so 25 sites would need the clock buffer, the chain or the stack redrawn.
+
+| Net | Route |
+|---|---|
+| X1 | as in the base cell as far as INV1, then a head on the nMOS drain of the X1 NAND and Metal1 on track t to its pMOS drain |
+| X2 | poly to a head between the halves of the split XNI2/XPI2, then Metal1 over the reset pair and the QK pair to XPM2 |
+| X1B | a contact in the break into XNI2, Metal1 on track k into XPI2 and on to the head of XNM4 |
+| RESET_B | the two reset columns stand on either side of their shared VDD and VSS node, one poly bar joins them, and the Metal1 pin sits on the head of the XPR2 column |
+| QB | Metal1 above and below the XNM4/XPM2 heads joins the three drains, then poly to INV5 and INV3 |
+
+The roof wire of QB is drawn in two overlapping halves. The generator joins a wire to every contact column of its net that the wire spans, and one piece would pull the XNM4 drain contact up through the X1B and X2 wires.
+
+| Devices | Widest | Set by |
+|---|---|---|
+| XNI2 | 0.64 um | the X1B head on track a above the device |
+| XPI2 | 0.45 um | the X1B head on track k below the device |
+| XPR1 | 0.79 um | the RESET_B head on the XPR2 column |
+| XPR2 | 0.56 um | the VDD contact shared with XPR1, below the RESET_B pin |
+| XPI4 | 0.42 um | the VDD contact shared with XPM2 |
+| XNM4 | 0.44 um | its VSS contact, below the QB wire |
+| XNI3 | 0.75 um | the QB poly line |
+| XPI1 | 0.94 um | the X1 line on track t |
+
+XNM4 (0.42 um drawn) and XNI3 (0.74 um drawn) have almost no room to grow, and several spaces around the XNM4/XPM2 heads are at the 0.18 um minimum.
+
 ## Rules for every cell
 
 The output keeper is never fed from the output pin. INV5 makes QK from QB, and the keeper, the NAND or NOR of a reset or set cell, and the hold branch of an enable cell all read QK. A captured one must survive a 0.3 pF load on Q with the clock falling 0.5 ns after the edge (heavy_load rows).
@@ -77,8 +119,11 @@ Minimum pulse widths and constraint searches judge storage on QB and QK at a lig
 | clock-to-Q delay and output slew | One transient for each clock slew, with seven copies of the cell loaded by the kit's seven loads. A one is captured, sampled again, then a zero is captured and sampled again. Delays run from CLK to Q at 50%, slews from 20 to 80% |
 | Q internal energy | Supply energy of the copy from the clock edge to the next falling clock, less the leakage of the state before it. For a rising Q the energy that the supply gave the load (C times VDD times the swing of Q) is also taken off |
 | CLK internal energy | The same windows on the lightest copy while a stored one or zero is sampled again, so Q does not move (`when` D&Q and !D&!Q) |
-| setup and hold | The data offset at which clock-to-Q is pushed out by 10% over the delay with D settled long before, at 1 fF. A capture that fails counts as an endless push-out. Each grid point's four searches step together in one run a step |
+| setup and hold | The data offset at which clock-to-Q is pushed out by 10% over the delay with D settled long before, at 1 fF. A capture that fails counts as an endless push-out, and so does one whose X1 is within 0.1 VDD of VDD/2 when CLKB falls through VDD/2 and closes the window (such an X1 lets Q move on time and flips it when the clock falls). Each grid point's four searches step together in one run a step |
 | minimum pulse width | The narrowest clock high and low pulse after which the cell still stores a one and then a zero |
+| clear (RESET_B to Q) | One transient for each RESET_B slew of the clock index, with seven copies at the seven loads. A one is stored, and RESET_B falls 8 ns later, once the heaviest copy's Q has settled |
+| recovery and removal | The RESET_B release against the rising CLK, searched like setup and hold. Recovery is the latest release before the edge at which a one is still captured with at most 10% push-out. Removal is the earliest release after the edge at which the edge's capture is still blocked, with Q low and X1 high to the end |
+| RESET_B pulse width | The narrowest low pulse of RESET_B that clears a stored one |
 | pin capacitance | Charge drawn from the pin's source over a ramp, divided by VDD, with D low and high (CLK) or the clock low and high (D) |
 | leakage | Operating point of each CLK, D and Q state, started from the node voltages of a transient that captured the state. The inputs' sources count as well as VDD |
 
