@@ -54,17 +54,16 @@ Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (be
 
 `make block` runs tests/cases/central_block.v, an 8-bit shift register of ilseq_dfq_1 and a 4-bit counter of ilseq_dfrq_1 with an asynchronous reset, whose logic is kit cells, through the OpenROAD flow scripts on the ihp-sg13g2 platform (flow/central_block/config.mk). The flow works in build/block, and `signoff run signoff/central.toml` checks the DRC and LVS of its 6_final.gds and 6_final.odb (the routed check). The ilseq views come in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS, ADDITIONAL_LEFS and ADDITIONAL_GDS, because the platform reads no ADDITIONAL_LIBS. tests/test_central_block.py fails the run when `make print-LIB_FILES` lacks the ilseq Liberty, when the routed netlist lacks a central cell or holds a cell of another library, or when OpenSTA finds an instance with no Liberty cell.
 
-| Figure (flow run of 2026-12-20) | Value |
+| Figure (flow run of 2026-12-20, after ilseq_dfrq_1 joined) | Value |
 |---|---|
-| instances in the routed netlist | 49, of which 12 are ilseq_dfq_1 |
-| design area | 887 um2 at 11% utilisation (the platform's TopMetal straps need a core of about 80 um) |
-| hold buffers (sg13g2_dlygate4sd3_1) | 4, all on inputs |
-| worst setup slack, 1.0 ns clock | -0.09 ns at the slow corner, from the enable input through a hold buffer |
-| flow wall time | 92 s on 8 cores |
+| instances in the routed netlist | 53, of which 8 are ilseq_dfq_1 and 4 ilseq_dfrq_1 |
+| design area | 931 um2 at 12% utilisation (the platform's TopMetal straps need a core of about 80 um) |
+| hold buffers (sg13g2_dlygate4sd3_1) | 4, all on inputs, one of them on rst_n for the removal of ilseq_dfrq_1 (0.41 ns at the slow corner; the removal check then has 0.13 ns of slack) |
+| worst setup slack, 1.0 ns clock | -0.13 ns (the flow's finish report) |
 
-Note that the flow's timing is reported but not signed off here. The long hold of ilseq_dfq_1 (about 0.3 ns at the slow corner) makes the flow put delay cells on inputs with 0.1 ns of minimum input delay, and one of them costs the setup slack above.
+Note that the flow's timing is reported but not signed off here. The long hold of the cells (about 0.3 ns at the slow corner) makes the flow put delay cells on inputs with 0.1 ns of minimum input delay, and the positive removal of RESET_B makes it delay the reset input too. The resizer takes ilseq_dfrq_1 and the kit's sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 for equivalent cells, so flow/central_block/config.mk puts the kit's two on DONT_USE_CELLS; without that, the first routing swapped three of the four ilseq_dfrq_1 for sg13g2_dfrbpq_2.
 
-doc/user_guide.md tells you how to add the library to a flow and which limits to keep. doc/datasheets/ilseq_dfq_1.md is the cell's datasheet, written by `python3 -m ilseq datasheet ilseq_dfq_1` from the last `signoff run signoff/central.toml`. doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
+doc/user_guide.md tells you how to add the library to a flow and which limits to keep. doc/datasheets/CELL.md is each cell's datasheet, written by `python3 -m ilseq datasheet CELL` from the last `signoff run signoff/central.toml`. doc/design.md describes the circuit and the rules that every cell keeps. doc/kit_gaps.md lists, for each planned cell, the nearest cell of the kit. doc/design_review.rst holds the review findings and the tests that cover them.
 
 ## Repository
 

@@ -15,17 +15,17 @@ Area: 43.5456 um2 (24 sites). Function: Q = D at the rising edge of CLK.
 
 ## Timing model
 
-From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.3 ns, 5 fF on Q. Thold1 is the hold of a stored one against D falling, Thold0 of a stored zero against D rising, each where the clock-to-Q is pushed out by 10%. The DDFF paper's relations are (1) Thold1 >= Tvm and (2) Thold0 >= Tov - Tvm. The last two columns give Thold1 - Tvm and Thold0 - (Tov - Tvm).
+From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.3 ns, 5 fF on Q. Thold1 is the hold of a stored one against D falling, Thold0 of a stored zero against D rising, each the latest D change that still leaves the wrong level stored, found by bisection. The DDFF paper's relations are (1) Thold1 >= Tvm and (2) Thold0 >= Tov - Tvm. The last two columns give Thold1 - Tvm and Thold0 - (Tov - Tvm).
 
 | Corner | Tov (ps) | Tvm (ps) | Tflip (ps) | Tov/Tflip | Thold1 (ps) | Thold0 (ps) | (1) slack (ps) | (2) slack (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 334 | 185 | 249 | 1.344 | 222 | 246 | 37 | 97 |
-| ss | 539 | 269 | 374 | 1.441 | 330 | 391 | 61 | 121 |
-| ff | 229 | 131 | 171 | 1.338 | 153 | 170 | 22 | 72 |
-| sf | 431 | 263 | 353 | 1.220 | 323 | 299 | 60 | 131 |
-| fs | 287 | 141 | 195 | 1.475 | 166 | 216 | 25 | 70 |
+| tt | 334 | 185 | 249 | 1.344 | 199 | 244 | 14 | 95 |
+| ss | 539 | 269 | 374 | 1.441 | 290 | 389 | 21 | 119 |
+| ff | 229 | 131 | 171 | 1.338 | 138 | 169 | 7 | 71 |
+| sf | 431 | 263 | 353 | 1.220 | 296 | 297 | 33 | 129 |
+| fs | 287 | 141 | 195 | 1.475 | 146 | 214 | 5 | 68 |
 
-The least Tov/Tflip is 1.286 at CLK 0.0966 ns and 1.220 at 0.3 ns, and the hold of D at ff lies 52.1 ps inside the least clock-to-Q there.
+The least Tov/Tflip is 1.286 at CLK 0.0966 ns and 1.220 at 0.3 ns, and the hold of D at ff lies 39.1 ps inside the least clock-to-Q there.
 
 ## Clock limits
 
