@@ -3,29 +3,28 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "sizing"))
 
 import run_sizing  # noqa: E402
+import study  # noqa: E402
 from ilseq.liberty_reader import LibertyError, read_liberty  # noqa: E402
 from ilseq.verilog import Reader  # noqa: E402
+from study import BenchError  # noqa: E402
 
 LIBERTIES = [ROOT / "build" / "lib" / f"ilseq_{corner}.lib"
              for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")]
 CLOCK_SLEW = 0.3
 DATA_SLEW = 0.0966
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SUPPLIES = (1.08, 1.32)
-TEMPERATURES = (-40, 125)
 
 # a one then a zero at each offset, one copy a case (ns)
 EDGES = (2.0, 6.0)
 CLOCK_HIGH = 2.0
-STOP = 9.5
+CHECK = EDGES[1] + CLOCK_HIGH + 0.5
 
 
 class SlewReader(Reader):
@@ -39,25 +38,25 @@ class SlewReader(Reader):
         return super().coordinate(variable, group, where)
 
 
-def offsets(paths=LIBERTIES):
+def offsets(cell_name, paths=LIBERTIES):
     """The latest setup and hold of D over the Liberty corners, for each D edge (ns)"""
     worst = {}
     for path in paths:
         if not Path(path).is_file():
-            raise run_sizing.BenchError(f"Liberty {path} not found")
+            raise BenchError(f"Liberty {path} not found")
         library = read_liberty(path)
         reader = SlewReader(library, path)
-        cells = [group for group in library.children("cell") if group.name == run_sizing.CELL]
+        cells = [group for group in library.children("cell") if group.name == cell_name]
         if len(cells) != 1:
-            raise LibertyError(path, library.line, f"has {len(cells)} cells {run_sizing.CELL}")
+            raise LibertyError(path, library.line, f"has {len(cells)} cells {cell_name}")
         pins = [group for group in cells[0].children("pin") if "D" in group.args]
         timings = {timing.attribute("timing_type"): timing for pin in pins for timing in pin.children("timing")
                    if timing.attribute("related_pin") == "CLK"}
         for kind in ("setup_rising", "hold_rising"):
             if kind not in timings:
-                raise LibertyError(path, cells[0].line, f"cell {run_sizing.CELL} pin D has no {kind} from CLK")
+                raise LibertyError(path, cells[0].line, f"cell {cell_name} pin D has no {kind} from CLK")
             for edge, table in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
-                value = reader.table(timings[kind], table, f"cell {run_sizing.CELL} pin D {kind}")
+                value = reader.table(timings[kind], table, f"cell {cell_name} pin D {kind}")
                 if value is None:
                     raise LibertyError(path, timings[kind].line, f"{kind} has no {table}")
                 key = (kind.split("_")[0], edge)
@@ -75,11 +74,14 @@ def cases(worst):
     return result
 
 
-def deck(netlist_text, corner, worst):
-    vdd = corner[2]
-    lines = run_sizing.deck_start(corner, netlist_text, "capture at the Liberty offsets",
-                                  list(EDGES), CLOCK_HIGH, CLOCK_SLEW, STOP)
+def deck(cell, corner, worst, ghz=True, models=None):
+    """The capture cases at the Liberty offsets and, with ghz, the 1 GHz pattern on its own clock"""
+    vdd = corner.vdd
     first, second = EDGES
+    stop = max(CHECK, ghz_stop()) if ghz else CHECK
+    lines = [study.header("capture at the Liberty offsets", corner, [cell], models),
+             f"vdd vdd 0 {vdd}",
+             f"vclk clk 0 PWL({run_sizing.clock_pwl(vdd, list(EDGES), CLOCK_HIGH, CLOCK_SLEW, stop)})"]
     ramp = DATA_SLEW / 0.6
     for k, (name, start, offset, expected) in enumerate(cases(worst)):
         # D crosses 50% at the second edge plus the offset
@@ -93,10 +95,21 @@ def deck(netlist_text, corner, worst):
                       (change, start), (change + ramp, 1 - start)]
         text = " ".join(f"{t * 1e-9:.6e} {vdd * v:g}" for t, v in points)
         lines += [f"vd{k} d{k} 0 PWL({text})",
-                  f"x{k} q{k} clk d{k} vdd 0 {run_sizing.CELL}", f"c{k} q{k} 0 1f",
-                  f".meas tran q{k} find v(q{k}) at={second + CLOCK_HIGH + 0.5}n"]
-    lines += [f".tran 2p {STOP}n", ".end"]
+                  f"x{k} q{k} clk d{k} vdd 0 {cell.name}", f"c{k} q{k} 0 1f",
+                  f".meas tran q{k} find v(q{k}) at={CHECK}n"]
+    if ghz:
+        lines += ghz_lines(cell, corner, stop)
+    # A 5 ps step gave the same verdict at all 21 corners as 2 ps, with every Q level within
+    # 1e-5 VDD, in a sixth of the time (both cells, 2026-12-20).
+    lines += [f".tran 5p {stop + 0.1:.1f}n", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def names(worst, ghz=True):
+    result = [f"q{k}" for k in range(len(cases(worst)))]
+    if ghz:
+        result += [f"g{k}" for k in range(len(GHZ_PATTERN))] + ["tcq"]
+    return result
 
 
 # a 1 GHz clock, high 0.5 ns, storing ones and zeros in turn
@@ -104,20 +117,26 @@ GHZ_PATTERN = [1, 0, 1, 0, 0, 1, 1, 0]
 GHZ_FIRST = 1.0
 
 
-def ghz_deck(netlist_text, corner):
-    vdd = corner[2]
-    edges = [GHZ_FIRST + k for k in range(len(GHZ_PATTERN))]
-    stop = edges[-1] + 1.0
-    lines = run_sizing.deck_start(corner, netlist_text, "1 GHz capture", edges, 0.5, CLOCK_SLEW, stop)
+def ghz_edges():
+    return [GHZ_FIRST + k for k in range(len(GHZ_PATTERN))]
+
+
+def ghz_stop():
+    return ghz_edges()[-1] + 0.995
+
+
+def ghz_lines(cell, corner, stop):
+    vdd = corner.vdd
+    edges = ghz_edges()
     changes = [edge - 0.5 for edge in edges]
-    lines += [f"vd d 0 PWL({run_sizing.data_pwl(vdd, GHZ_PATTERN, changes)})",
-              f"xdut q clk d vdd 0 {run_sizing.CELL}", "cq q 0 5f"]
-    lines += [f".meas tran g{k} find v(q) at={edge + 0.995}n" for k, edge in enumerate(edges)]
+    lines = [f"vgclk gclk 0 PWL({run_sizing.clock_pwl(vdd, edges, 0.5, CLOCK_SLEW, stop)})",
+             f"vgd gd 0 PWL({run_sizing.data_pwl(vdd, GHZ_PATTERN, changes)})",
+             f"xg gq gclk gd vdd 0 {cell.name}", "cgq gq 0 5f"]
+    lines += [f".meas tran g{k} find v(gq) at={edge + 0.995}n" for k, edge in enumerate(edges)]
     # clock-to-Q of the one stored after a zero at the third edge, which shows each sample's mismatch
-    lines.append(f".meas tran tcq trig v(clk) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} rise=1"
+    lines.append(f".meas tran tcq trig v(gclk) val={vdd / 2} rise=3 targ v(gq) val={vdd / 2} rise=1"
                  f" td={edges[2]}n")
-    lines += [f".tran 2p {stop}n", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def judge_ghz(values, vdd):
@@ -137,32 +156,19 @@ def judge(values, worst, vdd):
 
 def corners():
     """The study corners, and tt at 1.2 V and 25 C, where the typical Liberty was taken"""
-    return [(f"{process}_{vdd:g}V_{temp}C", process, vdd, temp, False)
-            for process in PROCESSES for vdd in SUPPLIES for temp in TEMPERATURES] \
-        + [("tt_1.2V_25C", "tt", 1.2, 25, False)]
+    return list(study.STUDY_CORNERS)
 
 
 def run(netlist, build, ngspice="ngspice", liberties=LIBERTIES, chosen=None):
-    text = run_sizing.read_netlist(netlist)
-    worst = offsets(liberties)
+    cell = study.read_netlist(netlist)
+    worst = offsets(cell.name, liberties)
     chosen = chosen or corners()
 
     def one(corner):
-        names = [f"q{k}" for k in range(len(cases(worst)))]
-        values = run_sizing.run_deck(Path(build) / corner[0], deck(text, corner, worst), names, ngspice)
-        ghz = run_sizing.run_deck(Path(build) / corner[0] / "ghz", ghz_deck(text, corner),
-                                  [f"g{k}" for k in range(len(GHZ_PATTERN))], ngspice)
-        return corner[0], (judge(values, worst, corner[2]), judge_ghz(ghz, corner[2]))
+        values = study.run_deck(Path(build) / corner.name, deck(cell, corner, worst), names(worst), ngspice)
+        return corner.name, (judge(values, worst, corner.vdd), judge_ghz(values, corner.vdd))
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        return worst, dict(pool.map(one, chosen))
-
-
-def with_header(deck_text, header):
-    """The deck with signoff's header (models, seed, temperature) in place of its own model lines"""
-    lines = deck_text.split("\n")
-    kept = [line for line in lines if not line.startswith((".lib ", ".temp ", ".param vdd="))]
-    return "\n".join([kept[0], f".include {Path(header).resolve()}"] + kept[1:])
+    return worst, dict(study.map_runs(one, chosen))
 
 
 def run_sample(environment, ngspice="ngspice", liberties=LIBERTIES):
@@ -170,18 +176,15 @@ def run_sample(environment, ngspice="ngspice", liberties=LIBERTIES):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                                  "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environment.get(name)]
     if missing:
-        raise run_sizing.BenchError(f"{', '.join(missing)} not set; --sample runs under signoff")
-    corner = (environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
-              float(environment["SIGNOFF_TEMP"]), True)
-    text = run_sizing.read_netlist(environment["SIGNOFF_NETLIST"])
-    worst = offsets(liberties)
+        raise BenchError(f"{', '.join(missing)} not set; --sample runs under signoff")
+    corner = study.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                          float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+    cell = study.read_netlist(environment["SIGNOFF_NETLIST"])
+    worst = offsets(cell.name, liberties)
     build = Path(environment["SIGNOFF_DIR"]) / "capture_sample"
-    header = environment["SIGNOFF_HEADER"]
-    names = [f"q{k}" for k in range(len(cases(worst)))]
-    values = run_sizing.run_deck(build / "offsets", with_header(deck(text, corner, worst), header), names, ngspice)
-    ghz = run_sizing.run_deck(build / "ghz", with_header(ghz_deck(text, corner), header),
-                              [f"g{k}" for k in range(len(GHZ_PATTERN))] + ["tcq"], ngspice)
-    return judge(values, worst, corner[2]), judge_ghz(ghz, corner[2]), ghz["tcq"]
+    values = study.run_deck(build, deck(cell, corner, worst, models=environment["SIGNOFF_HEADER"]),
+                            names(worst), ngspice)
+    return judge(values, worst, corner.vdd), judge_ghz(values, corner.vdd), values["tcq"]
 
 
 def main(argv=None):
@@ -189,7 +192,7 @@ def main(argv=None):
     if argv[:1] == ["--sample"]:
         try:
             failed, cycles, delay = run_sample(os.environ)
-        except (run_sizing.BenchError, LibertyError) as error:
+        except (BenchError, LibertyError) as error:
             print(f"capture: {error}", file=sys.stderr)
             return 1
         print("capture sample: " + (", ".join(failed) + " wrong" if failed else "every case right")
@@ -203,8 +206,12 @@ def main(argv=None):
         print("capture: give a netlist or run under signoff (SIGNOFF_NETLIST)", file=sys.stderr)
         return 1
     try:
-        worst, results = run(netlist, Path(folder) / "capture")
-    except (run_sizing.BenchError, LibertyError) as error:
+        # each study corner once per run: those of the process of signoff's corner
+        chosen = study.of_processes(corners(), study.started_processes(os.environ))
+        print(f"capture: {len(chosen)} study corners of {', '.join(sorted({c.process for c in chosen}))}",
+              flush=True)
+        worst, results = run(netlist, Path(folder) / "capture", chosen=chosen)
+    except (BenchError, LibertyError) as error:
         print(f"capture: {error}", file=sys.stderr)
         return 1
     print("capture: offsets (ns) " + ", ".join(f"{kind} {edge} {value:+.3f}" for (kind, edge), value

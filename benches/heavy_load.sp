@@ -14,7 +14,7 @@ vd D 0 PWL(0 0 1.5n 0 1.55n {vdd} 13.5n {vdd} 13.55n 0)
 xdut Q CLK D VDD VSS ilseq_dfq_1
 cload Q 0 0.3p
 
-.tran 5p 26.5n
+.tran 5p 26.1n
 
 * QB and Q 11.5 ns after each capture, with the clock held low since 0.5 ns after the edge
 .meas tran qb_one_frac find par('v(xdut.QB)/{vdd}') at=14n

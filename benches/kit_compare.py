@@ -8,10 +8,13 @@ from pathlib import Path
 # Import the package of the tree this script sits in, which under a planted
 # fault is a copy of the project and not the installed one.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ilseq.characterise import Ngspice, clock_pwl, level_pwl, ramp, read_ports, tran  # noqa: E402
+import study  # noqa: E402
+from ilseq.characterise import Ngspice, clock_pwl, level_pwl, ramp, tran  # noqa: E402
 from ilseq.liberty_reader import LibertyError, read_liberty  # noqa: E402
 from ilseq.verilog import LOAD_VARIABLES, Reader  # noqa: E402
+from study import BenchError  # noqa: E402
 
 CELL = "ilseq_dfq_1"
 KIT_CELL = "sg13g2_dfrbpq_1"
@@ -51,10 +54,6 @@ LOW_FRACTION = 0.1
 EDGES_OF_Q = ("rise", "fall")
 
 
-class BenchError(ValueError):
-    pass
-
-
 # cells
 
 def read_cells(netlist, kit_netlist):
@@ -63,22 +62,9 @@ def read_cells(netlist, kit_netlist):
     if not kit_netlist.is_file():
         raise BenchError(f"{kit_netlist} not found: extract the kit cell first"
                          f" (signoff extract signoff/central.toml {KIT_CELL})")
-    cell = ilseq_cell(netlist)
-    return {"ilseq": (cell, read_ports(netlist, cell)),
-            "kit": (KIT_CELL, read_ports(kit_netlist, KIT_CELL))}
-
-
-def ilseq_cell(netlist):
-    """The one ilseq cell that a netlist defines"""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} not found")
-    names = [line.split()[1] for line in netlist.read_text().splitlines()
-             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"
-             and line.split()[1].startswith("ilseq_")]
-    if len(names) != 1:
-        raise BenchError(f"{netlist} defines {len(names)} ilseq cells, expected one")
-    return names[0]
+    cell = study.read_netlist(netlist, tie=False)
+    kit = study.read_netlist(kit_netlist, cell=KIT_CELL, tie=False)
+    return {"ilseq": (cell.name, cell.ports), "kit": (kit.name, kit.ports)}
 
 
 def instance(name, cell, ports, nets, supply):
@@ -129,17 +115,17 @@ class Copy:
         return f".meas tran {self.id}_{name} find v(q_{self.id}) at={time:.5f}n"
 
 
-def write_deck(cells, vdd, load, sweeps=SWEEPS):
-    """Deck body with every copy of each cell, the measures it must give and those that may fail"""
+def write_parts(cells, vdd, load, sweeps=SWEEPS):
+    """Independent decks: the clock-to-Q and energy copies of both cells, then each D sweep;
+    each part is (name, body, measures it must give, measures that may fail)"""
     width = ramp(SLEW)
     second, third = EDGES[1:]
     half = vdd / 2
-    lines = []
-    names = []
-    optional = []
     timing_clock = f"PWL({clock_pwl(vdd, [(edge, edge + HIGH) for edge in EDGES], SLEW, STOP)})"
     pulses = [(FIRST_RISE + CYCLE * k, FIRST_RISE + CYCLE * (k + 0.5)) for k in range(int(STOP / CYCLE))]
     fast_clock = f"PWL({clock_pwl(vdd, pulses, SLEW, STOP)})"
+    lines, names = [], []
+    parts = []
     for tag, (cell, ports) in cells.items():
         lines.append(f"* {cell}")
 
@@ -168,9 +154,12 @@ def write_deck(cells, vdd, load, sweeps=SWEEPS):
             lines += [copy.level("level0", ENERGY_WINDOW[0]), copy.level("level1", ENERGY_WINDOW[1])]
             names += [f"{copy.id}_{name}" for name in ("energy", "clk_rise", "clk_fall",
                                                         "level0", "level1")]
+    parts.append(("timing", "\n".join(lines + [tran("delay", STOP)]) + "\n", names, []))
 
-        # sweep D toward the second edge
+    # sweep D toward the second edge, one deck a cell and D edge
+    for tag, (cell, ports) in cells.items():
         for edge in EDGES_OF_Q:
+            lines, names, optional = [f"* {cell}, D {edge}"], [], []
             start, after = (0, 1) if edge == "rise" else (1, 0)
             for k, lead in enumerate(sweep_leads(tag, sweeps)):
                 copy = Copy(tag, f"{edge}{k}", cell, ports, vdd, load)
@@ -183,8 +172,12 @@ def write_deck(cells, vdd, load, sweeps=SWEEPS):
                           copy.level("level1", second + END_CHECK)]
                 optional.append(f"{copy.id}_dq")
                 names += [f"{copy.id}_level0", f"{copy.id}_level1"]
-    lines.append(tran("delay", STOP))
-    return "\n".join(lines) + "\n", names, optional
+            if names:
+                # the sweep's last measure is END_CHECK after the second edge
+                stop = second + END_CHECK + 0.1
+                parts.append((f"{tag}_{edge}", "\n".join(lines + [tran("delay", stop)]) + "\n",
+                              names, optional))
+    return parts
 
 
 # reduction
@@ -377,19 +370,29 @@ def read_environment(environment):
 
 
 class Bench(Ngspice):
-    """Ngspice runs whose decks include signoff's header and netlist and the kit cell"""
+    """Ngspice runs whose decks hold signoff's header, the ilseq cell and the kit cell"""
 
     def __init__(self, folder, corner, header, netlist, kit_netlist, ngspice="ngspice"):
-        super().__init__(folder, corner, netlist, ilseq_cell(netlist), ngspice)
-        header = Path(header)
-        if not header.is_file():
-            raise BenchError(f"header {header} not found")
-        self.includes = [header.resolve(), self.netlist, Path(kit_netlist).resolve()]
+        cell = study.read_netlist(netlist, tie=False)
+        super().__init__(folder, corner, netlist, cell.name, ngspice)
+        self.models = Path(header)
+        if not self.models.is_file():
+            raise BenchError(f"header {self.models} not found")
+        self.cells = [cell, study.read_netlist(kit_netlist, cell=KIT_CELL, tie=False)]
+        self.study_corner = study.Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"])
 
     def header(self, title):
-        lines = [f"{self.cell} and {KIT_CELL} {title}, {self.corner['name']}"]
-        lines += [f".include {path}" for path in self.includes]
-        return "\n".join(lines + [""])
+        return study.header(title, self.study_corner, self.cells, self.models)
+
+    def run_parts(self, name, title, parts):
+        """Every part side by side, one ngspice run a core, and their measures together"""
+        outcomes = study.map_runs(
+            lambda part: self.run(f"{name}_{part[0]}", f"{title}, {part[0]}", part[1], part[2], part[3]),
+            parts)
+        values = {}
+        for outcome in outcomes:
+            values.update(outcome)
+        return values
 
 
 def run(environment, ngspice="ngspice", load=LOAD, sweeps=SWEEPS, kit_netlist=KIT_NETLIST,
@@ -412,11 +415,11 @@ def run(environment, ngspice="ngspice", load=LOAD, sweeps=SWEEPS, kit_netlist=KI
     # simulate both cells in one deck
     spice = Bench(environment["SIGNOFF_DIR"], corner, environment["SIGNOFF_HEADER"],
                   environment["SIGNOFF_NETLIST"], kit_netlist, ngspice)
-    body, names, optional = write_deck(cells, corner["vdd"], load, sweeps)
-    copies = sum(line.startswith("x_") for line in body.splitlines())
+    parts = write_parts(cells, corner["vdd"], load, sweeps)
+    copies = sum(line.startswith("x_") for part in parts for line in part[1].splitlines())
     print(f"kit_compare: {cell} and {KIT_CELL} at {corner['name']}, {load:g} pF on Q,"
-          f" {copies} copies in one deck")
-    values = spice.run("compare", f"clock slew {SLEW:g} ns, load {load:g} pF", body, names, optional)
+          f" {copies} copies in {len(parts)} decks side by side", flush=True)
+    values = spice.run_parts("compare", f"clock slew {SLEW:g} ns, load {load:g} pF", parts)
     figures = bench_figures(values, corner["vdd"], sweeps)
 
     # compare with the Liberties

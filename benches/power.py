@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kit_compare  # noqa: E402
+import study  # noqa: E402
 from kit_compare import BenchError, instance, read_environment  # noqa: E402
 
 CELL = kit_compare.CELL
@@ -34,7 +35,8 @@ def transitions(pattern):
 
 
 def stop():
-    return FIRST + CYCLES * PERIOD + PERIOD
+    # 0.1 ns past the end of the last whole cycle, where the last measures are
+    return FIRST - PERIOD / 4 + CYCLES * PERIOD + 0.15
 
 
 def clock_input(vdd):
@@ -87,18 +89,21 @@ def copy_lines(tag, cell, ports, vdd, activity, attached):
     return name, lines
 
 
-def write_deck(cells, vdd):
-    body, names = [], []
+def write_parts(cells, vdd):
+    """One deck for each cell and activity, with and without the cell; (name, body, measures)"""
+    parts = []
     for tag, (cell, ports) in cells.items():
         for activity in ACTIVITIES:
+            body, names = [], []
             for attached in (True, False):
                 name, lines = copy_lines(tag, cell, ports, vdd, activity, attached)
                 body += lines
                 names += [f"{name}_c", f"{name}_d"]
                 if attached:
                     names += [f"{name}_f", f"{name}_q"]
-    body.append(f".tran 5p {stop():.1f}n")
-    return "\n".join(body) + "\n", names
+            body.append(f".tran 5p {stop():.1f}n")
+            parts.append((f"{tag}_{activity}", "\n".join(body) + "\n", names, []))
+    return parts
 
 
 def power_uw(charge, vdd):
@@ -132,14 +137,16 @@ def run(environment, ngspice="ngspice", kit_netlist=KIT_NETLIST):
     cells = kit_compare.read_cells(environment["SIGNOFF_NETLIST"], kit_netlist)
     spice = kit_compare.Bench(environment["SIGNOFF_DIR"], corner, environment["SIGNOFF_HEADER"],
                               environment["SIGNOFF_NETLIST"], kit_netlist, ngspice)
-    body, names = write_deck(cells, corner["vdd"])
-    values = spice.run("power", f"driving power at 1 GHz, {LOAD * 1e15:g} fF on Q", body, names)
+    parts = write_parts(cells, corner["vdd"])
+    print(f"power: {len(parts)} decks side by side at {corner['name']}", flush=True)
+    values = spice.run_parts("power", f"driving power at 1 GHz, {LOAD * 1e15:g} fF on Q", parts)
     return figures(values, corner["vdd"])
 
 
 def main():
     try:
         result = run(os.environ)
+        study.write_raw(os.environ["SIGNOFF_DIR"], "power", result)
     except (ValueError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1

@@ -3,17 +3,16 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
 import run_sizing  # noqa: E402
+import study  # noqa: E402
+from study import BenchError  # noqa: E402
 
 PORTS = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SUPPLIES = (1.08, 1.32)
-TEMPERATURES = (-40, 125)
 MAX_Q = 0.1
 HIGH = 0.9
 LOAD = 5e-15
@@ -34,42 +33,31 @@ STOP = 14.5
 
 def corners():
     """tt at 1.2 V and 25 C, then every study corner"""
-    result = [("tt_1p20V_25C", "tt", 1.2, 25, True)]
-    for process in PROCESSES:
-        for vdd in SUPPLIES:
-            for temp in TEMPERATURES:
-                name = f"{process}_{str(vdd).replace('.', 'p')}V_{temp}C".replace("-", "m")
-                result.append((name, process, vdd, temp, False))
-    return result
+    typical = study.study_corner("tt", 1.2, 25)
+    return [typical] + [corner for corner in study.STUDY_CORNERS if corner != typical]
 
 
-def cell_of(text):
-    """The name of the one .subckt with the reset cell's ports"""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if [word.upper() for word in words[2:]] == PORTS:
-                found.append(words[1])
-    if len(found) != 1:
-        raise run_sizing.BenchError(f"expected one .subckt with ports {' '.join(PORTS)}, found {len(found)}")
-    return found[0]
+def reset_cell(netlist):
+    """The cell of a netlist, which must have the reset cell's ports; RESET_B stays a port"""
+    cell = study.read_netlist(netlist, tie=False)
+    if cell.ports != PORTS:
+        raise BenchError(f"expected one .subckt with ports {' '.join(PORTS)}, {cell.name} has"
+                         f" {' '.join(cell.ports)}")
+    return cell
 
 
-def deck(netlist_text, corner):
-    name, _, vdd, _, _ = corner
-    cell = cell_of(netlist_text)
+def deck(cell, corner):
+    vdd = corner.vdd
     edges = [STORE_EDGE, *RESET_EDGES, LAST_EDGE]
     first, last = RESET_EDGES[0], RESET_EDGES[-1]
     reset = run_sizing.data_pwl(vdd, [1, 0, 1], [0.0, RESET_FALL, RESET_RISE], INPUT_SLEW)
     lines = [
-        f"{cell} reset held over eight clock edges with D high, {name}",
-        run_sizing.header(corner, netlist_text),
+        study.header("reset held over eight clock edges with D high", corner, [cell]),
         f"vdd vdd 0 {vdd}",
         f"vclk clk 0 PWL({run_sizing.clock_pwl(vdd, edges, CLOCK_HIGH, SLEW, STOP)})",
         f"vrb rb 0 PWL({reset})",
         f"vd d 0 {vdd}",
-        f"xdut q clk d rb vdd 0 {cell}",
+        f"xdut q clk d rb vdd 0 {cell.name}",
         f"cq q 0 {LOAD:.3g}",
         f".meas tran q_stored find v(q) at={RESET_FALL - 0.02}n",
         f".meas tran q_cleared find v(q) at={first - 0.2}n",
@@ -77,7 +65,7 @@ def deck(netlist_text, corner):
         f".meas tran x1_min min v(xdut.x1) from={first - 0.2}n to={last + 1.0}n",
         f".meas tran i_reset avg i(vdd) from={first - 0.5}n to={last + 0.5}n",
         f".meas tran q_after find v(q) at={STOP - 0.05}n",
-        f".tran 2p {STOP}n",
+        f".tran 5p {STOP}n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -89,13 +77,13 @@ NAMES = ["q_stored", "q_cleared", "q_max", "x1_min", "i_reset", "q_after"]
 def judge(name, values, vdd):
     """Q's highest level during the reset in VDD, and the supply current in uA"""
     if values["q_stored"] < HIGH * vdd:
-        raise run_sizing.BenchError(f"{name}: Q is {values['q_stored']:.3f} V before the reset,"
+        raise BenchError(f"{name}: Q is {values['q_stored']:.3f} V before the reset,"
                                     f" the one was not stored")
     if values["q_cleared"] > (1 - HIGH) * vdd:
-        raise run_sizing.BenchError(f"{name}: Q is {values['q_cleared']:.3f} V at the first edge"
+        raise BenchError(f"{name}: Q is {values['q_cleared']:.3f} V at the first edge"
                                     f" under reset, the reset did not clear the one")
     if values["q_after"] < HIGH * vdd:
-        raise run_sizing.BenchError(f"{name}: Q is {values['q_after']:.3f} V after the reset was"
+        raise BenchError(f"{name}: Q is {values['q_after']:.3f} V after the reset was"
                                     f" released, the next one was not stored")
     return {"q_max": values["q_max"] / vdd, "x1_min": values["x1_min"] / vdd,
             "current_ua": -values["i_reset"] * 1e6}
@@ -106,18 +94,14 @@ def worst(results):
     return max(results.items(), key=lambda item: item[1]["q_max"])
 
 
-def run(netlist, build, ngspice="ngspice", corner_list=None, workers=None):
-    text = Path(netlist).read_text() if Path(netlist).is_file() else None
-    if text is None:
-        raise run_sizing.BenchError(f"netlist {netlist} not found")
+def run(netlist, build, ngspice="ngspice", corner_list=None):
+    cell = reset_cell(netlist)
 
     def one(corner):
-        values = run_sizing.run_deck(Path(build) / corner[0], deck(text, corner), NAMES, ngspice)
-        return corner, judge(corner[0], values, corner[2])
+        values = study.run_deck(Path(build) / corner.name, deck(cell, corner), NAMES, ngspice)
+        return corner, judge(corner.name, values, corner.vdd)
 
-    corner_list = corner_list or corners()
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        return dict(pool.map(one, corner_list))
+    return dict(study.map_runs(one, corner_list or corners()))
 
 
 def main(argv=None):
@@ -128,8 +112,14 @@ def main(argv=None):
         print("reset_under_clock: give a netlist or run under signoff (SIGNOFF_NETLIST)", file=sys.stderr)
         return 1
     try:
-        results = run(netlist, Path(folder) / "reset_under_clock")
-    except run_sizing.BenchError as error:
+        # each study corner once per run: those of the process of signoff's corner
+        chosen = study.of_processes(corners(), study.started_processes(os.environ))
+        print(f"reset_under_clock: {len(chosen)} corners of {', '.join(sorted({c.process for c in chosen}))}",
+              flush=True)
+        results = run(netlist, Path(folder) / "reset_under_clock", corner_list=chosen)
+        if study.under_signoff(os.environ):
+            study.write_raw(folder, "reset_under_clock", {corner.name: result for corner, result in results.items()})
+    except BenchError as error:
         print(f"reset_under_clock: {error}", file=sys.stderr)
         return 1
     for corner, result in results.items():

@@ -3,16 +3,18 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
 import run_sizing  # noqa: E402
+import study  # noqa: E402
+from study import BenchError  # noqa: E402
 
 VDD = 1.32
 TEMP = 125
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = study.PROCESSES
 STOP_US = 100.0
 MIN_US = 1.0
 LOAD = 5e-15
@@ -25,17 +27,17 @@ SLEW = 0.1
 
 
 def corner(process):
-    return (f"{process}_hot", process, VDD, TEMP, False)
+    return study.study_corner(process, VDD, TEMP)
 
 
-def deck(netlist_text, process):
+def deck(cell, process):
     """One bounded transient: store a one, stop the clock low, wait for Q to cross VDD/2"""
-    lines = run_sizing.deck_start(corner(process), netlist_text, "retention, clock stopped low",
+    lines = run_sizing.deck_start(corner(process), cell, "retention, clock stopped low",
                                   [EDGE], CLOCK_HIGH, SLEW, STOP_US * 1e3)
     settle = EDGE + CLOCK_HIGH + 1.0
     lines += [
         f"vd d 0 {VDD}",
-        f"xdut q clk d vdd 0 {run_sizing.CELL}",
+        f"xdut q clk d vdd 0 {cell.name}",
         f"cq q 0 {LOAD:.3g}",
         f".meas tran q_stored find v(q) at={settle}n",
         f".meas tran t_lost when v(q)={VDD / 2} fall=1 td={settle}n",
@@ -50,12 +52,12 @@ def deck(netlist_text, process):
 def judge(process, values):
     """Microseconds from the clock stopping to Q crossing VDD/2, or the transient's end"""
     if values["q_stored"] < HIGH * VDD:
-        raise run_sizing.BenchError(f"{process}: Q is {values['q_stored']:.3f} V after the capture,"
+        raise BenchError(f"{process}: Q is {values['q_stored']:.3f} V after the capture,"
                                     f" the one was not stored")
     lost = values.get("t_lost")
     if lost is None:
         if values["q_end"] < HIGH * VDD:
-            raise run_sizing.BenchError(f"{process}: Q ends at {values['q_end']:.3f} V with no"
+            raise BenchError(f"{process}: Q ends at {values['q_end']:.3f} V with no"
                                         f" crossing of VDD/2 measured")
         return STOP_US, False
     return (lost * 1e9 - (EDGE + CLOCK_HIGH)) / 1e3, True
@@ -66,17 +68,21 @@ def worst(results):
     return min(results.items(), key=lambda item: item[1][0])
 
 
+NAMES = ["q_stored", "q_end"]
+OPTIONAL = ["t_lost"]
+
+
 def run(netlist, build, ngspice="ngspice", processes=PROCESSES):
-    text = run_sizing.read_netlist(netlist)
-    names = ["q_stored", "q_end"]
+    """Retention of each process, and the raw measures of each"""
+    cell = study.read_netlist(netlist)
 
     def one(process):
-        values = run_sizing.run_deck(Path(build) / process, deck(text, process), names, ngspice,
-                                     optional=["t_lost"])
-        return process, judge(process, values)
+        values = study.run_deck(Path(build) / process, deck(cell, process), NAMES, ngspice, optional=OPTIONAL)
+        return process, (judge(process, values), values)
 
-    with ThreadPoolExecutor(max_workers=len(processes)) as pool:
-        return dict(pool.map(one, processes))
+    outcomes = dict(study.map_runs(one, processes))
+    return {process: result for process, (result, _) in outcomes.items()}, \
+        {process: values for process, (_, values) in outcomes.items()}
 
 
 def main(argv=None):
@@ -87,8 +93,13 @@ def main(argv=None):
         print("retention: give a netlist or run under signoff (SIGNOFF_NETLIST)", file=sys.stderr)
         return 1
     try:
-        results = run(netlist, Path(folder) / "retention")
-    except run_sizing.BenchError as error:
+        # each study corner once per run: those of the process of signoff's corner
+        processes = study.started_processes(os.environ)
+        print(f"retention: {', '.join(processes)} at {VDD} V and {TEMP} C", flush=True)
+        results, raw = run(netlist, Path(folder) / "retention", processes=processes)
+        if study.under_signoff(os.environ):
+            study.write_raw(folder, "retention", raw)
+    except BenchError as error:
         print(f"retention: {error}", file=sys.stderr)
         return 1
     for process, (microseconds, crossed) in results.items():

@@ -182,6 +182,28 @@ def test_missing_or_wrong_measure_fails():
         kit_compare.bench_figures(values, VDD, SWEEPS)
 
 
+def test_parts_hold_every_measure_once():
+    cells = {"ilseq": ("ilseq_dfq_1", ["Q", "CLK", "D", "VDD", "VSS"]),
+             "kit": ("sg13g2_dfrbpq_1", ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"])}
+    parts = kit_compare.write_parts(cells, VDD, kit_compare.LOAD, SWEEPS)
+    names = [name for part in parts for name in part[2] + part[3]]
+    print([(part[0], len(part[2]) + len(part[3])) for part in parts])
+    assert [part[0] for part in parts] == ["timing", "ilseq_rise", "ilseq_fall", "kit_rise", "kit_fall"]
+    assert len(names) == len(set(names))
+    cq = {tag: {"rise": 300.0, "fall": 300.0} for tag in SWEEPS}
+    dq = {(tag, edge): curve(kit_compare.sweep_leads(tag, SWEEPS), kit_compare.sweep_leads(tag, SWEEPS)[2], 400.0)
+          for tag in SWEEPS for edge in kit_compare.EDGES_OF_Q}
+    energy = {tag: {"low": 25.0, "high": 30.0} for tag in SWEEPS}
+    assert sorted(names) == sorted(made_up_values(cq, dq, energy, {"ilseq": 2.2, "kit": 3.3}))
+
+    # each sweep ends 0.1 to 0.2 ns after its last measure, the timing part after its own
+    for name, body, _, _ in parts:
+        stop = float(body.split(".tran ")[1].split()[1].rstrip("n"))
+        last = kit_compare.STOP - 0.2 if name == "timing" else kit_compare.EDGES[1] + kit_compare.END_CHECK
+        print(f"{name}: last measure {last:.2f} ns, stop {stop:.1f} ns")
+        assert last < stop <= last + 0.3
+
+
 # runs that must fail
 
 @pytest.mark.parametrize("case, says", [("kit_compare_garbled_ngspice.txt", "unparsed value"),
@@ -228,11 +250,12 @@ def test_missing_ilseq_liberty_fails(tmp_path, environment):
 def test_clock_to_q_agrees_with_liberty_at_heavy_load(tmp_path, environment):
     corner = kit_compare.read_environment(environment)
     cells = kit_compare.read_cells(NETLIST, KIT_NETLIST)
-    body, names, optional = kit_compare.write_deck(cells, VDD, HEAVY_LOAD, sweeps={})
+    parts = kit_compare.write_parts(cells, VDD, HEAVY_LOAD, sweeps={})
+    assert [part[0] for part in parts] == ["timing"]
     spice = kit_compare.Bench(tmp_path / "run", corner, environment["SIGNOFF_HEADER"], NETLIST,
                               KIT_NETLIST)
     print(f"ngspice: both cells at {HEAVY_LOAD} pF")
-    values = spice.run("heavy_load", f"load {HEAVY_LOAD:g} pF", body, names, optional)
+    values = spice.run_parts("heavy_load", f"load {HEAVY_LOAD:g} pF", parts)
     bench = kit_compare.clock_to_q(values, "ilseq", VDD)
     liberty = kit_compare.liberty_timing(LIBERTY, kit_compare.CELL, HEAVY_LOAD)
     for edge, other in (("rise", "fall"), ("fall", "rise")):

@@ -1,6 +1,8 @@
 """Reset under a running clock"""
 
 import importlib.util
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -12,7 +14,9 @@ CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("reset_under_clock", ROOT / "benches" / "reset_under_clock.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
-BenchError = bench.run_sizing.BenchError
+BenchError = bench.BenchError
+study = bench.study
+SIGNOFF_TYP = ROOT / "build" / "signoff" / "central" / "spec" / "reset_under_clock" / "typ_1p20V_25C"
 VDD = 1.2
 
 
@@ -52,42 +56,77 @@ def test_worst_in_both_orders():
 
 def test_missing_measure_fails():
     with pytest.raises(BenchError, match="q_after missing"):
-        bench.run_sizing.parse_measures("q_stored = 1.2\nq_cleared = 0\nq_max = 0\nx1_min = 1\ni_reset = -1e-5\n",
+        study.parse_measures("q_stored = 1.2\nq_cleared = 0\nq_max = 0\nx1_min = 1\ni_reset = -1e-5\n",
                                         bench.NAMES)
 
 
 def test_netlist_without_the_reset_cell_fails(tmp_path):
     with pytest.raises(BenchError, match="one .subckt with ports"):
-        bench.deck((ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text(), bench.corners()[0])
+        bench.reset_cell(ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice")
     with pytest.raises(BenchError, match="not found"):
         bench.run(tmp_path / "none.spice", tmp_path)
 
 
 def test_corners_are_tt_and_the_twenty_study_corners():
-    names = [corner[0] for corner in bench.corners()]
+    names = [corner.name for corner in bench.corners()]
     print(f"  {names}")
     assert len(names) == len(set(names)) == 21
+    assert names[0] == "tt_1p20V_25C"
+
+
+def test_each_start_runs_the_corners_of_its_process():
+    starts = {process: study.of_processes(bench.corners(), study.started_processes({"SIGNOFF_PROCESS": process}))
+              for process in ("tt", "ss", "ff")}
+    print({process: len(corners) for process, corners in starts.items()})
+    assert [len(corners) for corners in starts.values()] == [5, 8, 8]
+    assert starts["tt"][0].name == "tt_1p20V_25C"
 
 
 # against a second simulation
 
+def narrowed(text):
+    """The netlist with the reset pMOS on X1 (gate RESET_B, X1 on a diffusion) half as wide"""
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[2].upper() == "RESET_B" \
+                and "x1" in (words[1].lower(), words[3].lower()) and words[5] == "sg13_lv_pmos":
+            width = re.search(r"\bw=([0-9.]+)u\b", line)
+            assert width, f"no width in {line!r}"
+            line = line.replace(width.group(0), f"w={float(width.group(1)) / 2:g}u")
+            count += 1
+        lines.append(line)
+    assert count == 1, f"{count} reset pMOS on X1"
+    return "\n".join(lines) + "\n"
+
+
 def test_reset_against_a_narrow_reset_pmos_and_a_finer_step(tmp_path):
-    # The same case with XPR1 at 0.30 um lets the stack pull X1 far lower, so the
-    # figures must move the right way; a finer step must give the same highest Q.
+    # The same case with the reset pMOS half as wide lets the stack pull X1 far lower, so the
+    # figures must move the right way; a finer step must give the same highest Q. The first
+    # figures are the sign-off run's on the same netlist.
     corner = bench.corners()[0]
-    first = bench.run(SCHEMATIC, tmp_path / "first", corner_list=[corner])[corner]
-    text = SCHEMATIC.read_text()
-    narrow = text.replace("XPR1 X1 RESET_B VDD VDD sg13_lv_pmos w=600.00n",
-                          "XPR1 X1 RESET_B VDD VDD sg13_lv_pmos w=300.00n")
-    assert narrow != text
-    (tmp_path / "narrow.spice").write_text(narrow)
-    weak = bench.run(tmp_path / "narrow.spice", tmp_path / "narrow", corner_list=[corner])[corner]
-    fine = bench.deck(text, corner).replace(".tran 2p ", ".tran 0.5p ").replace("n\n.end", "n 0 1p\n.end")
-    second = bench.judge(corner[0], bench.run_sizing.run_deck(tmp_path / "fine", fine, bench.NAMES, "ngspice"),
-                         corner[2])
-    print(f"  XPR1 0.60 um: Q {first['q_max']:.4f} VDD, X1 {first['x1_min']:.3f} VDD,"
-          f" {first['current_ua']:.1f} uA; 0.30 um: Q {weak['q_max']:.4f} VDD, X1 {weak['x1_min']:.3f} VDD,"
-          f" {weak['current_ua']:.1f} uA; 1 ps steps: Q {second['q_max']:.4f} VDD")
+    raw = study.read_raw("reset_under_clock", "typ_1p20V_25C")
+    if corner.name not in raw:
+        raise BenchError(f"the sign-off run's reset values hold no {corner.name}: {study.RUN_FIRST}")
+    first = raw[corner.name]
+    judged = study.read_values()[("reset_under_clock", "typ_1p20V_25C")]
+    assert judged == pytest.approx(max(result["q_max"] for result in raw.values()), rel=1e-5)
+    netlist = SIGNOFF_TYP / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} not found: {study.RUN_FIRST}")
+    cell = bench.reset_cell(netlist)
+    narrow = study.with_text(cell, narrowed(cell.text))
+    fine = bench.deck(cell, corner).replace(".tran 5p ", ".tran 0.5p ").replace("n\n.end", "n 0 1p\n.end")
+    assert ".tran 0.5p " in fine and " 0 1p\n" in fine
+    decks = {"narrow": bench.deck(narrow, corner), "fine": fine}
+    print(f"  {len(decks)} decks side by side on {netlist}")
+    with ThreadPoolExecutor(max_workers=study.workers()) as pool:
+        futures = {name: pool.submit(study.run_deck, tmp_path / name, deck, bench.NAMES, "ngspice")
+                   for name, deck in decks.items()}
+        weak, second = [bench.judge(corner.name, futures[name].result(), corner.vdd) for name in decks]
+    print(f"  sign-off run: Q {first['q_max']:.4f} VDD, X1 {first['x1_min']:.3f} VDD,"
+          f" {first['current_ua']:.1f} uA; reset pMOS halved: Q {weak['q_max']:.4f} VDD,"
+          f" X1 {weak['x1_min']:.3f} VDD, {weak['current_ua']:.1f} uA; 1 ps steps: Q {second['q_max']:.4f} VDD")
     assert weak["x1_min"] < first["x1_min"] - 0.1
     assert weak["current_ua"] > first["current_ua"]
     assert second["q_max"] == pytest.approx(first["q_max"], abs=0.002)

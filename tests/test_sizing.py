@@ -3,6 +3,7 @@
 import importlib.util
 import stat
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -49,24 +50,33 @@ def fake_ngspice(tmp_path, case):
 # whole runner
 
 def test_tt_captures_both_levels(tmp_path, capsys):
-    print("running the sizing bench at tt")
-    code = run_sizing.main(["--corners", "tt", "--build", str(tmp_path / "sizing")])
+    # The hold searches run in signoff's sizing bench at every corner, so the schematic run
+    # here leaves them out and the hold margin is read from the sign-off run's tt log.
+    print("running the sizing bench at tt, no hold search")
+    code = run_sizing.main(["--corners", "tt", "--build", str(tmp_path / "sizing"), "--no-hold"])
     output = capsys.readouterr().out
     print(output)
     assert code == 0
     assert "sizing PASS" in output
     assert output.count("\ntt 1.20 V") == 1
     assert "MISS" not in output
-    assert "hold margin" in output
+
+    log = ROOT / "build" / "signoff" / "central" / "spec" / "sizing" / "typ_1p20V_25C" / "command.log"
+    if not log.is_file():
+        raise run_sizing.BenchError(f"{log} not found: {run_sizing.study.RUN_FIRST}")
+    lines = [line for line in log.read_text().splitlines() if line.startswith("tt 1.20 V")]
+    print(lines)
+    assert len(lines) == 1 and "hold margin" in lines[0]
 
 
 def test_garbled_output_fails(tmp_path, capsys):
-    ngspice = fake_ngspice(tmp_path, "sizing_garbled_ngspice.txt")
+    ngspice = fake_ngspice(tmp_path, "sizing_merged_garbled_ngspice.txt")
     code = run_sizing.main(["--corners", "tt", "--build", str(tmp_path / "sizing"),
                             "--ngspice", ngspice])
     error = capsys.readouterr().err
+    print(error)
     assert code == 1
-    assert "sizing_0.0966: measurement tclki, tvm, tflip" in error
+    assert "sizing: measurement tclki_0, tvm_0, tflip_0" in error
 
 
 def test_missing_schematic_fails(tmp_path, capsys):
@@ -122,33 +132,30 @@ def test_wrong_ports_fail(tmp_path):
 # device checks
 
 def test_schematic_keeps_the_rules():
-    assert run_sizing.check_devices(devices()) == []
+    assert run_sizing.check_devices(devices(), "ilseq_dfq_1") == []
 
 
 RESET_SCHEMATIC = ROOT / "cells" / "ilseq_dfrq_1" / "ilseq_dfrq_1.spice"
 
 
-@pytest.fixture
-def reset_cell():
-    yield
-    run_sizing.use_cell("ilseq_dfq_1")
-
-
-def test_reset_schematic_has_reset_b_tied_high(reset_cell):
-    text, parsed = run_sizing.read_schematic(RESET_SCHEMATIC)
-    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+def test_reset_schematic_has_reset_b_tied_high():
+    cell, parsed = run_sizing.read_schematic(RESET_SCHEMATIC)
+    header = next(line for line in cell.text.splitlines() if line.lower().startswith(".subckt"))
     print(f"  {header}")
-    assert run_sizing.CELL == "ilseq_dfrq_1"
-    assert header.split()[2:] == ["Q", "CLK", "D", "VDD", "VSS"]
-    assert "vtie_reset_b RESET_B VDD 0" in text.splitlines()
-    assert run_sizing.check_devices(parsed) == []
+    assert cell.name == "ilseq_dfrq_1"
+    assert header.split()[2:] == ["Q", "CLK", "D", "VDD", "VSS"] == cell.ports
+    assert "vtie_reset_b RESET_B VDD 0" in cell.text.splitlines()
+    assert run_sizing.check_devices(parsed, cell.name) == []
+
+    # the base cell read after it is itself again: the cell is a value, not a setting
+    assert run_sizing.read_schematic(SCHEMATIC)[0].name == "ilseq_dfq_1"
 
 
-def test_reset_schematic_without_its_nand_fails(reset_cell, tmp_path):
+def test_reset_schematic_without_its_nand_fails(tmp_path):
     path = tmp_path / "ilseq_dfrq_1.spice"
     path.write_text("\n".join(line for line in RESET_SCHEMATIC.read_text().splitlines()
                               if not line.startswith("XPR1 ")) + "\n")
-    problems = run_sizing.check_devices(run_sizing.read_schematic(path)[1])
+    problems = run_sizing.check_devices(run_sizing.read_schematic(path)[1], "ilseq_dfrq_1")
     print(f"  {problems}")
     assert problems == ["missing devices XPR1"]
 
@@ -164,39 +171,39 @@ def test_unknown_cell_fails(tmp_path):
 @pytest.mark.parametrize("name, width", [("XNI3", 0.75), ("XPI3", 1.13), ("XNM4", 0.14),
                                          ("XPM0", 0.425)])
 def test_width_just_past_a_limit_fails(name, width):
-    problems = run_sizing.check_devices(with_size(name, width=width))
+    problems = run_sizing.check_devices(with_size(name, width=width), "ilseq_dfq_1")
     assert len(problems) == 1 and problems[0].startswith(f"{name}: w")
 
 
 @pytest.mark.parametrize("name, length", [("XPD1", 0.51), ("XPI2", 0.31), ("XPI4", 0.31),
                                           ("XNM0", 0.14), ("XND3", 0.12)])
 def test_length_just_past_a_limit_fails(name, length):
-    problems = run_sizing.check_devices(with_size(name, length=length))
+    problems = run_sizing.check_devices(with_size(name, length=length), "ilseq_dfq_1")
     assert len(problems) == 1 and problems[0].startswith(f"{name}: l")
 
 
 @pytest.mark.parametrize("name, length", [("XPD1", 0.50), ("XNI4", 0.30)])
 def test_length_at_a_limit_passes(name, length):
-    assert run_sizing.check_devices(with_size(name, length=length)) == []
+    assert run_sizing.check_devices(with_size(name, length=length), "ilseq_dfq_1") == []
 
 
 def test_diffusion_rule_is_checked():
     parsed = devices()
     parsed["XNM1"]["params"]["ad"] *= 1.01
-    assert run_sizing.check_devices(parsed) == ["XNM1: ad 2.198e-13, expected 2.176e-13"]
+    assert run_sizing.check_devices(parsed, "ilseq_dfq_1") == ["XNM1: ad 2.198e-13, expected 2.176e-13"]
 
 
 def test_wrong_gate_net_fails():
     parsed = devices()
     parsed["XPM2"]["nets"][1] = "X1B"
-    problems = run_sizing.check_devices(parsed)
+    problems = run_sizing.check_devices(parsed, "ilseq_dfq_1")
     assert len(problems) == 1 and problems[0].startswith("XPM2: nets")
 
 
 def test_missing_device_fails():
     parsed = devices()
     del parsed["XNI5"]
-    assert run_sizing.check_devices(parsed) == ["missing devices XNI5"]
+    assert run_sizing.check_devices(parsed, "ilseq_dfq_1") == ["missing devices XNI5"]
 
 
 def test_keeper_on_q_rewires_inv4():
@@ -290,7 +297,7 @@ def test_interpolate_finds_crossing():
 
 # hold search
 
-FF = next(corner for corner in run_sizing.CORNERS if corner[0] == "ff")
+FF = next(corner for corner in run_sizing.CORNERS if corner.process == "ff")
 
 
 def hold_values(offsets, holds, vdd=1.32, delay=2e-10, slope=0.0):
@@ -373,7 +380,7 @@ def test_hold_trial_garbled_values_fail():
 def test_hold_garbled_output_fails(tmp_path):
     ngspice = fake_ngspice(tmp_path, "hold_garbled_ngspice.txt")
     with pytest.raises(run_sizing.BenchError, match="unparsed value|missing"):
-        run_sizing.run_hold(FF, SCHEMATIC.read_text(), tmp_path / "hold", ngspice)
+        run_sizing.run_hold(FF, run_sizing.read_netlist(SCHEMATIC), tmp_path / "hold", ngspice)
 
 
 def test_optional_measure_may_fail():
@@ -504,8 +511,8 @@ def test_summary_takes_the_least_ratio_of_each_slew():
 # extracted netlists and the figures for signoff
 
 def test_extracted_netlist_is_read():
-    text = run_sizing.read_netlist(CASES / "sizing_extracted.spice")
-    inverter = run_sizing.inverter_one(text)
+    cell = run_sizing.read_netlist(CASES / "sizing_extracted.spice")
+    inverter = run_sizing.inverter_one(cell.text)
     print(inverter)
     assert inverter.count("\n") == 4
     assert "X5 x1b x1 VDD VDD sg13_lv_pmos" in inverter
@@ -565,21 +572,13 @@ def test_capture_misses_are_counted_apart_from_other_misses():
     assert result["capture_misses"] == 1
 
 
-@pytest.fixture(scope="module")
-def tt_sizing(tmp_path_factory):
-    # the sizing deck at tt and CLK 0.3 ns, for the second simulations below
-    print("running the sizing deck at tt")
-    folder = tmp_path_factory.mktemp("sizing")
-    text, _ = run_sizing.read_schematic(SCHEMATIC)
-    vm = run_sizing.vm_of(TT, text, folder, "ngspice")
-    deck = run_sizing.sizing_deck(TT, text, vm, run_sizing.CLOCK_SLEW)
-    return run_sizing.run_deck(folder / "deck", deck, run_sizing.sizing_names(), "ngspice")
+SIGNOFF_TT = ROOT / "build" / "signoff" / "central" / "spec" / "sizing" / "typ_1p20V_25C"
 
 
-def one_rising_edge(folder, measures):
+def one_rising_edge(folder, netlist, measures):
     # one rising edge of CLK at 0.3 ns slew through the characteriser's runner, D held high, 5 fF on Q
     corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-    spice = characterise.Ngspice(folder, corner, SCHEMATIC, "ilseq_dfq_1")
+    spice = characterise.Ngspice(folder, corner, netlist, "ilseq_dfq_1")
     ramp = run_sizing.CLOCK_SLEW / 0.6
     body = "\n".join([
         "vdd vdd 0 1.2",
@@ -592,42 +591,68 @@ def one_rising_edge(folder, measures):
     return spice.run("edge", "one rising edge, D high", body, list(measures))
 
 
-def test_window_and_flip_against_a_second_simulation(tmp_path, tt_sizing):
-    # a swapped edge or a wrong node misses by far more than 3%
-    second = one_rising_edge(tmp_path / "second", {
-        "tov": "trig v(clk) val=0.6 rise=1 targ v(x0.clkb) val=0.6 fall=1",
-        "tflip": "trig v(clk) val=0.6 rise=1 targ v(x0.x1b) val=0.6 rise=1",
-    })
-    print(f"sizing deck Tov {tt_sizing['tov'] * 1e12:.1f} ps Tflip {tt_sizing['tflip'] * 1e12:.1f} ps;"
-          f" second run Tov {second['tov'] * 1e12:.1f} ps Tflip {second['tflip'] * 1e12:.1f} ps")
-    assert tt_sizing["tov"] == pytest.approx(second["tov"], rel=0.03)
-    assert tt_sizing["tflip"] == pytest.approx(second["tflip"], rel=0.03)
-
-
 # CLK to CLKN to CLKI, then the delay chain CLKI to CD1 to CD2 to CLKB
 STAGES = [("clk", "rise", "clkn", "fall"), ("clkn", "fall", "clki", "rise"),
           ("clki", "rise", "cd1", "fall"), ("cd1", "fall", "cd2", "rise"),
           ("cd2", "rise", "clkb", "fall")]
 
 
-def test_window_against_the_inverter_delays(tmp_path, tt_sizing):
-    def node(net):
-        return "v(clk)" if net == "clk" else f"v(x0.{net})"
+def node(net):
+    return "v(clk)" if net == "clk" else f"v(x0.{net})"
 
-    measures = {f"{start}_{end}": f"trig {node(start)} val=0.6 {start_edge}=1"
-                                  f" targ {node(end)} val=0.6 {end_edge}=1"
-                for start, start_edge, end, end_edge in STAGES}
-    delays = one_rising_edge(tmp_path / "stages", measures)
+
+@pytest.fixture(scope="module")
+def tt_sizing(tmp_path_factory):
+    """The sign-off run's tt figures of the sizing bench on the extracted cell, and the two second
+    simulations of that netlist side by side"""
+    raw = run_sizing.study.read_raw("sizing", "typ_1p20V_25C")
+    if "tt" not in raw or not {"tov", "tflip"} <= set(raw["tt"]):
+        raise run_sizing.BenchError(f"the sign-off run's sizing values hold no tt Tov and Tflip:"
+                                    f" {run_sizing.study.RUN_FIRST}")
+    judged = run_sizing.study.read_values()[("sizing_ratio_max_slew", "typ_1p20V_25C")]
+    assert judged == pytest.approx(raw["tt"][f"ratio_{run_sizing.CLOCK_SLEW:g}"], rel=1e-5)
+    netlist = SIGNOFF_TT / "cells.spice"
+    if not netlist.is_file():
+        raise run_sizing.BenchError(f"{netlist} not found: {run_sizing.study.RUN_FIRST}")
+    folder = tmp_path_factory.mktemp("second")
+    print(f"second simulations on {netlist}")
+    jobs = {
+        "window": lambda: one_rising_edge(folder / "window", netlist, {
+            "tov": "trig v(clk) val=0.6 rise=1 targ v(x0.clkb) val=0.6 fall=1",
+            "tflip": "trig v(clk) val=0.6 rise=1 targ v(x0.x1b) val=0.6 rise=1"}),
+        "stages": lambda: one_rising_edge(folder / "stages", netlist, {
+            f"{start}_{end}": f"trig {node(start)} val=0.6 {start_edge}=1 targ {node(end)} val=0.6 {end_edge}=1"
+            for start, start_edge, end, end_edge in STAGES}),
+    }
+    with ThreadPoolExecutor(max_workers=run_sizing.study.workers()) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        second = {name: future.result() for name, future in futures.items()}
+    return raw["tt"], second
+
+
+def test_window_and_flip_against_a_second_simulation(tt_sizing):
+    # a swapped edge or a wrong node misses by far more than 3%
+    bench, second = tt_sizing
+    second = second["window"]
+    print(f"sizing bench Tov {bench['tov'] * 1e12:.1f} ps Tflip {bench['tflip'] * 1e12:.1f} ps;"
+          f" second run Tov {second['tov'] * 1e12:.1f} ps Tflip {second['tflip'] * 1e12:.1f} ps")
+    assert bench["tov"] == pytest.approx(second["tov"], rel=0.03)
+    assert bench["tflip"] == pytest.approx(second["tflip"], rel=0.03)
+
+
+def test_window_against_the_inverter_delays(tt_sizing):
+    bench, second = tt_sizing
+    delays = second["stages"]
     for name, delay in delays.items():
         print(f"stage {name}: {delay * 1e12:.1f} ps")
-    assert all(delays[name] > 0 for name in measures)
+    assert all(delays[name] > 0 for name in delays)
 
     # the window is the sum of the stages, and the chain is the larger part
-    total = sum(delays[name] for name in measures)
+    total = sum(delays.values())
     chain = delays["clki_cd1"] + delays["cd1_cd2"] + delays["cd2_clkb"]
-    print(f"sizing deck Tov {tt_sizing['tov'] * 1e12:.1f} ps; sum of the stages {total * 1e12:.1f} ps,"
+    print(f"sizing bench Tov {bench['tov'] * 1e12:.1f} ps; sum of the stages {total * 1e12:.1f} ps,"
           f" CLK to CLKI {(total - chain) * 1e12:.1f} ps, chain {chain * 1e12:.1f} ps")
-    assert tt_sizing["tov"] == pytest.approx(total, rel=0.03)
+    assert bench["tov"] == pytest.approx(total, rel=0.03)
     assert chain > total - chain
 
 
@@ -699,3 +724,52 @@ def test_hold_trial_with_x1_near_threshold_fails_the_push_out_rule_only():
     del values["window_fall1"]
     with pytest.raises(run_sizing.BenchError):
         run_sizing.judge_hold_trial(values, "fall", 1.32, reference)
+
+
+# corners of each start under signoff, and the merged sizing deck
+
+def test_signoff_mode_with_an_unknown_process_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "sizing_extracted.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    assert run_sizing.main(["--signoff"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "SIGNOFF_PROCESS 'nokit' is not the process of a Liberty corner" in error
+
+
+def test_figures_at_typ_leave_out_the_ff_margin():
+    # only the fast start runs ff, so only it prints the margin that its row judges
+    slow, fast = run_sizing.CLOCK_SLEWS
+    result = corner_result({slow: 1.4, fast: 1.3}, {slow: 0.0, fast: 0.0}, tcq_rise=3e-10, tcq_fall=3e-10)
+    values = run_sizing.figures([TT], [(result, [])])
+    print(sorted(values))
+    assert "ff_hold_margin_ps" not in values and values["least_ratio_max_slew"] == 1.3
+
+
+def test_sizing_deck_holds_both_slews_once():
+    cell = run_sizing.read_netlist(CASES / "sizing_extracted.spice")
+    deck = run_sizing.sizing_deck(TT, cell, 0.55)
+    measures = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas")]
+    assert sorted(measures) == sorted(run_sizing.sizing_names())
+    assert deck.count(".tran ") == 1 and deck.count("vclk") == len(run_sizing.CLOCK_SLEWS)
+    values = {name: float(k) for k, name in enumerate(run_sizing.sizing_names())}
+    split = run_sizing.split_sizing(values)
+    print({slew: len(names) for slew, names in split.items()})
+    plain = [name[:-2] for name in run_sizing.sizing_names() if name.endswith("_0")]
+    assert list(split) == list(run_sizing.CLOCK_SLEWS)
+    assert all(sorted(names) == sorted(plain) for names in split.values())
+    assert split[run_sizing.CLOCK_SLEWS[1]]["tov"] != split[run_sizing.CLOCK_SLEWS[0]]["tov"]
+
+
+def test_clock_pulse_as_wide_as_its_ramp_has_rising_times():
+    text = run_sizing.clock_pwl(1.08, [1.0, 2.0, 3.0], 0.5, 0.3, 4.5)
+    times = [float(word) for word in text.split()[::2]]
+    print(text)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert text.split()[1::2].count("1.08") == 3
+
+
+def test_clock_pulse_wider_than_its_ramp_keeps_every_point():
+    text = run_sizing.clock_pwl(1.2, [1.0, 3.0], 1.0, 0.3, 5.0)
+    assert len(text.split()) == 2 * (2 + 4 * 2)

@@ -1,6 +1,8 @@
-"""Retention and charge-sharing benches"""
+"""Study corners, retention, charge-sharing, power and capture benches"""
 
 import importlib.util
+import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "ilseq_dfq_1.spice"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "central"
+SLOW_LIBERTY = "slow_1p08V_125C"
 
 
 def load(name):
@@ -19,7 +23,138 @@ def load(name):
 
 retention = load("retention")
 charge_sharing = load("charge_sharing")
-BenchError = retention.run_sizing.BenchError
+
+# the benches' own shared module, so that its errors are the benches' errors
+study = retention.study
+BenchError = study.BenchError
+
+
+def signoff_netlist(bench, corner):
+    """The netlist that signoff gave a bench at one Liberty corner"""
+    path = SIGNOFF_RUN / "spec" / bench / corner / "cells.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} not found: {study.RUN_FIRST}")
+    return path
+
+
+def side_by_side(jobs):
+    """Named jobs on a pool of one thread a core, results by name"""
+    with ThreadPoolExecutor(max_workers=study.workers()) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# study corners
+
+def test_study_corners_are_the_twenty_and_tt_at_the_typical_point():
+    names = [corner.name for corner in study.STUDY_CORNERS]
+    print(names)
+    assert len(names) == len(set(names)) == 21
+    assert study.study_corner("tt", 1.2, 25).name == "tt_1p20V_25C"
+    assert study.study_corner("sf", 1.08, -40).name == "sf_1p08V_m40C"
+    with pytest.raises(BenchError, match="no study corner"):
+        study.study_corner("tt", 1.0, 25)
+
+
+@pytest.mark.parametrize("process, expected", [("tt", ("tt",)), ("ss", ("ss", "sf")), ("ff", ("ff", "fs"))])
+def test_each_liberty_corner_runs_its_processes(process, expected):
+    assert study.started_processes({"SIGNOFF_CORNER": "x", "SIGNOFF_PROCESS": process}) == expected
+
+
+def test_the_three_starts_run_each_study_corner_once():
+    starts = [study.of_processes(study.STUDY_CORNERS, study.started_processes({"SIGNOFF_PROCESS": process}))
+              for process in ("tt", "ss", "ff")]
+    names = [corner.name for start in starts for corner in start]
+    print([len(start) for start in starts])
+    assert sorted(names) == sorted(corner.name for corner in study.STUDY_CORNERS)
+
+
+def test_standalone_runs_every_process():
+    assert study.started_processes({}) == study.PROCESSES
+    assert study.started_processes({"PDK_ROOT": "/opt/pdk"}) == study.PROCESSES
+
+
+def test_missing_or_unknown_process_under_signoff_fails():
+    with pytest.raises(BenchError, match="SIGNOFF_PROCESS is not set"):
+        study.started_processes({"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_DIR": "/tmp"})
+    for process in ("sf", "nokit"):
+        with pytest.raises(BenchError, match=f"SIGNOFF_PROCESS '{process}' is not the process"):
+            study.started_processes({"SIGNOFF_CORNER": "x", "SIGNOFF_PROCESS": process})
+
+
+def test_workers_follow_the_affinity_mask():
+    count = study.workers()
+    print(f"{count} ngspice runs at once")
+    assert 1 <= count <= len(os.sched_getaffinity(0))
+
+
+# netlist reader
+
+def test_reader_ties_reset_b_and_keeps_it_when_asked():
+    schematic = ROOT / "cells" / "ilseq_dfrq_1" / "ilseq_dfrq_1.spice"
+    tied = study.read_netlist(schematic)
+    driven = study.read_netlist(schematic, tie=False)
+    print(tied.ports, driven.ports)
+    assert tied.name == driven.name == "ilseq_dfrq_1"
+    assert tied.ports == ["Q", "CLK", "D", "VDD", "VSS"]
+    assert "vtie_reset_b RESET_B VDD 0" in tied.text.splitlines()
+    assert driven.ports == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"] and "vtie_" not in driven.text
+
+
+def test_reader_of_a_named_cell_and_wrong_files_fail(tmp_path):
+    with pytest.raises(BenchError, match="expected .subckt nokit_dfq_1"):
+        study.read_netlist(NETLIST, cell="nokit_dfq_1")
+    with pytest.raises(BenchError, match="not found"):
+        study.read_netlist(tmp_path / "none.spice")
+    with pytest.raises(BenchError, match="unparsed line"):
+        study.read_netlist(CASES / "sizing_extracted_garbled.spice")
+    two = tmp_path / "two.spice"
+    two.write_text(NETLIST.read_text() * 2)
+    with pytest.raises(BenchError, match="2 .subckt lines"):
+        study.read_netlist(two)
+
+
+def test_header_with_a_missing_signoff_header_fails(tmp_path):
+    cell = study.read_netlist(CASES / "sizing_extracted.spice")
+    (tmp_path / "header.spice").write_text("* typ\n")
+    text = study.header("check", study.STUDY_CORNERS[0], [cell], tmp_path / "header.spice")
+    print(text.splitlines()[:2])
+    assert text.splitlines()[1] == f".include {(tmp_path / 'header.spice').resolve()}"
+    with pytest.raises(BenchError, match="header .* not found"):
+        study.header("check", study.STUDY_CORNERS[0], [cell], tmp_path / "none.spice")
+
+
+# sign-off output
+
+def test_missing_or_garbled_raw_values_fail(tmp_path):
+    with pytest.raises(BenchError, match="run `signoff run signoff/central.toml` first"):
+        study.read_raw("retention", "fast_1p32V_m40C", tmp_path)
+    folder = tmp_path / "spec" / "retention" / "fast_1p32V_m40C"
+    folder.mkdir(parents=True)
+    (folder / "retention_raw.json").write_text('{"fs": {"q_stored": 1.3')
+    with pytest.raises(BenchError, match="garbled.*first"):
+        study.read_raw("retention", "fast_1p32V_m40C", tmp_path)
+    (folder / "retention_raw.json").write_text("{}")
+    with pytest.raises(BenchError, match="no values.*first"):
+        study.read_raw("retention", "fast_1p32V_m40C", tmp_path)
+    study.write_raw(folder, "retention", {"fs": {"q_stored": 1.3}})
+    assert study.read_raw("retention", "fast_1p32V_m40C", tmp_path) == {"fs": {"q_stored": 1.3}}
+
+
+def test_missing_or_garbled_values_csv_fail(tmp_path):
+    with pytest.raises(BenchError, match="first"):
+        study.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nretention,typ_1p20V_25C,100.0,us,layout\n"
+                    "retention,fast_1p32V_m40C,garbled,us,layout\n")
+    with pytest.raises(BenchError, match="unparsed value.*first"):
+        study.read_values(tmp_path)
+    path.write_text("name;value\n")
+    with pytest.raises(BenchError, match="no row, where and value"):
+        study.read_values(tmp_path)
+    path.write_text("row,where,value,unit,netlist\nretention,typ_1p20V_25C,100.0,us,layout\n")
+    assert study.read_values(tmp_path) == {("retention", "typ_1p20V_25C"): 100.0}
 
 
 # retention
@@ -58,17 +193,72 @@ def test_retention_garbled_netlist_fails(tmp_path):
         retention.run(tmp_path / "none.spice", tmp_path)
 
 
-def test_retention_against_a_second_simulation(tmp_path):
+# second simulations beside the sign-off run's figures, side by side
+
+def retention_second():
     # the fs crossing again with steps of at most 0.02 us instead of 0.1 us
-    first = retention.run(NETLIST, tmp_path / "first", processes=("fs",))["fs"]
-    text = retention.run_sizing.read_netlist(NETLIST)
-    deck = retention.deck(text, "fs").replace(" 0 0.1u\n", " 0 0.02u\n")
-    values = retention.run_sizing.run_deck(tmp_path / "second", deck, ["q_stored", "q_end"], "ngspice",
-                                           optional=["t_lost"])
-    second = retention.judge("fs", values)
-    print(f"fs retention {first[0]:.3f} us, with 0.02 us steps {second[0]:.3f} us")
-    assert first[1] and second[1]
-    assert first[0] == pytest.approx(second[0], rel=0.05)
+    cell = study.read_netlist(signoff_netlist("retention", "fast_1p32V_m40C"))
+    deck = retention.deck(cell, "fs").replace(" 0 0.1u\n", " 0 0.02u\n")
+    assert " 0 0.02u\n" in deck
+    values = study.run_deck(SECOND / "retention_fs", deck, retention.NAMES, "ngspice", optional=retention.OPTIONAL)
+    return retention.judge("fs", values)
+
+
+def sharing_quiet():
+    # with D low throughout, the stack nodes are not discharged and X1 barely dips
+    cell = study.read_netlist(signoff_netlist("charge_sharing", SLOW_LIBERTY))
+    return study.run_deck(SECOND / "quiet", charge_sharing.deck(cell, before=0), charge_sharing.names(), "ngspice")
+
+
+def sharing_hand():
+    # AC capacitances and NM0's threshold at the slow corner
+    cell = study.read_netlist(signoff_netlist("charge_sharing", SLOW_LIBERTY))
+    return charge_sharing.hand_dip(cell, SECOND / "capacitance")
+
+
+SECOND = None
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    """Each second simulation once, side by side; a job that failed raises where it is used"""
+    global SECOND
+    SECOND = tmp_path_factory.mktemp("second")
+    jobs = {"retention": retention_second, "quiet": sharing_quiet, "hand": sharing_hand}
+    print(f"second simulations {', '.join(jobs)} on {study.workers()} cores")
+
+    def guarded(job):
+        def run():
+            try:
+                return job(), None
+            except Exception as error:  # raised again by the test that uses it
+                return None, error
+        return run
+
+    return side_by_side({name: guarded(job) for name, job in jobs.items()})
+
+
+def outcome(second, name):
+    value, error = second[name]
+    if error is not None:
+        raise error
+    return value
+
+
+def test_retention_against_a_second_simulation(second):
+    raw = study.read_raw("retention", "fast_1p32V_m40C")
+    if "fs" not in raw:
+        raise BenchError(f"the sign-off run's retention values at fast hold no fs: {study.RUN_FIRST}")
+    first = retention.judge("fs", raw["fs"])
+
+    # the raw values are those that signoff judged in this run
+    judged = study.read_values()[("retention", "fast_1p32V_m40C")]
+    assert judged == pytest.approx(min(retention.judge(process, values)[0] for process, values in raw.items()),
+                                   rel=1e-5)
+    result = outcome(second, "retention")
+    print(f"fs retention {first[0]:.3f} us in signoff's run, with 0.02 us steps {result[0]:.3f} us")
+    assert first[1] and result[1]
+    assert first[0] == pytest.approx(result[0], rel=0.05)
 
 
 # charge sharing
@@ -106,17 +296,28 @@ def test_sharing_wrong_level_fails():
 
 def test_sharing_garbled_output_fails():
     with pytest.raises(BenchError, match="missing"):
-        charge_sharing.run_sizing.parse_measures("x1_low0 = 0.9\n", charge_sharing.names())
+        study.parse_measures("x1_low0 = 0.9\n", charge_sharing.names())
 
 
-def test_sharing_dip_comes_from_the_preceding_one(tmp_path):
-    # second simulation: with D low throughout, the stack nodes are not discharged and X1 barely dips
-    vm, values, margins = charge_sharing.run(NETLIST, tmp_path / "bench")
-    text = charge_sharing.run_sizing.read_netlist(NETLIST)
+def sharing_bench():
+    """The bench's X1 levels at ss, 1.08 V, 125 C from the sign-off run"""
+    raw = study.read_raw("charge_sharing", SLOW_LIBERTY)
+    if charge_sharing.SLOW.name not in raw:
+        raise BenchError(f"the sign-off run's charge-sharing values hold no {charge_sharing.SLOW.name}:"
+                         f" {study.RUN_FIRST}")
+
+    # the raw values are those that signoff judged in this run
+    margins = [charge_sharing.least(charge_sharing.judge(values, values["vm"], corner.vdd))[1]
+               for corner in charge_sharing.CORNERS for values in [raw[corner.name]]]
+    assert study.read_values()[("charge_sharing", SLOW_LIBERTY)] == pytest.approx(min(margins), rel=1e-5)
+    return raw[charge_sharing.SLOW.name]
+
+
+def test_sharing_dip_comes_from_the_preceding_one(second):
+    values = sharing_bench()
+    quiet = outcome(second, "quiet")
     names = [f"x1_low{k}" for k in range(len(charge_sharing.LEADS))]
-    quiet = charge_sharing.run_sizing.run_deck(tmp_path / "quiet", charge_sharing.deck(text, before=0),
-                                               charge_sharing.names(), "ngspice")
-    vdd = charge_sharing.SLOW[2]
+    vdd = charge_sharing.SLOW.vdd
     dip = vdd - min(values[name] for name in names)
     quiet_dip = vdd - min(quiet[name] for name in names)
     print(f"X1 dip after a one {dip * 1e3:.0f} mV, with D low throughout {quiet_dip * 1e3:.0f} mV")
@@ -127,7 +328,7 @@ def test_sharing_dip_comes_from_the_preceding_one(tmp_path):
 def test_sharing_stack_nets_follow_the_gates():
     text = (ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text()
     renamed = text.replace(" N1 ", " a_12_40# ").replace(" N2 ", " a_12_80# ")
-    nets = charge_sharing.stack_nets(renamed)
+    nets = charge_sharing.stack_nets(renamed, "ilseq_dfq_1")
     print(nets)
     assert (nets["x1"], nets["n1"], nets["n2"], nets["nm0"]) == ("x1", "a_12_40#", "a_12_80#", "xnm0")
 
@@ -137,16 +338,14 @@ def test_sharing_stack_without_its_devices_fails():
     for device, gate in (("XNM2", "gated by D"), ("XNM1", "gated by CLKB"), ("XNM0", "gated by CLKI")):
         lines = [line for line in text.splitlines() if not line.startswith(device + " ")]
         with pytest.raises(BenchError, match=gate):
-            charge_sharing.stack_nets("\n".join(lines))
+            charge_sharing.stack_nets("\n".join(lines), "ilseq_dfq_1")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="hand dip 251 mV (2.11 fF shared over 4.65 fF of X1, times 0.554 V) against"
                           " 136 mV from the bench, ratio 0.54: INV2 and PM0 feed X1 through the sharing")
-def test_sharing_dip_against_a_hand_calculation(tmp_path):
-    # second simulation: AC capacitances and NM0's threshold at the slow corner
-    text = charge_sharing.run_sizing.read_netlist(NETLIST)
-    hand = charge_sharing.hand_dip(text, tmp_path / "capacitance")
+def test_sharing_dip_against_a_hand_calculation(second):
+    hand = outcome(second, "hand")
     nets = hand["nets"]
     print(f"X1 {hand['c_x1'] * 1e15:.2f} fF ({hand['wiring_x1'] * 1e15:.2f} fF wiring),"
           f" N1 ({nets['n1']}) {hand['c_n1'] * 1e15:.2f} fF ({hand['wiring_n1'] * 1e15:.3f} fF wiring),"
@@ -155,9 +354,9 @@ def test_sharing_dip_against_a_hand_calculation(tmp_path):
     print(f"Vt of NM0 ({nets['nm0']}) by PSP's vth with its source at {hand['rise']:.3f} V:"
           f" {hand['vt']:.3f} V")
 
-    # measure the bench's dip
-    _, values, _ = charge_sharing.run(NETLIST, tmp_path / "bench")
-    vdd = charge_sharing.SLOW[2]
+    # the bench's dip, from the sign-off run
+    values = sharing_bench()
+    vdd = charge_sharing.SLOW.vdd
     dip = vdd - min(values[f"x1_low{k}"] for k in range(len(charge_sharing.LEADS)))
     ratio = dip / hand["dip"]
     print(f"X1 dip by hand {hand['dip'] * 1e3:.0f} mV, from the bench {dip * 1e3:.0f} mV, ratio {ratio:.2f}")
@@ -165,6 +364,11 @@ def test_sharing_dip_against_a_hand_calculation(tmp_path):
     # INV2 and PM0 feed X1 while it shares and D's fall starts the stack below VSS, so the bench
     # may fall short of or pass the ideal; 0.6 to 1.6 allows both and still catches a factor of 2.
     assert 0.6 <= ratio <= 1.6
+
+
+def test_sharing_runs_hot_and_cold_at_the_low_supply():
+    assert {corner.temp for corner in charge_sharing.CORNERS} == {125, -40}
+    assert all(corner.process == "ss" and corner.vdd == 1.08 for corner in charge_sharing.CORNERS)
 
 
 # power
@@ -218,16 +422,22 @@ def test_power_wrong_q_or_no_driving_power_fails():
         power.figures(power_values(clock_on=-0.5e-12), 1.2)
 
 
-def test_power_clock_driving_power_against_c_v2_f(tmp_path):
-    # second check: the clock-driving power against the Liberty CLK capacitance times VDD^2 f
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typ\n.lib {power.kit_compare.os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/"
-                      f"ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n")
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "typ_1p20V_25C",
-                   "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
-                   "PDK_ROOT": power.kit_compare.os.environ["PDK_ROOT"]}
-    result = power.run(environment, kit_netlist=ROOT / "build" / "extracted" / "sg13g2_dfrbpq_1.spice")
+def test_power_parts_hold_each_cell_and_activity_once():
+    cells = {"ilseq": ("ilseq_dfq_1", ["Q", "CLK", "D", "VDD", "VSS"]),
+             "kit": ("sg13g2_dfrbpq_1", ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"])}
+    parts = power.write_parts(cells, 1.2)
+    names = [name for part in parts for name in part[2]]
+    print([part[0] for part in parts])
+    assert len(parts) == 4 and len(names) == len(set(names))
+    assert sorted(names) == sorted(power_values())
+
+
+def test_power_clock_driving_power_against_c_v2_f():
+    # the sign-off run's clock-driving power against the Liberty CLK capacitance times VDD^2 f
+    result = study.read_raw("power", "typ_1p20V_25C")
+    if "ilseq_clock_25_uw" not in result:
+        raise BenchError(f"the sign-off run's power values hold no ilseq_clock_25_uw: {study.RUN_FIRST}")
+    assert study.read_values()[("power_clock", "typ_1p20V_25C")] == pytest.approx(result["clock_ratio"], rel=1e-5)
     liberty = (ROOT / "build" / "lib" / "typ_1p20V_25C" / "ilseq_dfq_1.lib").read_text()
     clk = liberty[liberty.index("pin (CLK)"):]
     capacitance = float(clk[clk.index("capacitance :") + 13:].split(";")[0]) * 1e-12
@@ -244,9 +454,9 @@ LIBERTY = ROOT / "build" / "lib" / "ilseq_typ_1p20V_25C.lib"
 
 def test_capture_offsets_take_the_latest_of_the_liberties_in_both_orders():
     slow = ROOT / "build" / "lib" / "ilseq_slow_1p08V_125C.lib"
-    forward = capture.offsets([LIBERTY, slow])
-    backward = capture.offsets([slow, LIBERTY])
-    typ = capture.offsets([LIBERTY])
+    forward = capture.offsets("ilseq_dfq_1", [LIBERTY, slow])
+    backward = capture.offsets("ilseq_dfq_1", [slow, LIBERTY])
+    typ = capture.offsets("ilseq_dfq_1", [LIBERTY])
     print(forward)
     assert forward == backward
     assert all(forward[key] >= typ[key] for key in typ)
@@ -274,16 +484,16 @@ def test_capture_level_just_past_the_limits_fails():
 
 def test_capture_missing_liberty_fails(tmp_path):
     with pytest.raises(BenchError, match="not found"):
-        capture.offsets([tmp_path / "none.lib"])
+        capture.offsets("ilseq_dfq_1", [tmp_path / "none.lib"])
 
 
 def test_capture_fails_with_d_far_past_the_offsets(tmp_path):
     # second simulation: D arriving 0.5 ns after the edge, or leaving before it, must be missed
     late = {("setup", "rise"): -0.5, ("setup", "fall"): -0.5, ("hold", "rise"): -0.3, ("hold", "fall"): -0.3}
-    text = capture.run_sizing.read_netlist(NETLIST)
-    corner = ("tt_1.2V_25C", "tt", 1.2, 25, False)
-    names = [f"q{k}" for k in range(4)]
-    values = capture.run_sizing.run_deck(tmp_path / "late", capture.deck(text, corner, late), names, "ngspice")
+    cell = study.read_netlist(NETLIST)
+    corner = study.study_corner("tt", 1.2, 25)
+    values = study.run_deck(tmp_path / "late", capture.deck(cell, corner, late, ghz=False),
+                            capture.names(late, ghz=False), "ngspice")
     failed = capture.judge(values, late, 1.2)
     print("cases missed with D far past the offsets:", failed)
     assert failed == [name for name, _, _, _ in capture.cases(late)]
@@ -302,17 +512,26 @@ def test_capture_1ghz_pattern_stores_both_levels_in_turn():
     assert any(a == 1 and b == 0 for a, b in zip(pattern, pattern[1:]))
 
 
-def test_sharing_runs_hot_and_cold_at_the_low_supply():
-    assert {corner[3] for corner in charge_sharing.CORNERS} == {125, -40}
-    assert all(corner[1] == "ss" and corner[2] == 1.08 for corner in charge_sharing.CORNERS)
+def test_capture_deck_holds_the_cases_and_the_1ghz_pattern_once():
+    cell = study.read_netlist(CASES / "sizing_extracted.spice")
+    worst = {("setup", "rise"): -0.1, ("setup", "fall"): -0.1, ("hold", "rise"): 0.3, ("hold", "fall"): 0.3}
+    deck = capture.deck(cell, study.study_corner("ss", 1.08, -40), worst)
+    measures = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas")]
+    print(measures)
+    assert measures == capture.names(worst)
+    instances = [line for line in deck.splitlines() if line.startswith("x") and line.endswith(" ilseq_dfq_1")]
+    assert deck.count(".tran ") == 1 and len(instances) == 5
 
 
 def test_capture_sample_deck_takes_signoffs_header(tmp_path):
-    text = capture.run_sizing.read_netlist(NETLIST)
-    corner = ("typ_1p20V_25C", "tt", 1.2, 25, True)
-    deck = capture.with_header(capture.ghz_deck(text, corner), tmp_path / "header.spice")
+    cell = study.read_netlist(NETLIST)
+    corner = study.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n")
+    worst = {("setup", "rise"): -0.1, ("setup", "fall"): -0.1, ("hold", "rise"): 0.3, ("hold", "fall"): 0.3}
+    deck = capture.deck(cell, corner, worst, models=header)
     print(deck.splitlines()[:3])
-    assert deck.splitlines()[1] == f".include {(tmp_path / 'header.spice').resolve()}"
+    assert deck.splitlines()[1] == f".include {header.resolve()}"
     assert not any(line.startswith((".lib ", ".temp ", ".param vdd=")) for line in deck.splitlines())
     assert "vdd vdd 0 1.2" in deck and ".subckt ilseq_dfq_1" in deck
 
@@ -320,3 +539,16 @@ def test_capture_sample_deck_takes_signoffs_header(tmp_path):
 def test_capture_sample_needs_signoffs_environment():
     with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
         capture.run_sample({"SIGNOFF_NETLIST": str(NETLIST)})
+
+
+def test_benches_under_signoff_without_a_process_fail(tmp_path, capsys, monkeypatch):
+    # a start with signoff's folder but no process must not guess its corners
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_25C")
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    for bench in (retention, charge_sharing, capture):
+        assert bench.main([]) == 1
+        error = capsys.readouterr().err
+        print(error.strip())
+        assert "SIGNOFF_PROCESS is not set" in error

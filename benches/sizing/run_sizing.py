@@ -6,38 +6,26 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from ilseq import characterise  # noqa: E402
+import study  # noqa: E402
+from study import (CELL_PORTS, MODELS, BenchError, cell_lines, header, map_runs,  # noqa: E402
+                   parse_measures, read_netlist, run_deck, started_processes, study_corner, with_text)
 
-CELL = "ilseq_dfq_1"
-SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
+SCHEMATIC = ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice"
 HEAVY_LOAD_DECK = ROOT / "benches" / "heavy_load.sp"
 BUILD = ROOT / "build" / "sizing"
-PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
 
-# cells the benches run, with their ports; RESET_B is tied high inside the cell's
-# .subckt, so every deck instantiates Q CLK D VDD VSS and probes the same inner nets
-CELL_PORTS = {
-    "ilseq_dfq_1": ["Q", "CLK", "D", "VDD", "VSS"],
-    "ilseq_dfrq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
-}
-TIED_HIGH = ("RESET_B",)
-
-# name, process, vdd, temperature, Liberty corner
-CORNERS = [
-    ("tt", "tt", 1.20, 25, True),
-    ("ss", "ss", 1.08, 125, True),
-    ("ff", "ff", 1.32, -40, True),
-    ("sf", "sf", 1.08, -40, False),
-    ("fs", "fs", 1.32, 125, False),
-]
+# the sizing corners by process; the figures and folders are named by the process
+CORNERS = [study_corner("tt", 1.20, 25), study_corner("ss", 1.08, 125), study_corner("ff", 1.32, -40),
+           study_corner("sf", 1.08, -40), study_corner("fs", 1.32, 125)]
 
 MIN_RATIO = 1.2
 MAX_EXCURSION = 0.1
@@ -94,13 +82,8 @@ MAX_LENGTH_CHAIN = 0.50
 MAX_LENGTH_KEEPER = 0.30
 LENGTH = 0.13
 DIFFUSION = 0.34
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-class BenchError(Exception):
-    pass
 
 
 def spice_number(text):
@@ -113,56 +96,10 @@ def spice_number(text):
 
 # schematic
 
-def use_cell(name):
-    """Point the benches at one cell of CELL_PORTS"""
-    global CELL, PORTS
-    if name not in CELL_PORTS:
-        raise BenchError(f"no bench knows the cell {name}")
-    CELL, PORTS = name, CELL_PORTS[name]
-
-
-def tie_high(text):
-    """The netlist with each RESET_B-like port tied to VDD inside the cell and left off its .subckt line"""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            tied = [word for word in words[2:] if word in TIED_HIGH]
-            line = " ".join(word for word in words if word not in TIED_HIGH)
-            lines.append(line)
-            lines += [f"vtie_{word.lower()} {word} VDD 0" for word in tied]
-            continue
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def cell_lines(path, what):
-    """The text of a netlist and each line inside its .subckt of the cell, as (number, words, line)"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{what} {path} not found")
-    text = path.read_text()
-    inner = []
-    inside = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            if len(words) < 2 or words[2:] != CELL_PORTS.get(words[1]):
-                known = "; ".join(f"{name} {' '.join(ports)}" for name, ports in CELL_PORTS.items())
-                raise BenchError(f"{path}:{number}: expected .subckt of one of: {known}")
-            use_cell(words[1])
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            inner.append((number, words, line))
-    return path, text, inner
-
-
 def read_schematic(path):
-    path, text, inner = cell_lines(path, "schematic")
+    """The cell of a drawn schematic, RESET_B tied high, and its devices with their parameters"""
+    cell = read_netlist(path)
+    _, _, _, inner = cell_lines(path, "schematic")
     devices = {}
     for number, words, line in inner:
         if not words[0].upper().startswith("X"):
@@ -179,34 +116,15 @@ def read_schematic(path):
             raise BenchError(f"{path}:{number}: {words[0]} appears twice")
         devices[words[0]] = {
             "nets": words[1:5], "model": words[5], "params": params, "line": number}
-    if not devices:
-        raise BenchError(f"{path}: no .subckt {CELL} with devices")
-    return tie_high(text), devices
-
-
-def read_netlist(path):
-    """An extracted netlist of the cell: its devices and capacitors, by any device names"""
-    path, text, inner = cell_lines(path, "netlist")
-    devices = 0
-    for number, words, line in inner:
-        kind = words[0][0].upper()
-        if kind == "X":
-            if len(words) < 6 or words[5] not in MODELS.values():
-                raise BenchError(f"{path}:{number}: unparsed device line")
-            devices += 1
-        elif kind not in "CR" or len(words) != 4:
-            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
-    if not devices:
-        raise BenchError(f"{path}: no .subckt {CELL} with devices")
-    return tie_high(text)
+    return cell, devices
 
 
 def on_grid(value_um):
     return abs(value_um * 100 - round(value_um * 100)) < 1e-6
 
 
-def check_devices(devices):
-    table = CELL_DEVICES[CELL]
+def check_devices(devices, cell_name):
+    table = CELL_DEVICES[cell_name]
     problems = []
     missing = sorted(set(table) - set(devices))
     extra = sorted(set(devices) - set(table))
@@ -282,67 +200,6 @@ def inverter_one(text):
     return "\n".join([".subckt inv1 X1 X1B VDD VSS", *lines, ".ends"]) + "\n"
 
 
-# ngspice
-
-def spiceinit():
-    try:
-        return characterise.spiceinit()
-    except characterise.CharacteriseError as error:
-        raise BenchError(str(error)) from None
-
-
-# Every deck ties VSS to node 0, because a 0 V source on VSS once stopped a run at its last step.
-def header(corner, schematic_text):
-    name, process, vdd, temp, _ = corner
-    pdk_root = os.environ["PDK_ROOT"]
-    return "\n".join([
-        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        schematic_text.strip(),
-        "",
-    ])
-
-
-def run_deck(folder, deck, names, ngspice, optional=()):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"{folder}: cannot run {ngspice}: {error}")
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
-    return parse_measures(output, names, folder, optional)
-
-
-def parse_measures(output, names, where="ngspice output", optional=()):
-    # a failed measurement of an optional name is an error line and leaves the name out
-    for line in output.splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
-            failed = re.match(r"\s*error:\s*measure\s+(\w+)\b", line, re.IGNORECASE)
-            if failed and failed.group(1).lower() in optional:
-                continue
-            raise BenchError(f"{where}: ngspice error: {line.strip()}")
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in list(names) + list(optional):
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{where}: unparsed value in {line.strip()!r}")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{where}: measurement {', '.join(missing)} missing from ngspice output")
-    return values
-
-
 # stimuli
 
 def clock_pwl(vdd, edges, high, slew, stop):
@@ -359,7 +216,13 @@ def clock_pwl(vdd, edges, high, slew, stop):
             peak = vdd / 2 + vdd * high / (2 * ramp)
             points += [(rise_start, 0.0), (edge + high / 2, peak), (fall_mid + ramp / 2, 0.0)]
     points.append((stop, 0.0))
-    return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points)
+
+    # A pulse as wide as its ramp repeats its corner points, which ngspice warns of.
+    kept = [points[0]]
+    for point in points[1:]:
+        if f"{point[0] * 1e-9:.6e}" != f"{kept[-1][0] * 1e-9:.6e}" or point[1] != kept[-1][1]:
+            kept.append(point)
+    return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in kept)
 
 
 def data_pwl(vdd, levels, changes, slew=0.05):
@@ -381,80 +244,91 @@ PATTERN = [0, 0, 1, 1, 0]
 LOADS = {"xa": 5e-15, "xb": 1e-15, "xc": 50e-15}
 
 
-def deck_start(corner, schematic_text, title, edges, high, slew, stop):
+def deck_start(corner, cell, title, edges, high, slew, stop):
     # title, models, cell, supply and clock of every transient deck
     vdd = corner[2]
-    return [f"{CELL} {title}, {corner[0]}", header(corner, schematic_text),
+    return [header(title, corner, [cell]),
             f"vdd vdd 0 {vdd}",
             f"vclk clk 0 PWL({clock_pwl(vdd, edges, high, slew, stop)})"]
 
 
-def periodic_deck_start(corner, schematic_text, title, first_edge, period, high, pattern,
+def periodic_deck_start(corner, cell, title, first_edge, period, high, pattern,
                         slew=CLOCK_SLEW):
     # one edge a period, D changing half a period before each edge
     edges = [first_edge + period * k for k in range(len(pattern))]
     stop = edges[-1] + period
     changes = [edge - period / 2 for edge in edges]
-    lines = deck_start(corner, schematic_text, title, edges, high, slew, stop)
+    lines = deck_start(corner, cell, title, edges, high, slew, stop)
     lines.append(f"vd d 0 PWL({data_pwl(corner[2], pattern, changes)})")
     return lines, edges, stop
 
 
-def sizing_deck(corner, schematic_text, vm, slew=CLOCK_SLEW):
+def sizing_deck(corner, cell, vm, slews=CLOCK_SLEWS):
+    """Both clock slews in one deck: copy s of every net and measure ends in _s"""
     vdd = corner[2]
-    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"sizing, CLK {slew:g} ns",
-                                             FIRST_EDGE, PERIOD, PERIOD / 2, PATTERN, slew)
-    for instance, load in LOADS.items():
-        out = "q" + instance[1]
-        lines += [f"{instance} {out} clk d vdd 0 {CELL}", f"c{instance} {out} 0 {load:.3g}"]
-    lines.append(f".tran 5p {stop}n")
+    edges = [FIRST_EDGE + PERIOD * k for k in range(len(PATTERN))]
+    stop = edges[-1] + PERIOD
+    changes = [edge - PERIOD / 2 for edge in edges]
+    slew_text = ", ".join(f"{slew:g}" for slew in slews)
+    lines = [header(f"sizing, CLK {slew_text} ns", corner, [cell]), f"vdd vdd 0 {vdd}",
+             f"vd d 0 PWL({data_pwl(vdd, PATTERN, changes)})"]
+    for s, slew in enumerate(slews):
+        clk = f"clk{s}"
+        lines.append(f"vclk{s} {clk} 0 PWL({clock_pwl(vdd, edges, PERIOD / 2, slew, stop)})")
+        for instance, load in LOADS.items():
+            out = f"q{instance[1]}{s}"
+            lines += [f"{instance}{s} {out} {clk} d vdd 0 {cell.name}",
+                      f"c{instance}{s} {out} 0 {load:.3g}"]
 
-    # times of the capture of a one from zero
-    capture = edges[2]
-    lines += [
-        f".meas tran tov trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
-        f" targ v(xa.clkb) val={vdd / 2} fall=1 td={capture - 0.3}n",
-        f".meas tran tclki trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
-        f" targ v(xa.clki) val={vdd / 2} rise=1 td={capture - 0.3}n",
-        f".meas tran tvm trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
-        f" targ v(xa.x1) val={vm} fall=1 td={capture - 0.3}n",
-        f".meas tran tflip trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
-        f" targ v(xa.x1b) val={vdd / 2} rise=1 td={capture - 0.3}n",
-        f".meas tran tcq_rise trig v(clk) val={vdd / 2} rise=1 td={capture - 0.3}n"
-        f" targ v(qa) val={vdd / 2} rise=1 td={capture - 0.3}n",
-        f".meas tran tcq_fall trig v(clk) val={vdd / 2} rise=1 td={edges[4] - 0.3}n"
-        f" targ v(qa) val={vdd / 2} fall=1 td={edges[4] - 0.3}n",
-    ]
-
-    # sample Q before each next edge
-    for instance in LOADS:
-        out = "q" + instance[1]
-        for k, edge in enumerate(edges):
-            lines.append(f".meas tran {out}_{k} find v({out}) at={edge + PERIOD - 0.005}n")
-
-        # stored zero sampled again at edge 2, stored one at edge 4
+        # times of the capture of a one from zero
+        capture = edges[2]
+        trigger = f"trig v({clk}) val={vdd / 2} rise=1 td={capture - 0.3}n"
         lines += [
-            f".meas tran {out}_zero_peak max v({out}) from={edges[1]}n to={edges[2] - 0.005}n",
-            f".meas tran {out}_one_dip min v({out}) from={edges[3]}n to={edges[4] - 0.005}n",
+            f".meas tran tov_{s} {trigger} targ v(xa{s}.clkb) val={vdd / 2} fall=1 td={capture - 0.3}n",
+            f".meas tran tclki_{s} {trigger} targ v(xa{s}.clki) val={vdd / 2} rise=1 td={capture - 0.3}n",
+            f".meas tran tvm_{s} {trigger} targ v(xa{s}.x1) val={vm} fall=1 td={capture - 0.3}n",
+            f".meas tran tflip_{s} {trigger} targ v(xa{s}.x1b) val={vdd / 2} rise=1 td={capture - 0.3}n",
+            f".meas tran tcq_rise_{s} {trigger} targ v(qa{s}) val={vdd / 2} rise=1 td={capture - 0.3}n",
+            f".meas tran tcq_fall_{s} trig v({clk}) val={vdd / 2} rise=1 td={edges[4] - 0.3}n"
+            f" targ v(qa{s}) val={vdd / 2} fall=1 td={edges[4] - 0.3}n",
         ]
-    lines.append(".end")
+
+        # sample Q before each next edge
+        for instance in LOADS:
+            out = f"q{instance[1]}{s}"
+            for k, edge in enumerate(edges):
+                lines.append(f".meas tran q{instance[1]}_{k}_{s} find v({out}) at={edge + PERIOD - 0.005}n")
+
+            # stored zero sampled again at edge 2, stored one at edge 4
+            lines += [
+                f".meas tran q{instance[1]}_zero_peak_{s} max v({out}) from={edges[1]}n"
+                f" to={edges[2] - 0.005}n",
+                f".meas tran q{instance[1]}_one_dip_{s} min v({out}) from={edges[3]}n"
+                f" to={edges[4] - 0.005}n",
+            ]
+    lines += [f".tran 5p {stop}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sizing_names():
+def sizing_names(slews=CLOCK_SLEWS):
     names = ["tov", "tclki", "tvm", "tflip", "tcq_rise", "tcq_fall"]
     for instance in LOADS:
         out = "q" + instance[1]
         names += [f"{out}_{k}" for k in range(len(PATTERN))]
         names += [f"{out}_zero_peak", f"{out}_one_dip"]
-    return names
+    return [f"{name}_{s}" for s in range(len(slews)) for name in names]
 
 
-def vm_deck(corner, schematic_text):
-    name, vdd = corner[0], corner[2]
+def split_sizing(values, slews=CLOCK_SLEWS):
+    """The measures of each clock slew under their own names"""
+    return {slew: {name[:-len(f"_{s}")]: number for name, number in values.items() if name.endswith(f"_{s}")}
+            for s, slew in enumerate(slews)}
+
+
+def vm_deck(corner, cell):
+    vdd = corner[2]
     return "\n".join([
-        f"{CELL} INV1 switching threshold, {name}",
-        header(corner, inverter_one(schematic_text)),
+        header("INV1 switching threshold", corner, [with_text(cell, inverter_one(cell.text))]),
         f"vdd vdd 0 {vdd}", "vin x1 0 0",
         "xinv x1 x1b vdd 0 inv1",
         f".dc vin 0 {vdd} 0.5m",
@@ -506,14 +380,30 @@ def worst_ratio(results):
 
 # heavy-load deck
 
-def heavy_load_deck(corner, schematic_text, deck_path=HEAVY_LOAD_DECK):
+def heavy_load_deck(corner, cell, deck_path=HEAVY_LOAD_DECK):
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise BenchError(f"{deck_path} not found")
-    # the deck instantiates the base cell; another cell takes its place with RESET_B tied
-    lines = [re.sub(r"\bilseq_dfq_1\b", CELL, line) for line in deck_path.read_text().splitlines()]
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], header(corner, schematic_text), *body, ".end"]) + "\n"
+    # the deck's device under test, by its ports, becomes an instance of the cell
+    lines = deck_path.read_text().splitlines()
+    body = [dut_instance(line, cell, deck_path) for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], header(None, corner, [cell]).rstrip(), *body, ".end"]) + "\n"
+
+
+def dut_instance(line, cell, deck_path):
+    """A deck's instance of a bench cell as an instance of cell, nets kept by port name"""
+    words = line.split()
+    if len(words) < 2 or not words[0].lower().startswith("x") or words[-1] not in CELL_PORTS:
+        return line
+    ports = CELL_PORTS[words[-1]]
+    if len(words) != len(ports) + 2:
+        raise BenchError(f"{deck_path}: {words[0]} has {len(words) - 2} nets, {words[-1]} has"
+                         f" {len(ports)} ports")
+    nets = dict(zip(ports, words[1:-1]))
+    missing = [port for port in cell.ports if port not in nets]
+    if missing:
+        raise BenchError(f"{deck_path}: {words[0]} leaves {', '.join(missing)} of {cell.name} undriven")
+    return " ".join([words[0], *(nets[port] for port in cell.ports), cell.name])
 
 
 HEAVY_LOAD_NAMES = ["q_one_frac", "qb_one_frac", "q_zero_frac"]
@@ -537,28 +427,28 @@ KEEPER_PERIOD = 1.0
 KEEPER_PATTERN = [0, 0, 1, 0, 0]
 
 
-def clock_to_q_deck(corner, schematic_text, loads):
+def clock_to_q_deck(corner, cell, loads):
     # one capture of a one with a long high phase, one cell per load
     vdd = corner[2]
     stop = 11.0
-    lines = deck_start(corner, schematic_text, "clock-to-Q against load", [1.0, 6.0], 2.5,
+    lines = deck_start(corner, cell, "clock-to-Q against load", [1.0, 6.0], 2.5,
                        CLOCK_SLEW, stop)
     lines.append(f"vd d 0 PWL({data_pwl(vdd, [0, 1], [0.0, 3.5])})")
     for k, load in enumerate(loads):
-        lines += [f"x{k} q{k} clk d vdd 0 {CELL}", f"c{k} q{k} 0 {load:.4g}",
+        lines += [f"x{k} q{k} clk d vdd 0 {cell.name}", f"c{k} q{k} 0 {load:.4g}",
                   f".meas tran tcq{k} trig v(clk) val={vdd / 2} rise=2"
                   f" targ v(q{k}) val={vdd / 2} rise=1"]
     lines += [f".tran 5p {stop}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def keeper_deck(corner, schematic_text, loads, label):
-    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"heavy-load keeper, {label}",
+def keeper_deck(corner, cell, loads, label):
+    lines, edges, stop = periodic_deck_start(corner, cell, f"heavy-load keeper, {label}",
                                              0.5, KEEPER_PERIOD, KEEPER_PERIOD / 2, KEEPER_PATTERN)
     one = edges[2]
     for k, load in enumerate(loads):
         lines += [
-            f"x{k} q{k} clk d vdd 0 {CELL}", f"c{k} q{k} 0 {load:.4g}",
+            f"x{k} q{k} clk d vdd 0 {cell.name}", f"c{k} q{k} 0 {load:.4g}",
             f".meas tran peak{k} max v(q{k}) from={one}n to={one + KEEPER_PERIOD}n",
             f".meas tran fall_q{k} find v(q{k}) at={one + KEEPER_PERIOD / 2}n",
             f".meas tran one{k} find v(q{k}) at={one + KEEPER_PERIOD - 0.005}n",
@@ -578,12 +468,12 @@ def keeper_names(count):
 PULSE_PERIOD = 4.0
 
 
-def pulse_deck(corner, schematic_text, high, slew, load):
+def pulse_deck(corner, cell, high, slew, load):
     # capture a one from zero, then a zero from one, with every high phase as short as high
     pattern = [0, 0, 1, 0, 0]
-    lines, edges, stop = periodic_deck_start(corner, schematic_text, f"clock high pulse {high:.4f} ns",
+    lines, edges, stop = periodic_deck_start(corner, cell, f"clock high pulse {high:.4f} ns",
                                              1.0, PULSE_PERIOD, high, pattern, slew)
-    lines += [f"xdut q clk d vdd 0 {CELL}", f"cload q 0 {load:.4g}"]
+    lines += [f"xdut q clk d vdd 0 {cell.name}", f"cload q 0 {load:.4g}"]
     for k in range(len(pattern)):
         lines.append(f".meas tran q_{k} find v(q) at={edges[k] + PULSE_PERIOD - 0.005}n")
     lines += [f".tran 5p {stop}n", ".end"]
@@ -613,12 +503,12 @@ DATA_SLEW = 0.031
 HOLD_DATA = {"rise": (1, 0), "fall": (0, 1)}
 
 
-def hold_deck(corner, schematic_text, offsets):
+def hold_deck(corner, cell, offsets):
     # the first edge stores the opposite level, D changes offsets[edge] ns after the second
     vdd = corner[2]
     first, second = HOLD_EDGES
     offsets_text = ", ".join(f"D {edge} {offsets[edge] * 1e3:.0f} ps" for edge in HOLD_DATA)
-    lines = deck_start(corner, schematic_text, f"hold, {offsets_text}", HOLD_EDGES, HOLD_CLOCK_HIGH,
+    lines = deck_start(corner, cell, f"hold, {offsets_text}", HOLD_EDGES, HOLD_CLOCK_HIGH,
                        CLOCK_SLEW, HOLD_STOP)
     for edge, (before, stored) in HOLD_DATA.items():
         change = second + offsets[edge] - DATA_SLEW / 2
@@ -629,7 +519,7 @@ def hold_deck(corner, schematic_text, offsets):
         for k, load in enumerate(HOLD_LOADS):
             out = f"q{edge}{k}"
             lines += [
-                f"x{edge}{k} {out} clk d{edge} vdd 0 {CELL}", f"c{edge}{k} {out} 0 {load:.3g}",
+                f"x{edge}{k} {out} clk d{edge} vdd 0 {cell.name}", f"c{edge}{k} {out} 0 {load:.3g}",
                 f".meas tran before_{edge}{k} find v({out}) at={second - 0.005}n",
                 f".meas tran after_{edge}{k} find v({out}) at={HOLD_STOP - 0.005}n",
                 characterise.window_measure(f"window_{edge}{k}", vdd, second - 0.3, f"x{edge}{k}"),
@@ -741,7 +631,7 @@ def judge_hold(corner, holds, reference):
                               f" {HOLD_LOADS[load] * 1e15:g} fF",
               "hold_margin": delay - hold * 1e-9}
     misses = []
-    if corner[0] == HOLD_CORNER and result["hold_margin"] < MIN_HOLD_MARGIN - 1e-15:
+    if corner.process == HOLD_CORNER and result["hold_margin"] < MIN_HOLD_MARGIN - 1e-15:
         misses.append(f"hold of D {edge} {hold * 1e3:.0f} ps is {result['hold_margin'] * 1e12:.1f} ps"
                       f" below the least clock-to-Q {delay * 1e12:.1f} ps, less than"
                       f" {MIN_HOLD_MARGIN * 1e12:.0f} ps")
@@ -771,11 +661,11 @@ def hold_searches(corner, run):
     return result, misses
 
 
-def run_hold(corner, schematic_text, folder, ngspice):
+def run_hold(corner, cell, folder, ngspice):
     names, optional = hold_names()
 
     def run(offsets, label):
-        return run_deck(folder / label, hold_deck(corner, schematic_text, offsets), names,
+        return run_deck(folder / label, hold_deck(corner, cell, offsets), names,
                         ngspice, optional)
 
     return hold_searches(corner, run)
@@ -783,23 +673,35 @@ def run_hold(corner, schematic_text, folder, ngspice):
 
 # runs
 
-def vm_of(corner, schematic_text, folder, ngspice):
-    return run_deck(folder / "vm", vm_deck(corner, schematic_text), ["vm"], ngspice)["vm"]
+def vm_of(corner, cell, folder, ngspice):
+    return run_deck(folder / "vm", vm_deck(corner, cell), ["vm"], ngspice)["vm"]
 
 
-def run_corner(corner, schematic_text, build, ngspice, hold=True):
-    folder = build / corner[0]
-    vm = vm_of(corner, schematic_text, folder, ngspice)
+def run_corner(corner, cell, build, ngspice, hold=True):
+    """The sizing deck after VM, the heavy-load deck and the hold searches of one corner, side by side"""
+    folder = build / corner.process
 
-    # one sizing deck at each clock slew; the other figures come from CLK at max_transition
+    def sizing():
+        vm = vm_of(corner, cell, folder, ngspice)
+        return vm, run_deck(folder / "sizing", sizing_deck(corner, cell, vm), sizing_names(), ngspice)
+
+    def heavy_load():
+        return run_deck(folder / "heavy_load", heavy_load_deck(corner, cell), HEAVY_LOAD_NAMES, ngspice)
+
+    def hold_searches_of_corner():
+        return run_hold(corner, cell, folder / "hold", ngspice) if hold else None
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(job) for job in (sizing, heavy_load, hold_searches_of_corner)]
+        (vm, values), heavy, holds = [job.result() for job in jobs]
+
+    # the other figures come from CLK at max_transition
     ratios = {}
     excursions = {}
     captures = 0
     misses = []
-    for slew in CLOCK_SLEWS:
-        values = run_deck(folder / f"sizing_{slew:g}", sizing_deck(corner, schematic_text, vm, slew),
-                          sizing_names(), ngspice)
-        slew_result, slew_misses = judge_sizing(corner, values, vm)
+    for slew, slew_values in split_sizing(values).items():
+        slew_result, slew_misses = judge_sizing(corner, slew_values, vm)
         ratios[slew] = slew_result["ratio"]
         excursions[slew] = slew_result["excursion"]
         captures += slew_result["capture_misses"]
@@ -809,21 +711,19 @@ def run_corner(corner, schematic_text, build, ngspice, hold=True):
     result["ratios"] = ratios
     result["excursions"] = excursions
     result["capture_misses"] = captures
-    heavy = run_deck(folder / "heavy_load", heavy_load_deck(corner, schematic_text),
-                     HEAVY_LOAD_NAMES, ngspice)
     result.update(heavy)
     heavy_misses, notes = judge_heavy_load(heavy)
     misses += heavy_misses
     result["notes"] = notes
-    if hold:
-        hold_result, hold_misses = run_hold(corner, schematic_text, folder / "hold", ngspice)
+    if holds is not None:
+        hold_result, hold_misses = holds
         result.update(hold_result)
         misses += hold_misses
     return result, misses
 
 
 def corner_line(corner, result):
-    line = (f"{corner[0]} {corner[2]:.2f} V {corner[3]:4d} C  VM {result['vm']:.3f} V"
+    line = (f"{corner.process} {corner[2]:.2f} V {corner[3]:4d} C  VM {result['vm']:.3f} V"
             f"  CLKI {result['tclki'] * 1e12:5.1f} ps  Tov {result['tov'] * 1e12:6.1f} ps"
             f"  Tvm {result['tvm'] * 1e12:6.1f} ps"
             f"  Tflip {result['tflip'] * 1e12:6.1f} ps  Tov/Tflip "
@@ -838,7 +738,7 @@ def corner_line(corner, result):
                  f"  least CLK-Q {result['tcq_least'] * 1e12:.1f} ps ({result['tcq_least_at']})"
                  f"  hold margin {result['hold_margin'] * 1e12:.1f} ps")
     model = timing_model(corner, result)
-    name = corner[0]
+    name = corner.process
     if f"{name}_thold1_ps" in model:
         line += (f"  Thold1/Thold0 {model[f'{name}_thold1_ps']:.0f}/{model[f'{name}_thold0_ps']:.0f} ps"
                  f" (push-out {model[f'{name}_thold1_push_out_ps']:.0f}"
@@ -850,7 +750,7 @@ def corner_line(corner, result):
 
 def summary_line(corners, outcomes):
     """What one sizing move costs: tt hold and clock-to-Q, least ratio at each slew, ff hold margin"""
-    results = {corner[0]: result for corner, (result, _) in zip(corners, outcomes)}
+    results = {corner.process: result for corner, (result, _) in zip(corners, outcomes)}
     parts = []
     tt = results.get("tt")
     if tt and "hold_rise" in tt:
@@ -872,20 +772,20 @@ def figures(corners, outcomes):
     results = [result for result, _ in outcomes]
     values = {}
     for slew, name in zip(CLOCK_SLEWS, ("least_ratio_index_slew", "least_ratio_max_slew")):
-        values[name] = worst_ratio([(corner[0], result["ratios"][slew])
+        values[name] = worst_ratio([(corner.process, result["ratios"][slew])
                                     for corner, result in zip(corners, results)])[1]
     values["resample_vdd"] = max(max(result["excursions"].values()) for result in results)
     values["capture_misses"] = sum(result["capture_misses"] for result in results)
     slacks = {"relation1": [], "relation2": []}
     for corner, result in zip(corners, results):
-        if corner[0] == HOLD_CORNER and "hold_margin" in result:
+        if corner.process == HOLD_CORNER and "hold_margin" in result:
             values["ff_hold_margin_ps"] = result["hold_margin"] * 1e12
         model = timing_model(corner, result)
         values.update(model)
         for relation, least in slacks.items():
-            if f"{corner[0]}_{relation}_ps" in model:
-                least.append(model[f"{corner[0]}_{relation}_ps"])
-        if corner[0] == "tt":
+            if f"{corner.process}_{relation}_ps" in model:
+                least.append(model[f"{corner.process}_{relation}_ps"])
+        if corner.process == "tt":
             values["tt_cq_rise_ps"] = result["tcq_rise"] * 1e12
             values["tt_cq_fall_ps"] = result["tcq_fall"] * 1e12
             if "hold_rise" in result:
@@ -896,13 +796,25 @@ def figures(corners, outcomes):
     return values
 
 
+def raw_results(corners, outcomes):
+    """Each corner's numbers by process, for tests that compare them with a second simulation"""
+    raw = {}
+    for corner, (result, _) in zip(corners, outcomes):
+        numbers = {key: value for key, value in result.items()
+                   if isinstance(value, (int, float)) and not isinstance(value, bool)}
+        for slew, ratio in result["ratios"].items():
+            numbers[f"ratio_{slew:g}"] = ratio
+        raw[corner.process] = numbers
+    return raw
+
+
 def edge_storing(level):
     return next(edge for edge, (_, stored) in HOLD_DATA.items() if stored == level)
 
 
 def timing_model(corner, result):
     """The DDFF paper's times at one corner (CLK 0.3 ns), and the slack of its two hold relations"""
-    name = corner[0]
+    name = corner.process
     values = {f"{name}_{key}_ps": result[key] * 1e12 for key in ("tov", "tvm", "tflip")}
     one, zero = edge_storing(1), edge_storing(0)
     if f"hold_{one}" in result:
@@ -917,13 +829,13 @@ def timing_model(corner, result):
     return values
 
 
-def keeper_study(schematic_text, build, ngspice, report):
+def keeper_study(cell, build, ngspice, report):
     tt = CORNERS[0]
 
     # find the load that gives about 0.6 ns clock-to-Q at tt
     loads = [0.05e-12 * k for k in range(1, 7)]
     values = run_deck(build / "keeper" / "clock_to_q",
-                      clock_to_q_deck(tt, schematic_text, loads),
+                      clock_to_q_deck(tt, cell, loads),
                       [f"tcq{k}" for k in range(len(loads))], ngspice)
     delays = [values[f"tcq{k}"] for k in range(len(loads))]
     load = round(interpolate(loads, delays, 0.6e-9) * 1e15) * 1e-15
@@ -935,19 +847,16 @@ def keeper_study(schematic_text, build, ngspice, report):
     study_loads = [load, 0.15e-12, 0.2e-12, 0.3e-12]
     jobs = []
     for corner in CORNERS[:2]:
-        for label, text in (("keeper on Q", keeper_on_q(schematic_text)),
-                            ("keeper on QK", schematic_text)):
-            folder = build / "keeper" / f"{corner[0]}_{label.split()[-1].lower()}"
-            jobs.append((corner, label, folder, keeper_deck(corner, text, study_loads, label)))
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = [pool.submit(run_deck, folder, deck, keeper_names(len(study_loads)), ngspice)
-                   for _, _, folder, deck in jobs]
-        outcomes = [future.result() for future in futures]
+        for label, variant in (("keeper on Q", with_text(cell, keeper_on_q(cell.text))),
+                               ("keeper on QK", cell)):
+            folder = build / "keeper" / f"{corner.process}_{label.split()[-1].lower()}"
+            jobs.append((corner, label, folder, keeper_deck(corner, variant, study_loads, label)))
+    outcomes = map_runs(lambda job: run_deck(job[2], job[3], keeper_names(len(study_loads)), ngspice), jobs)
     for (corner, label, _, _), values in zip(jobs, outcomes):
         vdd = corner[2]
         for k, load in enumerate(study_loads):
             kept = "QB held low" if level_ok(0, values[f"qb{k}"] / vdd) else "QB PULLED UP"
-            report(f"keeper study: {corner[0]} {label:12s} {load * 1e15:3.0f} fF: {kept},"
+            report(f"keeper study: {corner.process} {label:12s} {load * 1e15:3.0f} fF: {kept},"
                    f" Q at CLK fall {values[f'fall_q{k}'] / vdd:.3f} VDD,"
                    f" peak {values[f'peak{k}'] / vdd:.3f},"
                    f" before next edge {values[f'one{k}'] / vdd:.3f}"
@@ -962,7 +871,7 @@ def interpolate(xs, ys, target):
     raise BenchError(f"no load in {xs[0]:.3g} to {xs[-1]:.3g} F gives {target:.3g} s")
 
 
-def pulse_width(schematic_text, build, ngspice, report, steps=8):
+def pulse_width(cell, build, ngspice, report, steps=8):
     tt = CORNERS[0]
     load = 0.3e-12
     for slew in (CLOCK_SLEW, 0.05):
@@ -970,7 +879,7 @@ def pulse_width(schematic_text, build, ngspice, report, steps=8):
 
         # check the bounds, then bisect
         for width, expected in ((high, True), (low, False)):
-            deck, pattern = pulse_deck(tt, schematic_text, width, slew, load)
+            deck, pattern = pulse_deck(tt, cell, width, slew, load)
             folder = build / "pulse" / f"slew{slew:g}_bound{width:g}"
             values = run_deck(folder, deck, [f"q_{k}" for k in range(len(pattern))], ngspice)
             if stores_both(values, pattern, tt[2]) != expected:
@@ -979,7 +888,7 @@ def pulse_width(schematic_text, build, ngspice, report, steps=8):
         # Widths are whole picoseconds, because one odd width stopped ngspice at its last step.
         for step in range(steps):
             width = round((low + high) / 2, 3)
-            deck, pattern = pulse_deck(tt, schematic_text, width, slew, load)
+            deck, pattern = pulse_deck(tt, cell, width, slew, load)
             folder = build / "pulse" / f"slew{slew:g}_step{step}"
             values = run_deck(folder, deck, [f"q_{k}" for k in range(len(pattern))], ngspice)
             if stores_both(values, pattern, tt[2]):
@@ -991,9 +900,10 @@ def pulse_width(schematic_text, build, ngspice, report, steps=8):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"schematic sizing bench of {CELL}")
-    parser.add_argument("--corners", default=",".join(c[0] for c in CORNERS),
-                        help="comma-separated corners (tt, ss, ff, sf, fs)")
+    parser = argparse.ArgumentParser(description="sizing bench of an ilseq cell")
+    parser.add_argument("--corners", default=",".join(c.process for c in CORNERS),
+                        help="comma-separated corners (tt, ss, ff, sf, fs); under --signoff, those"
+                             " of signoff's Liberty corner")
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--build", default=str(BUILD))
@@ -1011,10 +921,9 @@ def main(argv=None):
 
     try:
         names = args.corners.split(",")
-        unknown = [name for name in names if name not in [c[0] for c in CORNERS]]
+        unknown = [name for name in names if name not in [c.process for c in CORNERS]]
         if unknown:
             raise BenchError(f"unknown corner {', '.join(unknown)}")
-        corners = [c for c in CORNERS if c[0] in names]
         build = Path(args.build)
         if args.signoff:
             missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
@@ -1022,32 +931,36 @@ def main(argv=None):
                 raise BenchError(f"{', '.join(missing)} not set; --signoff runs under signoff")
             args.netlist = os.environ["SIGNOFF_NETLIST"]
             build = Path(os.environ["SIGNOFF_DIR"]) / "sizing"
+
+            # each study corner once per run: those of the process of signoff's corner
+            names = list(started_processes(os.environ))
+        corners = [c for c in CORNERS if c.process in names]
         if args.netlist:
-            text = read_netlist(args.netlist)
-            devices = re.findall(r"^X", text, re.MULTILINE | re.IGNORECASE)
+            cell = read_netlist(args.netlist)
+            devices = re.findall(r"^X", cell.text, re.MULTILINE | re.IGNORECASE)
         else:
-            text, devices = read_schematic(args.schematic)
-            problems = check_devices(devices)
+            cell, devices = read_schematic(args.schematic)
+            problems = check_devices(devices, cell.name)
             if problems:
                 raise BenchError("schematic: " + "; ".join(problems))
         if build.exists():
             shutil.rmtree(build)
-        print(f"sizing {CELL}: {len(devices)} devices, corners {', '.join(names)}", flush=True)
+        print(f"sizing {cell.name}: {len(devices)} devices, corners {', '.join(c.process for c in corners)}",
+              flush=True)
 
-        # corners in parallel, at most four ngspice at once
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            futures = [pool.submit(run_corner, corner, text, build, args.ngspice,
-                                   not args.no_hold)
+        # corners side by side, at most one ngspice run a core
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            futures = [pool.submit(run_corner, corner, cell, build, args.ngspice, not args.no_hold)
                        for corner in corners]
             outcomes = [future.result() for future in futures]
         misses = []
         for corner, (result, corner_misses) in zip(corners, outcomes):
             print(corner_line(corner, result), flush=True)
             for note in result.get("notes", []):
-                print(f"note {corner[0]}: {note}", flush=True)
-            misses += [f"{corner[0]}: {miss}" for miss in corner_misses]
+                print(f"note {corner.process}: {note}", flush=True)
+            misses += [f"{corner.process}: {miss}" for miss in corner_misses]
         for slew in CLOCK_SLEWS:
-            ratios = [(corner[0], result["ratios"][slew])
+            ratios = [(corner.process, result["ratios"][slew])
                       for corner, (result, _) in zip(corners, outcomes)]
             name, ratio = worst_ratio(ratios)
             print(f"least Tov/Tflip {ratio:.3f} at {name}, CLK {slew:g} ns", flush=True)
@@ -1055,11 +968,12 @@ def main(argv=None):
         if args.signoff:
             for name, value in figures(corners, outcomes).items():
                 print(f"{name} = {value:.6g}", flush=True)
+            study.write_raw(os.environ["SIGNOFF_DIR"], "sizing", raw_results(corners, outcomes))
 
         if args.keeper_study:
-            keeper_study(text, build, args.ngspice, lambda line: print(line, flush=True))
+            keeper_study(cell, build, args.ngspice, lambda line: print(line, flush=True))
         if args.pulse_width:
-            pulse_width(text, build, args.ngspice, lambda line: print(line, flush=True))
+            pulse_width(cell, build, args.ngspice, lambda line: print(line, flush=True))
     except BenchError as error:
         print(f"run_sizing: {error}", file=sys.stderr)
         return 1
