@@ -15,12 +15,13 @@ SCRIPTS := $(CELLS:%=build/layout/%.py)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-MEASURED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+MEASURED := $(foreach corner,$(CORNERS),$(CELLS:%=char/$(corner)/%.json))
+KIT_MEASURED := $(KIT_CELLS:%=char/typ_1p20V_25C/%.json)
 LIBERTY := $(CORNERS:%=build/lib/ilseq_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all library install template layout lef extract characterise liberty verilog views \
-	block check test kit-gaps clean
+.PHONY: all library install template layout lef extract characterise check-char liberty verilog \
+	views block check test kit-gaps clean always
 
 all: library
 
@@ -59,17 +60,25 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice lef/%.lef
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract signoff/central.toml sg13g2_$*
 
-# measurements of every corner, the corners side by side
+# The database char/CORNER/CELL.json is committed. A cell and corner is characterised
+# only when the key of its inputs changed, or always with FORCE=1; the corners run side
+# by side. The kit's reset cell is kept at typ for the tests.
 characterise: extract
-	$(MAKE) -j$(words $(CORNERS)) $(MEASURED)
+	$(MAKE) -j$(words $(CORNERS)) $(MEASURED) $(KIT_MEASURED)
 
-build/char/%.json: build/extracted/$$(notdir $$*).spice cells/$$(notdir $$*)/function.toml tech/corners.toml ilseq/characterise.py
-	$(PYTHON) -m ilseq characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) --jobs $(JOBS)
+char/%.json: always
+	$(PYTHON) -m ilseq characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) --jobs $(JOBS) $(if $(FORCE),--force)
+
+# the database check of one configuration's cells, which never characterises
+CONFIG ?= central
+check-char:
+	$(PYTHON) -m ilseq check-char $(CONFIG)
 
 # Liberty from the kept measurements, with no simulation
 liberty: $(LIBERTY)
 
-build/lib/ilseq_%.lib: $$(addprefix build/char/$$*/,$$(addsuffix .json,$$(CELLS))) ilseq/liberty.py $$(addprefix lef/,$$(addsuffix .lef,$$(CELLS)))
+# Liberty is written from the database every time, with no simulation and no key check
+build/lib/ilseq_%.lib: always
 	$(PYTHON) -m ilseq liberty $* $(CELLS)
 
 # behavioural models from the typical Liberty
@@ -100,10 +109,19 @@ views: library
 kit-gaps:
 	$(PYTHON) -m ilseq kit-gaps
 
+# The tests read the sign-off run's bench results instead of simulating them again,
+# so a test run starts with a sign-off run unless its report is newer than what it judges.
+REPORT := build/signoff/central/report.json
+
 check: library block
 	$(SIGNOFF) run signoff/central.toml
 
-test: library block
+$(REPORT): $(LIBERTY) $(GDS) $(VERILOG) $(BLOCK_ODB) $(wildcard benches/*.py benches/*/*.py benches/*.sp) \
+		signoff/central.toml signoff/central.limits.toml signoff/pending
+	$(SIGNOFF) run signoff/central.toml
+
+# everything the tests read, built from the committed database with no characterisation
+test: template layout lef extract liberty verilog block $(REPORT)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -401,3 +401,61 @@ The reset cell ilseq_dfrq_1 (NAND-based reset on both pairs, XPR1 0.60 um, outpu
      - The clear arc takes the slower of the clock-low and clock-high states at each load.
      - signoff's arcs; tests/test_characterise.py (the slower state in both orders).
      - fixed
+
+Review of the CI budget change
+------------------------------
+
+A clean-clone `.ci/run` of the two cells took 55 min 54 s on 8 cores (main at 825c332), about three hours on two, against CI's 120 minutes. The change moved characterisation out of CI into a committed database keyed by its inputs, ran each study corner once per `signoff run` and restated the budget. One reviewer, with the requirements, the plan, the change and the project as it stood, tried to break the change by reading it. Every finding was fixed in the plan before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D1
+     - On a clean clone under CI, six figure tests and the setup_sign fault read build/char, which CI no longer writes, so pytest fails and the fault crashes.
+     - serious
+     - char/CORNER/CELL.json holds the characteriser's whole output, raw measures and run count included. The Liberty writer, the tests and every fault's build read it there.
+     - tests/test_characterise_figures.py and the setup_sign fault on a clean clone in `.ci/run`; tests/test_chardb.py (the database holds what the Liberty writer reads).
+     - fixed
+   * - D2
+     - The key hashed the extracted netlist byte for byte, so another extraction with other number text or device order would look stale; the PSP models come in through the kit's .spiceinit and OSDI files, which were not in the key.
+     - serious
+     - The netlist is hashed in a fixed form (comments dropped, device and capacitor lines sorted with their names dropped, numbers to four significant digits). The key also holds the .spiceinit, the OSDI files that it loads, the model section of the corner's process with its included files, and ngspice's version line.
+     - tests/test_chardb.py: two extractions give one key; comments, order, names and the fifth digit keep it; a one-step width, a .spiceinit line, a corner, the function, the characteriser source, a model section and the ngspice version each change it for exactly the cells and corners that use them.
+     - fixed
+   * - D3
+     - The faults that change a netlist were told to characterise their cell: x2_cut's cell is refused by the characteriser, the enable-cell fault would add a three-corner characterisation to CI, and a build through `make liberty` would meet the stale-key check.
+     - serious
+     - A fault redraws its cell only and keeps the Liberty written from the database, as a stale Liberty would be. No fault's build runs the characteriser or the database check.
+     - x2_cut in `signoff run signoff/central.toml`.
+     - fixed
+   * - D4
+     - The budget did not add up: pytest characterised the kit's reset cell at typ (about 18 minutes on two cores), six A/B flows were counted in 15 minutes on two cores, and ten cells reached 128 minutes.
+     - serious
+     - The kit cell's figures live in their own keyed entry (char/typ_1p20V_25C/sg13g2_dfrbpq_1.json), and the budget is restated per cell.
+     - tests/test_characterise.py compares the kit entry with the kit's Liberty with no simulation; tests/test_chardb.py fails on a stale kit entry; the closing notes give the stage times on 8 cores and under `taskset -c 0,1`.
+     - fixed for the two cells; the A/B flows are not built yet
+   * - D5
+     - A core cell committed before it was characterised fails the database check before central.toml runs, so the central cells get no verdict.
+     - serious
+     - `make check-char CONFIG=NAME` checks one configuration's cells, just before that configuration's `signoff run`.
+     - tests/test_chardb.py (the check names the first stale cell and corner); core.toml is not written yet, so the case itself is not run.
+     - fixed in the check, core not built
+   * - D6
+     - [[rebuilt]] on Liberty compares two writes of one database, so it no longer ties the Liberty to the netlist, and that tie rests on a key check that nothing proved.
+     - serious
+     - The fault char_stale widens XNM4 in both views of ilseq_dfq_1, leaves char/ alone, redraws and extracts the cell, and expects the database check to fail with its stale message.
+     - char_stale in `signoff run signoff/central.toml`.
+     - fixed
+   * - D7
+     - Study corners split by process: a figure that exists at one process only (the ff hold margin, the charge-sharing dip at ss) has nothing to print under the other two starts, and signoff fails a run that prints no value.
+     - moderate
+     - Such a row names its one Liberty corner in `corners`, with the reason, so the bench starts there alone.
+     - the sizing and charge_sharing rows in `signoff run signoff/central.toml`.
+     - fixed

@@ -31,14 +31,50 @@ PIN_SLEW = 0.0966
 HIGH_FRACTION = 0.9
 LOW_FRACTION = 0.1
 
-# delay deck: clock high and low time, D change before the next edge (ns)
-DELAY_HALF = 4.0
+# Settling of each corner (ns), measured on the extracted ilseq_dfq_1 and
+# ilseq_dfrq_1 with CLK at 0.3 ns and RESET_B at 1.263 ns.
+# heavy: from a clock ramp's start until Q has risen into 0.3 pF to within 1%
+# of VDD (0.994, 0.994 and 0.997 VDD at ss, tt and ff), its internal energy
+# then within 0.05% of its value 11.5 ns on. At ss a 4 ns window ended with Q
+# at 0.927 VDD and the energy 0.43% short.
+# light: the same at 1 fF, with the clock's own energy within 0.2% of a 4 ns
+# window (1.46, 0.98 and 0.74 ns).
+# clear_wait: from a capture into 0.3 pF until its charging current, taken
+# for leakage over a clear window, costs less than 0.2% of the clear energy
+# (10.2, 7.4 and 5.2 ns). At ss Q still draws 215 nA 7.6 ns after the capture,
+# and the 6 ns window of a 1.263 ns clear lost 15% of its energy to it.
+# clear: from the end of the RESET_B ramp until the clear energy into 0.3 pF
+# is within 0.2% of a 4 ns window, Q being below 0.1 VDD before (3.40 ns at ss
+# and 1.67 ns at ff with RESET_B at 0.0186 ns, 1.52 ns at tt at 1.263 ns). At
+# ff a 0.9 ns window left Q at 0.17 VDD after the sharpest clear.
+SETTLE = {
+    "slow_1p08V_125C": {"heavy": 6.0, "light": 1.5, "clear_wait": 10.2, "clear": 4.0},
+    "typ_1p20V_25C": {"heavy": 4.0, "light": 1.1, "clear_wait": 7.5, "clear": 1.7},
+    "fast_1p32V_m40C": {"heavy": 3.0, "light": 0.8, "clear_wait": 5.3, "clear": 1.8},
+}
+
+# every deck's first ramp starts here, after the operating point (ns)
+DECK_START = 0.2
+# delay deck: D's change before the next edge (ns)
 DELAY_D_LEAD = 1.0
-# constraint and pulse decks: first edge and period (ns)
-FIRST_EDGE = 1.5
-PERIOD = 4.0
-CONSTRAINT_PERIOD = 5.0
+# Constraint and pulse decks: D changes D_SETTLE after the first edge, and a
+# data ramp ends D_QUIET before the next clock ramp begins (ns). The rising
+# setup's push-out was 0.001% or less once D's ramp ended 0.07 ns before the
+# clock's began (constraint_0_0_step0 at ss and tt).
 D_SETTLE = 1.0
+D_QUIET = 1.0
+# each window's leakage sample starts this long before the window (ns)
+LEAKAGE_SAMPLE = 0.3
+# The data pin's energy window runs this long after D's change (ns). D settles
+# slower than a clock edge: at ff a window of the light settling (0.8 ns) lost
+# 1.9% of the rising data energy against this one.
+DATA_WINDOW = 2.0
+# The first clock pulse of a constraint or release deck stays high until D's
+# first change has passed (ns). A reference whose D fell before the clock fell
+# came out 3.05% faster at typ than copies whose D fell with the clock low
+# (constraint_0_0_step0, setup_fall copies 0.1 to 0.6 ns before the edge),
+# so the order of the two sets the reference.
+FIRST_HIGH = 2.0
 
 # Largest time step of each deck (ps). ngspice's measures interpolate between
 # steps, and a 20 to 80% slew of 25 ps read off 20 ps steps came out 18% long.
@@ -82,6 +118,13 @@ def load_corner(name, path=CORNERS):
             raise CharacteriseError(f"{path}: corner {name} has no {key}")
     return {"name": name, "process": corner["process"], "vdd": float(corner["vdd"]),
             "temp": float(corner["temp"])}
+
+
+def settling(corner):
+    """Settling times of a corner; a corner not in SETTLE takes the slowest of each"""
+    if corner.get("name") in SETTLE:
+        return SETTLE[corner["name"]]
+    return {key: max(times[key] for times in SETTLE.values()) for key in SETTLE["slow_1p08V_125C"]}
 
 
 def load_cell(cell, path=None):
@@ -155,6 +198,9 @@ def read_ports(netlist, cell):
 
 
 # stimuli
+
+# the least gap between one input change's ramp and the next (ns)
+PWL_GAP = 0.01
 
 # Every source runs past the end of the transient, because a breakpoint at the
 # stop time once ended a run with "timestep too small".
@@ -363,7 +409,7 @@ def slew_measure(name, vdd, start, out, edge):
 def window_measures(name, source, start, stop):
     # charge in the window and the quiet current just before it, for the leakage share
     return [f".meas tran q_{name} integ i({source}) from={start:.5f}n to={stop:.5f}n",
-            f".meas tran i_{name} avg i({source}) from={start - 0.3:.5f}n"
+            f".meas tran i_{name} avg i({source}) from={start - LEAKAGE_SAMPLE:.5f}n"
             f" to={start - 0.02:.5f}n"]
 
 
@@ -376,13 +422,32 @@ def window_energy(values, name, vdd, start, stop):
 
 # delay, slew and power rows
 
+def delay_timing(corner, slew):
+    """50% times and high times of the delay deck's five clock pulses, the low time and the stop"""
+    settle = settling(corner)
+    width = ramp(slew)
+
+    # Captures wait for the heavy load, re-samples for the lightest copy and then
+    # for the leakage sample of the clock's fall. The first edge counts as a
+    # capture: the operating point left ilseq_dfq_1's Q high at tt and ff.
+    resample = settle["light"] + LEAKAGE_SAMPLE
+    highs = [settle["heavy"], settle["heavy"], resample, settle["heavy"], resample]
+
+    # The clock fall settles, then D changes DELAY_D_LEAD before the next edge.
+    low = settle["light"] + DELAY_D_LEAD + ramp(PIN_SLEW)
+    edges = [DECK_START + width / 2]
+    for high in highs[:-1]:
+        edges.append(edges[-1] + high + low)
+    stop = edges[-1] + highs[-1] + low - DELAY_D_LEAD - ramp(PIN_SLEW)
+    return edges, highs, low, stop
+
+
 def delay_deck(spice, cell, corner, slew):
     """One clock slew, seven loads: capture a one, re-sample it, capture a zero, re-sample it"""
     vdd = corner["vdd"]
     width = ramp(slew)
-    edges = [1.0 + width / 2 + 2 * DELAY_HALF * k for k in range(5)]
-    stop = edges[-1] + 2 * DELAY_HALF
-    pulses = [(edge, edge + DELAY_HALF) for edge in edges]
+    edges, highs, low, stop = delay_timing(corner, slew)
+    pulses = [(edge, edge + high) for edge, high in zip(edges, highs)]
     levels = [0, 1, 1, 0, 0]
     changes = [(edges[k] - DELAY_D_LEAD, levels[k]) for k in range(1, 5)]
     lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, slew, stop)})",
@@ -397,7 +462,7 @@ def delay_deck(spice, cell, corner, slew):
         for edge_index, edge, level in ((1, "rise", 1), (3, "fall", 0)):
             start = edges[edge_index] - width
             tag = f"{edge}{k}"
-            window = (edges[edge_index] - width / 2, edges[edge_index] + DELAY_HALF - width / 2)
+            window = (edges[edge_index] - width / 2, edges[edge_index] + highs[edge_index] - width / 2)
             windows[f"e{tag}"] = window
             lines += [delay_measure(f"t{tag}", vdd, start, out, edge),
                       slew_measure(f"s{tag}", vdd, start, out, edge),
@@ -408,8 +473,8 @@ def delay_deck(spice, cell, corner, slew):
 
     # clock energy with the output still, on the lightest copy
     for edge_index, state in ((2, "one"), (4, "zero")):
-        rise = (edges[edge_index] - width / 2, edges[edge_index] + DELAY_HALF - width / 2)
-        fall = (rise[1], edges[edge_index] + 2 * DELAY_HALF - DELAY_D_LEAD - ramp(PIN_SLEW))
+        rise = (edges[edge_index] - width / 2, edges[edge_index] + highs[edge_index] - width / 2)
+        fall = (rise[1], edges[edge_index] + highs[edge_index] + low - DELAY_D_LEAD - ramp(PIN_SLEW))
         for name, window in ((f"clk_rise_{state}", rise), (f"clk_fall_{state}", fall)):
             windows[name] = window
             lines += window_measures(name, "vdd0", *window)
@@ -448,21 +513,32 @@ def judge_delay(values, windows, vdd, slew):
 
 # pin capacitance and data pin energy
 
+def pins_timing(corner):
+    """Clock edges, input changes, the clock's high time and the stop of the pins deck"""
+    light = settling(corner)["light"]
+    width = ramp(PIN_SLEW)
+    edges = [DECK_START + width / 2]
+
+    # each change waits for the settling before it and for its own leakage sample
+    edges.append(edges[0] + 2 * light + LEAKAGE_SAMPLE)
+    changes = [edges[1], edges[1] + DATA_WINDOW + LEAKAGE_SAMPLE + width]
+    return edges, changes, light, changes[1] + DATA_WINDOW
+
+
 def pins_deck(spice, cell, corner):
     vdd = corner["vdd"]
     width = ramp(PIN_SLEW)
-    edges = [FIRST_EDGE, FIRST_EDGE + PERIOD]
-    stop = FIRST_EDGE + 3 * PERIOD
+    edges, times, high, stop = pins_timing(corner)
     lines = []
     names = []
     windows = {}
 
     # clock pin with D low and D high, output still
     for copy, level in ((0, 0), (1, 1)):
-        pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+        pulses = [(edge, edge + high) for edge in edges]
         lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, pulses, PIN_SLEW, stop)})",
                   f"vd{copy} d{copy} 0 {vdd * level:g}"]
-        for edge, time in (("rise", edges[1]), ("fall", edges[1] + PERIOD / 2)):
+        for edge, time in (("rise", edges[1]), ("fall", edges[1] + high)):
             name = f"c_clk_{edge}_{level}"
             lines.append(f".meas tran {name} integ i(vclk{copy}) from={time - width / 2:.5f}n"
                          f" to={time + width / 2 + 0.3:.5f}n")
@@ -470,8 +546,8 @@ def pins_deck(spice, cell, corner):
 
     # data pin with the clock low and high, after a zero was captured
     for copy, clock_high in ((2, False), (3, True)):
-        fall = stop if clock_high else edges[0] + PERIOD / 2
-        changes = [(edges[1], 1), (edges[1] + PERIOD, 0)]
+        fall = stop if clock_high else edges[0] + high
+        changes = [(times[0], 1), (times[1], 0)]
         lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edges[0], fall)], PIN_SLEW, stop + 0.1)})",
                   f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, 0, changes, PIN_SLEW, stop)})"]
         state = "high" if clock_high else "low"
@@ -482,7 +558,7 @@ def pins_deck(spice, cell, corner):
             names.append(name)
             if not clock_high:
                 energy = f"e_d_{edge}"
-                window = (time - width / 2, time + PERIOD / 2)
+                window = (time - width / 2, time + DATA_WINDOW)
                 windows[energy] = window
                 lines += window_measures(energy, f"vdd{copy}", *window)
                 names += [f"q_{energy}", f"i_{energy}"]
@@ -492,8 +568,8 @@ def pins_deck(spice, cell, corner):
     resets = {}
     if cell.get("reset"):
         for copy, clock_high in ((4, False), (5, True)):
-            fall = stop if clock_high else edges[0] + PERIOD / 2
-            changes = [(edges[1], 0), (edges[1] + PERIOD, 1)]
+            fall = stop if clock_high else edges[0] + high
+            changes = [(times[0], 0), (times[1], 1)]
             lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edges[0], fall)], PIN_SLEW, stop + 0.1)})",
                       f"vd{copy} d{copy} 0 0",
                       f"vrst{copy} rst{copy} 0 PWL({level_pwl(vdd, 1, changes, PIN_SLEW, stop)})"]
@@ -566,7 +642,12 @@ def leakage_deck(spice, cell, corner):
     holds QB low against PM2 and draws far more than the clocked cell does.
     """
     vdd = corner["vdd"]
-    stop = 12.0
+    light = settling(corner)["light"]
+
+    # capture, let the clock fall, change D once that settled, and let D settle
+    edge = DECK_START + ramp(PIN_SLEW) / 2
+    change = edge + 2 * light
+    stop = change + light
     reset = cell.get("reset")
     states = [(clk, d, q, 1) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
     if reset:
@@ -578,9 +659,9 @@ def leakage_deck(spice, cell, corner):
     lines = []
     names = []
     for copy, (clk, d, q, rst) in enumerate(states):
-        fall = stop + 1.0 if clk else FIRST_EDGE + PERIOD / 2
-        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(FIRST_EDGE, fall)], PIN_SLEW, stop + 2)})",
-                  f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, q, [(FIRST_EDGE + PERIOD, d)], PIN_SLEW, stop)})",
+        fall = stop + 1.0 if clk else edge + light
+        lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edge, fall)], PIN_SLEW, stop + 2)})",
+                  f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, q, [(change, d)], PIN_SLEW, stop)})",
                   f"vdd{copy} vdd{copy} 0 {vdd:g}"]
         if reset:
             lines.append(f"vrst{copy} rst{copy} 0 {vdd * rst:g}")
@@ -731,13 +812,39 @@ def window_resolved(x1, vdd, stored):
     return x1 / vdd >= 0.5 + WINDOW_MARGIN
 
 
+def capture_timing(corner, clock_slew, input_ramp, leads, lags):
+    """Both clock edges, their high times and the stop of a constraint or release deck
+
+    An input ramp of width input_ramp begins D_SETTLE after the first edge,
+    and the second edge's ramp begins D_QUIET after it ends and once the first
+    pulse's fall has settled. A change leading the second edge by an offset in
+    leads begins no earlier than the first change, a change back lagging it by
+    an offset in lags begins PWL_GAP after the first change ends, and the deck
+    runs until the last change and the capture have settled.
+    """
+    light = settling(corner)["light"]
+    width = ramp(clock_slew)
+    first = DECK_START + width / 2
+    changed = first + D_SETTLE + input_ramp
+    second = max(changed + D_QUIET, first + FIRST_HIGH + light) + width / 2
+    for lead in leads:
+        second = max(second, first + D_SETTLE + input_ramp / 2 + lead)
+    for lag in lags:
+        second = max(second, changed + PWL_GAP + input_ramp / 2 - lag)
+    stop = second + 2 * light
+    for lag in lags:
+        stop = max(stop, second + lag + input_ramp / 2 + light)
+    return [first, second], [FIRST_HIGH, light], stop
+
+
 def constraint_deck(spice, cell, corner, clock_slew, data_slew, offsets, tag):
     """Push-out of every (search, offset) pair, from one transient at one grid point"""
     vdd = corner["vdd"]
     width = ramp(clock_slew)
-    edges = [FIRST_EDGE, FIRST_EDGE + CONSTRAINT_PERIOD]
-    stop = edges[1] + PERIOD
-    pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+    leads = [x for search, values in offsets.items() if search.startswith("setup") for x in values]
+    lags = [x for search, values in offsets.items() if not search.startswith("setup") for x in values]
+    edges, highs, stop = capture_timing(corner, clock_slew, ramp(data_slew), leads, lags)
+    pulses = [(edge, edge + high) for edge, high in zip(edges, highs)]
     lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, clock_slew, stop)})"]
 
     # the first data change starts its ramp once the first capture is over
@@ -853,22 +960,36 @@ def constraint_grid(spice, cell, corner, executor, deck=constraint_deck, names=S
 
 # minimum pulse widths
 
+def pulse_timing(corner, slew, widest):
+    """Three clock edges and their spacing for pulses up to widest ns
+
+    The phase beside a tried pulse is never short: it holds the ramp and the
+    settling, and D's change D_SETTLE after the edge with D_QUIET after it, so
+    D changes while the clock is high as before a wide pulse.
+    """
+    width = ramp(slew)
+    other = max(width + settling(corner)["light"], D_SETTLE + D_QUIET)
+    period = max(widest + other, D_SETTLE + ramp(PIN_SLEW) / 2 + D_QUIET + width / 2)
+    first = DECK_START + width / 2
+    return [first + period * k for k in range(3)], period
+
+
 def pulse_deck(spice, cell, corner, slew, widths, tag):
     """Does the cell store a one and then a zero through pulses of each width?"""
     vdd = corner["vdd"]
     width = ramp(slew)
-    edges = [FIRST_EDGE + PERIOD * k for k in range(3)]
-    stop = edges[2] + PERIOD
+    copies = [("high", w) for w in widths["high"]] + [("low", w) for w in widths["low"]]
+    edges, period = pulse_timing(corner, slew, max(w for _, w in copies))
+    stop = edges[2] + period
     lines = [f"vdd vdd 0 {vdd:g}"]
     names = []
-    copies = [("high", w) for w in widths["high"]] + [("low", w) for w in widths["low"]]
     for copy, (kind, w) in enumerate(copies):
         if kind == "high":
-            pulses = [(edges[0], edges[0] + PERIOD / 2), (edges[1], edges[1] + w),
+            pulses = [(edges[0], edges[0] + period / 2), (edges[1], edges[1] + w),
                       (edges[2], edges[2] + w)]
         else:
             pulses = [(edges[0], edges[1] - w), (edges[1], edges[2] - w),
-                      (edges[2], edges[2] + PERIOD / 2)]
+                      (edges[2], edges[2] + period / 2)]
         changes = [(edges[0] + D_SETTLE, 1), (edges[1] + D_SETTLE, 0)]
         out = f"q{copy}"
         check_one = edges[2] - max(w, 0) - width - 0.02 if kind == "low" else edges[2] - width - 0.02
@@ -929,21 +1050,33 @@ def pulse_search(spice, cell, corner, slew, tag):
 
 # clear arc
 
+def clear_timing(corner, slew):
+    """Clock edge, 50% time of the clear, energy window, stop and clock high time of a clear deck"""
+    settle = settling(corner)
+    width = ramp(slew)
+    edge = DECK_START + ramp(PIN_SLEW) / 2
+
+    # The leakage sample waits until Q of the heaviest copy has settled after the
+    # capture, since its charging current would be taken off as leakage.
+    begin = edge - ramp(PIN_SLEW) / 2 + settle["clear_wait"] + LEAKAGE_SAMPLE
+    clear = begin + width / 2
+
+    # The window runs past the end of the ramp until the heaviest clear has settled.
+    window = (begin, clear + width / 2 + settle["clear"])
+    return edge, clear, window, window[1] + 0.1, settle["light"]
+
+
 def clear_deck(spice, cell, corner, slew):
     """One clear slew, seven loads, with the clock low and with it high: store a one, then clear it"""
     vdd = corner["vdd"]
     width = ramp(slew)
 
-    # The window runs DELAY_HALF past the end of the ramp: at ss a 1.263 ns clear
-    # into 0.3 pF still had Q at 0.104 VDD 4 ns after the ramp began.
-    clear = FIRST_EDGE + 2 * DELAY_HALF
+    edge, clear, window, stop, high = clear_timing(corner, slew)
     start = clear - width
-    window = (clear - width / 2, clear + width / 2 + DELAY_HALF)
-    stop = window[1] + 0.1
 
     # The clear is slower with the clock high, where X2 is pulled low only once X1
     # has risen (8 to 9% at the three corners), so each load runs in both states.
-    clocks = {"clk": [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)], "clkh": [(FIRST_EDGE, stop + STIMULUS_TAIL / 2)]}
+    clocks = {"clk": [(edge, edge + high)], "clkh": [(edge, stop + STIMULUS_TAIL / 2)]}
     lines = [f"v{name} {name} 0 PWL({clock_pwl(vdd, pulses, PIN_SLEW, stop)})"
              for name, pulses in clocks.items()]
     lines += [f"vd d 0 {vdd:g}", f"vrst rst 0 PWL({level_pwl(vdd, 1, [(clear, 0)], slew, stop)})"]
@@ -997,10 +1130,12 @@ def reset_deck(spice, cell, corner, clock_slew, reset_slew, offsets, tag):
     """
     vdd = corner["vdd"]
     width = ramp(clock_slew)
-    edges = [FIRST_EDGE, FIRST_EDGE + CONSTRAINT_PERIOD]
-    stop = edges[1] + PERIOD
+    leads = list(offsets.get("recovery", []))
+    lags = list(offsets.get("removal", []))
+    edges, highs, stop = capture_timing(corner, clock_slew, max(ramp(reset_slew), ramp(PIN_SLEW)),
+                                        leads, lags)
     start = edges[1] - width
-    pulses = [(edge, edge + PERIOD / 2) for edge in edges]
+    pulses = [(edge, edge + high) for edge, high in zip(edges, highs)]
     check = cell.get("window_check", True)
     settle = edges[0] + D_SETTLE + ramp(PIN_SLEW) / 2
     lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, clock_slew, stop)})",
@@ -1093,11 +1228,15 @@ def check_release(tables, reset_slews, clock_slews):
 def reset_pulse_deck(spice, cell, corner, slews, widths, tag):
     """Does a low pulse of each width on the clear take a stored one away, at each slew?"""
     vdd = corner["vdd"]
-    clear = FIRST_EDGE + PERIOD
+    light = settling(corner)["light"]
     check = cell.get("window_check", True)
     copies = [(j, slew, w) for j, slew in enumerate(slews) for w in widths[j]]
-    stop = clear + max(w + ramp(slew) for _, slew, w in copies) + PERIOD / 2
-    clock = [(FIRST_EDGE, FIRST_EDGE + PERIOD / 2)]
+
+    # store a one, and let the capture and the clock's fall settle before any clear ramp
+    edge = DECK_START + ramp(PIN_SLEW) / 2
+    clock = [(edge, edge + light)]
+    clear = edge + 2 * light + max(ramp(slew) for slew in slews) / 2
+    stop = clear + max(w + ramp(slew) / 2 for _, slew, w in copies) + light
     lines = [f"vclk clk 0 PWL({clock_pwl(vdd, clock, PIN_SLEW, stop)})",
              f"vd d 0 {vdd:g}", f"vdd vdd 0 {vdd:g}"]
     names = []
@@ -1150,12 +1289,14 @@ def reset_pulse_search(spice, cell, corner, slews, tag="reset_pulse"):
 # whole cell
 
 def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngspice="ngspice",
-                 function=None):
+                 function=None, work=None):
+    """Every figure of one cell at one corner; ngspice works under work/CELL, and the
+    result is also written to out when it is given"""
     corner = load_corner(corner_name)
     cell = load_cell(cell_name, function)
     netlist = Path(netlist or ROOT / "build" / "extracted" / f"{cell_name}.spice")
-    out = Path(out or ROOT / "build" / "char" / corner_name / f"{cell_name}.json")
-    spice = Ngspice(out.parent / cell_name, corner, netlist, cell_name, ngspice)
+    work = Path(work or ROOT / "build" / "char" / corner_name)
+    spice = Ngspice(work / cell_name, corner, netlist, cell_name, ngspice)
     jobs = jobs or os.cpu_count() or 1
     reset = cell["reset"]
     extras = [f"clear {reset}"] if reset else []
@@ -1193,7 +1334,9 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
             reset_pulses, reset_trials = reset_pulse_job.result()
 
     result = {
-        "cell": cell_name, "corner": corner, "netlist": str(netlist),
+        "cell": cell_name, "corner": corner,
+        "netlist": str(netlist.resolve().relative_to(ROOT)) if netlist.resolve().is_relative_to(ROOT)
+        else str(netlist),
         "pins": {"clock": cell["clock"], "data": cell["data"], "output": cell["output"]},
         "loads": LOADS, "clock_slews": cell["clock_slews"],
         "constraint_clock_slews": cell["constraint_clock_slews"],
@@ -1220,21 +1363,8 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
             "capacitance": pins["reset"],
         }
     result["measured"] = dict(sorted(spice.measured.items()))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"ilseq characterise: {spice.count} ngspice runs, wrote {out}")
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    print(f"ilseq characterise: {cell_name} at {corner_name}, {spice.count} ngspice runs")
     return result
-
-
-def add_arguments(parser):
-    parser.add_argument("cell", help="cell name")
-    parser.add_argument("corner", help="corner name from tech/corners.toml")
-    parser.add_argument("--netlist", type=Path,
-                        help="extracted netlist (default build/extracted/CELL.spice)")
-    parser.add_argument("--out", type=Path, help="JSON to write (default build/char/CORNER/CELL.json)")
-    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: every core)")
-
-
-def main(args):
-    characterise(args.cell, args.corner, args.netlist, args.out, args.jobs)
-    return 0

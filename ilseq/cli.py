@@ -4,14 +4,15 @@ import argparse
 import importlib
 import sys
 
-# command name, module, help line
+# command name, module, help line, and the prefix of its functions where a module has two
 COMMANDS = [
     ("kit-gaps", "ilseq.kit_gaps", "list the kit's nearest cell for each planned cell"),
     ("measure", "ilseq.template", "measure the physical template from the kit"),
     ("generate", "ilseq.generate", "write layout/CELL.py from cells/CELL/layout.py"),
     ("lef", "ilseq.lef", "write lef/CELL.lef from build/gds/CELL.gds"),
     ("verilog", "ilseq.verilog", "write verilog/CELL.v from the typical Liberty"),
-    ("characterise", "ilseq.characterise", "measure the extracted cell at one corner"),
+    ("characterise", "ilseq.chardb", "measure the extracted cell at one corner if its key changed"),
+    ("check-char", "ilseq.chardb", "compare the database keys of a configuration's cells", "check_"),
     ("liberty", "ilseq.liberty", "write Liberty from the kept measurements"),
     ("datasheet", "ilseq.datasheet", "write doc/datasheets/CELL.md from the last sign-off run"),
 ]
@@ -24,15 +25,17 @@ def main(argv=None):
 
     # import only the module of the command asked for
     modules = {}
-    for name, module_name, help_line in COMMANDS:
+    for name, module_name, help_line, *prefix in COMMANDS:
         sub = commands.add_parser(name, help=help_line)
         if argv and argv[0] == name:
-            modules[name] = importlib.import_module(module_name)
-            modules[name].add_arguments(sub)
+            module = importlib.import_module(module_name)
+            prefix = prefix[0] if prefix else ""
+            modules[name] = getattr(module, f"{prefix}main")
+            getattr(module, f"{prefix}arguments" if prefix else "add_arguments")(sub)
     args = parser.parse_args(argv)
 
     try:
-        return modules[args.command].main(args) or 0
+        return modules[args.command](args) or 0
     except (OSError, ValueError) as error:
         print(f"ilseq {args.command}: {error}", file=sys.stderr)
         return 1

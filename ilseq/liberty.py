@@ -23,7 +23,7 @@ def read_measurements(path):
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise LibertyWriteError(f"{path}: measurements are missing; run ilseq characterise") \
+        raise LibertyWriteError(f"{path}: measurements are missing; run make characterise") \
             from None
     except json.JSONDecodeError as error:
         raise LibertyWriteError(f"{path}: not valid JSON ({error})") from None
@@ -364,8 +364,15 @@ def render(corner_name, measurements, source_names, lef=None):
     return "\n".join(lines) + "\n"
 
 
+def write_if_changed(path, text):
+    """Leave a file that already holds the text untouched, so make sees no change"""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+
+
 def write(corner_name, cells, char=None, out=None, lef=None):
-    char = Path(char or ROOT / "build" / "char")
+    char = Path(char or ROOT / "char")
     out = Path(out or ROOT / "build" / "lib")
     measurements = []
     sources = []
@@ -379,11 +386,10 @@ def write(corner_name, cells, char=None, out=None, lef=None):
     written = []
     for data, source in zip(measurements, sources):
         path = out / corner_name / f"{data['cell']}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(corner_name, [data], [source], lef))
+        write_if_changed(path, render(corner_name, [data], [source], lef))
         written.append(path)
     merged = out / f"{library_name(corner_name)}.lib"
-    merged.write_text(render(corner_name, measurements, sources, lef))
+    write_if_changed(merged, render(corner_name, measurements, sources, lef))
     written.append(merged)
     return written
 
@@ -391,7 +397,7 @@ def write(corner_name, cells, char=None, out=None, lef=None):
 def add_arguments(parser):
     parser.add_argument("corner", help="corner name")
     parser.add_argument("cells", nargs="+", help="cells of the library")
-    parser.add_argument("--char", type=Path, help="measurement folder (default build/char)")
+    parser.add_argument("--char", type=Path, help="database folder (default char)")
     parser.add_argument("--out", type=Path, help="Liberty folder (default build/lib)")
     parser.add_argument("--lef", type=Path, help="folder of the cells' LEF, for their area (default lef)")
 

@@ -5,19 +5,20 @@ import re
 import os
 import stat
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
-from ilseq import ROOT
+from ilseq import ROOT, chardb
+from ilseq import characterise as characteriser
 from ilseq.characterise import (
-    CONSTRAINT_PERIOD, FIRST_EDGE, FIRST_SCAN, LOADS, MAX_STEPS, PULSE_STEPS, SEEDED_SCAN,
-    STOP_WIDTH, WINDOW_MARGIN, CharacteriseError, Ngspice, Search, characterise, check_release,
-    clear_deck, clock_pwl, constraint_deck, inner_nodes, judge_clear, judge_delay,
+    D_QUIET, D_SETTLE, DATA_WINDOW, DECK_START, DELAY_D_LEAD, FIRST_HIGH, FIRST_SCAN, LEAKAGE_SAMPLE, LOADS,
+    MAX_STEPS, PIN_SLEW, PULSE_STEPS, PWL_GAP, SEEDED_SCAN, SETTLE, STOP_WIDTH, WINDOW_MARGIN,
+    CharacteriseError, Ngspice, Search, capture_timing, characterise, check_release, clear_deck,
+    clock_pwl, constraint_deck, delay_deck, inner_nodes, judge_clear, judge_delay,
     judge_reset_pulses, leakage_deck, level_pwl, load_cell, load_corner, low_pulse_pwl,
-    narrowest_stored, parse_measures, ramp, read_ports, reset_deck, reset_pulse_search,
-    window_energy, window_resolved)
+    narrowest_stored, parse_measures, pins_deck, pulse_deck, pulse_timing, ramp, read_ports,
+    reset_deck, reset_pulse_deck, reset_pulse_search, settling, window_energy, window_resolved)
 from ilseq.liberty_reader import read_liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -528,6 +529,303 @@ def test_pulse_falling_before_it_rises_fails():
         print(f"  {clock_pwl(VDD, [(2.0, 1.99)], 0.1, 5.0)}")
 
 
+# deck timing
+
+CORNERS = ["slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C"]
+
+
+class DeckCapture(Exception):
+    pass
+
+
+class CaptureRun:
+    """Keeps the body of the first deck written and stops the writer there"""
+
+    def __init__(self):
+        self.body = ""
+        self.netlist = CASES / "characterise_small.spice"
+        self.cell = CELL
+        self.ports = ["Q", "CLK", "D", "VDD", "VSS"]
+
+    def flop(self, cell, copy, clock, data, supply, reset=None):
+        return f"x{copy} q{copy} {clock} {data} {supply} 0 {CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.body = body
+        raise DeckCapture
+
+
+def written(write, *args):
+    run = CaptureRun()
+    with pytest.raises(DeckCapture):
+        write(run, *args)
+    return run.body
+
+
+def windows(body):
+    """(start, end) of every integral and average measure, by name"""
+    found = {}
+    for match in re.finditer(r"\.meas tran (\w+) (?:integ|avg) \S+ from=(\S+)n to=(\S+)n", body):
+        found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return found
+
+
+def last_time(body):
+    """The latest time any measure looks at"""
+    times = [float(t) for t in re.findall(r"(?:to|at|td)=([\d.]+)n", body)]
+    return max(times)
+
+
+def tran_stop(body):
+    return float(re.search(r"^\.tran 1p ([\d.]+)n", body, re.MULTILINE).group(1))
+
+
+def test_settling_of_a_measured_corner():
+    for name in CORNERS:
+        print(f"  {name}: {settling({'name': name})}")
+        assert settling(load_corner(name)) == SETTLE[name]
+    assert SETTLE["slow_1p08V_125C"]["heavy"] > SETTLE["typ_1p20V_25C"]["heavy"] > SETTLE["fast_1p32V_m40C"]["heavy"]
+
+
+def test_corner_not_measured_takes_the_slowest_of_each(monkeypatch):
+    # the greatest of each time comes from either entry, in both orders
+    one = {"heavy": 4.0, "light": 0.9, "clear_wait": 6.0, "clear": 1.0}
+    other = {"heavy": 3.0, "light": 1.2, "clear_wait": 7.0, "clear": 0.5}
+    expected = {"heavy": 4.0, "light": 1.2, "clear_wait": 7.0, "clear": 1.0}
+    for table in ({"slow_1p08V_125C": one, "typ_1p20V_25C": other},
+                  {"typ_1p20V_25C": other, "slow_1p08V_125C": one}):
+        monkeypatch.setattr(characteriser, "SETTLE", table)
+        found = settling({"name": "sf_1p08V_m40C", "vdd": 1.08})
+        print(f"  {found}")
+        assert found == expected
+    assert settling({"vdd": 1.08}) == expected
+
+
+PLAIN = {"clock": "CLK", "data": "D", "output": "Q"}
+
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("slew", [0.0186, 0.3])
+def test_delay_deck_windows_hold_the_settling(name, slew):
+    settle = SETTLE[name]
+    corner = load_corner(name)
+    body = written(delay_deck, PLAIN, corner, slew)
+    found = windows(body)
+    width = ramp(slew)
+    print(f"  {name}, clock slew {slew} ns: stop {tran_stop(body)} ns,"
+          f" last measure {last_time(body):.4f} ns")
+
+    # captures hold the heavy settling, re-samples and clock falls the light one
+    for k in range(len(LOADS)):
+        for edge in ("rise", "fall"):
+            start, end = found[f"q_e{edge}{k}"]
+            assert end - start == pytest.approx(settle["heavy"], abs=2e-5)
+    for state in ("one", "zero"):
+        start, end = found[f"q_clk_rise_{state}"]
+        assert end - start == pytest.approx(settle["light"] + LEAKAGE_SAMPLE, abs=2e-5)
+        start, end = found[f"q_clk_fall_{state}"]
+        assert end - start == pytest.approx(settle["light"] + width / 2, abs=2e-5)
+
+    # D leads its edge, and its ramp is over before the next leakage sample
+    clock = crossings(source_points(body, "vclk"), corner["vdd"] / 2)
+    data = crossings(source_points(body, "vd"), corner["vdd"] / 2)
+    assert len(clock) == 10 and len(data) == 2
+    rises, falls = clock[0::2], clock[1::2]
+    assert rises[0] == pytest.approx(DECK_START + width / 2, abs=2e-5)
+    highs = [fall - rise for rise, fall in zip(rises, falls)]
+    resample = settle["light"] + LEAKAGE_SAMPLE
+    assert highs == pytest.approx([settle["heavy"], settle["heavy"], resample, settle["heavy"], resample],
+                                  abs=2e-5)
+    for change, edge in zip(data, (rises[1], rises[3])):
+        assert edge - change == pytest.approx(DELAY_D_LEAD, abs=2e-5)
+        assert change + ramp(PIN_SLEW) / 2 + 0.2 <= edge - width / 2 - LEAKAGE_SAMPLE
+
+    # every leakage sample begins once the clock edge before it has settled
+    for key, (start, _) in found.items():
+        if key.startswith("i_"):
+            before = [edge for edge in clock if edge < start]
+            assert before, key
+            assert start >= before[-1] - width / 2 + settle["light"] - 2e-5, key
+
+    # the deck ends soon after its last measure, on a whole 0.1 ns
+    assert 0.05 <= tran_stop(body) - last_time(body) <= 0.16
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_second_edge_moves_only_past_each_limit(name):
+    corner = load_corner(name)
+    light = SETTLE[name]["light"]
+    width, data = ramp(0.0966), ramp(0.51636)
+    (first, second), highs, stop = capture_timing(corner, 0.0966, data, [], [])
+    print(f"  {name}: edges {first:.4f} and {second:.4f} ns, stop {stop:.4f} ns")
+    assert first == pytest.approx(DECK_START + width / 2)
+    assert second == pytest.approx(max(first + D_SETTLE + data + D_QUIET,
+                                       first + FIRST_HIGH + light) + width / 2)
+    assert highs == [FIRST_HIGH, light] and stop == pytest.approx(second + 2 * light)
+
+    # a lead moves the edge once its change would begin before the first change
+    lead = second - first - D_SETTLE - data / 2
+    assert capture_timing(corner, 0.0966, data, [lead - 0.001], [])[0][1] == pytest.approx(second)
+    assert capture_timing(corner, 0.0966, data, [lead + 0.001], [])[0][1] == pytest.approx(second + 0.001)
+
+    # a lag moves it once its change back would begin before the first change ends
+    lag = first + D_SETTLE + data + PWL_GAP + data / 2 - second
+    assert capture_timing(corner, 0.0966, data, [], [lag + 0.001])[0][1] == pytest.approx(second)
+    assert capture_timing(corner, 0.0966, data, [], [lag - 0.001])[0][1] == pytest.approx(second + 0.001)
+
+    # and moves the stop once its ramp and settling outlast the capture's
+    lag = light - data / 2
+    assert capture_timing(corner, 0.0966, data, [], [lag - 0.001])[2] == pytest.approx(stop)
+    assert capture_timing(corner, 0.0966, data, [], [lag + 0.001])[2] == pytest.approx(stop + 0.001)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_constraint_deck_keeps_every_change_in_its_place(name):
+    corner = load_corner(name)
+    vdd = corner["vdd"]
+    offsets = {search: list(FIRST_SCAN) for search in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+    body = written(constraint_deck, PLAIN, corner, 0.3, 1.263, offsets, "timing")
+    clock = crossings(source_points(body, "vclk"), vdd / 2)
+    width, data = ramp(0.3), ramp(1.263)
+    first, second = clock[0], clock[2]
+    print(f"  {name}: edges {first:.4f} and {second:.4f} ns, stop {tran_stop(body)} ns")
+
+    # the first pulse stays high past D's first change, the reference's D is then still
+    assert clock[1] - first == pytest.approx(FIRST_HIGH, abs=2e-5)
+    reference = source_points(body, "vd0")
+    assert reference[1][0] == pytest.approx(first + D_SETTLE, abs=2e-5)
+    assert second - width / 2 - reference[2][0] >= D_QUIET - 2e-5
+
+    # setup changes begin no earlier than the reference's, changes back after it ended
+    for copy in range(2, 2 + 4 * len(FIRST_SCAN)):
+        points = source_points(body, f"vd{copy}")
+        assert points[1][0] >= reference[1][0] - 2e-5
+        if len(points) == 6:
+            assert points[3][0] >= reference[2][0] + PWL_GAP - 2e-5
+    assert clock[3] - second == pytest.approx(SETTLE[name]["light"], abs=2e-5)
+
+    # Q's last reading is 50 ps before the stop
+    assert 0.1 <= tran_stop(body) - last_time(body) <= 0.21
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_pulse_period_grows_only_past_its_limits(name):
+    corner = load_corner(name)
+    width = ramp(0.3)
+    other = max(width + SETTLE[name]["light"], D_SETTLE + D_QUIET)
+    floor = D_SETTLE + ramp(PIN_SLEW) / 2 + D_QUIET + width / 2
+    edges, period = pulse_timing(corner, 0.3, 0.1)
+    print(f"  {name}: period {period:.4f} ns for pulses up to 0.1 ns")
+    assert period == pytest.approx(max(0.1 + other, floor))
+    assert edges[0] == pytest.approx(DECK_START + width / 2)
+    assert edges[2] - edges[1] == pytest.approx(period)
+    widest = floor - other
+    assert pulse_timing(corner, 0.3, widest - 0.001)[1] == pytest.approx(floor)
+    assert pulse_timing(corner, 0.3, widest + 0.001)[1] == pytest.approx(floor + 0.001)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_pulse_deck_leaves_the_other_phase_long(name):
+    corner = load_corner(name)
+    vdd = corner["vdd"]
+    light = SETTLE[name]["light"]
+    widths = {"high": [0.05, 1.2], "low": [0.05, 1.2]}
+    body = written(pulse_deck, PLAIN, corner, 0.3, widths, "timing")
+    for copy in range(4):
+        clock = crossings(source_points(body, f"vclk{copy}"), vdd / 2)
+        phases = [b - a for a, b in zip(clock, clock[1:])]
+        print(f"  copy {copy}: phases {[round(p, 4) for p in phases]}")
+        kind = "high" if copy < 2 else "low"
+        tried = widths[kind][copy % 2]
+
+        # the tried pulses, and the phase beside each of them
+        beside = [phases[3]] if kind == "high" else [phases[0], phases[2]]
+        assert [phases[k] for k in ((2, 4) if kind == "high" else (1, 3))] == \
+            pytest.approx([tried] * 2, abs=2e-5)
+        assert min(beside) >= max(ramp(0.3) + light, D_SETTLE + D_QUIET) - 2e-5
+        data = crossings(source_points(body, f"vd{copy}"), vdd / 2)
+        assert [d - c for c, d in zip(clock[0::2], data)] == pytest.approx([D_SETTLE] * 2, abs=2e-5)
+    assert 0.05 <= tran_stop(body) - last_time(body) <= 0.16
+
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("slew", [0.0186, 1.263])
+def test_clear_deck_waits_for_the_heavy_load(name, slew):
+    corner = load_corner(name)
+    settle = SETTLE[name]
+    body = written(clear_deck, RESET, corner, slew)
+    found = windows(body)
+    clock = crossings(source_points(body, "vclk"), corner["vdd"] / 2)
+    reset = source_points(body, "vrst")
+    capture = clock[0] - ramp(PIN_SLEW) / 2
+    print(f"  {name}, slew {slew} ns: capture ramp {capture:.4f} ns, clear ramp from {reset[1][0]:.4f} ns")
+    assert capture == pytest.approx(DECK_START, abs=2e-5)
+    assert clock[1] - clock[0] == pytest.approx(settle["light"], abs=2e-5)
+    for k in range(2 * len(LOADS)):
+        sample = found[f"i_e{k}"]
+        window = found[f"q_e{k}"]
+        assert sample[0] - capture == pytest.approx(settle["clear_wait"], abs=2e-5)
+        assert window[0] == pytest.approx(reset[1][0], abs=2e-5)
+        assert window[1] - reset[2][0] == pytest.approx(settle["clear"], abs=2e-5)
+    assert 0.05 <= tran_stop(body) - last_time(body) <= 0.26
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_leakage_states_settle_before_their_reading(name):
+    corner = load_corner(name)
+    light = SETTLE[name]["light"]
+    body = written(leakage_deck, PLAIN, corner)
+    edge = crossings(source_points(body, "vclk0"), corner["vdd"] / 2)
+    change = crossings(source_points(body, "vd1"), corner["vdd"] / 2)
+    reading = float(re.search(r"\.meas tran q0 find v\(q0\) at=(\S+)n", body).group(1))
+    print(f"  {name}: clock {edge}, D {change}, read at {reading} ns")
+    assert edge[1] - edge[0] == pytest.approx(light, abs=2e-5)
+    assert change[0] - edge[0] == pytest.approx(2 * light, abs=2e-5)
+    assert reading - change[0] == pytest.approx(light, abs=2e-5)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_clear_pulses_begin_once_the_capture_settled(name):
+    corner = load_corner(name)
+    vdd = corner["vdd"]
+    light = SETTLE[name]["light"]
+    slews = [0.0186, 1.263]
+    body = written(reset_pulse_deck, RESET, corner, slews, [[0.1], [3.0]], "timing")
+    clock = crossings(source_points(body, "vclk"), vdd / 2)
+    fast, slow = (source_points(body, f"vrst{copy}") for copy in (0, 1))
+    print(f"  {name}: clock {clock}, slow clear ramp from {slow[1][0]:.4f} ns")
+    assert clock[1] - clock[0] == pytest.approx(light, abs=2e-5)
+    assert slow[1][0] - clock[0] == pytest.approx(2 * light, abs=2e-5)
+    assert crossings(fast, vdd / 2)[0] == pytest.approx(crossings(slow, vdd / 2)[0], abs=2e-5)
+
+    # the run ends once the widest pulse is over and settled
+    assert tran_stop(body) - 0.05 - slow[4][0] >= light - 2e-5
+    assert 0.1 <= tran_stop(body) - last_time(body) <= 0.21
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_pins_deck_timing(name):
+    corner = load_corner(name)
+    vdd = corner["vdd"]
+    light = SETTLE[name]["light"]
+    body = written(pins_deck, PLAIN, corner)
+    found = windows(body)
+    clock = crossings(source_points(body, "vclk0"), vdd / 2)
+    data = crossings(source_points(body, "vd2"), vdd / 2)
+    print(f"  {name}: clock {[round(t, 4) for t in clock]}, data {[round(t, 4) for t in data]}")
+    assert clock[1] - clock[0] == pytest.approx(light, abs=2e-5)
+    assert clock[2] - clock[1] == pytest.approx(light + LEAKAGE_SAMPLE, abs=2e-5)
+    for edge in ("rise", "fall"):
+        start, end = found[f"q_e_d_{edge}"]
+        assert end - start == pytest.approx(DATA_WINDOW + ramp(PIN_SLEW) / 2, abs=2e-5)
+
+    # each leakage sample begins once the clock's fall or the first change has settled
+    fall = crossings(source_points(body, "vclk2"), vdd / 2)[1] - ramp(PIN_SLEW) / 2
+    assert found["i_e_d_rise"][0] == pytest.approx(fall + light, abs=2e-5)
+    assert found["i_e_d_fall"][0] >= found["q_e_d_rise"][1] - 2e-5
+    assert 0.05 <= tran_stop(body) - last_time(body) <= 0.16
+
+
 # ngspice runs
 
 def test_run_writes_its_folder_and_counts(tmp_path, pdk_root):
@@ -687,7 +985,6 @@ RESET_CELL = "ilseq_dfrq_1"
 RESET_SCHEMATIC = ROOT / "cells" / RESET_CELL / f"{RESET_CELL}.spice"
 RESET_FUNCTION = ROOT / "cells" / RESET_CELL / "function.toml"
 RESET = {"clock": "CLK", "data": "D", "output": "Q", "reset": "RESET_B", "window_check": True}
-SECOND_EDGE = FIRST_EDGE + CONSTRAINT_PERIOD
 
 
 def source_points(body, source):
@@ -886,15 +1183,16 @@ def test_releases_lead_for_recovery_and_lag_for_removal():
     offsets = {"recovery": [0.12, -0.05], "removal": [-0.1, 0.2]}
     reset_deck(run, RESET, {"vdd": VDD}, 0.0966, 0.0186, offsets, "signs")
     releases = [crossings(source_points(run.body, f"vrst{copy}"), VDD / 2) for copy in range(5)]
-    print(f"  second edge {SECOND_EDGE} ns, releases {releases}")
+    second = crossings(source_points(run.body, "vclk"), VDD / 2)[2]
+    print(f"  second edge {second} ns, releases {releases}")
     assert all(len(times) == 1 for times in releases)
-    assert releases[1][0] == pytest.approx(SECOND_EDGE - 0.12, abs=2e-5)
-    assert releases[2][0] == pytest.approx(SECOND_EDGE + 0.05, abs=2e-5)
-    assert releases[3][0] == pytest.approx(SECOND_EDGE - 0.1, abs=2e-5)
-    assert releases[4][0] == pytest.approx(SECOND_EDGE + 0.2, abs=2e-5)
+    assert releases[1][0] == pytest.approx(second - 0.12, abs=2e-5)
+    assert releases[2][0] == pytest.approx(second + 0.05, abs=2e-5)
+    assert releases[3][0] == pytest.approx(second - 0.1, abs=2e-5)
+    assert releases[4][0] == pytest.approx(second + 0.2, abs=2e-5)
 
     # the reference lets go long before, and every copy starts held clear
-    assert releases[0][0] < SECOND_EDGE - 2.0
+    assert releases[0][0] < second - D_QUIET
     assert all(source_points(run.body, f"vrst{copy}")[0] == (0.0, 0.0) for copy in range(5))
     assert {"t0", "t1", "t2", "w0", "w1", "w2", "peak3", "peak4", "x1end3", "x1end4"} <= set(run.names)
     assert not {"t3", "t4", "peak1", "w3"} & set(run.names)
@@ -1127,8 +1425,7 @@ def test_leakage_states_name_the_clear():
 # the kit's own reset flip-flop against its Liberty
 
 KIT_CELL = "sg13g2_dfrbpq_1"
-KIT_NETLIST = ROOT / "build" / "extracted" / f"{KIT_CELL}.spice"
-KIT_FUNCTION = CASES / "reset_kit_function.toml"
+KIT_DATABASE = ROOT / "char" / CORNER / f"{KIT_CELL}.json"
 KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 KIT_SHARE = 0.15
 KIT_TIME = 0.04
@@ -1162,17 +1459,14 @@ def capture_bracket(point):
     return max(lost), min(offset for offset in captured if offset > max(lost))
 
 
-def test_kit_reset_cell_against_its_liberty(tmp_path, pdk_root):
-    assert KIT_NETLIST.is_file(), f"{KIT_NETLIST} is missing; run make extract first"
+def test_kit_reset_cell_against_its_liberty(pdk_root):
     liberty = pdk_root / KIT_LIBERTY
     assert liberty.is_file(), f"{liberty} not found"
     kit = only_cell(read_liberty(liberty), KIT_CELL)
 
-    # characterise the extracted kit cell
-    start = time.monotonic()
-    data = characterise(KIT_CELL, CORNER, KIT_NETLIST, tmp_path / "char" / f"{KIT_CELL}.json",
-                        function=KIT_FUNCTION)
-    print(f"  {data['runs']} ngspice runs in {time.monotonic() - start:.0f} s")
+    # our figures of the extracted kit cell, kept in the database by make characterise
+    data = chardb.load(KIT_DATABASE)
+    print(f"  {KIT_DATABASE.relative_to(ROOT)}: {data['runs']} ngspice runs")
     reset = data["reset"]
     q, reset_pin = kit_pin(kit, "Q"), kit_pin(kit, "RESET_B")
 

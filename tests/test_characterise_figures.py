@@ -5,7 +5,7 @@ import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -15,7 +15,9 @@ from ilseq.characterise import spiceinit
 CELL = "ilseq_dfq_1"
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
-MEASURED = ROOT / "build" / "char" / CORNER / f"{CELL}.json"
+# the characterisation database, one CORNER/CELL.json for each cell and corner
+DATABASE = ROOT / "char"
+MEASURED = DATABASE / CORNER / f"{CELL}.json"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 # gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo in the kit's sg13g2_moslv_parm.lib)
@@ -36,12 +38,19 @@ def ngspice(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     output = result.stdout + result.stderr
     assert result.returncode == 0, output[-2000:]
     assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
     return {match.group(1).lower(): float(match.group(2))
             for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
+
+
+def side_by_side(runs):
+    """Run (folder, deck) pairs at once, on no more workers than this process may use cores"""
+    workers = min(len(runs), len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda run: ngspice(*run), runs))
 
 
 def single_flop_deck(clock_slew, load, d_change, first_level=0, tmax="5p"):
@@ -77,8 +86,10 @@ def test_far_corner_of_the_delay_tables(measured, tmp_path):
     print("second simulation of CLK to Q at 0.3 ns clock slew and 0.3 pF")
     slew = measured["clock_slews"][-1]
     load = measured["loads"][-1]
-    for first, table in ((0, "cell_rise"), (1, "cell_fall")):
-        values = ngspice(tmp_path / table, single_flop_deck(slew, load, 4.5, first))
+    tables = ((0, "cell_rise"), (1, "cell_fall"))
+    results = side_by_side([(tmp_path / table, single_flop_deck(slew, load, 4.5, first))
+                            for first, table in tables])
+    for (first, table), values in zip(tables, results):
         second = values["tcq"] * 1e9
         listed = measured["delay"][table][-1][-1]
         other = measured["delay"]["cell_fall" if table == "cell_rise" else "cell_rise"][-1][-1]
@@ -92,9 +103,11 @@ def test_far_corner_of_the_delay_tables(measured, tmp_path):
 def test_setup_lies_on_the_push_out(measured, tmp_path):
     print("second simulation of the rising setup at the fastest clock and data slews")
     setup = measured["constraints"]["setup_rise"][0][0]
-    reference = ngspice(tmp_path / "reference", single_flop_deck(0.0186, 0.001, 4.5))["tcq"]
-    at_setup = ngspice(tmp_path / "at", single_flop_deck(0.0186, 0.001, 6.0 - setup - 0.002))
-    beyond = ngspice(tmp_path / "beyond", single_flop_deck(0.0186, 0.001, 6.0 - setup + 0.010))
+    reference, at_setup, beyond = side_by_side([
+        (tmp_path / "reference", single_flop_deck(0.0186, 0.001, 4.5)),
+        (tmp_path / "at", single_flop_deck(0.0186, 0.001, 6.0 - setup - 0.002)),
+        (tmp_path / "beyond", single_flop_deck(0.0186, 0.001, 6.0 - setup + 0.010))])
+    reference = reference["tcq"]
     print(f"  setup {setup * 1e3:.1f} ps, reference {reference * 1e12:.1f} ps,"
           f" 2 ps before {at_setup['tcq'] * 1e12:.1f} ps")
     assert at_setup["qend"] > 0.9 * VDD
@@ -149,7 +162,7 @@ def test_clock_capacitance_against_the_gates(measured):
 
 def test_run_count(measured):
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
-        path = ROOT / "build" / "char" / corner / f"{CELL}.json"
+        path = DATABASE / corner / f"{CELL}.json"
         runs = json.loads(path.read_text())["runs"]
         print(f"  {corner}: {runs} ngspice runs")
         assert 0 < runs <= 260

@@ -185,7 +185,7 @@ def test_bad_measurements_fail(tmp_path, change, message):
 
 def test_missing_measurements_fail(tmp_path, capsys):
     (tmp_path / "char" / CORNER).mkdir(parents=True)
-    with pytest.raises(LibertyWriteError, match="measurements are missing; run ilseq characterise"):
+    with pytest.raises(LibertyWriteError, match="measurements are missing; run make characterise"):
         write(CORNER, [CELL], tmp_path / "char", tmp_path / "lib")
     status = cli.main(["liberty", CORNER, CELL, "--char", str(tmp_path / "char"),
                        "--out", str(tmp_path / "lib")])

@@ -17,8 +17,8 @@ module ilseq_dfq_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.359196, 0.378579);
-    $setuphold(posedge CLK, D, -0.073628, 0.206359, notifier);
+    (posedge CLK => (Q +: D)) = (0.359196, 0.378585);
+    $setuphold(posedge CLK, D, -0.073199, 0.20636, notifier);
     $width(posedge CLK, 0.125849);
     $width(negedge CLK, 0.115636);
   endspecify

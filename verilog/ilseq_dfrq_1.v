@@ -19,9 +19,9 @@ module ilseq_dfrq_1 (CLK, D, RESET_B, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.364488, 0.407964);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.258322);
-    $setuphold(posedge CLK, D, -0.073159, 0.211401, notifier);
+    (posedge CLK => (Q +: D)) = (0.364488, 0.407967);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.258319);
+    $setuphold(posedge CLK, D, -0.073151, 0.211401, notifier);
     $recrem(posedge RESET_B, posedge CLK, -0.165756, 0.265629, notifier);
     $width(posedge CLK, 0.125849);
     $width(negedge CLK, 0.125849);

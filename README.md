@@ -9,11 +9,13 @@ A Python tool draws every cell with klayout.db and its own PCell library (ILSEQ)
 On a fresh machine, from the repository's root:
 
 ```
-make library    # install, check the template, draw, write LEF, extract, characterise, write Liberty and Verilog
-make test       # route the central block and run the test suite (builds first if needed)
+make library    # install, check the template, draw, write LEF, extract, characterise what changed, write Liberty and Verilog
+make test       # route the central block, run `signoff run signoff/central.toml` and the test suite (builds first if needed)
 ```
 
-The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it makes under `build/`. Characterisation runs the three corners side by side, each with one ngspice process a core (`JOBS=N` sets the count). `make views` copies the built layout scripts, LEF, Liberty and Verilog over the committed ones after a change.
+The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it makes under `build/`. The measurements of every cell at every corner are committed in char/CORNER/CELL.json, the characterisation database, with a key of the inputs that made them (the extracted netlist, the characteriser, the corner, the function table, the kit's models and the ngspice version). `make library` characterises only a cell and corner whose key changed, so on a fresh clone it runs no simulation. The tests read the bench results of the sign-off run, so `make test` runs `signoff run signoff/central.toml` first unless its report is newer than what it judges.
+
+When you change a cell, the characteriser or a corner, run `make characterise` (it prints which inputs changed and runs only those cells and corners, three corners side by side with one ngspice process a core; `JOBS=N` sets the count, `FORCE=1` runs everything), then `make views` to copy the built layout scripts, LEF, Liberty and Verilog over the committed ones, and commit char/ and lib/ with the change. `make check-char CONFIG=central` is the database check that CI runs before sign-off: it fails on the first cell and corner whose key differs from its inputs.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
@@ -21,7 +23,7 @@ The build reads the kit from `$PDK_ROOT/ihp-sg13g2` and writes everything it mak
 | slow_1p08V_125C | ss | 1.08 V | 125 C |
 | fast_1p32V_m40C | ff | 1.32 V | -40 C |
 
-build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Yosys and OpenROAD. lib/CORNER/CELL.lib holds one cell and is committed. build/char/CORNER/CELL.json keeps every measured point, so the Liberty writer can run again with no simulation.
+build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Yosys and OpenROAD. lib/CORNER/CELL.lib holds one cell and is committed. char/CORNER/CELL.json keeps every measured point, so the Liberty writer runs with no simulation.
 
 ## Tools you need
 

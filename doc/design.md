@@ -112,7 +112,36 @@ Minimum pulse widths and constraint searches judge storage on QB and QK at a lig
 
 ## Characterisation
 
-`ilseq characterise CELL CORNER` runs the netlist that `signoff extract` writes, with the kit's PSP models, and keeps every measured value in build/char/CORNER/CELL.json. `ilseq liberty` then writes the Liberty from those values alone. Each ngspice run has its own folder under build/char/CORNER/CELL/ with its deck and output, and runs with one thread.
+`ilseq characterise CELL CORNER` runs the netlist that `signoff extract` writes, with the kit's PSP models, and keeps every measured value in char/CORNER/CELL.json, the characterisation database, which is committed. `ilseq liberty` then writes the Liberty from those values alone. Each ngspice run has its own folder under build/char/CORNER/CELL/ with its deck and output, and runs with one thread.
+
+### Characterisation database
+
+Each database entry holds the characteriser's whole output for one cell at one corner (every figure that the Liberty writer reads, the raw measures of every run and the run count) and the key of what made it, one sha256 for each input:
+
+| Input | Taken as |
+|---|---|
+| extracted netlist | build/extracted/CELL.spice in a fixed form: comment lines dropped, continuation lines joined, device and capacitor names dropped, the two nets of a capacitor sorted, every number in base units to four significant digits, the device and capacitor lines sorted |
+| characteriser | ilseq/characterise.py and every module of the package that it imports, each named by its path in the project |
+| corner | the corner's own table in tech/corners.toml, so a change to one corner leaves the others current |
+| function | cells/CELL/function.toml (tech/kit_cells/CELL.toml for a kit cell) |
+| device models | the kit's .spiceinit, the OSDI files that it loads, the `mos_PROCESS` section of cornerMOSlv.lib for the corner's process and every file that the section includes, each named relative to PDK_ROOT |
+| simulator | the first line of `ngspice --version` that names ngspice (the first line itself is a row of stars) |
+
+`make characterise` computes each cell's key at each corner and runs the characteriser only where it differs from the entry's, printing which inputs changed; `make characterise FORCE=1` runs every cell and corner. The corners run side by side. The kit's sg13g2_dfrbpq_1 is kept at typ_1p20V_25C in the same way (char/typ_1p20V_25C/sg13g2_dfrbpq_1.json), so the tests compare our figures of it with the kit's Liberty without a simulation.
+
+`make check-char CONFIG=central` is the database check. It prints each cell and corner of signoff/central.toml as unchanged or stale and fails on the first stale entry, naming the cell, the corner and the inputs that changed. It never characterises. CI runs it just before `signoff run signoff/central.toml`, and the fault char_stale of central.toml proves it: XNM4 of ilseq_dfq_1 is widened in both views, the cell is redrawn and extracted, and the check must call it stale.
+
+A deck's simulated time is its cost, because the 5 ps step cap, not ngspice's truncation-error control, keeps these decks accurate with the PSP models loaded through OSDI. So every deck ends soon after its last measure, and the time between events follows the corner's settling table (SETTLE in ilseq/characterise.py), measured on the extracted ilseq_dfq_1 and ilseq_dfrq_1 with CLK at 0.3 ns and RESET_B at 1.263 ns:
+
+| Corner | Capture into 0.3 pF | Re-sample at 1 fF | Before a clear | Clear into 0.3 pF |
+|---|---|---|---|---|
+| slow_1p08V_125C | 6.0 ns | 1.5 ns | 10.2 ns | 4.0 ns |
+| typ_1p20V_25C | 4.0 ns | 1.1 ns | 7.5 ns | 1.7 ns |
+| fast_1p32V_m40C | 3.0 ns | 0.8 ns | 5.3 ns | 1.8 ns |
+
+A capture time runs from the clock ramp's start until Q is within 1% of its rail and the internal energy within 0.05% of its final value. The time before a clear lets the capture's charging current die away, because the clear energy takes off the supply current sampled just before it (at slow, Q still drew 215 nA 7.6 ns after the capture, and a shorter wait lost up to 15% of the clear energy into 0.3 pF). A corner that is not in the table takes the slowest value of each column. The table holds for these two cells; a new cell or a stronger drive needs it measured again.
+
+When you change a cell (its schematic, layout description or function table), the characteriser or a corner, run `make characterise` and then `make views`, and commit char/ and lib/ with the change. CI does not characterise, so a change committed without its database fails the database check.
 
 | Figure | How it is measured |
 |---|---|
@@ -121,7 +150,7 @@ Minimum pulse widths and constraint searches judge storage on QB and QK at a lig
 | CLK internal energy | The same windows on the lightest copy while a stored one or zero is sampled again, so Q does not move (`when` D&Q and !D&!Q) |
 | setup and hold | The data offset at which clock-to-Q is pushed out by 10% over the delay with D settled long before, at 1 fF. A capture that fails counts as an endless push-out, and so does one whose X1 is within 0.1 VDD of VDD/2 when CLKB falls through VDD/2 and closes the window (such an X1 lets Q move on time and flips it when the clock falls). Each grid point's four searches step together in one run a step |
 | minimum pulse width | The narrowest clock high and low pulse after which the cell still stores a one and then a zero |
-| clear (RESET_B to Q) | One transient for each RESET_B slew of the clock index, with seven copies at the seven loads. A one is stored, and RESET_B falls 8 ns later, once the heaviest copy's Q has settled |
+| clear (RESET_B to Q) | One transient for each RESET_B slew of the clock index, with seven copies at the seven loads. A one is stored, and RESET_B falls once the heaviest copy's Q has settled and its charging current no longer shows in the leakage sample (5.3 ns at fast to 10.2 ns at slow) |
 | recovery and removal | The RESET_B release against the rising CLK, searched like setup and hold. Recovery is the latest release before the edge at which a one is still captured with at most 10% push-out. Removal is the earliest release after the edge at which the edge's capture is still blocked, with Q low and X1 high to the end |
 | RESET_B pulse width | The narrowest low pulse of RESET_B that clears a stored one |
 | pin capacitance | Charge drawn from the pin's source over a ramp, divided by VDD, with D low and high (CLK) or the clock low and high (D) |
