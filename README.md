@@ -44,7 +44,7 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 | ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; routed in the central block |
 | ilseq_dfrq_1 | D flip-flop, active-low asynchronous reset | 26 sites (47.1744 um2), 33 transistors, Metal1 and poly only | drawn and characterised at three corners with the clear arc, recovery, removal and RESET_B pulse width; routed in the central block |
 
-At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -103 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 197 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -102 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 218 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib, characterised on 2026-12-20 with the shorter decks). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
 
 ilseq_dfrq_1 adds RESET_B, which forces Q low while it is low. At typ_1p20V_25C, with CLK and RESET_B at 0.0966 ns and 0.0234 pF on Q, its clock-to-Q is 364 ps rising and 408 ps falling, RESET_B to Q takes 258 ps, the setup of D is -73 ps and its hold 211 ps, RESET_B's recovery is -166 ps and its removal 266 ps, and RESET_B must stay low for at least 137 ps (lib/typ_1p20V_25C/ilseq_dfrq_1.lib). Because the window stays open after the edge, RESET_B may rise up to 166 ps after CLK and that edge still captures D, and it must stay low 266 ps after CLK for the edge to be ignored.
 
