@@ -459,3 +459,43 @@ A clean-clone `.ci/run` of the two cells took 55 min 54 s on 8 cores (main at 82
      - Such a row names its one Liberty corner in `corners`, with the reason, so the bench starts there alone.
      - the sizing and charge_sharing rows in `signoff run signoff/central.toml`.
      - fixed
+
+Findings of the shorter decks
+-----------------------------
+
+These came up while the characteriser's decks were cut to each corner's settling and the benches to one start per study corner. Each was measured on the extracted ilseq_dfq_1 and ilseq_dfrq_1 against the unchanged characteriser's output (both cells, three corners, 2,820 table entries) or against the sign-off run of the unchanged benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - E1
+     - The clear energy of ilseq_dfrq_1 into 0.3 pF at slow_1p08V_125C was 2.5% (sharpest RESET_B) to 16.4% (1.263 ns) low, because the leakage sample before the clear was taken while Q was still charging from the capture (215 nA 7.6 ns after it). The Liberty's 0.3 pF column fell from 0.0240 to 0.0203 pJ across the slews.
+     - moderate
+     - RESET_B falls only after the corner's measured wait before a clear (10.2 ns at slow), so the sample sees leakage alone.
+     - tests/test_characterise.py (clear timing just past each limit); the re-characterised Liberty, whose 0.3 pF column now follows the 0.18 pF one; signoff's arcs (energy within 1.35).
+     - fixed
+   * - E2
+     - At slow the 4 ns capture window of the delay deck ended with Q at 0.927 VDD into 0.3 pF, and the internal energy was 0.43% short.
+     - minor
+     - The capture window follows the corner's settling (6.0 ns at slow).
+     - tests/test_characterise.py (delay timing at three corners).
+     - fixed
+   * - E3
+     - Whether D falls before or after the first clock pulse falls moved the falling reference clock-to-Q of the constraint decks by 3.05% at typ, so the order of two events that no figure names set the reference of the push-out.
+     - minor
+     - The first clock pulse stays high past D's first change in every constraint and release deck.
+     - tests/test_characterise.py (capture timing).
+     - fixed
+   * - E4
+     - The capture and reset_under_clock benches ran with a 2 ps step (ngspice takes the print step as the cap when no cap is given), which made capture the largest part of the sign-off run.
+     - minor
+     - 5 ps, the cap of the characteriser's delay decks. At 5 ps every capture verdict at the 21 corners of both cells and every Q level (within 1e-5 VDD) equalled the 2 ps run; reset_under_clock's highest Q moved from 0.000206 to 0.000208 VDD against a 0.1 VDD row.
+     - tests/test_reset_under_clock.py (a 1 ps second simulation at the same corner); tests/test_study_benches.py (capture with D far past the offsets).
+     - fixed

@@ -25,6 +25,23 @@ When you change a cell, the characteriser or a corner, run `make characterise` (
 
 build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Yosys and OpenROAD. lib/CORNER/CELL.lib holds one cell and is committed. char/CORNER/CELL.json keeps every measured point, so the Liberty writer runs with no simulation.
 
+## Continuous integration
+
+`.ci/run` installs what it uses, builds the views from source, writes Liberty and Verilog from char/, routes the central block, runs the database check and `signoff run signoff/central.toml`, and then `make test`, which reads that sign-off run instead of simulating its benches again. It never characterises. It prints signoff/pending and each stage's wall time. The last clean-clone runs (0cdf598, 2026-12-20, empty HOME) took:
+
+| Stage | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| install | 13 s | 14 s |
+| template, layout, LEF, extraction | 9 s | 13 s |
+| Liberty and Verilog from char/ | 2 s | 2 s |
+| route the central block | 89 s | 111 s |
+| database check central | 1 s | 1 s |
+| signoff run central | 492 s | 1,619 s |
+| tests (595 passed, 1 listed expected failure) | 103 s | 123 s |
+| whole run | 709 s | 1,883 s |
+
+The sign-off stage is past the plan's budget for the four central cells on both machines, and is listed in signoff/pending.
+
 ## Tools you need
 
 | Tool | Used for |
