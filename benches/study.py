@@ -5,12 +5,18 @@ import json
 import os
 import re
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ilseq.characterise import CharacteriseError  # noqa: E402
+from ilseq.characterise import spiceinit as kit_spiceinit  # noqa: E402
 
 
 class BenchError(ValueError):
@@ -219,14 +225,11 @@ def map_runs(function, items):
 
 
 def spiceinit():
-    """The kit's .spiceinit, which loads the PSP models, with ngspice held to one thread"""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    return path.read_text() + "\nset num_threads=1\n"
+    """The characteriser's reader of the kit's .spiceinit, with its errors as the benches'"""
+    try:
+        return kit_spiceinit()
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 def run_deck(folder, deck, names, ngspice="ngspice", optional=()):

@@ -552,3 +552,12 @@ def test_benches_under_signoff_without_a_process_fail(tmp_path, capsys, monkeypa
         error = capsys.readouterr().err
         print(error.strip())
         assert "SIGNOFF_PROCESS is not set" in error
+
+
+def test_spiceinit_without_the_kit_fails_as_a_bench_error(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        study.spiceinit()
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(BenchError, match="/nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit not found"):
+        study.spiceinit()
