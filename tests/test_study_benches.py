@@ -71,7 +71,7 @@ def test_the_three_starts_run_each_study_corner_once():
 
 def test_standalone_runs_every_process():
     assert study.started_processes({}) == study.PROCESSES
-    assert study.started_processes({"PDK_ROOT": "/opt/pdk"}) == study.PROCESSES
+    assert study.started_processes({"PDK_ROOT": "/nokit"}) == study.PROCESSES
 
 
 def test_missing_or_unknown_process_under_signoff_fails():
