@@ -27,7 +27,7 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds the views from source, writes Liberty and Verilog from char/, routes the central block, runs the database check and `signoff run signoff/central.toml`, and then `make test`, which reads that sign-off run instead of simulating its benches again. It never characterises. It prints signoff/pending and each stage's wall time. The last clean-clone runs (0cdf598, 2026-12-20, empty HOME) took:
+`.ci/run` installs what it uses, builds the views from source, writes Liberty and Verilog from char/, routes the central block, runs the database check and `signoff run signoff/central.toml`, and then `make test`, which reads that sign-off run instead of simulating its benches again. It never characterises. It prints signoff/pending and each stage's wall time. Two clean-clone runs with an empty HOME on 2026-12-20 took (8 cores on 11afb32, `taskset -c 0,1` on 0cdf598, which differs from it in this README only):
 
 | Stage | 8 cores | `taskset -c 0,1` |
 |---|---|---|
