@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from ilseq import ROOT
+from ilseq.liberty import display_path
 
 DATABASE = ROOT / "char"
 WORK = ROOT / "build" / "char"
@@ -161,15 +162,16 @@ def files_key(paths, what, base=ROOT):
 
 # corner, function, models and simulator
 
-def corner_key(name, path=None):
+def corner_entry(name, path=None):
+    """One corner's table of tech/corners.toml"""
     path = path or CORNERS
     try:
         table = tomllib.loads(read_bytes(path, "corner table").decode())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DatabaseError(f"{path}: not valid TOML ({error})") from None
-    if name not in table:
-        raise DatabaseError(f"{path}: no corner {name}")
-    return digest(json.dumps(table[name], sort_keys=True))
+    if name not in table or "process" not in table[name]:
+        raise DatabaseError(f"{path}: no corner {name} with a process")
+    return table[name]
 
 
 def function_path(cell):
@@ -250,22 +252,15 @@ def simulator_line(ngspice="ngspice"):
 
 # keys
 
-def corner_process(name, path=None):
-    path = path or CORNERS
-    table = tomllib.loads(read_bytes(path, "corner table").decode())
-    if name not in table or "process" not in table[name]:
-        raise DatabaseError(f"{path}: no process for corner {name}")
-    return table[name]["process"]
-
-
 def present_key(cell, corner, netlist=None, ngspice="ngspice", simulator=None):
     netlist = Path(netlist or EXTRACTED / f"{cell}.spice")
+    entry = corner_entry(corner)
     return {
         "netlist": netlist_key(netlist),
         "characteriser": files_key(characteriser_files(CHARACTERISER), "characteriser source"),
-        "corners": corner_key(corner),
+        "corners": digest(json.dumps(entry, sort_keys=True)),
         "function": digest(read_bytes(function_path(cell), "function table")),
-        "models": models_key(corner_process(corner)),
+        "models": models_key(entry["process"]),
         "simulator": digest(simulator or simulator_line(ngspice)),
     }
 
@@ -305,7 +300,7 @@ def status(cell, corner, folder=None, present=None):
     """unchanged, or stale with the reason; a garbled database raises"""
     path = database_path(cell, corner, folder or DATABASE)
     if not path.is_file():
-        return "stale", f"{cell} at {corner} is stale: no database {display(path)}"
+        return "stale", f"{cell} at {corner} is stale: no database {display_path(path)}"
     stored = load(path)["key"]
     present = present or present_key(cell, corner)
     differences = changed(stored, present)
@@ -313,11 +308,6 @@ def status(cell, corner, folder=None, present=None):
         names = ", ".join(INPUTS[name] for name in differences)
         return "stale", f"{cell} at {corner} is stale: {names} changed"
     return "unchanged", f"{cell} at {corner} unchanged"
-
-
-def display(path):
-    path = Path(path)
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 GENERATED = "written by make characterise (ilseq/chardb.py); do not edit"
@@ -379,7 +369,7 @@ def run(cell, corner, force=False, jobs=None, out=None, ngspice="ngspice"):
     data = characterise(cell, corner, jobs=jobs, ngspice=ngspice, function=function_path(cell),
                         work=work)
     write(data, present, path)
-    print(f"ilseq characterise: wrote {display(path)}")
+    print(f"ilseq characterise: wrote {display_path(path)}")
     return path
 
 

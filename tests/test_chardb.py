@@ -413,3 +413,17 @@ def test_entry_names_its_generator_on_the_first_line(tmp_path):
     assert chardb.load(path)["cell"] == "ilseq_dfq_1"
     for committed in sorted((ROOT / "char").glob("*/*.json")):
         assert committed.read_text().splitlines()[0] == first, committed
+
+
+@pytest.mark.parametrize("text, says", [("[typ_1p20V_25C\n", "not valid TOML"),
+                                        ("[typ_1p20V_25C]\nvdd = 1.2\n", "no corner typ_1p20V_25C with a process")])
+def test_garbled_corner_table_fails(tmp_path, text, says):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(chardb.DatabaseError, match=says):
+        chardb.corner_entry("typ_1p20V_25C", path)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(chardb.DatabaseError, match="no corner nokit_corner"):
+        chardb.corner_entry("nokit_corner")
