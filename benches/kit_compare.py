@@ -11,9 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import study  # noqa: E402
+from ilseq import merit  # noqa: E402
 from ilseq.characterise import Ngspice, clock_pwl, level_pwl, ramp, tran  # noqa: E402
-from ilseq.liberty_reader import LibertyError, read_liberty  # noqa: E402
-from ilseq.verilog import LOAD_VARIABLES, Reader  # noqa: E402
 from study import BenchError  # noqa: E402
 
 CELL = "ilseq_dfq_1"
@@ -308,49 +307,13 @@ def bench_figures(values, vdd, sweeps=SWEEPS):
 
 # Liberty
 
-class IndexReader(Reader):
-    """Reader at the kit's slew and a chosen load"""
-
-    def __init__(self, library, path, load):
-        super().__init__(library, path)
-        self.load = load
-
-    def coordinate(self, variable, group, where):
-        if variable in LOAD_VARIABLES:
-            return self.load / self.load_pf
-        return super().coordinate(variable, group, where)
-
-
-def timing_group(cell_group, pin, kind, path):
-    found = [timing for group in cell_group.children("pin") if pin in group.args
-             for timing in group.children("timing")
-             if timing.attribute("timing_type") == kind and timing.attribute("related_pin") == "CLK"]
-    if len(found) != 1:
-        raise LibertyError(path, cell_group.line, f"cell {cell_group.name} has {len(found)}"
-                                                  f" {kind} timing groups on {pin} from CLK")
-    return found[0]
-
-
 def liberty_timing(path, cell, load):
     """Clock to Q of each Q edge and the larger D hold, from a Liberty (ps)"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"Liberty {path} not found")
-    library = read_liberty(path)
-    reader = IndexReader(library, path, load)
-    groups = [group for group in library.children("cell") if group.name == cell]
-    if len(groups) != 1:
-        raise LibertyError(path, library.line, f"has {len(groups)} cells {cell}")
-    arc = timing_group(groups[0], "Q", "rising_edge", path)
-    timing = {}
-    for edge in EDGES_OF_Q:
-        table = reader.table(arc, f"cell_{edge}", f"cell {cell} pin Q")
-        if table is None:
-            raise LibertyError(path, arc.line, f"cell {cell} pin Q has no cell_{edge}")
-        timing[edge] = table.ns * 1e3
-    hold = timing_group(groups[0], "D", "hold_rising", path)
-    timing["hold"] = reader.larger(hold, f"cell {cell} pin D").ns * 1e3
-    return timing
+    # Keep a missing Liberty a bench error, which the bench and its tests expect.
+    try:
+        return merit.liberty_timing(path, cell, load)
+    except merit.MeritError as error:
+        raise BenchError(str(error)) from None
 
 
 # run

@@ -15,6 +15,7 @@ COMMANDS = [
     ("check-char", "ilseq.chardb", "compare the database keys of a configuration's cells", "check_"),
     ("liberty", "ilseq.liberty", "write Liberty from the kept measurements"),
     ("datasheet", "ilseq.datasheet", "write doc/datasheets/CELL.md from the last sign-off run"),
+    ("merit", "ilseq.merit", "block hold and setup slacks of a cell beside sg13g2_dfrbpq_1"),
 ]
 
 

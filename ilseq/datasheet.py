@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ilseq import ROOT
+from ilseq import ROOT, merit
 from ilseq.characterise import CharacteriseError, read_ports, spiceinit
 from ilseq.files import read_toml
 from ilseq.liberty import cell_area
@@ -20,8 +20,8 @@ TYP = "typ_1p20V_25C"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # capture waveforms: a one at the first edge, a zero at the second (ns)
-WAVE_NODES = ["clk", "xdut.clki", "xdut.clkb", "xdut.x1", "xdut.x1b", "xdut.x2", "xdut.qb", "q"]
-WAVE_LABELS = ["CLK", "CLKI", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
+WAVE_NODES = ["clk", "xdut.clkb", "xdut.x1", "xdut.x1b", "xdut.x2", "xdut.qb", "q"]
+WAVE_LABELS = ["CLK", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
 WAVE_EDGES = (1.0, 3.0)
 WAVE_STOP = 4.5
 WAVE_STEP = 0.005
@@ -58,15 +58,32 @@ def read_values(path=VALUES):
     return values
 
 
+def least_value(values, name):
+    """The least value of a spec row over the corners where the run gave it, and its corner
+
+    Each Liberty corner's start of a bench covers its own study corners, so a row that
+    bounds a least figure (a ratio, a margin, a time) is judged on the least of its starts.
+    """
+    found = [(value, corner) for (row, corner), value in values.items() if row == name]
+    if not found:
+        raise DatasheetError(f"row {name} is missing from the sign-off run")
+    return min(found)
+
+
 def bench_figures(folder):
-    """Every 'name = number' line of the bench logs under a sign-off run folder"""
+    """Every 'name = number' line of the bench logs under a sign-off run folder; a figure
+    that the starts of a bench at several Liberty corners print unequal is kept as a tuple"""
     figures = {}
     for log in sorted(Path(folder).glob("*/*/command.log")):
         bench = log.parent.parent.name
         for line in log.read_text().splitlines():
             match = re.match(r"^(\w+) = (\S+)$", line)
             if match:
-                figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
+                name, value = f"{bench}.{match.group(1)}", float(match.group(2))
+                if name in figures and figures[name] != value:
+                    seen = figures[name] if isinstance(figures[name], tuple) else (figures[name],)
+                    value = seen + (value,)
+                figures[name] = value
     if not figures:
         raise DatasheetError(f"{folder}: no bench figures")
     return figures
@@ -75,12 +92,52 @@ def bench_figures(folder):
 def need_figure(figures, name):
     if name not in figures:
         raise DatasheetError(f"figure {name} is missing from the sign-off run")
+    if isinstance(figures[name], tuple):
+        raise DatasheetError(f"figure {name} differs between the bench's starts"
+                             f" {figures[name]}, so the page must take its worst")
     return figures[name]
+
+
+def worst_figure(figures, name, pick):
+    """The worst of a figure over the bench's starts, pick being min or max"""
+    if name not in figures:
+        raise DatasheetError(f"figure {name} is missing from the sign-off run")
+    value = figures[name]
+    return pick(value) if isinstance(value, tuple) else value
 
 
 # plots
 
-def capture_deck(netlist, cell):
+def window_clock(netlist, cell):
+    """The net that opens the window: CLKI where a device of the cell sits on the output of a
+    clock input buffer, CLK where the pin gates the window's devices directly"""
+    inside = found = False
+    nets = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.lower()
+            found = found or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5:
+            nets.update(words[1:5])
+    if not found:
+        raise DatasheetError(f"{netlist}: no .subckt {cell}")
+    return "CLKI" if "clki" in nets else "CLK"
+
+
+def wave_nodes(clock):
+    """Nodes and labels of the capture plot, the buffered clock after CLK where the cell has one"""
+    if clock == "CLK":
+        return list(WAVE_NODES), list(WAVE_LABELS)
+    return ([WAVE_NODES[0], f"xdut.{clock.lower()}", *WAVE_NODES[1:]],
+            [WAVE_LABELS[0], clock, *WAVE_LABELS[1:]])
+
+
+def capture_deck(netlist, cell, nodes):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DatasheetError("PDK_ROOT is not set")
@@ -96,7 +153,7 @@ def capture_deck(netlist, cell):
              instance_line(netlist, cell), "cq q 0 23.4f",
              f".tran 1p {WAVE_STOP}n",
              ".control", "run",
-             f"wrdata waves.txt {' '.join(f'v({node})' for node in WAVE_NODES)}",
+             f"wrdata waves.txt {' '.join(f'v({node})' for node in nodes)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -114,36 +171,38 @@ def instance_line(netlist, cell):
     return f"xdut {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def run_capture(netlist, cell, folder):
+def run_capture(netlist, cell, folder, nodes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(capture_deck(netlist, cell))
+    (folder / "deck.sp").write_text(capture_deck(netlist, cell, nodes))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     if result.returncode != 0 or not (folder / "waves.txt").is_file():
         raise DatasheetError(f"{folder}: the capture run failed")
-    return read_waves(folder / "waves.txt")
+    return read_waves(folder / "waves.txt", nodes)
 
 
-def read_waves(path):
+def read_waves(path, nodes):
     """Time and one column a node from ngspice's wrdata (time, value pairs)"""
-    times, columns = [], [[] for _ in WAVE_NODES]
+    times, columns = [], [[] for _ in nodes]
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) != 2 * len(WAVE_NODES):
+        if len(words) != 2 * len(nodes):
             raise DatasheetError(f"{path}: cannot read {line!r}")
         times.append(float(words[0]))
-        for k in range(len(WAVE_NODES)):
+        for k in range(len(nodes)):
             columns[k].append(float(words[2 * k + 1]))
     if not times:
         raise DatasheetError(f"{path}: no samples")
     return times, columns
 
 
-def waves_svg(times, columns, title, source="ilseq datasheet"):
+def waves_svg(times, columns, labels, title, source="ilseq datasheet"):
     """A stacked plot of each node against time, one lane a node"""
+    if len(labels) != len(columns):
+        raise DatasheetError(f"{len(labels)} labels for {len(columns)} waves")
     width, lane, left, top = 760, 46, 60, 30
     height = top + lane * len(columns) + 40
     stop = times[-1]
@@ -153,7 +212,7 @@ def waves_svg(times, columns, title, source="ilseq datasheet"):
              f'<rect width="{width}" height="{height}" fill="white"/>',
              f'<text x="{left}" y="18">{title}</text>']
     span = width - left - 20
-    for k, (label, values) in enumerate(zip(WAVE_LABELS, columns)):
+    for k, (label, values) in enumerate(zip(labels, columns)):
         base = top + lane * (k + 1) - 8
         points = []
         step = max(1, len(times) // 600)
@@ -217,7 +276,40 @@ def liberty_reset(cell, path):
     return result
 
 
-def page(cell, values, figures, run="the last sign-off run", reset=None):
+def block_slacks(cell, liberty, kit_liberty):
+    """Both block slacks of the cell and of the kit's flip-flop, by cell (ps)"""
+    try:
+        return {cell: merit.liberty_slacks(liberty, cell),
+                merit.KIT_CELL: merit.liberty_slacks(kit_liberty, merit.KIT_CELL)}
+    except (LibertyError, merit.MeritError) as error:
+        raise DatasheetError(str(error)) from None
+
+
+def block_section(cell, block):
+    """The section on the block figures, from block_slacks"""
+    kit = merit.KIT_CELL
+    short = [f"at least {-slacks.input_hold_ps:.0f} ps with {name}" for name, slacks in block.items()
+             if slacks.input_hold_ps < 0]
+    need = f"That delay must be {' and '.join(short)}." if short else "Neither cell needs one here."
+    return ["## In a block", "",
+            f"The two figures below are the slacks of the shortest paths into and out of a register in a block, "
+            f"from each cell's typical Liberty (`ilseq merit`). The clock is ideal, with a period of "
+            f"{merit.CLOCK_PERIOD_NS:g} ns and a slew of {merit.CLOCK_SLEW_NS:g} ns. The input hold slack is "
+            f"that of a register whose D is driven straight from an input port with a minimum input delay of "
+            f"{merit.INPUT_DELAY_MIN_NS:g} ns and a transition of {merit.INPUT_TRANSITION_NS:g} ns. The output "
+            f"setup slack is that of a register whose Q drives an output port with an output delay of "
+            f"{merit.OUTPUT_DELAY_NS:g} ns and a load of {merit.OUTPUT_LOAD_PF * 1e3:g} fF.", "",
+            f"| Figure | {cell} | {kit} |", "|---|---|---|",
+            f"| input hold slack | {block[cell].input_hold_ps:.0f} ps | {block[kit].input_hold_ps:.0f} ps |",
+            f"| output setup slack | {block[cell].output_setup_ps:.0f} ps | {block[kit].output_setup_ps:.0f} ps |",
+            "",
+            f"When the input hold slack is negative, you must place a delay cell between the input port and D "
+            f"of every register that an input feeds directly. {need} A register-to-output path loses the "
+            f"clock-to-Q from its cycle, so the output setup slack is the time left for logic between the "
+            f"register and the port.", ""]
+
+
+def page(cell, values, figures, run="the last sign-off run", reset=None, block=None, clock=None):
     table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
     pins = table["pins"]
     clear = table.get("ff", {}).get("clear")
@@ -227,12 +319,19 @@ def page(cell, values, figures, run="the last sign-off run", reset=None):
     suffix, prefix = NAMES[cell]
     if clear and reset is None:
         raise DatasheetError(f"{cell} clears on {clear} but no reset figures were read")
+    if block is None:
+        raise DatasheetError(f"no block figures of {cell} were read")
+    if clock is None:
+        raise DatasheetError(f"the net that opens the window of {cell} was not read")
 
     def v(name, corner=TYP):
         name = prefix + name
         if (name, corner) not in values:
             raise DatasheetError(f"row {name} at {corner} is missing from the sign-off run")
         return values[(name, corner)]
+
+    def least(name):
+        return least_value(values, prefix + name)[0]
 
     def need(figures, name):
         bench, _, figure = name.partition(".")
@@ -270,10 +369,10 @@ def page(cell, values, figures, run="the last sign-off run", reset=None):
                      f"{need(figures, f'sizing.{corner}_thold0_ps'):.0f} | "
                      f"{need(figures, f'sizing.{corner}_relation1_ps'):.0f} | "
                      f"{need(figures, f'sizing.{corner}_relation2_ps'):.0f} |")
-    retention = v("retention")
-    lines += ["", f"The least Tov/Tflip is {v('sizing_ratio_index_slew'):.3f} at CLK 0.0966 ns and "
-              f"{v('sizing_ratio_max_slew'):.3f} at 0.3 ns, and the hold of D at ff lies "
-              f"{v('sizing_ff_hold_margin'):.1f} ps inside the least clock-to-Q there.", "",
+    retention = least("retention")
+    lines += ["", f"The least Tov/Tflip is {least('sizing_ratio_index_slew'):.3f} at CLK 0.0966 ns and "
+              f"{least('sizing_ratio_max_slew'):.3f} at 0.3 ns, and the hold of D at ff lies "
+              f"{least('sizing_ff_hold_margin'):.1f} ps inside the least clock-to-Q there.", "",
               "## Clock limits", "",
               f"With the clock stopped low after a one was stored, Q holds for {retention:.2f} us at the worst "
               f"process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically "
@@ -283,7 +382,7 @@ def page(cell, values, figures, run="the last sign-off run", reset=None):
               "## Charge sharing", "",
               f"At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew and D high through the preceding low phase, X1 falls to "
               f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V during the rising clock, "
-              f"{v('charge_sharing'):.3f} VDD above INV1's threshold of {need(figures, 'charge_sharing.vm_v'):.3f} V "
+              f"{least('charge_sharing'):.3f} VDD above INV1's threshold of {need(figures, 'charge_sharing.vm_v'):.3f} V "
               f"(charge_sharing bench).", "",
               "## Power beside sg13g2_dfrbpq_1", "",
               "The DDFF paper's bench at typ: an inverter drives CLK and one drives D, 1 GHz, 50 fF on Q. "
@@ -311,6 +410,7 @@ def page(cell, values, figures, run="the last sign-off run", reset=None):
               f"| energy per 1 GHz cycle, D high | {need(figures, 'kit_compare.ilseq_energy_high_fj'):.1f} fJ | "
               f"{need(figures, 'kit_compare.kit_energy_high_fj'):.1f} fJ | {v('kit_compare_energy_high'):.2f} |",
               f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |", ""]
+    lines += block_section(cell, block)
     if clear:
         lines += ["## Reset", "",
                   "From the typical Liberty at the kit's index point (RESET_B and CLK slew 0.0966 ns, 23.4 fF on Q). "
@@ -324,14 +424,14 @@ def page(cell, values, figures, run="the last sign-off run", reset=None):
                   f"| removal of RESET_B | {reset['removal']:.0f} ps |",
                   f"| narrowest RESET_B low pulse | {reset['pulse']:.0f} ps |", "",
                   f"With RESET_B held low over eight 1 GHz clock edges and D high, Q stays below "
-                  f"{need_figure(figures, 'reset_under_clock.q_max_vdd'):.4f} VDD "
-                  f"and X1 above {need_figure(figures, 'reset_under_clock.x1_min_vdd'):.3f} VDD at every study "
-                  f"corner, and the cell draws at most {need_figure(figures, 'reset_under_clock.current_max_ua'):.1f} uA "
+                  f"{worst_figure(figures, 'reset_under_clock.q_max_vdd', max):.4f} VDD "
+                  f"and X1 above {worst_figure(figures, 'reset_under_clock.x1_min_vdd', min):.3f} VDD at every study "
+                  f"corner, and the cell draws at most {worst_figure(figures, 'reset_under_clock.current_max_ua', max):.1f} uA "
                   f"from VDD (reset_under_clock bench, which includes the clock's own switching).", ""]
     lines += ["## Plots", "",
               f"![Capture of a one and then a zero at tt, 23.4 fF on Q]({cell}_capture.svg)", "",
               "The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, CLK slew 0.1 ns, 23.4 fF on Q). "
-              "X1 falls inside the window between CLKI rising and CLKB falling, and X1B flips and pulls QB low. "
+              f"X1 falls inside the window between {clock} rising and CLKB falling, and X1B flips and pulls QB low. "
               "With D low, X1 stays high and X2 is pulled low, so PM2 raises QB.", "",
               f"![Layout of {cell}]({cell}_layout.png)", ""]
     return "\n".join(lines) + "\n"
@@ -344,15 +444,24 @@ def write(cell, values_path=VALUES, out=OUT, run_folder=None):
     out.mkdir(parents=True, exist_ok=True)
     day = datetime.date.fromtimestamp(Path(values_path).stat().st_mtime).isoformat()
     table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
+    liberty = ROOT / "build" / "lib" / TYP / f"{cell}.lib"
     reset = None
     if table.get("ff", {}).get("clear"):
-        reset = liberty_reset(cell, ROOT / "build" / "lib" / TYP / f"{cell}.lib")
-    text = page(cell, values, figures, f"the sign-off run of {day}", reset)
+        reset = liberty_reset(cell, liberty)
+    try:
+        kit_liberty = merit.kit_liberty()
+    except merit.MeritError as error:
+        raise DatasheetError(str(error)) from None
+    block = block_slacks(cell, liberty, kit_liberty)
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise DatasheetError(f"{netlist} not found")
-    times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell)
-    (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, f"{cell}: capture of a one and a zero at tt",
+    clock = window_clock(netlist, cell)
+    text = page(cell, values, figures, f"the sign-off run of {day}", reset, block, clock)
+    nodes, labels = wave_nodes(clock)
+    times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell, nodes)
+    (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, labels,
+                                                       f"{cell}: capture of a one and a zero at tt",
                                                        f"ilseq datasheet {cell}"))
     layout_png(ROOT / "build" / "gds" / f"{cell}.gds", out / f"{cell}_layout.png")
     (out / f"{cell}.md").write_text(text)

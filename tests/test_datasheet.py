@@ -2,7 +2,7 @@
 
 import pytest
 
-from ilseq import datasheet
+from ilseq import ROOT, datasheet, merit
 
 
 def test_values_are_read_by_figure_and_corner(tmp_path):
@@ -30,6 +30,36 @@ def test_missing_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "values.csv")
 
 
+@pytest.mark.parametrize("typ, slow", [(1.42, 1.28), (1.28, 1.42)])
+def test_least_value_is_taken_over_every_start(typ, slow):
+    values = {("sizing_ratio_max_slew", "typ_1p20V_25C"): typ,
+              ("sizing_ratio_max_slew", "slow_1p08V_125C"): slow,
+              ("retention", "typ_1p20V_25C"): 1.0}
+    corner = "typ_1p20V_25C" if typ < slow else "slow_1p08V_125C"
+    assert datasheet.least_value(values, "sizing_ratio_max_slew") == (1.28, corner)
+
+
+def test_least_value_of_a_row_the_run_lacks_fails():
+    with pytest.raises(datasheet.DatasheetError, match="sizing_ff_hold_margin is missing"):
+        datasheet.least_value({("retention", "typ_1p20V_25C"): 1.0}, "sizing_ff_hold_margin")
+
+
+@pytest.mark.parametrize("typ, fast", [(0.72, 0.66), (0.66, 0.72)])
+def test_figures_of_several_starts_take_their_worst(tmp_path, typ, fast):
+    for corner, x1 in (("typ_1p20V_25C", typ), ("fast_1p32V_m40C", fast)):
+        folder = tmp_path / "reset_under_clock" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"x1_min_vdd = {x1}\nq_max_vdd = 0.0002\n")
+    figures = datasheet.bench_figures(tmp_path)
+    assert datasheet.worst_figure(figures, "reset_under_clock.x1_min_vdd", min) == 0.66
+    assert datasheet.worst_figure(figures, "reset_under_clock.x1_min_vdd", max) == 0.72
+    assert datasheet.need_figure(figures, "reset_under_clock.q_max_vdd") == 0.0002
+    with pytest.raises(datasheet.DatasheetError, match="differs between the bench's starts"):
+        datasheet.need_figure(figures, "reset_under_clock.x1_min_vdd")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.worst_figure(figures, "reset_under_clock.current_max_ua", max)
+
+
 def test_bench_figures_come_from_every_log(tmp_path):
     for bench, line in (("power", "clock_ratio = 0.845"), ("retention", "retention_worst_us = 4.39")):
         folder = tmp_path / bench / "typ_1p20V_25C"
@@ -43,17 +73,77 @@ def test_bench_figures_come_from_every_log(tmp_path):
         datasheet.bench_figures(tmp_path / "power" / "typ_1p20V_25C")
 
 
-def test_waves_are_read_and_drawn(tmp_path):
-    count = len(datasheet.WAVE_NODES)
+@pytest.mark.parametrize("clock, count", [("CLK", 7), ("CLKI", 8)])
+def test_waves_are_read_and_drawn(tmp_path, clock, count):
+    nodes, labels = datasheet.wave_nodes(clock)
+    print(f"  {clock}: {' '.join(labels)}")
+    assert len(nodes) == len(labels) == count
+    assert ("xdut.clki" in nodes) == ("CLKI" in labels) == (clock == "CLKI")
     path = tmp_path / "waves.txt"
     path.write_text("".join(" ".join(f"{t * 1e-9:.3e} {v}" for v in [0.6] * count) + "\n"
                             for t in range(5)))
-    times, columns = datasheet.read_waves(path)
-    svg = datasheet.waves_svg(times, columns, "test")
+    times, columns = datasheet.read_waves(path, nodes)
+    svg = datasheet.waves_svg(times, columns, labels, "test")
     assert svg.count("<polyline") == count and "4 ns" in svg
+    assert (">CLKI<" in svg) == (clock == "CLKI")
+    with pytest.raises(datasheet.DatasheetError, match="labels for"):
+        datasheet.waves_svg(times, columns[1:], labels, "test")
     path.write_text("0 1 2\n")
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
-        datasheet.read_waves(path)
+        datasheet.read_waves(path, nodes)
+
+
+def bufferless(text):
+    """A schematic with its clock input buffer taken out and CLKI joined into CLK"""
+    lines = [line for line in text.splitlines() if not line.startswith(("XPC1", "XNC1", "XPC2", "XNC2"))]
+    return "\n".join(line.replace(" CLKI ", " CLK ") for line in lines) + "\n"
+
+
+@pytest.mark.parametrize("cell, buffer, clock", [("ilseq_dfq_1", True, "CLKI"), ("ilseq_dfrq_1", True, "CLKI"),
+                                                 ("ilseq_dfq_1", False, "CLK")])
+def test_capture_plots_clki_where_the_cell_has_it(tmp_path, monkeypatch, cell, buffer, clock):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    schematic = ROOT / "cells" / cell / f"{cell}.spice"
+    if not buffer:
+        schematic = tmp_path / f"{cell}.spice"
+        schematic.write_text(bufferless((ROOT / "cells" / cell / f"{cell}.spice").read_text()))
+    assert datasheet.window_clock(schematic, cell) == clock
+    nodes, _ = datasheet.wave_nodes(clock)
+    deck = datasheet.capture_deck(schematic, cell, nodes)
+    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    print(f"  {wrdata}")
+    assert ("v(xdut.clki)" in wrdata) == (clock == "CLKI")
+    assert "v(clk) " in wrdata and "v(xdut.clkb)" in wrdata
+
+
+def test_window_clock_reads_the_devices(tmp_path):
+    # a CLKI net that no device sits on, as a 1 ohm stub to CLK, is not a clock input buffer
+    text = bufferless((ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text())
+    path = tmp_path / "ilseq_dfq_1.spice"
+    path.write_text(text.replace(".ends", "Rtie_clki CLK CLKI 1\n.ends"))
+    assert datasheet.window_clock(path, "ilseq_dfq_1") == "CLK"
+    path.write_text(text.replace("XNM0 X1 CLK ", "XNM0 X1 CLKI "))
+    assert datasheet.window_clock(path, "ilseq_dfq_1") == "CLKI"
+    with pytest.raises(datasheet.DatasheetError, match="no .subckt ilseq_dfrq_1"):
+        datasheet.window_clock(path, "ilseq_dfrq_1")
+
+
+RESET = {"clear": 200, "recovery": -100, "removal": 180, "pulse": 80}
+
+
+@pytest.mark.parametrize("cell, reset", [("ilseq_dfq_1", None), ("ilseq_dfrq_1", RESET)])
+def test_window_sentence_names_the_cells_clock_net(cell, reset):
+    clock = datasheet.window_clock(ROOT / "cells" / cell / f"{cell}.spice", cell)
+    if not datasheet.VALUES.is_file():
+        raise datasheet.DatasheetError(f"{datasheet.VALUES} not found: run `signoff run signoff/central.toml`")
+    print(f"  page of {cell} from the last sign-off run's figures, window opened by {clock}")
+    values = datasheet.read_values()
+    figures = datasheet.bench_figures(datasheet.VALUES.parent)
+    block = {name: merit.Slacks(-106.0, 420.0) for name in (cell, merit.KIT_CELL)}
+    text = datasheet.page(cell, values, figures, "a test run", reset, block, clock)
+    assert f"X1 falls inside the window between {clock} rising and CLKB falling" in text
+    with pytest.raises(datasheet.DatasheetError, match="opens the window"):
+        datasheet.page(cell, values, figures, "a test run", reset, block)
 
 
 def test_reset_figures_come_from_the_liberty(tmp_path):
@@ -99,3 +189,43 @@ def test_reset_figures_come_from_the_liberty(tmp_path):
         datasheet.liberty_reset("ilseq_dfrq_1", library)
     with pytest.raises(datasheet.DatasheetError, match="not found"):
         datasheet.liberty_reset("ilseq_dfrq_1", tmp_path / "none.lib")
+
+
+def test_block_section_gives_both_cells(tmp_path):
+    cell = """  cell (NAME) {
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("RISE"); }
+        cell_fall (scalar) { values ("0.25"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("0.02"); }
+        fall_constraint (scalar) { values ("HOLD"); }
+      }
+    }
+  }
+"""
+    library = tmp_path / "block.lib"
+    library.write_text('library (small) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n'
+                       + cell.replace("NAME", "ilseq_dfq_1").replace("RISE", "0.38").replace("HOLD", "0.206")
+                       + cell.replace("NAME", "sg13g2_dfrbpq_1").replace("RISE", "0.26").replace("HOLD", "-0.04")
+                       + "}\n")
+    block = datasheet.block_slacks("ilseq_dfq_1", library, library)
+    text = "\n".join(datasheet.block_section("ilseq_dfq_1", block))
+    print(text)
+    assert "| input hold slack | -106 ps | 80 ps |" in text
+    assert "| output setup slack | 420 ps | 540 ps |" in text
+    assert "That delay must be at least 106 ps with ilseq_dfq_1." in text
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.block_slacks("ilseq_dfq_1", library, tmp_path / "none.lib")
+    library.write_text(library.read_text().replace('values ("-0.04")', ""))
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.block_slacks("ilseq_dfq_1", library, library)

@@ -35,7 +35,7 @@ RESET_B of ilseq_dfrq_1 is asynchronous and active low: Q falls 258 ps after RES
 
 ## Hold time
 
-The hold of D is about 200 ps at typ and 0.3 ns at the slow corner (lib/CORNER/ilseq_dfq_1.lib). A register fed straight from an input port or from a short path needs hold buffers, and the flow inserts them. In the routed central block, with 0.1 ns of minimum input delay, the flow put four sg13g2_dlygate4sd3_1 on the inputs, and one of them cost 0.09 ns of setup slack at the slow corner with a 1.0 ns clock. Count these buffers in the area when you compare a block with ilseq against the kit alone.
+The hold of D is about 200 ps at typ and 0.3 ns at the slow corner (lib/CORNER/ilseq_dfq_1.lib). A register fed straight from an input port or from a short path needs hold buffers, and the flow inserts them. In the routed central block, with 0.1 ns of minimum input delay, the flow put four sg13g2_dlygate4sd3_1 on the inputs, and one of them cost 0.09 ns of setup slack at the slow corner with a 1.0 ns clock. Count these buffers in the area when you compare a block with ilseq against the kit alone. Each datasheet's section In a block gives the input hold slack of this case, computed from the typical Liberty by `python3 -m ilseq merit`.
 
 ## Views
 

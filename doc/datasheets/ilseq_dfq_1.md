@@ -23,7 +23,7 @@ From the sizing bench on the extracted cell (`signoff run`, sizing), CLK slew 0.
 | ss | 539 | 269 | 374 | 1.441 | 290 | 389 | 21 | 119 |
 | ff | 229 | 131 | 171 | 1.338 | 138 | 169 | 7 | 71 |
 | sf | 431 | 263 | 353 | 1.220 | 296 | 297 | 33 | 129 |
-| fs | 287 | 141 | 195 | 1.475 | 146 | 214 | 5 | 68 |
+| fs | 287 | 141 | 195 | 1.476 | 146 | 214 | 5 | 68 |
 
 The least Tov/Tflip is 1.286 at CLK 0.0966 ns and 1.220 at 0.3 ns, and the hold of D at ff lies 39.1 ps inside the least clock-to-Q there.
 
@@ -56,6 +56,17 @@ kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted
 | energy per 1 GHz cycle, D low | 30.5 fJ | 21.4 fJ | 1.43 |
 | energy per 1 GHz cycle, D high | 54.3 fJ | 21.4 fJ | 2.53 |
 | hold of D (Liberty) | 206 ps | | |
+
+## In a block
+
+The two figures below are the slacks of the shortest paths into and out of a register in a block, from each cell's typical Liberty (`ilseq merit`). The clock is ideal, with a period of 1 ns and a slew of 0.0966 ns. The input hold slack is that of a register whose D is driven straight from an input port with a minimum input delay of 0.1 ns and a transition of 0.0966 ns. The output setup slack is that of a register whose Q drives an output port with an output delay of 0.2 ns and a load of 23.4 fF.
+
+| Figure | ilseq_dfq_1 | sg13g2_dfrbpq_1 |
+|---|---|---|
+| input hold slack | -106 ps | 143 ps |
+| output setup slack | 421 ps | 540 ps |
+
+When the input hold slack is negative, you must place a delay cell between the input port and D of every register that an input feeds directly. That delay must be at least 106 ps with ilseq_dfq_1. A register-to-output path loses the clock-to-Q from its cycle, so the output setup slack is the time left for logic between the register and the port.
 
 ## Plots
 

@@ -42,8 +42,8 @@ The DDFF paper's bench at typ: an inverter drives CLK and one drives D, 1 GHz, 5
 
 | Data activity | ilseq clock (uW) | kit clock (uW) | ilseq data (uW) | kit data (uW) | ilseq cell (uW) | kit cell (uW) |
 |---|---|---|---|---|---|---|
-| 25% | 4.27 | 5.05 | 0.22 | 0.39 | 57.60 | 37.95 |
-| 50% | 4.27 | 5.05 | 0.45 | 0.78 | 71.45 | 54.22 |
+| 25% | 4.27 | 5.05 | 0.22 | 0.39 | 57.60 | 37.50 |
+| 50% | 4.27 | 5.05 | 0.45 | 0.78 | 71.45 | 53.77 |
 
 ## Beside sg13g2_dfrbpq_1 at the kit's index point
 
@@ -57,6 +57,17 @@ kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted
 | energy per 1 GHz cycle, D low | 30.5 fJ | 21.4 fJ | 1.43 |
 | energy per 1 GHz cycle, D high | 57.0 fJ | 21.4 fJ | 2.66 |
 | hold of D (Liberty) | 211 ps | | |
+
+## In a block
+
+The two figures below are the slacks of the shortest paths into and out of a register in a block, from each cell's typical Liberty (`ilseq merit`). The clock is ideal, with a period of 1 ns and a slew of 0.0966 ns. The input hold slack is that of a register whose D is driven straight from an input port with a minimum input delay of 0.1 ns and a transition of 0.0966 ns. The output setup slack is that of a register whose Q drives an output port with an output delay of 0.2 ns and a load of 23.4 fF.
+
+| Figure | ilseq_dfrq_1 | sg13g2_dfrbpq_1 |
+|---|---|---|
+| input hold slack | -111 ps | 143 ps |
+| output setup slack | 392 ps | 540 ps |
+
+When the input hold slack is negative, you must place a delay cell between the input port and D of every register that an input feeds directly. That delay must be at least 111 ps with ilseq_dfrq_1. A register-to-output path loses the clock-to-Q from its cycle, so the output setup slack is the time left for logic between the register and the port.
 
 ## Reset
 
