@@ -499,3 +499,85 @@ These came up while the characteriser's decks were cut to each corner's settling
      - 5 ps, the cap of the characteriser's delay decks. At 5 ps every capture verdict at the 21 corners of both cells and every Q level (within 1e-5 VDD) equalled the 2 ps run; reset_under_clock's highest Q moved from 0.000206 to 0.000208 VDD against a 0.1 VDD row.
      - tests/test_reset_under_clock.py (a 1 ps second simulation at the same corner); tests/test_study_benches.py (capture with D far past the offsets).
      - fixed
+
+Where the window sits
+---------------------
+
+Three designs were run through the OpenROAD flow scripts on ihp-sg13g2 at review, once with the kit alone and once with the ilseq Liberty, LEF and GDS added (main at 825c332, same SDC, floorplan and seed in both runs, figures from the flow's finish report). They were a public design of about 400 cells with 35 enable registers, and an 8-bit counter and a 16-bit accumulator, each with enable and reset. None of the three is in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - In the 400-cell design the worst path ran from a register to an output port in both runs, and the ilseq run lost 0.16 ns of its setup slack at a 2.8 ns clock, the difference in clock-to-Q (1.63 times the kit cell's at the index point).
+     - serious
+     - A study of four structures on edited extractions (the evaluation pair on the raw clock, no clock input buffer, a delay on D, today's at its best sizing), judged by the block figures (doc/sizing_study.md). The output setup slack of the block case (Q to an output port with 0.2 ns output delay at 1.0 ns) is a figure of every cell's datasheet, beside sg13g2_dfrbpq_1's.
+     - `benches/sizing/structure.py` on every candidate; the kit_compare_cq row of `signoff run`; tests/test_merit.py, whose two block paths through OpenSTA on tests/cases agree with `ilseq merit` within 0.001 ps.
+     - open: the bufferless cell reached 1.46 times the kit's (output setup slack 460 ps against 540 ps) but was not taken (F1 to F6); the cell stays at 1.63 times, listed in signoff/pending
+   * - W2
+     - In the 16-bit accumulator the flow put 17 delay cells on data inputs whose 0.1 ns minimum input delay could not cover the 206 ps hold, and the ilseq run came out 3.8% larger than the kit run, with its worst setup slack still negative.
+     - serious
+     - A delay on D inside the cell is the only structure found that brings the hold under 100 ps (96 ps at typ), at about three sites on every register, which a delay cell on the input-fed registers alone undercuts, so it is not taken. The input hold slack is stated in each datasheet.
+     - the study's setup and hold searches at typ and fast; the kit_compare_hold row; tests/test_merit.py.
+     - open: input hold slack -106 ps, so an input-fed register still takes a delay cell; listed in signoff/pending
+
+Review of the bufferless base cell
+----------------------------------
+
+The study's best clock-side structure, the cell with no clock input buffer, was given to one reviewer with the plan and the change only (an edited extraction with the sizes of B12 and the table of B10 and B12). The reviewer ran ngspice decks of its own on it, on the 24-site cell and on the extracted sg13g2_dfrbpq_1. F1 was also seen in the sign-off run of the drawn bufferless cell. The change was not taken, so every fix below stands against any later structure whose precharge or stack sits on the raw clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - On the raw clock, XPM0 conducts only while CLK is below VDD less its threshold, and at 0.30 um it lost to INV2's keeper (XNI2 0.15/0.30 um). At fs, 1.08 V, -40 C with D toggling 0 1 0 1, X1 precharged to 0.29 V and the cell stuck at one. In the sign-off run of the drawn bufferless cell, heavy_load_1ghz_zero failed at typ and slow (a 1 GHz clock at 0.3 ns slew, QB 0.0002 VDD where a zero should have raised it). With XPM0 at 0.60 to 0.80 um the 1 GHz deck still failed at fs, 1.08 V, -40 C, and at 0.60 um PM2 then lifted QB only to 0.38 V against XNI4.
+     - serious
+     - The buffer stays. A later raw-clock structure sizes PM0 against XNI2 and PM2 against XNI4 at fs, 1.08 V, -40 C, each with a DC margin.
+     - heavy_load_1ghz in `signoff run` (three Liberty corners); the same deck run by hand at every study corner (doc/sizing_study.md); a 0 1 0 1 capture at every study corner is not built (signoff/pending).
+     - not taken; the 24-site cell passes the 1 GHz deck at all seventeen corners
+   * - F2
+     - The clock-driving power rose with the CLK load: 4.37 fF with D high and 3.95 fF with D low (Miller charge of X1 through PM0 and NM0) against the kit's 3.32 fF, 1.37 and 1.19 times the kit's drive energy at tt with a kit inverter on CLK. The sign-off run gave 1.107 on the power_clock row.
+     - moderate
+     - A structure without a buffer lists the power row with the capacitance goal, and the Liberty's CLK capacitance takes the D-high figure.
+     - power_clock and kit_compare_clk_cap rows.
+     - not taken
+   * - F3
+     - An RC-shaped clock edge within max_transition (an ideal 0.0966 ns source through 5 kohm into 31 fF, 290 ps at the pin) gave Tov/Tflip 1.152 at ff, 1.08 V, -40 C, against 1.222 with a linear 0.3 ns ramp.
+     - serious
+     - The window of a raw-clock structure is sized against an RC edge at max_transition, or the clock's max_transition is lowered.
+     - none yet: the sizing bench drives CLK with a linear ramp (signoff/pending).
+     - not taken; not checked on the 24-site cell, whose buffer reshapes the edge
+   * - F4
+     - In a shift chain at ff with 1 fF between Q and D, the bufferless cell into itself failed at 65 ps of clock skew, at 50 ps with the launch clock at 0.0966 ns and the capture clock at 0.3 ns, and with sg13g2_dfrbpq_1 as the launcher at 25 ps. The 24-site cell into itself passed at 50 ps.
+     - moderate
+     - The hold margin is judged with unequal launch and capture slews and against the kit cell's least clock-to-Q too.
+     - none yet (signoff/pending).
+     - open for the 24-site cell with a kit launcher, which was not run
+   * - F5
+     - A scan-like PDN on the bufferless stack (schematic level) gave Tov/Tflip 1.106 at ff with a 0.3 ns clock, and re-sampling a one pulled Q down 128 mV (9.7% of VDD), because NM3 on the raw clock lets X2 fall for the whole of the longer Tvm.
+     - serious
+     - An ELM cell on the raw clock gates NM3 by a later chain tap, or keeps the buffer.
+     - the resample rows of the enable and scan cells, before they are drawn.
+     - not taken
+   * - F6
+     - Re-sampling a held one past max_transition: 57 mV at 0.4 ns and 488 mV at 0.5 ns clock slew at ff.
+     - minor
+     - The datasheet states the clock slew at which re-sampling fails.
+     - none.
+     - not taken
+
+The reviewer also found these sound: Tov/Tflip falls steadily with the clock slew, so the two judged slews bound the range; re-sampling at 0.3 ns stayed within 60 mV at all twenty study corners; a slow falling edge did not disturb X2; a high time of 0.25 or 0.35 ns still captured. It did not check mismatch, retention, the reset and set cells, the characteriser's push-out searches, or the chain and the RC edge at sf and fs.

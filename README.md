@@ -61,11 +61,11 @@ The sign-off stage is past the plan's budget for the four central cells on both 
 | ilseq_dfq_1 | D flip-flop, no reset | 24 sites (43.5456 um2), 29 transistors, Metal1 and poly only | drawn and characterised at three corners; DRC, LVS, LEF, abutment, logic, Liberty, arcs and the sizing rows pass in signoff; routed in the central block |
 | ilseq_dfrq_1 | D flip-flop, active-low asynchronous reset | 26 sites (47.1744 um2), 33 transistors, Metal1 and poly only | drawn and characterised at three corners with the clear arc, recovery, removal and RESET_B pulse width; routed in the central block |
 
-At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -102 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 218 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib, characterised on 2026-12-20 with the shorter decks). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -102 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 218 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib, characterised on 2026-12-20 with the shorter decks). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths: in the block case of `python3 -m ilseq merit lib/typ_1p20V_25C/ilseq_dfq_1.lib ilseq_dfq_1` (an ideal 1.0 ns clock, D from an input port with 0.1 ns of minimum input delay, Q to an output port with 0.2 ns of output delay) the input hold slack is -106 ps against 143 ps for sg13g2_dfrbpq_1, and the output setup slack 421 ps against 540 ps. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
 
 ilseq_dfrq_1 adds RESET_B, which forces Q low while it is low. At typ_1p20V_25C, with CLK and RESET_B at 0.0966 ns and 0.0234 pF on Q, its clock-to-Q is 364 ps rising and 408 ps falling, RESET_B to Q takes 258 ps, the setup of D is -73 ps and its hold 211 ps, RESET_B's recovery is -166 ps and its removal 266 ps, and RESET_B must stay low for at least 137 ps (lib/typ_1p20V_25C/ilseq_dfrq_1.lib). Because the window stays open after the edge, RESET_B may rise up to 166 ps after CLK and that edge still captures D, and it must stay low 266 ps after CLK for the edge to be ignored.
 
-Neither cell uses Metal2, so every vertical Metal2 track over them stays free for the router. Their layouts and the sizing that came with them are described in doc/design.md and doc/sizing_study.md.
+Neither cell uses Metal2, so every vertical Metal2 track over them stays free for the router. Their layouts and the sizing that came with them are described in doc/design.md and doc/sizing_study.md. The same study page gives the structures that were tried against these two block figures (the evaluation pair on the raw clock, no clock input buffer, a delay on D), measured by benches/sizing/structure.py, and why none of them was taken.
 
 Beside sg13g2_dfrbpq_1, both extracted and run in one deck at the same point (benches/kit_compare.py in `signoff run signoff/central.toml`, 2026-12-20, after the Metal1 redraw), ilseq_dfq_1 takes 0.89 times the area, 1.63 times the clock-to-Q, 0.75 times the least D-to-Q, 0.84 times the CLK capacitance, and 1.43 and 2.53 times the energy of an idle 1 GHz cycle with D held low and high. The clock-to-Q, idle energy, hold and width miss the library's goals, and one capture at the Liberty's offsets fails at ss, 1.08 V and -40 C. All are listed in signoff/pending.
 
