@@ -19,13 +19,12 @@ import kit_compare  # noqa: E402
 import run_sizing  # noqa: E402
 import study  # noqa: E402
 from ilseq import characterise  # noqa: E402
-from study import BenchError  # noqa: E402
+from run_sizing import DIFFUSION  # noqa: E402
+from study import MODELS, BenchError  # noqa: E402
 
 CELL = "ilseq_dfq_1"
 BASE = ROOT / "build" / "extracted" / f"{CELL}.spice"
 BUILD = ROOT / "build" / "structure"
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-DIFFUSION = 0.34
 
 # the kit's index point, where kit_compare and the Liberty hold goal are taken
 INDEX_SLEW = 0.0966
