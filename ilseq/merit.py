@@ -73,17 +73,23 @@ def read_cell(path, cell, load, clock_slew=TRANSITION_NS, data_slew=TRANSITION_N
     return reader, groups[0]
 
 
+def edge_tables(reader, cell_group, pin, kind, name):
+    """The table of each edge of the timing group from CLK to pin (ps); name holds {edge}"""
+    cell = cell_group.name
+    arc = timing_group(cell_group, pin, kind, reader.path)
+    figures = {}
+    for edge in EDGES:
+        table = reader.table(arc, name.format(edge=edge), f"cell {cell} pin {pin}")
+        if table is None:
+            raise LibertyError(reader.path, arc.line, f"cell {cell} pin {pin} {kind} has no"
+                                                      f" {name.format(edge=edge)}")
+        figures[edge] = table.ns * 1e3
+    return figures
+
+
 def clock_to_q(reader, cell_group):
     """cell_rise and cell_fall of the CLK to Q arc (ps)"""
-    cell = cell_group.name
-    arc = timing_group(cell_group, "Q", "rising_edge", reader.path)
-    delays = {}
-    for edge in EDGES:
-        table = reader.table(arc, f"cell_{edge}", f"cell {cell} pin Q")
-        if table is None:
-            raise LibertyError(reader.path, arc.line, f"cell {cell} pin Q has no cell_{edge}")
-        delays[edge] = table.ns * 1e3
-    return delays
+    return edge_tables(reader, cell_group, "Q", "rising_edge", "cell_{edge}")
 
 
 def liberty_timing(path, cell, load):
@@ -98,13 +104,7 @@ def liberty_timing(path, cell, load):
 def block_timing(path, cell):
     """Hold of D of each D edge and clock to Q of each Q edge at the block case (ps)"""
     reader, group = read_cell(path, cell, OUTPUT_LOAD_PF, CLOCK_SLEW_NS, INPUT_TRANSITION_NS)
-    arc = timing_group(group, "D", "hold_rising", reader.path)
-    hold = {}
-    for edge in EDGES:
-        table = reader.table(arc, f"{edge}_constraint", f"cell {cell} pin D")
-        if table is None:
-            raise LibertyError(reader.path, arc.line, f"cell {cell} pin D hold has no {edge}_constraint")
-        hold[edge] = table.ns * 1e3
+    hold = edge_tables(reader, group, "D", "hold_rising", "{edge}_constraint")
     return hold, clock_to_q(reader, group)
 
 
