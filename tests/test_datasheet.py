@@ -3,6 +3,7 @@
 import pytest
 
 from ilseq import ROOT, datasheet, merit
+from test_merit import small_liberty
 
 
 def test_values_are_read_by_figure_and_corner(tmp_path):
@@ -192,33 +193,9 @@ def test_reset_figures_come_from_the_liberty(tmp_path):
 
 
 def test_block_section_gives_both_cells(tmp_path):
-    cell = """  cell (NAME) {
-    pin (Q) {
-      direction : "output";
-      timing () {
-        related_pin : "CLK";
-        timing_type : rising_edge;
-        cell_rise (scalar) { values ("RISE"); }
-        cell_fall (scalar) { values ("0.25"); }
-      }
-    }
-    pin (D) {
-      direction : "input";
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.02"); }
-        fall_constraint (scalar) { values ("HOLD"); }
-      }
-    }
-  }
-"""
-    library = tmp_path / "block.lib"
-    library.write_text('library (small) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n'
-                       + cell.replace("NAME", "ilseq_dfq_1").replace("RISE", "0.38").replace("HOLD", "0.206")
-                       + cell.replace("NAME", "sg13g2_dfrbpq_1").replace("RISE", "0.26").replace("HOLD", "-0.04")
-                       + "}\n")
-    block = datasheet.block_slacks("ilseq_dfq_1", library, library)
+    library = small_liberty(tmp_path, 0.02, 0.206, 0.38, 0.25, "ilseq_dfq_1", "ilseq.lib")
+    kit = small_liberty(tmp_path, 0.02, -0.04, 0.26, 0.25, "sg13g2_dfrbpq_1", "kit.lib")
+    block = datasheet.block_slacks("ilseq_dfq_1", library, kit)
     text = "\n".join(datasheet.block_section("ilseq_dfq_1", block))
     print(text)
     assert "| input hold slack | -106 ps | 80 ps |" in text
@@ -226,6 +203,6 @@ def test_block_section_gives_both_cells(tmp_path):
     assert "That delay must be at least 106 ps with ilseq_dfq_1." in text
     with pytest.raises(datasheet.DatasheetError, match="not found"):
         datasheet.block_slacks("ilseq_dfq_1", library, tmp_path / "none.lib")
-    library.write_text(library.read_text().replace('values ("-0.04")', ""))
+    kit.write_text(kit.read_text().replace('values ("-0.04")', ""))
     with pytest.raises(datasheet.DatasheetError, match="no values"):
-        datasheet.block_slacks("ilseq_dfq_1", library, library)
+        datasheet.block_slacks("ilseq_dfq_1", library, kit)

@@ -17,39 +17,16 @@ SDC = CASES / "merit_block.sdc"
 LIBERTY = ROOT / "lib" / merit.CORNER / "ilseq_dfq_1.lib"
 TOLERANCE_PS = 1.0
 
-SMALL = """library (small) {
-  time_unit : "1ns";
-  capacitive_load_unit (1,pf);
-  cell (small_dff) {
-    pin (Q) {
-      direction : "output";
-      timing () {
-        related_pin : "CLK";
-        timing_type : rising_edge;
-        cell_rise (scalar) { values ("CELL_RISE"); }
-        cell_fall (scalar) { values ("CELL_FALL"); }
-      }
-    }
-    pin (D) {
-      direction : "input";
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (scalar) { values ("HOLD_RISE"); }
-        fall_constraint (scalar) { values ("HOLD_FALL"); }
-      }
-    }
-  }
-}
-"""
+SMALL = CASES / "merit_small.lib"
 
 
-def small_liberty(folder, hold_rise=0.03, hold_fall=0.05, cell_rise=0.3, cell_fall=0.35):
-    path = Path(folder) / "small.lib"
-    text = SMALL
-    for name, number in (("HOLD_RISE", hold_rise), ("HOLD_FALL", hold_fall),
-                         ("CELL_RISE", cell_rise), ("CELL_FALL", cell_fall)):
-        text = text.replace(name, str(number))
+def small_liberty(folder, hold_rise=0.03, hold_fall=0.05, cell_rise=0.3, cell_fall=0.35,
+                  cell="small_dff", name="small.lib"):
+    path = Path(folder) / name
+    text = SMALL.read_text()
+    for word, value in (("HOLD_RISE", hold_rise), ("HOLD_FALL", hold_fall),
+                        ("CELL_RISE", cell_rise), ("CELL_FALL", cell_fall), ("CELL", cell)):
+        text = text.replace(word, str(value))
     path.write_text(text)
     return path
 
