@@ -20,8 +20,8 @@ TYP = "typ_1p20V_25C"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # capture waveforms: a one at the first edge, a zero at the second (ns)
-WAVE_NODES = ["clk", "xdut.clkb", "xdut.x1", "xdut.x1b", "xdut.x2", "xdut.qb", "q"]
-WAVE_LABELS = ["CLK", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
+WAVE_NODES = ["clk", "xdut.clki", "xdut.clkb", "xdut.x1", "xdut.x1b", "xdut.x2", "xdut.qb", "q"]
+WAVE_LABELS = ["CLK", "CLKI", "CLKB", "X1", "X1B", "X2", "QB", "Q"]
 WAVE_EDGES = (1.0, 3.0)
 WAVE_STOP = 4.5
 WAVE_STEP = 0.005
@@ -108,36 +108,7 @@ def worst_figure(figures, name, pick):
 
 # plots
 
-def window_clock(netlist, cell):
-    """The net that opens the window: CLKI where a device of the cell sits on the output of a
-    clock input buffer, CLK where the pin gates the window's devices directly"""
-    inside = found = False
-    nets = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == cell.lower()
-            found = found or inside
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x") and len(words) > 5:
-            nets.update(words[1:5])
-    if not found:
-        raise DatasheetError(f"{netlist}: no .subckt {cell}")
-    return "CLKI" if "clki" in nets else "CLK"
-
-
-def wave_nodes(clock):
-    """Nodes and labels of the capture plot, the buffered clock after CLK where the cell has one"""
-    if clock == "CLK":
-        return list(WAVE_NODES), list(WAVE_LABELS)
-    return ([WAVE_NODES[0], f"xdut.{clock.lower()}", *WAVE_NODES[1:]],
-            [WAVE_LABELS[0], clock, *WAVE_LABELS[1:]])
-
-
-def capture_deck(netlist, cell, nodes):
+def capture_deck(netlist, cell):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DatasheetError("PDK_ROOT is not set")
@@ -153,7 +124,7 @@ def capture_deck(netlist, cell, nodes):
              instance_line(netlist, cell), "cq q 0 23.4f",
              f".tran 1p {WAVE_STOP}n",
              ".control", "run",
-             f"wrdata waves.txt {' '.join(f'v({node})' for node in nodes)}",
+             f"wrdata waves.txt {' '.join(f'v({node})' for node in WAVE_NODES)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,38 +142,36 @@ def instance_line(netlist, cell):
     return f"xdut {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def run_capture(netlist, cell, folder, nodes):
+def run_capture(netlist, cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(capture_deck(netlist, cell, nodes))
+    (folder / "deck.sp").write_text(capture_deck(netlist, cell))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     if result.returncode != 0 or not (folder / "waves.txt").is_file():
         raise DatasheetError(f"{folder}: the capture run failed")
-    return read_waves(folder / "waves.txt", nodes)
+    return read_waves(folder / "waves.txt")
 
 
-def read_waves(path, nodes):
+def read_waves(path):
     """Time and one column a node from ngspice's wrdata (time, value pairs)"""
-    times, columns = [], [[] for _ in nodes]
+    times, columns = [], [[] for _ in WAVE_NODES]
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) != 2 * len(nodes):
+        if len(words) != 2 * len(WAVE_NODES):
             raise DatasheetError(f"{path}: cannot read {line!r}")
         times.append(float(words[0]))
-        for k in range(len(nodes)):
+        for k in range(len(WAVE_NODES)):
             columns[k].append(float(words[2 * k + 1]))
     if not times:
         raise DatasheetError(f"{path}: no samples")
     return times, columns
 
 
-def waves_svg(times, columns, labels, title, source="ilseq datasheet"):
+def waves_svg(times, columns, title, source="ilseq datasheet"):
     """A stacked plot of each node against time, one lane a node"""
-    if len(labels) != len(columns):
-        raise DatasheetError(f"{len(labels)} labels for {len(columns)} waves")
     width, lane, left, top = 760, 46, 60, 30
     height = top + lane * len(columns) + 40
     stop = times[-1]
@@ -212,7 +181,7 @@ def waves_svg(times, columns, labels, title, source="ilseq datasheet"):
              f'<rect width="{width}" height="{height}" fill="white"/>',
              f'<text x="{left}" y="18">{title}</text>']
     span = width - left - 20
-    for k, (label, values) in enumerate(zip(labels, columns)):
+    for k, (label, values) in enumerate(zip(WAVE_LABELS, columns)):
         base = top + lane * (k + 1) - 8
         points = []
         step = max(1, len(times) // 600)
@@ -309,7 +278,7 @@ def block_section(cell, block):
             f"register and the port.", ""]
 
 
-def page(cell, values, figures, run="the last sign-off run", reset=None, block=None, clock=None):
+def page(cell, values, figures, run="the last sign-off run", reset=None, block=None):
     table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
     pins = table["pins"]
     clear = table.get("ff", {}).get("clear")
@@ -321,8 +290,6 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
         raise DatasheetError(f"{cell} clears on {clear} but no reset figures were read")
     if block is None:
         raise DatasheetError(f"no block figures of {cell} were read")
-    if clock is None:
-        raise DatasheetError(f"the net that opens the window of {cell} was not read")
 
     def v(name, corner=TYP):
         name = prefix + name
@@ -431,7 +398,7 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
     lines += ["## Plots", "",
               f"![Capture of a one and then a zero at tt, 23.4 fF on Q]({cell}_capture.svg)", "",
               "The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, CLK slew 0.1 ns, 23.4 fF on Q). "
-              f"X1 falls inside the window between {clock} rising and CLKB falling, and X1B flips and pulls QB low. "
+              "X1 falls inside the window between CLKI rising and CLKB falling, and X1B flips and pulls QB low. "
               "With D low, X1 stays high and X2 is pulled low, so PM2 raises QB.", "",
               f"![Layout of {cell}]({cell}_layout.png)", ""]
     return "\n".join(lines) + "\n"
@@ -456,12 +423,9 @@ def write(cell, values_path=VALUES, out=OUT, run_folder=None):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise DatasheetError(f"{netlist} not found")
-    clock = window_clock(netlist, cell)
-    text = page(cell, values, figures, f"the sign-off run of {day}", reset, block, clock)
-    nodes, labels = wave_nodes(clock)
-    times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell, nodes)
-    (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, labels,
-                                                       f"{cell}: capture of a one and a zero at tt",
+    text = page(cell, values, figures, f"the sign-off run of {day}", reset, block)
+    times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell)
+    (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, f"{cell}: capture of a one and a zero at tt",
                                                        f"ilseq datasheet {cell}"))
     layout_png(ROOT / "build" / "gds" / f"{cell}.gds", out / f"{cell}_layout.png")
     (out / f"{cell}.md").write_text(text)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ilseq import ROOT, datasheet, merit
+from ilseq import datasheet, merit
 from test_merit import small_liberty
 
 
@@ -74,77 +74,35 @@ def test_bench_figures_come_from_every_log(tmp_path):
         datasheet.bench_figures(tmp_path / "power" / "typ_1p20V_25C")
 
 
-@pytest.mark.parametrize("clock, count", [("CLK", 7), ("CLKI", 8)])
-def test_waves_are_read_and_drawn(tmp_path, clock, count):
-    nodes, labels = datasheet.wave_nodes(clock)
-    print(f"  {clock}: {' '.join(labels)}")
-    assert len(nodes) == len(labels) == count
-    assert ("xdut.clki" in nodes) == ("CLKI" in labels) == (clock == "CLKI")
+def test_waves_are_read_and_drawn(tmp_path):
+    count = len(datasheet.WAVE_NODES)
     path = tmp_path / "waves.txt"
     path.write_text("".join(" ".join(f"{t * 1e-9:.3e} {v}" for v in [0.6] * count) + "\n"
                             for t in range(5)))
-    times, columns = datasheet.read_waves(path, nodes)
-    svg = datasheet.waves_svg(times, columns, labels, "test")
+    times, columns = datasheet.read_waves(path)
+    svg = datasheet.waves_svg(times, columns, "test")
     assert svg.count("<polyline") == count and "4 ns" in svg
-    assert (">CLKI<" in svg) == (clock == "CLKI")
-    with pytest.raises(datasheet.DatasheetError, match="labels for"):
-        datasheet.waves_svg(times, columns[1:], labels, "test")
     path.write_text("0 1 2\n")
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
-        datasheet.read_waves(path, nodes)
-
-
-def bufferless(text):
-    """A schematic with its clock input buffer taken out and CLKI joined into CLK"""
-    lines = [line for line in text.splitlines() if not line.startswith(("XPC1", "XNC1", "XPC2", "XNC2"))]
-    return "\n".join(line.replace(" CLKI ", " CLK ") for line in lines) + "\n"
-
-
-@pytest.mark.parametrize("cell, buffer, clock", [("ilseq_dfq_1", True, "CLKI"), ("ilseq_dfrq_1", True, "CLKI"),
-                                                 ("ilseq_dfq_1", False, "CLK")])
-def test_capture_plots_clki_where_the_cell_has_it(tmp_path, monkeypatch, cell, buffer, clock):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    schematic = ROOT / "cells" / cell / f"{cell}.spice"
-    if not buffer:
-        schematic = tmp_path / f"{cell}.spice"
-        schematic.write_text(bufferless((ROOT / "cells" / cell / f"{cell}.spice").read_text()))
-    assert datasheet.window_clock(schematic, cell) == clock
-    nodes, _ = datasheet.wave_nodes(clock)
-    deck = datasheet.capture_deck(schematic, cell, nodes)
-    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
-    print(f"  {wrdata}")
-    assert ("v(xdut.clki)" in wrdata) == (clock == "CLKI")
-    assert "v(clk) " in wrdata and "v(xdut.clkb)" in wrdata
-
-
-def test_window_clock_reads_the_devices(tmp_path):
-    # a CLKI net that no device sits on, as a 1 ohm stub to CLK, is not a clock input buffer
-    text = bufferless((ROOT / "cells" / "ilseq_dfq_1" / "ilseq_dfq_1.spice").read_text())
-    path = tmp_path / "ilseq_dfq_1.spice"
-    path.write_text(text.replace(".ends", "Rtie_clki CLK CLKI 1\n.ends"))
-    assert datasheet.window_clock(path, "ilseq_dfq_1") == "CLK"
-    path.write_text(text.replace("XNM0 X1 CLK ", "XNM0 X1 CLKI "))
-    assert datasheet.window_clock(path, "ilseq_dfq_1") == "CLKI"
-    with pytest.raises(datasheet.DatasheetError, match="no .subckt ilseq_dfrq_1"):
-        datasheet.window_clock(path, "ilseq_dfrq_1")
+        datasheet.read_waves(path)
 
 
 RESET = {"clear": 200, "recovery": -100, "removal": 180, "pulse": 80}
 
 
 @pytest.mark.parametrize("cell, reset", [("ilseq_dfq_1", None), ("ilseq_dfrq_1", RESET)])
-def test_window_sentence_names_the_cells_clock_net(cell, reset):
-    clock = datasheet.window_clock(ROOT / "cells" / cell / f"{cell}.spice", cell)
+def test_page_from_the_last_sign_off_run(cell, reset):
     if not datasheet.VALUES.is_file():
         raise datasheet.DatasheetError(f"{datasheet.VALUES} not found: run `signoff run signoff/central.toml`")
-    print(f"  page of {cell} from the last sign-off run's figures, window opened by {clock}")
+    print(f"  page of {cell} from the last sign-off run's figures")
     values = datasheet.read_values()
     figures = datasheet.bench_figures(datasheet.VALUES.parent)
     block = {name: merit.Slacks(-106.0, 420.0) for name in (cell, merit.KIT_CELL)}
-    text = datasheet.page(cell, values, figures, "a test run", reset, block, clock)
-    assert f"X1 falls inside the window between {clock} rising and CLKB falling" in text
-    with pytest.raises(datasheet.DatasheetError, match="opens the window"):
-        datasheet.page(cell, values, figures, "a test run", reset, block)
+    text = datasheet.page(cell, values, figures, "a test run", reset, block)
+    assert "X1 falls inside the window between CLKI rising and CLKB falling" in text
+    assert "| input hold slack | -106 ps | -106 ps |" in text
+    with pytest.raises(datasheet.DatasheetError, match="no block figures"):
+        datasheet.page(cell, values, figures, "a test run", reset)
 
 
 def test_reset_figures_come_from_the_liberty(tmp_path):
