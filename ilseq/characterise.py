@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ilseq import ROOT
 from ilseq.files import read_toml
+from ilseq.liberty_reader import enable_form, parse_function
 
 CORNERS = ROOT / "tech" / "corners.toml"
 
@@ -101,6 +102,29 @@ SEARCHES = {
 # them: recovery is the release's lead on the clock edge, removal its lag behind it.
 RESET_SEARCHES = ("recovery", "removal")
 
+# Enable searches: name, EN level before its change, EN level after it, stored Q,
+# and whether Q must change (capture) or stay (keep). D is held at the opposite of
+# the stored Q, so EN alone decides. Each Liberty table is the worse of its two
+# stored levels.
+ENABLE_SEARCHES = {
+    "setup_rise_0": (0, 1, 0, "capture"),
+    "setup_rise_1": (0, 1, 1, "capture"),
+    "setup_fall_0": (1, 0, 0, "keep"),
+    "setup_fall_1": (1, 0, 1, "keep"),
+    "hold_rise_0": (0, 1, 0, "keep"),
+    "hold_rise_1": (0, 1, 1, "keep"),
+    "hold_fall_0": (1, 0, 0, "capture"),
+    "hold_fall_1": (1, 0, 1, "capture"),
+}
+ENABLE_TABLES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+
+# Where EN's edge must leave Q alone there is no push-out to measure. A user who
+# drops EN in time expects a held register's output not to move, because a glitch
+# reaches every gate downstream. So Q must stay within 0.1 VDD of its old level
+# from the edge to the end of the deck, the limit that the re-sampling bench sets
+# on every cell, and X1 must resolve on the held side as for D.
+KEEP_EXCURSION = 0.1
+
 
 class CharacteriseError(ValueError):
     pass
@@ -137,11 +161,11 @@ def load_cell(cell, path=None):
     ff = table["ff"]
     settings = table["characterise"]
     clock = ff.get("clocked_on")
-    data = ff.get("next_state")
     outputs = [pin for pin, kind in pins.items() if kind == "output"]
-    if clock not in pins or data not in pins or len(outputs) != 1:
+    if clock not in pins or "next_state" not in ff or len(outputs) != 1:
         raise CharacteriseError(f"{path}: the characteriser takes a D flip-flop with one output"
                                 f" (clocked_on, next_state and one output pin)")
+    data, enable = next_state_pins(ff, pins, clock, path)
     reset = clear_pin(ff, pins, path)
     if reset and "reset_slews" not in settings:
         raise CharacteriseError(f"{path}: [characterise] needs reset_slews, the slews of {reset}'s"
@@ -164,12 +188,33 @@ def load_cell(cell, path=None):
     window_check = settings.get("window_check", True)
     if not isinstance(window_check, bool):
         raise CharacteriseError(f"{path}: [characterise] window_check must be true or false")
-    return {"clock": clock, "data": data, "output": outputs[0], "reset": reset,
+    return {"clock": clock, "data": data, "output": outputs[0], "reset": reset, "enable": enable,
             "reset_slews": [float(v) for v in settings.get("reset_slews", [])],
             "clock_slews": [float(v) for v in settings["clock_slews"]],
             "constraint_clock_slews": [float(v) for v in settings["constraint_clock_slews"]],
             "data_slews": [float(v) for v in settings["data_slews"]],
             "window_check": window_check}
+
+
+def next_state_pins(ff, pins, clock, path):
+    """The data input of next_state, and its enable or None
+
+    An enable must be active high over the first state name, EN ? D : IQ, the
+    form that Yosys's dfflibmap maps $_DFFE_PP_ onto.
+    """
+    text = ff["next_state"]
+    if isinstance(text, str) and pins.get(text.strip()) == "input" and text.strip() != clock:
+        return text.strip(), None
+    state = ff.get("state", ["IQ", "IQN"])[0]
+    wrong = CharacteriseError(f"{path}: next_state must be one input or an active-high enable"
+                              f" such as \"(D&EN)|({state}&!EN)\", not {text!r}")
+    try:
+        form = enable_form(parse_function(text), state)
+    except (ValueError, AttributeError):
+        raise wrong from None
+    if form is None or clock in form or any(pins.get(name) != "input" for name in form):
+        raise wrong
+    return form
 
 
 def clear_pin(ff, pins, path):
@@ -321,12 +366,15 @@ class Ngspice:
                 raise CharacteriseError(f"port {port} of {self.cell} is not driven in the deck")
         return f"{name} {' '.join(mapped)} {self.cell}"
 
-    def flop(self, cell, copy, clock, data, supply, reset=None):
-        """Copy number copy of a flip-flop, its output on q{copy}; a clear left undriven is held off"""
+    def flop(self, cell, copy, clock, data, supply, reset=None, enable=None):
+        """Copy number copy of a flip-flop, its output on q{copy}; a clear left undriven is
+        held off and an enable left undriven is held on, so the cell captures D"""
         nets = {cell["clock"]: clock, cell["data"]: data, cell["output"]: f"q{copy}",
                 "VDD": supply}
         if cell.get("reset"):
             nets[cell["reset"]] = reset or supply
+        if cell.get("enable"):
+            nets[cell["enable"]] = enable or supply
         return self.instance(f"x{copy}", nets)
 
     def run(self, name, title, body, names, optional=()):
@@ -566,6 +614,7 @@ def pins_deck(spice, cell, corner):
     # clear pin with the clock low and high, asserted over a stored zero
     ends = [(0, 0), (1, 1), (2, 0), (3, 0)]
     resets = {}
+    enables = {}
     if cell.get("reset"):
         for copy, clock_high in ((4, False), (5, True)):
             fall = stop if clock_high else edges[0] + high
@@ -582,9 +631,33 @@ def pins_deck(spice, cell, corner):
                              f" to={time + width / 2 + 0.3:.5f}n")
                 names.append(name)
 
+    # enable pin with the clock low and high, dropped and raised over a stored zero with D low
+    if cell.get("enable"):
+        for copy, clock_high in ((len(ends), False), (len(ends) + 1, True)):
+            fall = stop if clock_high else edges[0] + high
+            changes = [(times[0], 0), (times[1], 1)]
+            lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edges[0], fall)], PIN_SLEW, stop + 0.1)})",
+                      f"vd{copy} d{copy} 0 0",
+                      f"ven{copy} en{copy} 0 PWL({level_pwl(vdd, 1, changes, PIN_SLEW, stop)})"]
+            enables[copy] = f"en{copy}"
+            ends.append((copy, 0))
+            state = "high" if clock_high else "low"
+            for edge, time in (("fall", changes[0][0]), ("rise", changes[1][0])):
+                name = f"c_en_{edge}_{state}"
+                lines.append(f".meas tran {name} integ i(ven{copy}) from={time - width / 2:.5f}n"
+                             f" to={time + width / 2 + 0.3:.5f}n")
+                names.append(name)
+                if not clock_high:
+                    energy = f"e_en_{edge}"
+                    window = (time - width / 2, time + DATA_WINDOW)
+                    windows[energy] = window
+                    lines += window_measures(energy, f"vdd{copy}", *window)
+                    names += [f"q_{energy}", f"i_{energy}"]
+
     for copy, _ in ends:
         lines += [f"vdd{copy} vdd{copy} 0 {vdd:g}",
-                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}", resets.get(copy)),
+                  spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}", resets.get(copy),
+                             enables.get(copy)),
                   f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
                   f".meas tran end{copy} find v(q{copy}) at={stop - 0.01:.5f}n"]
         names.append(f"end{copy}")
@@ -600,6 +673,9 @@ def pins_deck(spice, cell, corner):
     if resets:
         result["reset"] = {}
         pins.append(("reset", "rst", ("low", "high")))
+    if enables:
+        result["enable"] = {}
+        pins.append(("enable", "en", ("low", "high")))
     for pin, key, states in pins:
         for edge in ("rise", "fall"):
             # charge over swing, in pF
@@ -608,6 +684,10 @@ def pins_deck(spice, cell, corner):
     result["data_energy"] = {edge: window_energy(values, f"e_d_{edge}", vdd,
                                                  *windows[f"e_d_{edge}"])
                              for edge in ("rise", "fall")}
+    if enables:
+        result["enable_energy"] = {edge: window_energy(values, f"e_en_{edge}", vdd,
+                                                       *windows[f"e_en_{edge}"])
+                                   for edge in ("rise", "fall")}
     return result
 
 
@@ -649,24 +729,28 @@ def leakage_deck(spice, cell, corner):
     change = edge + 2 * light
     stop = change + light
     reset = cell.get("reset")
-    states = [(clk, d, q, 1) for q in (0, 1) for clk in (0, 1) for d in (0, 1)]
+    enable = cell.get("enable")
+    levels = (1, 0) if enable else (1,)
+    states = [(clk, d, q, 1, en) for q in (0, 1) for clk in (0, 1) for d in (0, 1) for en in levels]
     if reset:
         # with the clear asserted only Q low is reachable
-        states += [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
+        states += [(clk, d, 0, 0, en) for clk in (0, 1) for d in (0, 1) for en in levels]
     nodes = inner_nodes(spice.netlist, spice.cell, spice.ports)
 
-    # capture every state in a transient
+    # capture every state in a transient, EN high at the edge and set with D afterwards
     lines = []
     names = []
-    for copy, (clk, d, q, rst) in enumerate(states):
+    for copy, (clk, d, q, rst, en) in enumerate(states):
         fall = stop + 1.0 if clk else edge + light
         lines += [f"vclk{copy} clk{copy} 0 PWL({clock_pwl(vdd, [(edge, fall)], PIN_SLEW, stop + 2)})",
                   f"vd{copy} d{copy} 0 PWL({level_pwl(vdd, q, [(change, d)], PIN_SLEW, stop)})",
                   f"vdd{copy} vdd{copy} 0 {vdd:g}"]
         if reset:
             lines.append(f"vrst{copy} rst{copy} 0 {vdd * rst:g}")
+        if enable:
+            lines.append(f"ven{copy} en{copy} 0 PWL({level_pwl(vdd, 1, [(change, en)], PIN_SLEW, stop)})")
         lines += [spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}",
-                             f"rst{copy}" if reset else None),
+                             f"rst{copy}" if reset else None, f"en{copy}" if enable else None),
                   f"c{copy} q{copy} 0 {LIGHT_LOAD:g}p",
                   f".meas tran q{copy} find v(q{copy}) at={stop:.5f}n"]
         names.append(f"q{copy}")
@@ -680,10 +764,10 @@ def leakage_deck(spice, cell, corner):
     lines = []
     names = []
     inputs = []
-    for copy, (clk, d, q, rst) in enumerate(states):
+    for copy, (clk, d, q, rst, en) in enumerate(states):
         if abs(captured[f"q{copy}"] / vdd - q) > LOW_FRACTION:
             raise CharacteriseError(f"leakage deck: Q is {captured[f'q{copy}'] / vdd:.3f} VDD"
-                                    f" in state {state_text(cell, clk, d, rst)}, expected {q}")
+                                    f" in state {state_text(cell, clk, d, rst, en)}, expected {q}")
         nodesets = " ".join(f"v(x{copy}.{node})={captured[f'n{copy}_{k}']:.6g}"
                             for k, node in enumerate(nodes))
         lines += [f"vclk{copy} clk{copy} 0 {vdd * clk:g}", f"vd{copy} d{copy} 0 {vdd * d:g}",
@@ -692,8 +776,11 @@ def leakage_deck(spice, cell, corner):
         if reset:
             lines.append(f"vrst{copy} rst{copy} 0 {vdd * rst:g}")
             driven += f" + {vdd * rst:g} * i(vrst{copy})"
+        if enable:
+            lines.append(f"ven{copy} en{copy} 0 {vdd * en:g}")
+            driven += f" + {vdd * en:g} * i(ven{copy})"
         lines += [spice.flop(cell, copy, f"clk{copy}", f"d{copy}", f"vdd{copy}",
-                             f"rst{copy}" if reset else None),
+                             f"rst{copy}" if reset else None, f"en{copy}" if enable else None),
                   f".nodeset v(q{copy})={captured[f'q{copy}']:.6g} {nodesets}"]
         names += [f"leak{copy}", f"level{copy}", f"input{copy}"]
         inputs.append(driven)
@@ -705,15 +792,17 @@ def leakage_deck(spice, cell, corner):
     values = spice.run("leakage", "leakage in every state", "\n".join(lines), names)
 
     result = []
-    for copy, (clk, d, q, rst) in enumerate(states):
+    for copy, (clk, d, q, rst, en) in enumerate(states):
         if abs(values[f"level{copy}"] / vdd - q) > LOW_FRACTION:
             raise CharacteriseError(f"leakage deck: the operating point has Q at"
                                     f" {values[f'level{copy}'] / vdd:.3f} VDD in state"
-                                    f" {state_text(cell, clk, d, rst)}, expected {q}")
+                                    f" {state_text(cell, clk, d, rst, en)}, expected {q}")
         # the inputs' sources count too, as each input's driver pays for its leakage
         supply = -vdd * values[f"leak{copy}"] * 1e12
         driven = -values[f"input{copy}"] * 1e12
         when = {cell["clock"]: clk, cell["data"]: d}
+        if enable:
+            when[enable] = en
         if reset:
             when[reset] = rst
         when[cell["output"]] = q
@@ -722,8 +811,10 @@ def leakage_deck(spice, cell, corner):
     return result
 
 
-def state_text(cell, clk, d, rst):
+def state_text(cell, clk, d, rst, en=1):
     text = f"CLK={clk} D={d}"
+    if cell.get("enable"):
+        text += f" {cell['enable']}={en}"
     return f"{text} {cell['reset']}={rst}" if cell.get("reset") else text
 
 
@@ -956,6 +1047,126 @@ def constraint_grid(spice, cell, corner, executor, deck=constraint_deck, names=S
         tables[name] = [[found[(i, j)][name] for i in range(len(clock_slews))]
                         for j in range(len(data_slews))]
     return tables, points
+
+
+# enable setup and hold
+
+def enable_deck(spice, cell, corner, clock_slew, enable_slew, offsets, tag):
+    """Outcome of every (enable search, offset) pair, from one transient at one grid point
+
+    Every copy stores its level at the first edge with EN high. D then goes to the
+    other level and EN to its level before the change under test, which leads or
+    lags the second edge. A keep copy passes with a push-out of zero.
+    """
+    vdd = corner["vdd"]
+    width = ramp(clock_slew)
+    enable_ramp = ramp(enable_slew)
+
+    # a rise under test follows EN's fall to low, so its lead also holds that ramp
+    leads = []
+    lags = []
+    for search, values in offsets.items():
+        before = ENABLE_SEARCHES[search][0]
+        if search.startswith("setup"):
+            leads += [x + (0 if before else enable_ramp + PWL_GAP) for x in values]
+        else:
+            lags += values
+    edges, highs, stop = capture_timing(corner, clock_slew, max(enable_ramp, ramp(PIN_SLEW)),
+                                        leads, lags)
+    pulses = [(edge, edge + high) for edge, high in zip(edges, highs)]
+    check = cell.get("window_check", True)
+    start = edges[1] - width
+
+    # one D for each stored level, changing once the first capture is over
+    settle = edges[0] + D_SETTLE
+    lines = [f"vclk clk 0 PWL({clock_pwl(vdd, pulses, clock_slew, stop)})",
+             f"vdd vdd 0 {vdd:g}"]
+    for level in (0, 1):
+        changes = [(settle + ramp(PIN_SLEW) / 2, 1 - level)]
+        lines.append(f"vd{level} dq{level} 0 PWL({level_pwl(vdd, level, changes, PIN_SLEW, stop)})")
+
+    # place each copy's EN; the references hold it high
+    copies = [("reference_rise", 0, None), ("reference_fall", 1, None)]
+    for search, values in offsets.items():
+        for index, offset in enumerate(values):
+            copies.append((f"{search}_{index}", ENABLE_SEARCHES[search][2], (search, offset)))
+    names = []
+    optional = []
+    for copy, (name, stored, point) in enumerate(copies):
+        out = f"q{copy}"
+        if point is None:
+            kind = "capture"
+            lines.append(spice.flop(cell, copy, "clk", f"dq{stored}", "vdd"))
+        else:
+            before, after, _, kind = ENABLE_SEARCHES[point[0]]
+            time = edges[1] - point[1] if point[0].startswith("setup") else edges[1] + point[1]
+            changes = [(settle + enable_ramp / 2, before), (time, after)]
+            lines += [f"ven{copy} en{copy} 0 PWL({level_pwl(vdd, 1, changes, enable_slew, stop)})",
+                      spice.flop(cell, copy, "clk", f"dq{stored}", "vdd", enable=f"en{copy}")]
+        lines += [f"c{copy} {out} 0 {LIGHT_LOAD:g}p",
+                  f".meas tran pre{copy} find v({out}) at={start - 0.01:.5f}n",
+                  f".meas tran end{copy} find v({out}) at={stop - 0.05:.5f}n"]
+        names += [f"pre{copy}", f"end{copy}"]
+        if kind == "capture":
+            lines.append(delay_measure(f"t{copy}", vdd, start, out, "fall" if stored else "rise"))
+            (optional if point else names).append(f"t{copy}")
+        else:
+            farthest = "min" if stored else "max"
+            lines.append(f".meas tran far{copy} {farthest} v({out}) from={start:.5f}n"
+                         f" to={stop - 0.05:.5f}n")
+            names.append(f"far{copy}")
+        if check:
+            lines.append(window_measure(f"w{copy}", vdd, start, f"x{copy}"))
+            names.append(f"w{copy}")
+    lines.append(tran("constraint", stop))
+    values = spice.run(tag, f"{cell['enable']} setup and hold, clock slew {clock_slew:g} ns,"
+                       f" {cell['enable']} slew {enable_slew:g} ns", "\n".join(lines), names, optional)
+    return judge_enable(values, copies, vdd, check, tag)
+
+
+def judge_enable(values, copies, vdd, check, tag):
+    references = {}
+    results = {}
+    for copy, (name, stored, point) in enumerate(copies):
+        if abs(values[f"pre{copy}"] / vdd - stored) > LOW_FRACTION:
+            raise CharacteriseError(f"{tag}: copy {name} did not store Q={stored} before the edge")
+        kind = "capture" if point is None else ENABLE_SEARCHES[point[0]][3]
+        if kind == "capture":
+            # the other level captured, with X1 resolved as the window closes
+            level = 1 - stored
+            delay = values[f"t{copy}"]
+            good = delay is not None and abs(values[f"end{copy}"] / vdd - level) <= LOW_FRACTION \
+                and (not check or window_resolved(values[f"w{copy}"], vdd, level))
+            if point is None:
+                if not good:
+                    raise CharacteriseError(f"{tag}: the reference copy {name} did not capture")
+                references["rise" if level else "fall"] = delay
+                continue
+            results.setdefault(point[0], []).append((point[1], delay if good else None))
+        else:
+            # Q never leaves its level, and X1 resolves on the held side
+            good = abs(values[f"far{copy}"] / vdd - stored) <= KEEP_EXCURSION and \
+                (not check or window_resolved(values[f"w{copy}"], vdd, stored))
+            results.setdefault(point[0], []).append((point[1], 0.0 if good else None))
+    push_outs = {}
+    for search, pairs in results.items():
+        _, _, stored, kind = ENABLE_SEARCHES[search]
+        if kind == "capture":
+            reference = references["fall" if stored else "rise"]
+            pairs = [(offset, None if delay is None else delay / reference - 1)
+                     for offset, delay in pairs]
+        push_outs[search] = pairs
+    return push_outs, {edge: delay * 1e9 for edge, delay in references.items()}
+
+
+def worst_tables(tables):
+    """Each Liberty table of EN as the larger offset of its two stored levels"""
+    worst = {}
+    for name in ENABLE_TABLES:
+        low, high = tables[f"{name}_0"], tables[f"{name}_1"]
+        worst[name] = [[max(a, b) for a, b in zip(row_low, row_high)]
+                       for row_low, row_high in zip(low, high)]
+    return worst
 
 
 # minimum pulse widths
@@ -1299,16 +1510,23 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
     spice = Ngspice(work / cell_name, corner, netlist, cell_name, ngspice)
     jobs = jobs or os.cpu_count() or 1
     reset = cell["reset"]
+    enable = cell["enable"]
     extras = [f"clear {reset}"] if reset else []
+    if enable:
+        extras.append(f"enable {enable}")
     if not cell["window_check"]:
         extras.append(f"no {WINDOW_NODE} window check")
     print(f"ilseq characterise: {cell_name} at {corner_name} on {jobs} workers"
           + "".join(f", {extra}" for extra in extras))
 
-    # The reset grid waits on its own thread, outside the pool, so that a pool
-    # of one worker cannot hold the grid while the grid waits for that worker.
+    # The reset and enable grids wait on their own threads, outside the pool, so that
+    # a pool of one worker cannot hold a grid while the grid waits for that worker.
+    # The enable grid is the longest chain of runs, so it is started first.
     with ThreadPoolExecutor(max_workers=jobs) as executor, \
-            ThreadPoolExecutor(max_workers=1) as coordinator:
+            ThreadPoolExecutor(max_workers=2) as coordinator:
+        if enable:
+            enable_job = coordinator.submit(constraint_grid, spice, cell, corner, executor,
+                                            enable_deck, ENABLE_SEARCHES, "enable")
         delay_jobs = [executor.submit(delay_deck, spice, cell, corner, slew)
                       for slew in cell["clock_slews"]]
         pins_job = executor.submit(pins_deck, spice, cell, corner)
@@ -1332,6 +1550,8 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
             check_release(release, cell["data_slews"], cell["constraint_clock_slews"])
             clears = [job.result() for job in clear_jobs]
             reset_pulses, reset_trials = reset_pulse_job.result()
+        if enable:
+            enable_tables, enable_points = enable_job.result()
 
     result = {
         "cell": cell_name, "corner": corner,
@@ -1362,6 +1582,12 @@ def characterise(cell_name, corner_name, netlist=None, out=None, jobs=None, ngsp
             "min_pulse_width": reset_pulses, "pulse_trials": reset_trials,
             "capacitance": pins["reset"],
         }
+    if enable:
+        # EN's tables run over the data slews, up to its max_transition
+        result["pins"]["enable"] = enable
+        result["enable"] = dict(worst_tables(enable_tables), stored=enable_tables,
+                                points=enable_points, capacitance=pins["enable"],
+                                energy=pins["enable_energy"])
     result["measured"] = dict(sorted(spice.measured.items()))
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)

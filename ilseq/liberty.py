@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ilseq import ROOT
 from ilseq.files import read_toml
+from ilseq.liberty_reader import enable_form, parse_function
 
 LIBRARY = "ilseq"
 LOAD_LIMITS = (0.001, 0.3)
@@ -193,11 +194,37 @@ def clear_pin(data, ff):
     return pin
 
 
+def enable_pin(data, ff):
+    """The enable input of the cell, or None; next_state and the measurements must agree"""
+    state = ff.get("state", ["IQ", "IQN"])
+    next_state = ff["next_state"]
+    try:
+        form = enable_form(parse_function(next_state), state[0])
+    except (ValueError, AttributeError):
+        raise LibertyWriteError(f"{data['cell']}: next_state {next_state!r} cannot be read") from None
+    measured = data.get("enable")
+    if form is None and measured is None:
+        return None
+    if form is None:
+        raise LibertyWriteError(f"{data['cell']}: enable measurements for a cell whose next_state"
+                                f" {next_state!r} has no enable")
+    if measured is None:
+        raise LibertyWriteError(f"{data['cell']}: next_state {next_state!r} has an enable but the"
+                                f" measurements hold no enable data")
+    measured_form = (data["pins"]["data"], data["pins"].get("enable"))
+    if form != measured_form:
+        raise LibertyWriteError(f"{data['cell']}: next_state {next_state!r} loads {form[0]} on"
+                                f" {form[1]}, but the measurements name {measured_form[0]} and"
+                                f" {measured_form[1]}")
+    return form[1]
+
+
 def cell_group(data, function, area):
     pins = data["pins"]
     clock, d, q = pins["clock"], pins["data"], pins["output"]
     ff = function["ff"]
     reset = clear_pin(data, ff)
+    enable = enable_pin(data, ff)
     state = ff.get("state", ["IQ", "IQN"])
     loads = data["loads"]
     clock_slews = data["clock_slews"]
@@ -207,11 +234,11 @@ def cell_group(data, function, area):
         raise LibertyWriteError(f"{data['cell']}: no leakage states")
     if function["pins"].get(q) != "output" or function["function"].get(q) is None:
         raise LibertyWriteError(f"{data['cell']}: the function table has no output {q}")
-    if reset:
+    for pin in filter(None, (reset, enable)):
         for entry in leakage:
-            if reset not in entry["when"]:
+            if pin not in entry["when"]:
                 raise LibertyWriteError(f"{data['cell']}: leakage state"
-                                        f" {when_text(entry['when'])} does not name {reset}")
+                                        f" {when_text(entry['when'])} does not name {pin}")
 
     lines = [f"  cell ({data['cell']}) {{",
              f"    area : {number(area)};",
@@ -265,9 +292,10 @@ def cell_group(data, function, area):
     lines += table("rise_constraint", "ilseq_pulse", constraint_slews, pulse["high"])
     lines += table("fall_constraint", "ilseq_pulse", constraint_slews, pulse["low"])
     lines.append("      }")
+    # measured with the clear released and the enable on
+    held = {pin: 1 for pin in (enable, reset) if pin}
     for level, name in ((1, "one"), (0, "zero")):
-        # measured with the clear released
-        condition = when_text({d: level, reset: 1, q: level} if reset else {d: level, q: level})
+        condition = when_text({d: level, **held, q: level})
         lines += ["      internal_power () {", f'        when : "{condition}";']
         lines += table("rise_power", "ilseq_passive", clock_slews, delay[f"clk_rise_{name}"])
         lines += table("fall_power", "ilseq_passive", clock_slews, delay[f"clk_fall_{name}"])
@@ -291,9 +319,33 @@ def cell_group(data, function, area):
     lines += scalar("rise_power", data["data_energy"]["rise"])
     lines += scalar("fall_power", data["data_energy"]["fall"])
     lines += ["      }", "    }"]
+    if enable:
+        lines += enable_pin_lines(data, enable, clock)
     if reset:
         lines += reset_pin(data, reset, clock)
     lines.append("  }")
+    return lines
+
+
+def enable_pin_lines(data, enable, clock):
+    """The enable input: its setup and hold against the clock, as the worse of both stored levels"""
+    measured = data["enable"]
+    data_slews = data["data_slews"]
+    lines = [f"    pin ({enable}) {{", '      direction : "input";', '      nextstate_type : "load";',
+             f"      max_transition : {number(data_slews[-1])};"]
+    lines += capacitance_lines(measured["capacitance"])
+    for check in ("hold", "setup"):
+        lines += ["      timing () {", f'        related_pin : "{clock}";',
+                  f"        timing_type : {check}_rising;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_constraint", "ilseq_constraint", data_slews,
+                           constraint_rows(measured[f"{check}_{edge}"]),
+                           data["constraint_clock_slews"])
+        lines.append("      }")
+    lines += ["      internal_power () {"]
+    lines += scalar("rise_power", measured["energy"]["rise"])
+    lines += scalar("fall_power", measured["energy"]["fall"])
+    lines += ["      }", "    }"]
     return lines
 
 

@@ -384,3 +384,16 @@ def truth_table(function, variables, fixed=None):
         values.update(zip(variables, bits))
         table.append(function.evaluate(values))
     return tuple(table)
+
+
+def enable_form(function, state):
+    """(data, enable) of a next_state that is enable ? data : state with the enable
+    active high, the one enable that Yosys's dfflibmap maps; None for any other"""
+    inputs = [name for name in function.variables if name != state]
+    if state not in function.variables or len(inputs) != 2:
+        return None
+    for data, enable in (inputs, inputs[::-1]):
+        if all(function.evaluate({data: d, enable: e, state: q}) == (d if e else q)
+               for d, e, q in itertools.product((False, True), repeat=3)):
+            return data, enable
+    return None

@@ -408,6 +408,13 @@ def specify_lines(arcs, cell, function, reader):
         delays = ", ".join(value.text for value in (rise, fall) if value is not None)
         paths.append(f"    ({edge} {related} => ({name} +: 1'b{int(level)})) = ({delays});")
 
+    # every input that next_state reads, an enable among them, needs its setup and hold
+    for name in function["next_state"].variables:
+        missing = [kind for kind in ("setup_rising", "hold_rising") if (kind, name, clock) not in arcs]
+        if name not in state and missing:
+            raise LibertyError(path, 0, f"cell {cell} pin {name}: next_state reads {name}, but it has"
+                                        f" no {' or '.join(missing)} from {clock}")
+
     # setup and hold, recovery and removal
     for first, second in (("setup_rising", "hold_rising"), ("recovery_rising", "removal_rising")):
         pairs = dict.fromkeys((name, related) for kind, name, related in arcs if kind in (first, second))

@@ -12,13 +12,14 @@ import pytest
 from ilseq import ROOT, chardb
 from ilseq import characterise as characteriser
 from ilseq.characterise import (
-    D_QUIET, D_SETTLE, DATA_WINDOW, DECK_START, DELAY_D_LEAD, FIRST_HIGH, FIRST_SCAN, LEAKAGE_SAMPLE, LOADS,
-    MAX_STEPS, PIN_SLEW, PULSE_STEPS, PWL_GAP, SEEDED_SCAN, SETTLE, STOP_WIDTH, WINDOW_MARGIN,
-    CharacteriseError, Ngspice, Search, capture_timing, characterise, check_release, clear_deck,
-    clock_pwl, constraint_deck, delay_deck, inner_nodes, judge_clear, judge_delay,
-    judge_reset_pulses, leakage_deck, level_pwl, load_cell, load_corner, low_pulse_pwl,
-    narrowest_stored, parse_measures, pins_deck, pulse_deck, pulse_timing, ramp, read_ports,
-    reset_deck, reset_pulse_deck, reset_pulse_search, settling, window_energy, window_resolved)
+    D_QUIET, D_SETTLE, DATA_WINDOW, DECK_START, DELAY_D_LEAD, ENABLE_SEARCHES, ENABLE_TABLES, FIRST_HIGH,
+    FIRST_SCAN, KEEP_EXCURSION, LEAKAGE_SAMPLE, LOADS, MAX_STEPS, PIN_SLEW, PULSE_STEPS, PWL_GAP,
+    SEEDED_SCAN, SETTLE, STOP_WIDTH, WINDOW_MARGIN, CharacteriseError, Ngspice, Search, capture_timing,
+    characterise, check_release, clear_deck, clock_pwl, constraint_deck, delay_deck, enable_deck,
+    inner_nodes, judge_clear, judge_delay, judge_reset_pulses, leakage_deck, level_pwl, load_cell,
+    load_corner, low_pulse_pwl, narrowest_stored, parse_measures, pins_deck, pulse_deck, pulse_timing, ramp,
+    read_ports, reset_deck, reset_pulse_deck, reset_pulse_search, settling, window_energy, window_resolved,
+    worst_tables)
 from ilseq.liberty_reader import read_liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -547,7 +548,7 @@ class CaptureRun:
         self.cell = CELL
         self.ports = ["Q", "CLK", "D", "VDD", "VSS"]
 
-    def flop(self, cell, copy, clock, data, supply, reset=None):
+    def flop(self, cell, copy, clock, data, supply, reset=None, enable=None):
         return f"x{copy} q{copy} {clock} {data} {supply} 0 {CELL}"
 
     def run(self, name, title, body, names, optional=()):
@@ -1386,7 +1387,7 @@ class FakeLeakageRun:
         self.ports = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
         self.bodies = []
 
-    def flop(self, cell, copy, clock, data, supply, reset=None):
+    def flop(self, cell, copy, clock, data, supply, reset=None, enable=None):
         return f"x{copy} q{copy} {clock} {data} {reset} {supply} 0 {RESET_CELL}"
 
     def run(self, name, title, body, names, optional=()):
@@ -1519,3 +1520,324 @@ def kit_pin(cell, name):
     pins = [group for group in cell.children("pin") if group.name == name]
     assert len(pins) == 1, f"{cell.name}: {len(pins)} pins {name}"
     return pins[0]
+
+
+# enable
+
+ENABLE_CELL = "ilseq_edfq_1"
+ENABLE_SCHEMATIC = ROOT / "cells" / ENABLE_CELL / f"{ENABLE_CELL}.spice"
+ENABLE_FUNCTION = ROOT / "cells" / ENABLE_CELL / "function.toml"
+ENABLE = {"clock": "CLK", "data": "D", "output": "Q", "reset": None, "enable": "EN", "window_check": True}
+
+
+def enable_table(tmp_path, next_state):
+    text = ENABLE_FUNCTION.read_text()
+    old = 'next_state = "(D&EN)|(IQ&!EN)"'
+    assert text.count(old) == 1, f"{old!r} is not once in {ENABLE_FUNCTION}"
+    path = tmp_path / "function.toml"
+    path.write_text(text.replace(old, f"next_state = {next_state}"))
+    return path
+
+
+def test_load_cell_reads_the_enable_from_next_state(tmp_path):
+    cell = load_cell(ENABLE_CELL)
+    print(f"  {cell}")
+    assert (cell["data"], cell["enable"], cell["reset"]) == ("D", "EN", None)
+    assert load_cell(CELL)["enable"] is None and load_cell(RESET_CELL)["enable"] is None
+
+    # any spelling of the same function names the same pins
+    for text in ('"(EN&D)|(!EN&IQ)"', '"(EN*D)+(!EN*IQ)"', '"(IQ&!EN)|(D&EN)"', "\"(D EN)+(IQ EN')\""):
+        cell = load_cell(ENABLE_CELL, enable_table(tmp_path, text))
+        print(f"  {text}: data {cell['data']}, enable {cell['enable']}")
+        assert (cell["data"], cell["enable"]) == ("D", "EN")
+
+
+@pytest.mark.parametrize("text", [
+    '"(D&!EN)|(IQ&EN)"', '"(D&EN)|(IQ&EN)"', '"(D&EX)|(IQ&!EX)"', '"(D&EN|(IQ&!EN)"', '"(D&Q)|(IQ&!Q)"',
+    '"(D&CLK)|(IQ&!CLK)"', '"(D&EN)|(D&!EN)"', '"(D&EN)|(IQ&!EN&CLK)"', '"D&EN"', '"IQ"', "1", '""',
+], ids=["active-low enable", "not a mux", "unknown pin", "garbled", "output as enable",
+        "clock as enable", "no state", "extra input", "and", "state alone", "not a string", "empty"])
+def test_bad_enable_fails(tmp_path, text):
+    with pytest.raises(CharacteriseError, match="next_state must be one input or an active-high enable"
+                                                r" such as \"\(D&EN\)\|\(IQ&!EN\)\"") as error:
+        load_cell(ENABLE_CELL, enable_table(tmp_path, text))
+    print(f"  {error.value}")
+
+
+def test_missing_next_state_fails(tmp_path):
+    path = tmp_path / "function.toml"
+    path.write_text(ENABLE_FUNCTION.read_text().replace('next_state = "(D&EN)|(IQ&!EN)"\n', ""))
+    with pytest.raises(CharacteriseError, match="takes a D flip-flop with one output") as error:
+        load_cell(ENABLE_CELL, path)
+    print(f"  {error.value}")
+
+
+def test_flop_drives_the_enable_or_holds_it_on(tmp_path):
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), ENABLE_SCHEMATIC, ENABLE_CELL)
+    driven = spice.flop(ENABLE, 2, "clk", "d2", "vdd", enable="en2")
+    held = spice.flop(ENABLE, 2, "clk", "d2", "vdd2")
+    print(f"  {driven}\n  {held}")
+    assert driven == "x2 q2 clk d2 en2 vdd 0 ilseq_edfq_1"
+    assert held == "x2 q2 clk d2 vdd2 vdd2 0 ilseq_edfq_1"
+    with pytest.raises(CharacteriseError, match="port EN of ilseq_edfq_1 is not driven"):
+        spice.flop({"clock": "CLK", "data": "D", "output": "Q"}, 2, "clk", "d2", "vdd")
+
+
+class FakeEnableRun:
+    """Answers an enable deck as a cell whose every copy behaves; values override by name"""
+
+    def __init__(self, values=None, vdd=VDD):
+        self.values = values or {}
+        self.vdd = vdd
+        self.body = ""
+        self.names = []
+
+    def flop(self, cell, copy, clock, data, supply, reset=None, enable=None):
+        return f"x{copy} q{copy} {clock} {data} {enable or supply} {supply} 0 {ENABLE_CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.body = body
+        self.names = list(names) + list(optional)
+        found = re.findall(r"^x(\d+) q\d+ \S+ dq(\d)", body, re.MULTILINE)
+        stored = {int(copy): int(level) for copy, level in found}
+        capturing = {int(key[1:]) for key in self.names if re.fullmatch(r"t\d+", key)}
+        values = {}
+        for key in self.names:
+            kind, copy = re.fullmatch(r"([a-z]+)(\d+)", key).groups()
+            level = stored[int(copy)]
+            final = 1 - level if int(copy) in capturing else level
+            values[key] = {"pre": level, "end": final, "t": 300e-12 / self.vdd,
+                           "far": 0.98 if level else 0.02, "w": 0.05 if final else 0.95}[kind] * self.vdd
+        values.update(self.values)
+        return values
+
+
+def enable_outcomes(values, offsets, cell=ENABLE):
+    run = FakeEnableRun(values)
+    push_outs, references = enable_deck(run, cell, {"vdd": VDD}, 0.0966, 0.0186, offsets, "enable")
+    print(f"  {push_outs}, references {references}")
+    return push_outs, references, run
+
+
+@pytest.mark.parametrize("search, far, kept", [
+    ("setup_fall_0", 0.099, True), ("setup_fall_0", 0.101, False),
+    ("hold_rise_0", 0.099, True), ("hold_rise_0", 0.101, False),
+    ("setup_fall_1", 0.901, True), ("setup_fall_1", 0.899, False),
+    ("hold_rise_1", 0.901, True), ("hold_rise_1", 0.899, False),
+])
+def test_keep_excursion_just_past_the_limit_fails(search, far, kept):
+    # copies 0 and 1 are the references, 2 and 3 the offsets
+    push_outs, _, run = enable_outcomes({"far2": far * VDD}, {search: [0.2, 0.3]})
+    assert KEEP_EXCURSION == 0.1
+    assert push_outs[search] == [(0.2, 0.0 if kept else None), (0.3, 0.0)]
+    assert {"far2", "far3", "w2", "w3"} <= set(run.names) and not {"t2", "t3"} & set(run.names)
+
+
+@pytest.mark.parametrize("stored, x1, kept", [
+    (0, 0.5 + WINDOW_MARGIN + 0.001, True), (0, 0.5 + WINDOW_MARGIN - 0.001, False),
+    (1, 0.5 - WINDOW_MARGIN - 0.001, True), (1, 0.5 - WINDOW_MARGIN + 0.001, False),
+])
+def test_keep_with_x1_near_threshold_fails(stored, x1, kept):
+    push_outs, _, _ = enable_outcomes({"w2": x1 * VDD}, {f"setup_fall_{stored}": [0.2]})
+    assert push_outs[f"setup_fall_{stored}"] == [(0.2, 0.0 if kept else None)]
+
+
+@pytest.mark.parametrize("search", ["setup_rise_0", "setup_rise_1", "hold_fall_0", "hold_fall_1"])
+def test_enable_push_out_just_past_the_limit_fails(search):
+    # 300 ps references: 330.03 ps is 10.01% late, 329.97 ps 9.99%
+    push_outs, references, _ = enable_outcomes({"t2": 330.03e-12, "t3": 329.97e-12}, {search: [0.1, 0.2]})
+    assert references == {"rise": pytest.approx(0.3), "fall": pytest.approx(0.3)}
+    assert push_outs[search][0] == (0.1, pytest.approx(0.1001))
+    assert push_outs[search][1] == (0.2, pytest.approx(0.0999))
+    found = Search(search)
+    found.add_step(push_outs[search])
+    assert found.bracket() == (0.1, 0.2) and found.result() == 0.2
+
+
+def test_enable_push_out_takes_the_reference_of_its_own_edge():
+    push_outs, _, _ = enable_outcomes({"t0": 250e-12, "t1": 200e-12, "t2": 250e-12, "t3": 250e-12},
+                                      {"setup_rise_0": [0.1], "setup_rise_1": [0.1]})
+    assert push_outs["setup_rise_0"] == [(0.1, pytest.approx(0.0))]
+    assert push_outs["setup_rise_1"] == [(0.1, pytest.approx(0.25))]
+
+
+@pytest.mark.parametrize("values", [
+    {"w2": (0.5 - WINDOW_MARGIN + 0.001) * VDD},
+    {"end2": 0.899 * VDD},
+    {"t2": None},
+], ids=["x1 unresolved", "q short of the rail", "no capture"])
+def test_enable_copy_that_fails_to_capture(values):
+    push_outs, _, _ = enable_outcomes(values, {"setup_rise_0": [0.1, 0.2]})
+    assert push_outs["setup_rise_0"] == [(0.1, None), (0.2, pytest.approx(0.0))]
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"end0": 0.0}, "the reference copy reference_rise did not capture"),
+    ({"w1": 0.5 * VDD}, "the reference copy reference_fall did not capture"),
+    ({"pre2": 0.101 * VDD}, "copy setup_fall_0_0 did not store Q=0 before the edge"),
+    ({"pre3": 0.899 * VDD}, "copy hold_fall_1_0 did not store Q=1 before the edge"),
+])
+def test_bad_enable_copy_fails(values, message):
+    with pytest.raises(CharacteriseError, match=message) as error:
+        enable_outcomes(values, {"setup_fall_0": [0.2], "hold_fall_1": [0.2]})
+    print(f"  {error.value}")
+
+
+def test_enable_deck_without_window_check_reads_no_x1():
+    cell = dict(ENABLE, window_check=False)
+    push_outs, _, run = enable_outcomes({}, {"setup_fall_1": [0.2], "hold_fall_0": [0.2]}, cell)
+    assert not [name for name in run.names if name.startswith("w")]
+    assert ".x1)" not in run.body
+    assert push_outs == {"setup_fall_1": [(0.2, 0.0)], "hold_fall_0": [(0.2, pytest.approx(0.0))]}
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_enable_changes_lead_and_lag_where_asked(name):
+    corner = load_corner(name)
+    vdd = corner["vdd"]
+    run = FakeEnableRun(vdd=vdd)
+    offsets = {search: list(FIRST_SCAN) for search in ENABLE_SEARCHES}
+    enable_deck(run, ENABLE, corner, 0.3, 1.263, offsets, "timing")
+    body = run.body
+    clock = crossings(source_points(body, "vclk"), vdd / 2)
+    first, second = clock[0], clock[2]
+    enable_ramp = ramp(1.263)
+    print(f"  {name}: edges {first:.4f} and {second:.4f} ns, stop {tran_stop(body)} ns")
+
+    # D goes to the other level once, after the first capture, and is still at the edge
+    for level in (0, 1):
+        data = source_points(body, f"vd{level}")
+        assert data[0] == (0.0, level * vdd) and data[-1][1] == (1 - level) * vdd
+        assert crossings(data, vdd / 2) == pytest.approx([first + D_SETTLE + ramp(PIN_SLEW) / 2], abs=2e-5)
+        assert second - ramp(0.3) / 2 - data[2][0] >= D_QUIET - 2e-5
+
+    # the references hold EN high, every other copy drives it
+    assert "ven0 " not in body and "ven1 " not in body
+    copy = 2
+    for search, (before, after, stored, kind) in ENABLE_SEARCHES.items():
+        for offset in FIRST_SCAN:
+            points = source_points(body, f"ven{copy}")
+            times = crossings(points, vdd / 2)
+            edge = second - offset if search.startswith("setup") else second + offset
+            assert points[0] == (0.0, vdd) and points[-1][1] == after * vdd
+            assert times[-1] == pytest.approx(edge, abs=2e-5)
+            if before == 0:
+                # EN falls first and its ramp is over before the change under test begins
+                assert len(times) == 2
+                assert times[0] == pytest.approx(first + D_SETTLE + enable_ramp / 2, abs=2e-5)
+                assert points[3][0] - points[2][0] >= PWL_GAP - 2e-5
+            else:
+                assert len(times) == 1
+            assert f"dq{stored} en{copy} " in body
+            assert (f".meas tran far{copy} " in body) == (kind == "keep")
+            assert (f".meas tran t{copy} " in body) == (kind == "capture")
+            copy += 1
+    assert 0.1 <= tran_stop(body) - last_time(body) <= 0.21
+
+
+def test_worst_tables_in_both_orders():
+    first, second = [[0.1, -0.2], [0.3, 0.05]], [[0.12, -0.25], [0.29, 0.05]]
+    tables = {f"{name}_{level}": table for name in ENABLE_TABLES for level, table in ((0, first), (1, second))}
+    swapped = {f"{name}_{level}": table for name in ENABLE_TABLES for level, table in ((0, second), (1, first))}
+    worst = worst_tables(tables)
+    print(f"  {worst['setup_rise']}")
+    assert worst["setup_rise"] == [[0.12, -0.2], [0.3, 0.05]]
+    assert worst_tables(swapped) == worst
+    assert sorted(worst) == sorted(ENABLE_TABLES)
+
+
+def test_worst_tables_without_a_level_fail():
+    tables = {f"{name}_0": [[0.1]] for name in ENABLE_TABLES}
+    with pytest.raises(KeyError, match="setup_rise_1"):
+        worst_tables(tables)
+
+
+def test_enable_deck_reads_a_real_output(tmp_path, pdk_root):
+    ngspice = fake_ngspice(tmp_path, "enable_ngspice.txt")
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), ENABLE_SCHEMATIC, ENABLE_CELL, ngspice)
+    cell = load_cell(ENABLE_CELL)
+    push_outs, references = enable_deck(spice, cell, load_corner(CORNER), 0.0966, 0.0186,
+                                        {"setup_fall_1": [0.2], "hold_fall_0": [0.25]}, "real")
+    print(f"  {push_outs}, references {references}")
+    assert references == {"rise": pytest.approx(0.3178912), "fall": pytest.approx(0.2927523)}
+    assert push_outs["setup_fall_1"] == [(0.2, 0.0)]
+    assert push_outs["hold_fall_0"] == [(0.25, pytest.approx(0.3170555 / 0.3178912 - 1))]
+    deck = (tmp_path / "char" / "real" / "deck.sp").read_text()
+    assert "x2 q2 clk dq1 en2 vdd 0 ilseq_edfq_1" in deck and "x0 q0 clk dq0 vdd vdd 0 ilseq_edfq_1" in deck
+    assert ".meas tran far2 min v(q2)" in deck
+
+
+@pytest.mark.parametrize("case, message", [("enable_garbled_ngspice.txt", "unparsed value in 'far2 "),
+                                           ("enable_short_ngspice.txt", "measurement far2, w2 missing")])
+def test_enable_deck_with_a_bad_output_fails(tmp_path, pdk_root, case, message):
+    ngspice = fake_ngspice(tmp_path, case)
+    spice = Ngspice(tmp_path / "char", load_corner(CORNER), ENABLE_SCHEMATIC, ENABLE_CELL, ngspice)
+    with pytest.raises(CharacteriseError, match=re.escape(message)) as error:
+        enable_deck(spice, load_cell(ENABLE_CELL), load_corner(CORNER), 0.0966, 0.0186,
+                    {"setup_fall_1": [0.2], "hold_fall_0": [0.25]}, "bad")
+    print(f"  {error.value}")
+    assert spice.measured == {}
+
+
+def test_leakage_states_name_the_enable():
+    states = [(clk, d, q, 1, en) for q in (0, 1) for clk in (0, 1) for d in (0, 1) for en in (1, 0)]
+    run = FakeLeakageRun(states)
+    run.netlist, run.cell, run.ports = ENABLE_SCHEMATIC, ENABLE_CELL, ["Q", "CLK", "D", "EN", "VDD", "VSS"]
+    result = leakage_deck(run, ENABLE, {"vdd": VDD})
+    whens = [entry["when"] for entry in result]
+    print(f"  {len(result)} states, first {whens[0]}, last {whens[-1]}")
+    assert len(result) == 16
+    assert all(list(when) == ["CLK", "D", "EN", "Q"] for when in whens)
+    assert {(w["CLK"], w["D"], w["Q"], 1, w["EN"]) for w in whens} == set(states)
+    capture, operating = run.bodies
+
+    # EN is high at the capture and takes its level with D once the clock has settled
+    change = DECK_START + ramp(PIN_SLEW) / 2 + 2 * settling({"vdd": VDD})["light"]
+    for copy, (clk, d, q, _, en) in enumerate(states):
+        enable = source_points(capture, f"ven{copy}")
+        assert enable[0] == (0.0, VDD) and enable[-1][1] == en * VDD
+        assert crossings(enable, VDD / 2) == ([] if en else [pytest.approx(change, abs=2e-5)])
+    assert "ven0 en0 0 1.2" in operating and "ven1 en1 0 0" in operating
+    assert "+ 1.2 * i(ven0)" in operating and "+ 0 * i(ven1)" in operating
+    assert "vrst" not in capture
+
+
+class FakePinsRun:
+    """Answers a pins deck: 2.4 fC through every input per edge, 0.5 pC per energy window, still Q"""
+
+    def __init__(self):
+        self.body = ""
+
+    def flop(self, cell, copy, clock, data, supply, reset=None, enable=None):
+        return f"x{copy} q{copy} {clock} {data} {enable or supply} {supply} 0 {ENABLE_CELL}"
+
+    def run(self, name, title, body, names, optional=()):
+        self.body = body
+        values = {}
+        for key in names:
+            if key.startswith("c_"):
+                values[key] = -2.4e-15 if "_rise_" in key else 2.4e-15
+            elif key.startswith("q_"):
+                values[key] = -0.5e-12
+            elif key.startswith("i_"):
+                values[key] = 0.0
+            else:
+                values[key] = VDD if key == "end1" else 0.0
+        return values
+
+
+def test_pins_deck_measures_the_enable_as_the_data_pin():
+    run = FakePinsRun()
+    result = pins_deck(run, ENABLE, {"vdd": VDD})
+    print(f"  enable {result['enable']}, energy {result['enable_energy']}")
+    assert result["enable"] == {edge: [pytest.approx(0.002)] * 2 for edge in ("rise", "fall")}
+    assert result["enable_energy"] == {"rise": pytest.approx(0.6), "fall": pytest.approx(0.6)}
+    assert result["data_energy"] == result["enable_energy"]
+
+    # copies 4 and 5 move EN over a stored zero with D low, the clock low and then high
+    for copy in (4, 5):
+        assert f"vd{copy} d{copy} 0 0" in run.body and f"x{copy} q{copy} clk{copy} d{copy} en{copy} " in run.body
+        points = source_points(run.body, f"ven{copy}")
+        assert points[0] == (0.0, VDD) and len(crossings(points, VDD / 2)) == 2
+    assert "ven3 " not in run.body and "x3 q3 clk3 d3 vdd3 vdd3" in run.body
+    assert windows(run.body)["q_e_en_fall"][1] <= windows(run.body)["i_e_en_rise"][0] + 2e-5

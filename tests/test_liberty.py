@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ilseq import ROOT, cli
+from ilseq import ROOT, cli, liberty
 from ilseq.liberty import LibertyWriteError, cell_area, write
 from ilseq.liberty_reader import read_liberty
 
@@ -404,3 +404,127 @@ def test_command_takes_a_lef_folder(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert status == 1 and "LEF is missing" in error
+
+
+# enable
+
+ENABLE_SMALL = CASES / "enable_liberty_small.json"
+ENABLE_CELL = "ilseq_edfq_1"
+
+
+def enable_measurements():
+    return json.loads(ENABLE_SMALL.read_text())
+
+
+@pytest.fixture(scope="module")
+def enable_cell(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("enable_liberty")
+    char, lef = reset_folders(tmp_path, enable_measurements(), ENABLE_CELL)
+    paths = write(CORNER, [ENABLE_CELL], char, tmp_path / "lib", lef)
+    for path in paths:
+        print(f"  wrote {path}")
+    library = read_liberty(paths[-1])
+    return only([group for group in library.children("cell") if group.name == ENABLE_CELL], "cell")
+
+
+def test_ff_loads_d_while_en_is_high(enable_cell):
+    ff = only(enable_cell.children("ff"), "ff")
+    print(f"  ff {ff.args}: next_state {ff.attribute('next_state')}")
+    assert ff.args == ["IQ", "IQN"]
+    assert ff.attribute("next_state") == "(D&EN)|(IQ&!EN)" and ff.attribute("clocked_on") == "CLK"
+    assert ff.attribute("clear") is None and ff.attribute("preset") is None
+    assert pin_of(enable_cell, "D").attribute("nextstate_type") == "data"
+
+
+def test_enable_pin_holds_setup_hold_and_power(enable_cell):
+    data = enable_measurements()
+    pin = pin_of(enable_cell, "EN")
+    assert pin.attribute("direction") == "input" and pin.attribute("nextstate_type") == "load"
+    assert float(pin.attribute("max_transition")) == data["data_slews"][-1]
+    # (0.00151 + 0.00149 + 0.00147 + 0.00145) / 4, and the rising pair alone
+    assert float(pin.attribute("capacitance")) == pytest.approx(0.00148, abs=1e-9)
+    assert float(pin.attribute("rise_capacitance")) == pytest.approx(0.0015, abs=1e-9)
+    for check in ("setup", "hold"):
+        arc = timing(pin, f"{check}_rising")
+        assert arc.attribute("related_pin") == "CLK"
+        for edge in ("rise", "fall"):
+            group = only(arc.children(f"{edge}_constraint"), f"{check} {edge} table")
+            print(f"  {check} {edge} {table_values(group)}")
+            assert index(group, "index_1") == data["data_slews"]
+            assert index(group, "index_2") == data["constraint_clock_slews"]
+            assert table_values(group) == data["enable"][f"{check}_{edge}"]
+
+    # each table is the worse of the two stored levels, as measured
+    setup = table_values(only(timing(pin, "setup_rising").children("rise_constraint"), "setup rise"))
+    assert setup == [[0.072, 0.043], [0.118, 0.101]]
+    power = only(pin.children("internal_power"), "EN internal_power")
+    rise = only(power.children("rise_power"), "rise_power")
+    assert table_values(rise) == [[data["enable"]["energy"]["rise"]]]
+
+
+def test_leakage_and_clock_power_name_en(enable_cell):
+    whens = [group.attribute("when") for group in enable_cell.children("leakage_power")]
+    print(f"  {whens}")
+    assert len(whens) == 16 and all("EN" in when for when in whens)
+    assert "!CLK&!D&!EN&!Q" in whens and "CLK&D&EN&Q" in whens
+    clock = pin_of(enable_cell, "CLK")
+    powers = [group.attribute("when") for group in clock.children("internal_power")]
+    assert powers == ["D&EN&Q", "!D&EN&!Q"]
+    pins = [group.name for group in enable_cell.children("pin")]
+    assert pins == ["Q", "CLK", "D", "EN"]
+
+
+def enable_changed(change):
+    data = enable_measurements()
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("enable"), "has an enable but the measurements hold no enable data"),
+    (lambda data: data["leakage"][5]["when"].pop("EN"), "leakage state CLK&!D&!Q does not name EN"),
+    (lambda data: data["enable"]["setup_rise"][1].pop(), "a table row has 1 values, expected 2"),
+    (lambda data: data["enable"]["hold_fall"].pop(), "fall_constraint: 1 rows for 2 index_1 values"),
+    (lambda data: data["enable"]["hold_rise"][0].__setitem__(1, float("nan")), "not a finite number: nan"),
+    (lambda data: data["enable"]["capacitance"].__setitem__("fall", []), "a pin capacitance has no measured state"),
+    (lambda data: data["enable"]["energy"].pop("fall"), "measurements lack or garble 'fall'"),
+    (lambda data: data["enable"].pop("setup_fall"), "measurements lack or garble 'setup_fall'"),
+    (lambda data: data["pins"].__setitem__("enable", "E"),
+     "next_state '(D&EN)|(IQ&!EN)' loads D on EN, but the measurements name D and E"),
+    (lambda data: data["pins"].__setitem__("data", "EN"),
+     "next_state '(D&EN)|(IQ&!EN)' loads D on EN, but the measurements name EN and EN"),
+], ids=["no enable data", "leakage without EN", "short setup row", "missing hold row", "nan hold",
+        "no capacitance state", "no fall energy", "no setup fall", "another enable pin", "data and enable swapped"])
+def test_bad_enable_measurements_fail(tmp_path, change, message):
+    char, lef = reset_folders(tmp_path, enable_changed(change), ENABLE_CELL)
+    with pytest.raises(LibertyWriteError, match=re.escape(message)) as error:
+        write(CORNER, [ENABLE_CELL], char, tmp_path / "lib", lef)
+    print(f"  {error.value}")
+    assert not (tmp_path / "lib" / CORNER / f"{ENABLE_CELL}.lib").exists()
+
+
+def test_enable_data_for_a_cell_without_enable_fails(tmp_path):
+    data = measurements()
+    data["enable"] = enable_measurements()["enable"]
+    data["pins"]["enable"] = "EN"
+    char, lef = reset_folders(tmp_path, data, CELL)
+    with pytest.raises(LibertyWriteError,
+                       match="enable measurements for a cell whose next_state 'D' has no enable"):
+        write(CORNER, [CELL], char, tmp_path / "lib", lef)
+
+
+@pytest.mark.parametrize("next_state, message", [
+    ("(D&EN|(IQ&!EN)", r"next_state '\(D&EN\|\(IQ&!EN\)' cannot be read"),
+    ("(D&!EN)|(IQ&EN)", r"enable measurements for a cell whose next_state '\(D&!EN\)\|\(IQ&EN\)' has no enable"),
+], ids=["garbled", "active low"])
+def test_bad_enable_function_fails(tmp_path, monkeypatch, next_state, message):
+    # a made-up project root whose function table differs from the cell's own
+    source = ROOT / "cells" / ENABLE_CELL / "function.toml"
+    folder = tmp_path / "root" / "cells" / ENABLE_CELL
+    folder.mkdir(parents=True)
+    (folder / "function.toml").write_text(source.read_text().replace("(D&EN)|(IQ&!EN)", next_state))
+    monkeypatch.setattr(liberty, "ROOT", tmp_path / "root")
+    char, lef = reset_folders(tmp_path, enable_measurements(), ENABLE_CELL)
+    with pytest.raises(LibertyWriteError, match=message) as error:
+        write(CORNER, [ENABLE_CELL], char, tmp_path / "lib", lef)
+    print(f"  {error.value}")

@@ -261,3 +261,97 @@ def test_missing_function_table_fails(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert status == 1 and "cells/nokit_pdfq_1/function.toml: function table is missing" in message
+
+
+# enable
+
+ENABLE = CASES / "verilog_enable.lib"
+ENABLE_FUNCTION = CASES / "verilog_enable_function.toml"
+ENABLE_CELL = "small_edfq_1"
+
+
+@pytest.fixture(scope="module")
+def enable_model():
+    text = model(ENABLE_CELL, ENABLE, ENABLE_FUNCTION)
+    print(text)
+    return text
+
+
+def enable_liberty(tmp_path, change):
+    """The enable case Liberty with EN's pin group changed"""
+    text = ENABLE.read_text()
+    head, rest = text.split("    pin (EN) {", 1)
+    pin, tail = rest.split("\n    }\n", 1)
+    path = tmp_path / "verilog_enable.lib"
+    path.write_text(head + "    pin (EN) {" + change(pin) + "\n    }\n" + tail)
+    return path
+
+
+def test_enable_model_loads_only_while_enabled(enable_model):
+    lines = enable_model.splitlines()
+    assert f"module {ENABLE_CELL} (CLK, D, EN, Q);" in lines
+    assert "  input EN;" in lines
+    assert "  always @(posedge CLK)" in lines
+    assert "    IQ <= (D & EN) | (IQ & ~EN);" in lines
+
+
+def test_enable_setup_and_hold_pick_the_larger(enable_model):
+    line = lines_starting(enable_model, "$setuphold(posedge CLK, EN,")
+
+    # weights between constrained slews 0.02 and 0.2, related slews 0.05 and 0.15
+    t = (SLEW - 0.02) / (0.2 - 0.02)
+    u = (SLEW - 0.05) / (0.15 - 0.05)
+
+    def at(values):
+        return (1 - t) * (1 - u) * values[0] + (1 - t) * u * values[1] + t * (1 - u) * values[2] + t * u * values[3]
+
+    setup_rise, setup_fall = at([0.07, 0.09, 0.11, 0.13]), at([0.02, 0.04, 0.06, 0.08])
+    hold_rise, hold_fall = at([0.15, 0.17, 0.19, 0.21]), at([0.20, 0.22, 0.24, 0.26])
+    print(f"  hand: setup rise {setup_rise:.6f} fall {setup_fall:.6f}, hold rise {hold_rise:.6f} fall {hold_fall:.6f}")
+    assert setup_rise > setup_fall and hold_fall > hold_rise
+    assert numbers(line) == pytest.approx([setup_rise, hold_fall], abs=1e-6)
+
+    # D keeps its own check
+    assert numbers(lines_starting(enable_model, "$setuphold(posedge CLK, D,")) == [-0.050, 0.180]
+
+
+def test_enable_checks_are_the_same_with_edges_swapped(tmp_path, enable_model):
+    def swap(pin):
+        return pin.replace("rise_constraint", "edge_constraint").replace("fall_constraint", "rise_constraint") \
+            .replace("edge_constraint", "fall_constraint")
+
+    swapped = model(ENABLE_CELL, enable_liberty(tmp_path, swap), ENABLE_FUNCTION)
+    assert lines_starting(swapped, "$setuphold(posedge CLK, EN,") == \
+        lines_starting(enable_model, "$setuphold(posedge CLK, EN,")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda pin: pin.split("      timing () {")[0], "next_state reads EN, but it has no setup_rising or hold_rising from CLK"),
+    (lambda pin: "      timing () {".join(pin.split("      timing () {")[:2]), "it has no setup_rising from CLK"),
+    (lambda pin: pin.split("      timing () {")[0] + "      timing () {" + pin.split("      timing () {")[2],
+     "it has no hold_rising from CLK"),
+    (lambda pin: pin.replace('related_pin : "CLK";', 'related_pin : "D";'),
+     "next_state reads EN, but it has no setup_rising or hold_rising from CLK"),
+    (lambda pin: pin.replace('"0.070, 0.090"', '"0.070, 0.0.90"'), "unreadable number '0.0.90'"),
+], ids=["no checks", "hold only", "setup only", "checks against D", "garbled number"])
+def test_enable_without_its_checks_fails(tmp_path, change, message):
+    with pytest.raises(LibertyError, match=re.escape(message)) as error:
+        model(ENABLE_CELL, enable_liberty(tmp_path, change), ENABLE_FUNCTION)
+    print(f"  {error.value}")
+
+
+def test_garbled_enable_function_fails(tmp_path):
+    path = tmp_path / "function.toml"
+    path.write_text(ENABLE_FUNCTION.read_text().replace("(D&EN)|(IQ&!EN)", "(D&EN|(IQ&!EN)"))
+    with pytest.raises(ValueError, match=r"\[ff\] next_state: cannot read function") as error:
+        model(ENABLE_CELL, ENABLE, path)
+    print(f"  {error.value}")
+
+
+def test_enable_model_simulates(tmp_path, enable_model):
+    source = tmp_path / f"{ENABLE_CELL}.v"
+    source.write_text(enable_model, encoding="utf-8")
+    output = simulate(tmp_path, [source, CASES / "verilog_enable_tb.v"])
+    assert "FAIL" not in output
+    assert output.count("ok at") == 6
+    assert "PASS" in output

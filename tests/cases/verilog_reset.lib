@@ -69,6 +69,16 @@ library (verilog_reset) {
     }
     pin (EN) {
       direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) { values ("0.06, 0.06", "0.06, 0.06"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_2x2) { values ("0.04, 0.04", "0.04, 0.04"); }
+      }
     }
     pin (RESET_B) {
       direction : input;
