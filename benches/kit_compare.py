@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ilseq_dfq_1 beside the kit's flip-flop"""
+"""An ilseq cell beside the kit cells it replaces"""
 
 import os
 import sys
@@ -13,14 +13,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import study  # noqa: E402
 from ilseq import merit  # noqa: E402
 from ilseq.characterise import Ngspice, clock_pwl, level_pwl, ramp, tran  # noqa: E402
+from ilseq.liberty_reader import LibertyError, read_liberty  # noqa: E402
 from study import BenchError  # noqa: E402
 
 CELL = "ilseq_dfq_1"
 KIT_CELL = "sg13g2_dfrbpq_1"
+MUX_CELL = "sg13g2_mux2_1"
 TAGS = {"ilseq": CELL, "kit": KIT_CELL}
 KIT_NETLIST = Path("build") / "extracted" / f"{KIT_CELL}.spice"
+MUX_NETLIST = Path("build") / "extracted" / f"{MUX_CELL}.spice"
 LIBERTY = "build/lib/ilseq_{corner}.lib"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+# An enable cell stands beside the kit's mux in front of the kit's flip-flop, wired as
+# one subcircuit with the enable cell's ports: S is EN, A1 is D, A0 is the flop's Q.
+PAIR = "kit_mux2_dfrbpq_1"
+PAIR_PORTS = ["Q", "CLK", "D", "EN", "VDD", "VSS"]
+PAIR_NETS = {MUX_CELL: {"X": "dm", "A0": "Q", "A1": "D", "S": "EN", "VDD": "VDD", "VSS": "VSS"},
+             KIT_CELL: {"Q": "Q", "CLK": "CLK", "D": "dm", "RESET_B": "VDD", "VDD": "VDD", "VSS": "VSS"}}
 
 # the kit's index point: CLK and D slew (ns), load on Q (pF)
 SLEW = 0.0966
@@ -48,6 +58,14 @@ SETTLE = 0.3
 # D-to-Q lies 5 to 8 steps inside either end.
 SWEEPS = {"ilseq": (-200, -60), "kit": (100, 220)}
 SWEEP_STEP = 10
+# The same for an enable cell, EN high, and the kit's pair. On the schematic of
+# ilseq_edfq_1 a rising D was captured 140 ps after CLK and a falling one 150 ps
+# after it, and the pair captured D through the mux from 210 ps before CLK.
+ENABLE_SWEEPS = {"ilseq": (-200, -30), "kit": (180, 320)}
+
+# enable copy: EN falls and rises again in the low phase after the first edge, D and Q
+# low, so that neither cell changes state (ns)
+EN_CHANGES = (3.5, 4.25)
 
 LOW_FRACTION = 0.1
 EDGES_OF_Q = ("rise", "fall")
@@ -55,24 +73,57 @@ EDGES_OF_Q = ("rise", "fall")
 
 # cells
 
-def read_cells(netlist, kit_netlist):
+def is_enable(ports):
+    return "EN" in ports
+
+
+def read_kit(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} not found: extract the kit cell first"
+                         f" (signoff extract signoff/central.toml {cell})")
+    return study.read_netlist(netlist, cell=cell, tie=False)
+
+
+def pair_cell(mux, flop):
+    """The mux and the flip-flop as one cell with the enable cell's ports"""
+    lines = [f"* {mux.name} in front of {flop.name}'s D, RESET_B high",
+             f".subckt {PAIR} {' '.join(PAIR_PORTS)}"]
+    for kit in (mux, flop):
+        nets = PAIR_NETS[kit.name]
+        unknown = [port for port in kit.ports if port not in nets]
+        if unknown:
+            raise BenchError(f"{kit.path}: port {', '.join(unknown)} of {kit.name} has no net in the pair")
+        lines.append(f"x{kit.name} {' '.join(nets[port] for port in kit.ports)} {kit.name}")
+    lines.append(".ends")
+    return study.Cell(PAIR, list(PAIR_PORTS), "\n".join(lines) + "\n", mux.path)
+
+
+def kit_side(ports, kit_netlist=KIT_NETLIST, mux_netlist=MUX_NETLIST):
+    """The kit cells of a deck and the one that stands beside a cell with these ports: the
+    flip-flop, or for an enable cell the pair of mux and flip-flop"""
+    flop = read_kit(kit_netlist, KIT_CELL)
+    if not is_enable(ports):
+        return [flop], flop
+    mux = read_kit(mux_netlist, MUX_CELL)
+    pair = pair_cell(mux, flop)
+    return [mux, flop, pair], pair
+
+
+def read_cells(netlist, kit_netlist, mux_netlist=MUX_NETLIST):
     """Subcircuit name and ports of each compared cell, by tag"""
-    kit_netlist = Path(kit_netlist)
-    if not kit_netlist.is_file():
-        raise BenchError(f"{kit_netlist} not found: extract the kit cell first"
-                         f" (signoff extract signoff/central.toml {KIT_CELL})")
     cell = study.read_netlist(netlist, tie=False)
-    kit = study.read_netlist(kit_netlist, cell=KIT_CELL, tie=False)
+    _, kit = kit_side(cell.ports, kit_netlist, mux_netlist)
     return {"ilseq": (cell.name, cell.ports), "kit": (kit.name, kit.ports)}
 
 
 def instance(name, cell, ports, nets, supply):
-    """An instance line; VDD and RESET_B go to the copy's own supply, VSS to ground"""
+    """An instance line; VDD, RESET_B and EN go to the copy's own supply, VSS to ground"""
     mapped = []
     for port in ports:
         if port in nets:
             mapped.append(nets[port])
-        elif port in ("VDD", "RESET_B"):
+        elif port in ("VDD", "RESET_B", "EN"):
             mapped.append(supply)
         elif port == "VSS":
             mapped.append("0")
@@ -100,23 +151,25 @@ class Copy:
         self.vdd = vdd
         self.load = load
 
-    def lines(self, clock, data):
-        """Sources, instance and load; clock and data are source values"""
+    def lines(self, clock, data, enable=None):
+        """Sources, instance and load; clock, data and enable are source values, and EN
+        is held high without an enable"""
         i = self.id
-        return [f"vdd_{i} vdd_{i} 0 {self.vdd:g}",
-                f"vclk_{i} clk_{i} 0 {clock}",
-                f"vd_{i} d_{i} 0 {data}",
-                instance(f"x_{i}", self.cell, self.ports,
-                         {"Q": f"q_{i}", "CLK": f"clk_{i}", "D": f"d_{i}"}, f"vdd_{i}"),
-                f"cload_{i} q_{i} 0 {self.load:g}p"]
+        nets = {"Q": f"q_{i}", "CLK": f"clk_{i}", "D": f"d_{i}"}
+        sources = [f"vdd_{i} vdd_{i} 0 {self.vdd:g}", f"vclk_{i} clk_{i} 0 {clock}", f"vd_{i} d_{i} 0 {data}"]
+        if enable is not None:
+            nets["EN"] = f"en_{i}"
+            sources.append(f"ven_{i} en_{i} 0 {enable}")
+        return sources + [instance(f"x_{i}", self.cell, self.ports, nets, f"vdd_{i}"),
+                          f"cload_{i} q_{i} 0 {self.load:g}p"]
 
     def level(self, name, time):
         return f".meas tran {self.id}_{name} find v(q_{self.id}) at={time:.5f}n"
 
 
 def write_parts(cells, vdd, load, sweeps=SWEEPS):
-    """Independent decks: the clock-to-Q and energy copies of both cells, then each D sweep;
-    each part is (name, body, measures it must give, measures that may fail)"""
+    """Independent decks: the clock-to-Q, energy and, for enable cells, EN copies of both cells,
+    then each D sweep; each part is (name, body, measures it must give, measures that may fail)"""
     width = ramp(SLEW)
     second, third = EDGES[1:]
     half = vdd / 2
@@ -153,6 +206,17 @@ def write_parts(cells, vdd, load, sweeps=SWEEPS):
             lines += [copy.level("level0", ENERGY_WINDOW[0]), copy.level("level1", ENERGY_WINDOW[1])]
             names += [f"{copy.id}_{name}" for name in ("energy", "clk_rise", "clk_fall",
                                                         "level0", "level1")]
+
+        # measure EN's charge, or the mux's S, with D and Q low
+        if is_enable(ports):
+            copy = Copy(tag, "en", cell, ports, vdd, load)
+            enable = level_pwl(vdd, 1, [(EN_CHANGES[0], 0), (EN_CHANGES[1], 1)], SLEW, STOP)
+            lines += copy.lines(timing_clock, "0", f"PWL({enable})")
+            for edge, time in (("fall", EN_CHANGES[0]), ("rise", EN_CHANGES[1])):
+                lines.append(f".meas tran {copy.id}_{edge} integ i(ven_{copy.id})"
+                             f" from={time - width / 2:.5f}n to={time + width / 2 + SETTLE:.5f}n")
+            lines += [copy.level("level0", EN_CHANGES[0] - 0.2), copy.level("level1", STOP - 0.2)]
+            names += [f"{copy.id}_{name}" for name in ("rise", "fall", "level0", "level1")]
     parts.append(("timing", "\n".join(lines + [tran("delay", STOP)]) + "\n", names, []))
 
     # sweep D toward the second edge, one deck a cell and D edge
@@ -254,15 +318,28 @@ def energy_per_cycle(values, tag, level, vdd):
     return energy
 
 
-def clock_capacitance(values, tag, vdd):
-    """Charge from the CLK source over a ramp and its settling over VDD, mean of four (fF)"""
-    charges = [value(values, f"{tag}_{level}_clk_{edge}")
-               for level in ("low", "high") for edge in EDGES_OF_Q]
-    signs = [charge * (-1 if k % 2 == 0 else 1) for k, charge in enumerate(charges)]
-    if not all(sign > 0 for sign in signs):
-        raise BenchError(f"{tag}: the CLK source gave charges {charges} over its ramps,"
+def pin_capacitance(charges, vdd, what):
+    """Charge from a pin's source over each ramp and its settling over VDD, mean of the
+    magnitudes (fF); charges are (edge, coulomb) pairs"""
+    if not all((-charge if edge == "rise" else charge) > 0 for edge, charge in charges):
+        raise BenchError(f"{what} gave charges {[charge for _, charge in charges]} over its ramps,"
                          f" not drawn on the rise and returned on the fall")
-    return sum(abs(charge) for charge in charges) / len(charges) / vdd * 1e15
+    return sum(abs(charge) for _, charge in charges) / len(charges) / vdd * 1e15
+
+
+def clock_capacitance(values, tag, vdd):
+    """CLK capacitance from the rise and fall of both energy copies (fF)"""
+    charges = [(edge, value(values, f"{tag}_{level}_clk_{edge}"))
+               for level in ("low", "high") for edge in EDGES_OF_Q]
+    return pin_capacitance(charges, vdd, f"{tag}: the CLK source")
+
+
+def enable_capacitance(values, tag, vdd):
+    """EN capacitance, or the mux's S, from the enable copy (fF)"""
+    for k in (0, 1):
+        check_level(values, f"{tag}_en_level{k}", vdd, 0, f"{tag} enable copy, check {k}")
+    charges = [(edge, value(values, f"{tag}_en_{edge}")) for edge in EDGES_OF_Q]
+    return pin_capacitance(charges, vdd, f"{tag}: the EN source")
 
 
 def lib_error(bench, liberty):
@@ -271,8 +348,8 @@ def lib_error(bench, liberty):
     return max(errors, key=abs)
 
 
-def bench_figures(values, vdd, sweeps=SWEEPS):
-    """Every figure of the run that comes from ngspice, by name"""
+def bench_figures(values, vdd, sweeps=SWEEPS, enable=False):
+    """Every figure of the run that comes from ngspice, by name; enable adds EN's capacitance"""
     figures = {}
     delays = {}
     for tag in TAGS:
@@ -302,6 +379,12 @@ def bench_figures(values, vdd, sweeps=SWEEPS):
     for tag, capacitance in capacitances.items():
         figures[f"{tag}_clk_cap_ff"] = capacitance
     figures["clk_cap_ratio"] = capacitances["ilseq"] / capacitances["kit"]
+
+    if enable:
+        capacitances = {tag: enable_capacitance(values, tag, vdd) for tag in TAGS}
+        for tag, capacitance in capacitances.items():
+            figures[f"{tag}_en_cap_ff"] = capacitance
+        figures["en_cap_ratio"] = capacitances["ilseq"] / capacitances["kit"]
     return figures
 
 
@@ -314,6 +397,59 @@ def liberty_timing(path, cell, load):
         return merit.liberty_timing(path, cell, load)
     except merit.MeritError as error:
         raise BenchError(str(error)) from None
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"Liberty {path} not found")
+    try:
+        return read_liberty(path)
+    except LibertyError as error:
+        raise BenchError(str(error)) from None
+
+
+def cell_group(library, path, cell):
+    groups = [group for group in library.children("cell") if group.name == cell]
+    if not groups:
+        raise BenchError(f"Liberty {path} has no cell {cell}: characterise the cell and write"
+                         f" the Liberty first (make characterise liberty)")
+    if len(groups) > 1:
+        raise BenchError(f"Liberty {path} has {len(groups)} cells {cell}")
+    return groups[0]
+
+
+def library_timing(library, path, cell, load, pins=("D",)):
+    """Clock to Q of each Q edge at load and the larger hold of each data pin, by pin under
+    holds (ps)"""
+    group = cell_group(library, path, cell)
+    reader = merit.IndexReader(library, path, load)
+    try:
+        timing = merit.clock_to_q(reader, group)
+        timing["holds"] = {pin: reader.larger(merit.timing_group(group, pin, "hold_rising", path),
+                                              f"cell {cell} pin {pin}").ns * 1e3 for pin in pins}
+    except (LibertyError, merit.MeritError) as error:
+        raise BenchError(str(error)) from None
+    return timing
+
+
+def number(library, path, cell, pin, attribute):
+    """A positive number attribute of a cell, or of one of its pins"""
+    group = cell_group(library, path, cell)
+    if pin is not None:
+        pins = [child for child in group.children("pin") if pin in child.args]
+        if len(pins) != 1:
+            raise BenchError(f"Liberty {path}: cell {cell} has {len(pins)} pins {pin}")
+        group = pins[0]
+    text = group.attribute(attribute)
+    where = f"cell {cell}" + (f" pin {pin}" if pin else "")
+    try:
+        found = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"Liberty {path}: {where} has {attribute} {text!r}, not a number") from None
+    if not found > 0:
+        raise BenchError(f"Liberty {path}: {where} has {attribute} {found:g}")
+    return found
 
 
 # run
@@ -333,15 +469,16 @@ def read_environment(environment):
 
 
 class Bench(Ngspice):
-    """Ngspice runs whose decks hold signoff's header, the ilseq cell and the kit cell"""
+    """Ngspice runs whose decks hold signoff's header, the ilseq cell and the kit cells"""
 
-    def __init__(self, folder, corner, header, netlist, kit_netlist, ngspice="ngspice"):
+    def __init__(self, folder, corner, header, netlist, kit_netlist, ngspice="ngspice",
+                 mux_netlist=MUX_NETLIST):
         cell = study.read_netlist(netlist, tie=False)
         super().__init__(folder, corner, netlist, cell.name, ngspice)
         self.models = Path(header)
         if not self.models.is_file():
             raise BenchError(f"header {self.models} not found")
-        self.cells = [cell, study.read_netlist(kit_netlist, cell=KIT_CELL, tie=False)]
+        self.cells = [cell, *kit_side(cell.ports, kit_netlist, mux_netlist)[0]]
         self.study_corner = study.Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"])
 
     def header(self, title):
@@ -358,35 +495,64 @@ class Bench(Ngspice):
         return values
 
 
-def run(environment, ngspice="ngspice", load=LOAD, sweeps=SWEEPS, kit_netlist=KIT_NETLIST,
-        liberty=None, kit_liberty=None):
-    """Figures of one corner, by name"""
+def sweeps_of(ports):
+    return ENABLE_SWEEPS if is_enable(ports) else SWEEPS
+
+
+def liberty_figures(liberty, kit_liberty, cell, enable, load):
+    """Clock to Q, holds and areas of the ilseq cell and its kit counterpart from the Liberties"""
+    library, kit_library = read_library(liberty), read_library(kit_liberty)
+    kit_cells = [MUX_CELL, KIT_CELL] if enable else [KIT_CELL]
+
+    # The flip-flop of the pair also drives the mux's A0.
+    flop_load = load + (number(kit_library, kit_liberty, MUX_CELL, "A0", "capacitance") if enable else 0)
+    return {"ilseq": library_timing(library, liberty, cell, load, ("D", "EN") if enable else ("D",)),
+            "kit": library_timing(kit_library, kit_liberty, KIT_CELL, flop_load),
+            "ilseq_area": number(library, liberty, cell, None, "area"),
+            "kit_area": sum(number(kit_library, kit_liberty, name, None, "area") for name in kit_cells)}
+
+
+def liberty_comparison(libraries):
+    """The hold of each data pin and the larger one, and the areas and their ratio"""
+    holds = libraries["ilseq"]["holds"]
+    figures = {f"hold_{pin.lower()}_ps": hold for pin, hold in holds.items()}
+    figures["hold_ps"] = max(holds.values())
+    figures["ilseq_area_um2"] = libraries["ilseq_area"]
+    figures["kit_area_um2"] = libraries["kit_area"]
+    figures["area_ratio"] = libraries["ilseq_area"] / libraries["kit_area"]
+    return figures
+
+
+def run(environment, ngspice="ngspice", load=LOAD, sweeps=None, kit_netlist=KIT_NETLIST,
+        liberty=None, kit_liberty=None, mux_netlist=MUX_NETLIST):
+    """Figures of one corner, by name; sweeps None takes the cell's own"""
     corner = read_environment(environment)
     pdk_root = environment.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
-    cells = read_cells(environment["SIGNOFF_NETLIST"], kit_netlist)
+    cells = read_cells(environment["SIGNOFF_NETLIST"], kit_netlist, mux_netlist)
+    cell, ports = cells["ilseq"]
+    enable = is_enable(ports)
+    sweeps = sweeps_of(ports) if sweeps is None else sweeps
 
     # read both Liberties before the run
     liberty = Path(liberty or LIBERTY.format(corner=corner["name"]))
     kit_liberty = Path(kit_liberty or Path(pdk_root) / KIT_LIBERTY.format(corner=corner["name"]))
-    cell = cells["ilseq"][0]
-    libraries = {"ilseq": liberty_timing(liberty, cell, load),
-                 "kit": liberty_timing(kit_liberty, KIT_CELL, load)}
+    libraries = liberty_figures(liberty, kit_liberty, cell, enable, load)
     print(f"kit_compare: read {liberty} and {kit_liberty}")
 
     # simulate both cells in one deck
     spice = Bench(environment["SIGNOFF_DIR"], corner, environment["SIGNOFF_HEADER"],
-                  environment["SIGNOFF_NETLIST"], kit_netlist, ngspice)
+                  environment["SIGNOFF_NETLIST"], kit_netlist, ngspice, mux_netlist)
     parts = write_parts(cells, corner["vdd"], load, sweeps)
     copies = sum(line.startswith("x_") for part in parts for line in part[1].splitlines())
-    print(f"kit_compare: {cell} and {KIT_CELL} at {corner['name']}, {load:g} pF on Q,"
+    print(f"kit_compare: {cell} and {cells['kit'][0]} at {corner['name']}, {load:g} pF on Q,"
           f" {copies} copies in {len(parts)} decks side by side", flush=True)
     values = spice.run_parts("compare", f"clock slew {SLEW:g} ns, load {load:g} pF", parts)
-    figures = bench_figures(values, corner["vdd"], sweeps)
+    figures = bench_figures(values, corner["vdd"], sweeps, enable)
 
     # compare with the Liberties
-    figures["hold_ps"] = libraries["ilseq"]["hold"]
+    figures.update(liberty_comparison(libraries))
     for tag in TAGS:
         for edge in EDGES_OF_Q:
             figures[f"{tag}_lib_cq_{edge}_ps"] = libraries[tag][edge]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Clock- and data-driving power of ilseq_dfq_1 beside the kit's flip-flop"""
+"""Clock- and data-driving power of an ilseq cell beside the kit cells it replaces"""
 
 import os
 import sys
@@ -16,6 +16,7 @@ from kit_compare import BenchError, instance, read_environment  # noqa: E402
 CELL = kit_compare.CELL
 KIT_CELL = kit_compare.KIT_CELL
 KIT_NETLIST = kit_compare.KIT_NETLIST
+MUX_NETLIST = kit_compare.MUX_NETLIST
 
 # the DDFF paper's bench: 1 GHz, 50 fF on Q, 32 cycles of data with 8 or 16 transitions
 PERIOD = 1.0
@@ -74,6 +75,7 @@ def copy_lines(tag, cell, ports, vdd, activity, attached):
              f"vdf_{name} sf_{name} 0 {vdd:g}"]
     lines += driver(f"c_{name}", f"ck_{name}", f"clk_{name}", f"sc_{name}")
     lines += driver(f"d_{name}", f"di_{name}", f"d_{name}", f"sd_{name}")
+    # EN, and the pair's S, stay at the cell's supply, so that an enable cell takes D
     if attached:
         lines += [instance(f"x_{name}", cell, ports,
                            {"Q": f"q_{name}", "CLK": f"clk_{name}", "D": f"d_{name}"}, f"sf_{name}"),
@@ -132,11 +134,11 @@ def figures(values, vdd):
     return result
 
 
-def run(environment, ngspice="ngspice", kit_netlist=KIT_NETLIST):
+def run(environment, ngspice="ngspice", kit_netlist=KIT_NETLIST, mux_netlist=MUX_NETLIST):
     corner = read_environment(environment)
-    cells = kit_compare.read_cells(environment["SIGNOFF_NETLIST"], kit_netlist)
+    cells = kit_compare.read_cells(environment["SIGNOFF_NETLIST"], kit_netlist, mux_netlist)
     spice = kit_compare.Bench(environment["SIGNOFF_DIR"], corner, environment["SIGNOFF_HEADER"],
-                              environment["SIGNOFF_NETLIST"], kit_netlist, ngspice)
+                              environment["SIGNOFF_NETLIST"], kit_netlist, ngspice, mux_netlist)
     parts = write_parts(cells, corner["vdd"])
     print(f"power: {len(parts)} decks side by side at {corner['name']}", flush=True)
     values = spice.run_parts("power", f"driving power at 1 GHz, {LOAD * 1e15:g} fF on Q", parts)

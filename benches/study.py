@@ -89,13 +89,14 @@ def of_processes(corners, processes):
 
 # netlists
 
-# the cells the benches run, with their ports; RESET_B is tied high inside the
-# cell's .subckt unless the bench drives it
+# the cells the benches run, with their ports; RESET_B and EN are tied high inside
+# the cell's .subckt unless the bench drives them, so that every cell captures D
 CELL_PORTS = {
     "ilseq_dfq_1": ["Q", "CLK", "D", "VDD", "VSS"],
     "ilseq_dfrq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
+    "ilseq_edfq_1": ["Q", "CLK", "D", "EN", "VDD", "VSS"],
 }
-TIED_HIGH = ("RESET_B",)
+TIED_HIGH = ("RESET_B", "EN")
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 
@@ -139,7 +140,7 @@ def cell_lines(path, what="netlist", cell=None):
 
 
 def tie_high(text):
-    """The netlist with each RESET_B-like port tied to VDD inside the cell and left off its .subckt line"""
+    """The netlist with each RESET_B or EN port tied to VDD inside the cell and left off its .subckt line"""
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -154,7 +155,7 @@ def tie_high(text):
 
 def read_netlist(path, cell=None, tie=True):
     """The cell of a schematic or an extracted netlist, by any device names; with tie its
-    RESET_B is held high inside and left off its ports"""
+    RESET_B or EN is held high inside and left off its ports"""
     path = Path(path)
     text, name, ports, inner = cell_lines(path, "netlist", cell)
     devices = 0

@@ -17,10 +17,15 @@ BENCH = ROOT / "benches" / "kit_compare.py"
 spec = importlib.util.spec_from_file_location("kit_compare", BENCH)
 kit_compare = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(kit_compare)
+study = kit_compare.study
 
 NETLIST = ROOT / "build" / "extracted" / "ilseq_dfq_1.spice"
 KIT_NETLIST = ROOT / kit_compare.KIT_NETLIST
+MUX_NETLIST = ROOT / kit_compare.MUX_NETLIST
 LIBERTY = ROOT / "build" / "lib" / "ilseq_typ_1p20V_25C.lib"
+ENABLE_NETLIST = CASES / "charge_sharing_elm_below.spice"
+ENABLE_LIBERTY = CASES / "kit_compare_enable.lib"
+ENABLE_PORTS = ["Q", "CLK", "D", "EN", "VDD", "VSS"]
 VDD = 1.2
 HEAVY_LOAD = 0.3
 
@@ -51,9 +56,14 @@ def fake_ngspice(tmp_path, case, code=0):
     return str(script)
 
 
-def made_up_values(cq, dq, energy, capacitance, sweeps=SWEEPS):
-    """Measures of a whole deck from chosen figures; dq maps (tag, edge) to {lead: ps or None}"""
+def made_up_values(cq, dq, energy, capacitance, sweeps=SWEEPS, enable=None):
+    """Measures of a whole deck from chosen figures; dq maps (tag, edge) to {lead: ps or None},
+    and enable, if given, maps tag to EN's capacitance (fF)"""
     values = {}
+    for tag, en in (enable or {}).items():
+        values[f"{tag}_en_rise"] = -en * VDD * 1e-15
+        values[f"{tag}_en_fall"] = en * VDD * 1e-15
+        values[f"{tag}_en_level0"] = values[f"{tag}_en_level1"] = 0.0
     cycles = (kit_compare.ENERGY_WINDOW[1] - kit_compare.ENERGY_WINDOW[0]) / kit_compare.CYCLE
     for tag in kit_compare.TAGS:
         for edge in kit_compare.EDGES_OF_Q:
@@ -204,6 +214,144 @@ def test_parts_hold_every_measure_once():
         assert last < stop <= last + 0.3
 
 
+
+# the enable cell beside the kit's mux and flip-flop
+
+def enable_liberty(tmp_path, cell="ilseq_edfq_1", area="54.432", hold_d="0.1005", hold_en="0.09"):
+    """The small enable Liberty with its capital words filled in"""
+    text = ENABLE_LIBERTY.read_text()
+    for word, value in (("CELL", cell), ("AREA", area), ("HOLD_D", hold_d), ("HOLD_EN", hold_en)):
+        text = text.replace(word, value)
+    path = tmp_path / f"{cell}_{area}_{hold_d}_{hold_en}.lib"
+    path.write_text(text)
+    return path
+
+
+def kit_liberty():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return Path(os.environ["PDK_ROOT"]) / kit_compare.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+
+
+def test_pair_puts_the_mux_in_front_of_the_flops_d():
+    for path in (KIT_NETLIST, MUX_NETLIST):
+        assert path.is_file(), f"{path} is missing; run make extract first"
+    kits, pair = kit_compare.kit_side(ENABLE_PORTS, KIT_NETLIST, MUX_NETLIST)
+    lines = pair.text.splitlines()
+    print("\n".join(lines))
+    assert [kit.name for kit in kits] == ["sg13g2_mux2_1", "sg13g2_dfrbpq_1", kit_compare.PAIR]
+    assert pair.ports == ENABLE_PORTS
+    assert lines[1] == f".subckt {kit_compare.PAIR} Q CLK D EN VDD VSS"
+    assert "xsg13g2_mux2_1 dm Q D EN VDD VSS sg13g2_mux2_1" in lines
+    assert "xsg13g2_dfrbpq_1 Q CLK dm VDD VDD VSS sg13g2_dfrbpq_1" in lines
+
+    # a cell without EN keeps the flip-flop alone
+    kits, kit = kit_compare.kit_side(["Q", "CLK", "D", "VDD", "VSS"], KIT_NETLIST, MUX_NETLIST)
+    assert [cell.name for cell in kits] == [kit.name] == ["sg13g2_dfrbpq_1"]
+
+
+def test_pair_with_a_missing_or_garbled_mux_fails(tmp_path):
+    print("mux netlist missing")
+    with pytest.raises(kit_compare.BenchError,
+                       match=r"sg13g2_mux2_1.spice not found: extract .*sg13g2_mux2_1\)"):
+        kit_compare.read_cells(ENABLE_NETLIST, KIT_NETLIST, tmp_path / "sg13g2_mux2_1.spice")
+    print("mux output named Z")
+    with pytest.raises(kit_compare.BenchError, match="port Z of sg13g2_mux2_1 has no net in the pair"):
+        kit_compare.kit_side(ENABLE_PORTS, KIT_NETLIST, CASES / "kit_compare_mux_garbled.spice")
+
+
+def test_enable_parts_hold_every_measure_once():
+    cells = {"ilseq": ("ilseq_edfq_1", ENABLE_PORTS), "kit": (kit_compare.PAIR, ENABLE_PORTS)}
+    parts = kit_compare.write_parts(cells, VDD, kit_compare.LOAD, SWEEPS)
+    names = [name for part in parts for name in part[2] + part[3]]
+    assert len(names) == len(set(names))
+    cq = {tag: {"rise": 300.0, "fall": 300.0} for tag in SWEEPS}
+    dq = {(tag, edge): curve(kit_compare.sweep_leads(tag, SWEEPS), kit_compare.sweep_leads(tag, SWEEPS)[2], 400.0)
+          for tag in SWEEPS for edge in kit_compare.EDGES_OF_Q}
+    energy = {tag: {"low": 25.0, "high": 30.0} for tag in SWEEPS}
+    expected = made_up_values(cq, dq, energy, {"ilseq": 2.2, "kit": 3.3}, enable={"ilseq": 1.5, "kit": 4.5})
+    assert sorted(names) == sorted(expected)
+
+    # EN has its own source in the enable copy and sits on the copy's supply elsewhere
+    instances = [line.split() for part in parts for line in part[1].splitlines() if line.startswith("x_")]
+    print(len(instances), "instances")
+    for words in instances:
+        copy = words[0][2:]
+        en = words[1 + ENABLE_PORTS.index("EN")]
+        assert en == (f"en_{copy}" if copy.endswith("_en") else f"vdd_{copy}")
+    assert sum(words[0].endswith("_en") for words in instances) == 2
+
+
+def test_enable_capacitance_by_hand_and_wrong_charges_fail():
+    cq = {"ilseq": {"rise": 360.0, "fall": 350.0}, "kit": {"rise": 237.0, "fall": 236.0}}
+    leads = {tag: kit_compare.sweep_leads(tag, SWEEPS) for tag in SWEEPS}
+    dq = {(tag, edge): curve(leads[tag], leads[tag][2], 400.0) for tag in SWEEPS for edge in kit_compare.EDGES_OF_Q}
+    energy = {tag: {"low": 25.0, "high": 30.0} for tag in SWEEPS}
+    good = made_up_values(cq, dq, energy, {"ilseq": 3.0, "kit": 3.3}, enable={"ilseq": 1.53, "kit": 4.55})
+    figures = kit_compare.bench_figures(good, VDD, SWEEPS, enable=True)
+    print({name: round(figures[name], 4) for name in ("ilseq_en_cap_ff", "kit_en_cap_ff", "en_cap_ratio")})
+    assert figures["ilseq_en_cap_ff"] == pytest.approx(1.53)
+    assert figures["en_cap_ratio"] == pytest.approx(1.53 / 4.55)
+    assert "en_cap_ratio" not in kit_compare.bench_figures(good, VDD, SWEEPS)
+
+    broken = {"EN charge of the wrong sign": ("kit_en_fall", -1e-15),
+              "Q of the enable copy high": ("ilseq_en_level1", VDD),
+              "EN charge missing": ("ilseq_en_rise", None)}
+    for name, (key, number) in broken.items():
+        print(f"enable copy with {name}")
+        values = dict(good)
+        values[key] = number
+        with pytest.raises(kit_compare.BenchError):
+            kit_compare.bench_figures(values, VDD, SWEEPS, enable=True)
+
+
+def test_liberty_hold_takes_the_larger_data_pin_in_both_orders(tmp_path):
+    kit = kit_liberty()
+    for hold_d, hold_en in (("0.1005", "0.09"), ("0.09", "0.1005")):
+        libraries = kit_compare.liberty_figures(enable_liberty(tmp_path, hold_d=hold_d, hold_en=hold_en), kit,
+                                                "ilseq_edfq_1", True, kit_compare.LOAD)
+        figures = kit_compare.liberty_comparison(libraries)
+        print({name: round(number, 4) for name, number in figures.items()})
+        assert figures["hold_ps"] == pytest.approx(100.5) and figures["hold_ps"] > 100
+        expected = (float(hold_d) * 1e3, float(hold_en) * 1e3)
+        assert (figures["hold_d_ps"], figures["hold_en_ps"]) == pytest.approx(expected)
+
+    # the kit pair's area is the mux's and the flip-flop's
+    assert figures["kit_area_um2"] == pytest.approx(18.144 + 48.9888)
+    assert figures["area_ratio"] == pytest.approx(54.432 / 67.1328)
+
+    # the pair's flip-flop also drives the mux's A0, so its clock to Q is read at a larger load
+    alone = kit_compare.liberty_timing(kit, "sg13g2_dfrbpq_1", kit_compare.LOAD)
+    print(f"kit clock to Q rise {alone['rise']:.1f} ps alone, {libraries['kit']['rise']:.1f} ps in the pair")
+    assert libraries["kit"]["rise"] > alone["rise"]
+
+
+def test_liberty_without_the_enable_cell_or_with_garbled_figures_fails(tmp_path):
+    kit = kit_liberty()
+    cases = {"no ilseq_edfq_1": (enable_liberty(tmp_path, cell="ilseq_dfq_1"), "has no cell ilseq_edfq_1"),
+             "garbled area": (enable_liberty(tmp_path, area="garbled"), "area 'garbled', not a number"),
+             "area of zero": (enable_liberty(tmp_path, area="0"), "has area 0")}
+    no_en = tmp_path / "no_en.lib"
+    text = enable_liberty(tmp_path).read_text()
+    no_en.write_text(text[:text.index("    pin (EN)")] + "  }\n}\n")
+    cases["no hold on EN"] = (no_en, "hold_rising timing groups on EN")
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:len(text) // 2])
+    cases["cut short"] = (cut, "end of file inside group")
+    for name, (path, says) in cases.items():
+        print(f"Liberty with {name}")
+        with pytest.raises(kit_compare.BenchError, match=says):
+            kit_compare.liberty_figures(path, kit, "ilseq_edfq_1", True, kit_compare.LOAD)
+
+
+def test_enable_run_without_its_liberty_fails_before_simulating(tmp_path, environment):
+    print("ilseq_edfq_1 with a Liberty that lacks it")
+    environment = dict(environment, SIGNOFF_NETLIST=str(ENABLE_NETLIST))
+    with pytest.raises(kit_compare.BenchError, match="has no cell ilseq_edfq_1"):
+        kit_compare.run(environment, ngspice=str(tmp_path / "none"), kit_netlist=KIT_NETLIST,
+                        liberty=enable_liberty(tmp_path, cell="ilseq_dfq_1"), mux_netlist=MUX_NETLIST)
+    assert not (tmp_path / "run").exists()
+
+
 # runs that must fail
 
 @pytest.mark.parametrize("case, says", [("kit_compare_garbled_ngspice.txt", "unparsed value"),
@@ -265,3 +413,29 @@ def test_clock_to_q_agrees_with_liberty_at_heavy_load(tmp_path, environment):
               f" against cell_{other} {liberty[other]:.1f} ps ({swapped:+.2%})")
         assert abs(error) <= 0.03
         assert abs(swapped) > 0.05
+
+
+def test_pair_holds_with_en_low_and_takes_d_with_en_high(tmp_path, environment):
+    # Q after edges 1, 5 and 9: EN is low from 2 to 6 ns, D changes at 3 ns
+    kits, pair = kit_compare.kit_side(ENABLE_PORTS, KIT_NETLIST, MUX_NETLIST)
+    corner = study.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    slew, stop = kit_compare.SLEW, kit_compare.STOP
+    pulses = [(edge, edge + kit_compare.HIGH) for edge in kit_compare.EDGES]
+    clock = f"PWL({kit_compare.clock_pwl(VDD, pulses, slew, stop)})"
+    enable = f"PWL({kit_compare.level_pwl(VDD, 1, [(2.0, 0), (6.0, 1)], slew, stop)})"
+    lines, names, expected = [], [], {}
+    for start in (0, 1):
+        copy = kit_compare.Copy("kit", f"held{start}", pair.name, pair.ports, VDD, kit_compare.LOAD)
+        data = kit_compare.level_pwl(VDD, start, [(3.0, 1 - start)], slew, stop)
+        lines += copy.lines(clock, f"PWL({data})", enable)
+        for k, (time, level) in enumerate(((4.9, start), (8.9, start), (11.8, 1 - start))):
+            lines.append(copy.level(f"level{k}", time))
+            names.append(f"{copy.id}_level{k}")
+            expected[f"{copy.id}_level{k}"] = level
+    deck = study.header(None, corner, kits, environment["SIGNOFF_HEADER"])
+    deck = "pair hold check\n" + deck + "\n".join(lines + [kit_compare.tran("delay", stop), ".end"]) + "\n"
+    print(f"ngspice: {kit_compare.PAIR}, EN low over the second edge")
+    values = study.run_deck(tmp_path / "pair", deck, names)
+    for name, level in expected.items():
+        print(f"{name}: {values[name]:.3f} V, expected {level}")
+        assert abs(values[name] / VDD - level) <= kit_compare.LOW_FRACTION

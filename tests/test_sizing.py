@@ -151,6 +151,33 @@ def test_reset_schematic_has_reset_b_tied_high():
     assert run_sizing.read_schematic(SCHEMATIC)[0].name == "ilseq_dfq_1"
 
 
+ENABLE_SCHEMATIC = ROOT / "cells" / "ilseq_edfq_1" / "ilseq_edfq_1.spice"
+
+
+def test_enable_schematic_has_en_tied_high():
+    cell, parsed = run_sizing.read_schematic(ENABLE_SCHEMATIC)
+    assert cell.name == "ilseq_edfq_1"
+    assert cell.ports == ["Q", "CLK", "D", "VDD", "VSS"]
+    assert "vtie_en EN VDD 0" in cell.text.splitlines()
+    assert run_sizing.check_devices(parsed, cell.name) == []
+
+
+def test_enable_schematic_with_d_and_en_swapped_fails(tmp_path):
+    # the planted fault d_en_swapped, on the schematic alone
+    path = tmp_path / "ilseq_edfq_1.spice"
+    lines = []
+    for line in ENABLE_SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XNP1", "XNP2"):
+            words[2] = {"EN": "D", "D": "EN"}[words[2]]
+            line = " ".join(words)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    problems = run_sizing.check_devices(run_sizing.read_schematic(path)[1], "ilseq_edfq_1")
+    print(f"  {problems}")
+    assert [problem.split(":")[0] for problem in problems] == ["XNP1", "XNP2"]
+
+
 def test_reset_schematic_without_its_nand_fails(tmp_path):
     path = tmp_path / "ilseq_dfrq_1.spice"
     path.write_text("\n".join(line for line in RESET_SCHEMATIC.read_text().splitlines()

@@ -371,6 +371,143 @@ def test_sharing_runs_hot_and_cold_at_the_low_supply():
     assert all(corner.process == "ss" and corner.vdd == 1.08 for corner in charge_sharing.CORNERS)
 
 
+# charge sharing of an ELM cell
+
+BELOW = CASES / "charge_sharing_elm_below.spice"
+ABOVE = CASES / "charge_sharing_elm_above.spice"
+
+
+def elm_values(lows, vdd=1.08, cases=None):
+    """Measures of every ELM copy with the cases' own levels and the given lowest X1 by copy"""
+    cases = charge_sharing.ELM_CASES if cases is None else cases
+    values = {}
+    for k, (name, switch) in enumerate(charge_sharing.elm_copies(cases)):
+        case = cases[name]
+        values[f"q_first{k}"] = case.q_first * vdd
+        values[f"q_loaded{k}"] = case.q_loaded * vdd
+        values[f"q_end{k}"] = (case.q_end or 0) * vdd
+        values[f"x1_low{k}"] = lows.get((name, switch), 1.0)
+        values[f"clki{k}"] = (charge_sharing.ELM_EDGES[-1] + 0.17) * 1e-9
+    return values
+
+
+def test_elm_margin_just_below_the_limit_and_least_in_both_orders():
+    vm, vdd = 0.5, 1.08
+    worst = ("en_rise_ahead", charge_sharing.AHEAD[1])
+    lows = {worst: vm + 0.099 * vdd, ("d_fall_ahead", charge_sharing.AHEAD[0]): vm + 0.1 * vdd}
+    margins = charge_sharing.elm_judge(elm_values(lows), vm, vdd)
+    assert len(margins) == len(charge_sharing.elm_copies())
+    for order in (margins, dict(reversed(list(margins.items())))):
+        key, margin = charge_sharing.least(order)
+        print(f"least {margin:.4f} VDD at {key}")
+        assert key == worst and margin == pytest.approx(0.099) and margin < charge_sharing.MIN_MARGIN
+
+
+def test_elm_wrong_levels_or_a_switch_after_clki_fail():
+    vm, vdd = 0.5, 1.08
+    copies = charge_sharing.elm_copies()
+    first = copies.index(("en_fall_after", charge_sharing.AFTER[0]))
+    late = copies.index(("d_fall_ahead", charge_sharing.AHEAD[-1]))
+    broken = {"the one before the zero missing": (f"q_first{first}", 0.0, "not left low"),
+              "the zero not stored": (f"q_end{first}", vdd, "Q ends"),
+              "CLKI rising ahead of the switch": (f"clki{late}", (charge_sharing.ELM_EDGES[-1] + 0.1) * 1e-9,
+                                                  "after CLKI rises")}
+    for name, (key, number, says) in broken.items():
+        print(f"ELM case with {name}")
+        values = elm_values({})
+        values[key] = number
+        with pytest.raises(BenchError, match=says):
+            charge_sharing.elm_judge(values, vm, vdd)
+
+
+def test_elm_garbled_output_fails():
+    names = charge_sharing.elm_names()
+    with pytest.raises(BenchError, match="missing"):
+        study.parse_measures("x1_low0 = 0.9\n", names)
+    output = "".join(f"{name} = 1.0\n" for name in names).replace("x1_low3 = 1.0", "x1_low3 = 1.0x")
+    with pytest.raises(BenchError, match="unparsed value"):
+        study.parse_measures(output, names)
+
+
+def test_elm_deck_holds_each_copy_once():
+    cell = study.read_netlist(BELOW, tie=False)
+    deck = charge_sharing.elm_deck(cell, charge_sharing.SLOW)
+    measures = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas")]
+    instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    print(f"{len(instances)} copies, {len(measures)} measures")
+    assert measures == charge_sharing.elm_names()
+    assert len(instances) == len(charge_sharing.elm_copies()) and deck.count(".tran ") == 1
+    for k, words in enumerate(instances):
+        nets = dict(zip(cell.ports, words[1:-1]))
+        assert (nets["EN"], nets["D"], nets["VSS"]) == (f"en{k}", f"d{k}", "0")
+        assert f"ven{k} en{k} 0 PWL(" in deck
+
+
+def test_charge_sharing_reads_an_elm_cell_with_en_as_a_port():
+    assert charge_sharing.read_cell(BELOW).ports == ["Q", "CLK", "D", "EN", "VDD", "VSS"]
+    assert charge_sharing.read_cell(ROOT / "cells" / "ilseq_dfrq_1" / "ilseq_dfrq_1.spice").ports \
+        == ["Q", "CLK", "D", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("netlist, case, shared, device, held", [
+    (BELOW, "en_rise_ahead", ["n1", "na", "nb", "p"], "xnm0", ["clkb", "clki", "qk"]),
+    (BELOW, "d_fall_ahead", ["n1", "na", "p"], "xnm0", ["clkb", "clki"]),
+    (BELOW, "en_rise_after", ["na"], "xnp1", ["clkb"]),
+    (ABOVE, "en_rise_after", ["na"], "xnp1", ["clkb"]),
+    (ABOVE, "en_fall_after", ["nb"], "xnp3", ["clkb", "enb"])])
+def test_elm_sharing_follows_either_stack_order(netlist, case, shared, device, held):
+    nets, sharing = charge_sharing.elm_sharing(study.read_netlist(netlist, tie=False), case)
+    print(netlist.name, case, nets)
+    assert [nets[role] for role in sharing.shared] == shared
+    assert nets[sharing.device] == device
+    assert [nets[role] for role in sharing.held] == held
+
+
+def test_elm_sharing_that_meets_nothing_or_a_broken_cell_fails():
+    above = study.read_netlist(ABOVE, tie=False)
+    for case in ("d_fall_ahead", "en_rise_ahead", "en_fall_ahead"):
+        with pytest.raises(BenchError, match="meets no net"):
+            charge_sharing.elm_sharing(above, case)
+    with pytest.raises(BenchError, match="no ELM case"):
+        charge_sharing.elm_sharing(above, "nokit")
+
+    # X1 on VSS through a true function, and a cell without EN's inverter
+    nmos = charge_sharing.cell_nmos(above.text, above.name)
+    with pytest.raises(BenchError, match="reaches VSS"):
+        charge_sharing.component(nmos, {"clki", "clkb", "en", "d"})
+    text = "\n".join(line for line in above.text.splitlines() if not line.startswith("XNE "))
+    with pytest.raises(BenchError, match="gated by EN on VSS"):
+        charge_sharing.elm_sharing(study.with_text(above, text), "en_rise_after")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="hand dip 687 mV (6.03 fF shared over 3.46 fF of X1) against 283 mV from the bench,"
+                          " ratio 0.41: the stack fills through NM0 and NM1 in series while INV2 refills X1")
+def test_elm_dip_against_a_hand_calculation(tmp_path, monkeypatch):
+    # the worst case of the drafted cell at one switch time, and the hand figure of its nets
+    monkeypatch.setattr(charge_sharing, "AHEAD", (-100,))
+    case = "en_rise_ahead"
+    cell = study.read_netlist(BELOW, tie=False)
+    cases = {case: charge_sharing.ELM_CASES[case]}
+
+    def bench():
+        return study.run_deck(tmp_path / "bench", charge_sharing.elm_deck(cell, charge_sharing.SLOW, cases),
+                              charge_sharing.elm_names(cases), "ngspice")
+
+    def hand():
+        return charge_sharing.hand_dip(cell, tmp_path / "hand", case=case)
+
+    results = side_by_side({"bench": bench, "hand": hand})
+    values, figures = results["bench"], results["hand"]
+    charge_sharing.elm_judge(values, 0.5, charge_sharing.SLOW.vdd, cases)
+    dip = charge_sharing.SLOW.vdd - values["x1_low0"]
+    ratio = dip / figures["dip"]
+    print(f"X1 {figures['c_x1'] * 1e15:.2f} fF, shared {figures['c_shared'] * 1e15:.2f} fF on"
+          f" {', '.join(figures['nets'][role] for role in ('s0', 's1', 's2', 's3'))}")
+    print(f"X1 dip by hand {figures['dip'] * 1e3:.0f} mV, from the bench {dip * 1e3:.0f} mV, ratio {ratio:.2f}")
+    assert 0.6 <= ratio <= 1.6
+
+
 # power
 
 power = load("power")
@@ -561,3 +698,17 @@ def test_spiceinit_without_the_kit_fails_as_a_bench_error(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(BenchError, match="/nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit not found"):
         study.spiceinit()
+
+
+def test_power_parts_of_an_enable_cell_hold_en_high():
+    ports = ["Q", "CLK", "D", "EN", "VDD", "VSS"]
+    cells = {"ilseq": ("ilseq_edfq_1", ports), "kit": ("kit_mux2_dfrbpq_1", ports)}
+    parts = power.write_parts(cells, 1.2)
+    names = [name for part in parts for name in part[2]]
+    assert len(parts) == 4 and sorted(names) == sorted(power_values())
+    instances = [line.split() for part in parts for line in part[1].splitlines() if line.startswith("x_")]
+    print(len(instances), "instances")
+    assert len(instances) == 4
+    for words in instances:
+        name = words[0][2:]
+        assert words[1 + ports.index("EN")] == words[1 + ports.index("VDD")] == f"sf_{name}"

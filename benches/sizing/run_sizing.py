@@ -73,7 +73,19 @@ RESET_DEVICES = dict(DEVICES, **{
     "XNR2": ("RESET_B", "NR2", "VSS", "n"),
     "XPR2": ("RESET_B", "QB", "VDD", "p"),
 })
-CELL_DEVICES = {"ilseq_dfq_1": DEVICES, "ilseq_dfrq_1": RESET_DEVICES}
+# the enable cell: the clock devices above the pull-down network, then a load branch
+# (EN, D) and a hold branch (QK, ENB) from P to VSS, and the EN inverter
+ENABLE_DEVICES = {name: nets for name, nets in DEVICES.items() if name not in ("XNM1", "XNM2")}
+ENABLE_DEVICES.update({
+    "XNM1": ("CLKB", "N1", "P", "n"),
+    "XNP1": ("EN", "P", "NA", "n"),
+    "XNP2": ("D", "NA", "VSS", "n"),
+    "XNP4": ("QK", "P", "NB", "n"),
+    "XNP3": ("ENB", "NB", "VSS", "n"),
+    "XPE": ("EN", "ENB", "VDD", "p"),
+    "XNE": ("EN", "ENB", "VSS", "n"),
+})
+CELL_DEVICES = {"ilseq_dfq_1": DEVICES, "ilseq_dfrq_1": RESET_DEVICES, "ilseq_edfq_1": ENABLE_DEVICES}
 CHAIN = {"XPD1", "XND1", "XPD2", "XND2", "XPD3", "XND3"}
 KEEPERS = {"XPI2", "XNI2", "XPI4", "XNI4"}
 MAX_WIDTH = {"n": 0.74, "p": 1.12}
