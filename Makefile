@@ -1,8 +1,9 @@
 # ilseq build: one target a step
 
 PYTHON ?= python3
-CELLS ?= ilseq_dfq_1 ilseq_dfrq_1
-KIT_CELLS := sg13g2_dfrbpq_1
+CELLS ?= ilseq_dfq_1 ilseq_dfrq_1 ilseq_edfq_1
+KIT_CELLS := sg13g2_dfrbpq_1 sg13g2_mux2_1
+KIT_FLOPS := sg13g2_dfrbpq_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -16,7 +17,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 MEASURED := $(foreach corner,$(CORNERS),$(CELLS:%=char/$(corner)/%.json))
-KIT_MEASURED := $(KIT_CELLS:%=char/typ_1p20V_25C/%.json)
+KIT_MEASURED := $(KIT_FLOPS:%=char/typ_1p20V_25C/%.json)
 LIBERTY := $(CORNERS:%=build/lib/ilseq_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
@@ -56,7 +57,7 @@ extract: $(EXTRACTED) $(KIT_EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice lef/%.lef
 	$(SIGNOFF) extract signoff/central.toml $*
 
-# the kit's cells, from the kit's own GDS, for the comparison bench
+# the kit's cells, from the kit's own GDS, for the comparison and power benches
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract signoff/central.toml sg13g2_$*
 

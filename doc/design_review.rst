@@ -581,3 +581,87 @@ The study's best clock-side structure, the cell with no clock input buffer, was 
      - not taken
 
 The reviewer also found these sound: Tov/Tflip falls steadily with the clock slew, so the two judged slews bound the range; re-sampling at 0.3 ns stayed within 60 mV at all twenty study corners; a slow falling edge did not disturb X2; a high time of 0.25 or 0.35 ns still captured. It did not check mismatch, retention, the reset and set cells, the characteriser's push-out searches, or the chain and the RC edge at sf and fs.
+
+Review of the enable cell
+-------------------------
+
+The enable cell changed the plan in three ways: the clock devices sit above the pull-down network (PDN) instead of below it, the X2 pull-down is the base cell's with no tap, and two nets run in Metal2 (doc/design.md, ilseq_edfq_1). Before it was drawn, one reviewer was given the plan and the proposed schematic with the same stack order but an X2 pull-down gated by EN as well (XNM6), and tried to break it with ngspice decks of its own on the schematic. XNM6 was dropped afterwards, when the base cell's X2 pull-down proved enough with the clock devices above; E2 applied only to it. E9 to E11 came up while the cell was drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - Writing a zero over a stored one is a fight between PM2 (0.50 um) and the output keeper INV4 (0.15 um, minimum length). At fs, 1.08 V, -40 C the schematic's Q fell 865 ps after CLK against 421 ps for a rising Q, the current into QB was 3.7 uA against at least 13.5 uA at every other corner, and with PM2 at 0.45 um the write failed for a whole 4 ns high phase. The base cells have the same output stage.
+     - serious
+     - INV4 at l = 0.3 um, as INV2 is, or a wider PM2; with l = 0.3 um the reviewer measured 21.7 uA and a 443 ps falling clock-to-Q, and retention at fs fell to 1.67 us. Not taken here, because it changes the output stage of every cell.
+     - capture_1ghz wrote every zero of its eight-cycle pattern at all 21 corners on the drawn cell (sign-off run of 2026-12-21); a write-margin row (the net current into QB with X2 at 50 mV, every study corner) is not built (signoff/pending).
+     - open
+   * - E2
+     - With the EN-gated X2 pull-down, EN falling 240 to 262 ps after the edge while a zero was written froze X2 at 23 to 208 mV for the whole high phase at fs, 1.08 V, -40 C (5 ps wide at tt).
+     - moderate
+     - A CD2-gated device beside XNM6.
+     - none needed: the drawn cell has no XNM6, so EN does not reach X2.
+     - closed by the design
+   * - E3
+     - The holds are long: at tt about 230 and 250 ps for D, 225 ps for EN; at ff the D and EN holds come within 45 to 55 ps of the least clock-to-Q.
+     - moderate
+     - State them and list the misses.
+     - kit_compare_edfq hold row (273 ps for D, 262 ps for EN at the index point) and the edfq_sizing_ff_hold_margin row (8.0 ps on the drawn cell), both listed in signoff/pending; EN's hold at ff is in the fast Liberty only.
+     - open
+   * - E4
+     - D rising 140 to 160 ps after CLK while a zero is written over a one makes Q fall on time and then return to one; a search that judges only the delay of the first crossing passes these points.
+     - moderate
+     - The searches also judge Q at the end of the cycle.
+     - both the characteriser's constraint decks and the sizing bench's hold searches already fail a copy whose Q ends at the wrong level (end and after measures).
+     - covered
+   * - E5
+     - With the clock devices above the PDN nothing precharges N1, P, NA and NB. A one held with EN low and D high leaves them at 0 V, and the next zero pulled X1 to 0.141 VDD above VM at sf, 1.32 V, 125 C (0.198 VDD at ss, 1.08 V, 125 C).
+     - moderate
+     - Judge the case at every study corner; precharge P through a small pMOS on CLKI if the extracted margin falls below 0.1 VDD.
+     - charge_sharing_edfq (0.203 VDD at ss, 1.08 V, on the drawn cell, worst case EN rising ahead of CLKI with Q's branch having left the stack low); the other study corners are not run (signoff/pending).
+     - open
+   * - E6
+     - Retention at fs, 1.32 V, 125 C: a stored one lasts 2.36 us with EN high and 10.4 us with EN low.
+     - minor
+     - Judge retention with EN high.
+     - retention_edfq ties EN high: 6.0 us at fs on the drawn cell.
+     - covered
+   * - E7
+     - An idle cycle at 1 GHz with EN low and a stored one costs 43.3 fJ against 26.6 fJ with a stored zero, because X1 discharges through the hold branch every cycle.
+     - minor
+     - Report the EN-low idle state beside the kit pair.
+     - none yet (signoff/pending).
+     - open
+   * - E8
+     - The plan's DDFF-ELM text no longer matches the cell (clock devices below the PDN, PDN nodes charged from X1, charge sharing by a switching PDN input).
+     - minor
+     - Carry the change in the design text and the charge-sharing row.
+     - doc/design.md (ilseq_edfq_1 and Rules for every cell) and the edfq_charge_sharing row's text.
+     - done
+   * - E9
+     - The first tabulated order (clock devices below the PDN) lost a held one over eight EN-low cycles on the schematic with a 0.34 um X2 pull-down, and moved it by 0.245 VDD at ff, 1.32 V, 125 C at the drawn 0.20 um. Drawn and extracted, it moved the held one by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip, so the resample rows do not tell the two orders apart.
+     - moderate
+     - The planted fault enable_first_form is that drawing; its window falls to 1.115 Tflip at sf, so the window row catches it.
+     - the fault in `signoff run` (caught by edfq_sizing_ratio_max_slew, 2026-12-21); the issue's wish that a resample row catch it is listed in signoff/pending.
+     - open
+   * - E10
+     - Every gate of the PDN takes its head under the CLKI spine, and the EN inverter's drains and the P contacts block Metal1 between the chain and XNM1, so CLKB and QK could not be drawn in poly and Metal1 within 30 sites.
+     - moderate
+     - CLKB and QK in Metal2 (4.1 and 6.1 um), with D and EN reached from below.
+     - the routed check of the central block with four ilseq_edfq_1 passed DRC and LVS (sign-off run of 2026-12-21); the abutment and LEF checks passed.
+     - taken
+   * - E11
+     - The hold margin at fs, 1.32 V, 125 C is -26.3 ps on the drawn cell (hold of D 330 ps against a least clock-to-Q of 304 ps), and no row judges it, because the plan's margin is stated at ff.
+     - moderate
+     - Judge the margin at every corner where an ilseq register feeds another.
+     - none yet (the hold_margin row of signoff/pending).
+     - open
+
+The reviewer also found these sound on the schematic: Tov/Tflip at least 1.30 at all 20 study corners; re-sampling a one with EN high within 0.017 VDD; a held one and zero over eight EN-low cycles within 0.001 VDD at eight corners with 1 and 50 fF; a 32-cycle 1 GHz pattern with EN falling right after a capture right at all 20 corners; EN changing during the high phase, EN changing while D equals Q, and D and EN changing together, each within 0.012 VDD at tt; a stored zero with EN low and the clock stopped low held for 100 us at tt, ff, sf and fs. It did not check the extracted netlist, mismatch, retention at ss, EN and D sweeps beyond tt, ff and fs, or the 3 by 3 tables.

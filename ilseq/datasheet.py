@@ -2,6 +2,7 @@
 
 import csv
 import datetime
+import math
 import os
 import re
 import subprocess
@@ -28,7 +29,16 @@ WAVE_STEP = 0.005
 
 
 # each cell's bench suffix and spec row prefix in signoff/central.toml
-NAMES = {"ilseq_dfq_1": ("", ""), "ilseq_dfrq_1": ("_dfrq", "dfrq_")}
+NAMES = {"ilseq_dfq_1": ("", ""), "ilseq_dfrq_1": ("_dfrq", "dfrq_"), "ilseq_edfq_1": ("_edfq", "edfq_")}
+
+# the kit cells that an enable cell replaces: the mux drives the flip-flop's D
+MUX_CELL = "sg13g2_mux2_1"
+KIT_PAIR = f"{merit.KIT_CELL} plus {MUX_CELL}"
+
+# The run's holds and area may differ from those the page reads from the Liberty and the
+# LEF by the bench's rounding only. More means the cell or its Liberty changed after the run.
+HOLD_AGREEMENT_PS = 0.5
+AREA_AGREEMENT_UM2 = 0.001
 
 
 class DatasheetError(ValueError):
@@ -36,6 +46,15 @@ class DatasheetError(ValueError):
 
 
 # figures of the last sign-off run
+
+def finite(text):
+    """The number a figure's text gives, or None where it gives no finite number"""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
 
 def read_values(path=VALUES):
     """Figures of spec/values.csv by (figure, corner)"""
@@ -49,10 +68,10 @@ def read_values(path=VALUES):
                 continue
             if len(row) < 3:
                 raise DatasheetError(f"{path}:{number}: cannot read {row!r}")
-            try:
-                values[(row[0], row[1])] = float(row[2])
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: {row[2]!r} is not a number") from None
+            value = finite(row[2])
+            if value is None:
+                raise DatasheetError(f"{path}:{number}: {row[2]!r} is not a number")
+            values[(row[0], row[1])] = value
     if not values:
         raise DatasheetError(f"{path}: no figures")
     return values
@@ -76,10 +95,12 @@ def bench_figures(folder):
     figures = {}
     for log in sorted(Path(folder).glob("*/*/command.log")):
         bench = log.parent.parent.name
-        for line in log.read_text().splitlines():
+        for number, line in enumerate(log.read_text().splitlines(), 1):
             match = re.match(r"^(\w+) = (\S+)$", line)
             if match:
-                name, value = f"{bench}.{match.group(1)}", float(match.group(2))
+                name, value = f"{bench}.{match.group(1)}", finite(match.group(2))
+                if value is None:
+                    raise DatasheetError(f"{log}:{number}: {match.group(2)!r} is not a number")
                 if name in figures and figures[name] != value:
                     seen = figures[name] if isinstance(figures[name], tuple) else (figures[name],)
                     value = seen + (value,)
@@ -130,8 +151,8 @@ def capture_deck(netlist, cell):
 
 
 def instance_line(netlist, cell):
-    """The cell on q, clk and d, with RESET_B held high"""
-    nets = {"Q": "q", "CLK": "clk", "D": "d", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+    """The cell on q, clk and d, with RESET_B and EN held high"""
+    nets = {"Q": "q", "CLK": "clk", "D": "d", "RESET_B": "vdd", "EN": "vdd", "VDD": "vdd", "VSS": "0"}
     try:
         ports = read_ports(netlist, cell)
     except CharacteriseError as error:
@@ -245,6 +266,20 @@ def liberty_reset(cell, path):
     return result
 
 
+def liberty_constraints(cell, path, pins=("D", "EN")):
+    """Setup and hold of each data pin at the kit's index point, by pin, check and edge of
+    the pin (ps)"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    try:
+        reader, group = merit.read_cell(path, cell, merit.OUTPUT_LOAD_PF)
+        return {pin: {check: merit.edge_tables(reader, group, pin, f"{check}_rising", "{edge}_constraint")
+                      for check in ("setup", "hold")} for pin in pins}
+    except (LibertyError, merit.MeritError) as error:
+        raise DatasheetError(str(error)) from None
+
+
 def block_slacks(cell, liberty, kit_liberty):
     """Both block slacks of the cell and of the kit's flip-flop, by cell (ps)"""
     try:
@@ -278,18 +313,31 @@ def block_section(cell, block):
             f"register and the port.", ""]
 
 
-def page(cell, values, figures, run="the last sign-off run", reset=None, block=None):
+def agree(what, source, now, run, tolerance, unit):
+    """Refuse a page whose figure from the Liberty or the LEF differs from the run's"""
+    if abs(now - run) > tolerance:
+        raise DatasheetError(f"{what} is {now:.3f} {unit} from the {source} but {run:.3f} {unit} in the sign-off"
+                             f" run, so the {source} changed after the run: run `signoff run signoff/central.toml`")
+
+
+def page(cell, values, figures, run="the last sign-off run", reset=None, block=None, constraints=None):
     table = read_toml(ROOT / "cells" / cell / "function.toml", "pin and function table")
     pins = table["pins"]
     clear = table.get("ff", {}).get("clear")
+    enable = "EN" in pins
     area = cell_area(cell)
     if cell not in NAMES:
         raise DatasheetError(f"no bench names of {cell} in signoff/central.toml")
     suffix, prefix = NAMES[cell]
+    if clear and enable:
+        raise DatasheetError(f"{cell} has both a clear and an enable, which no page text describes yet")
     if clear and reset is None:
         raise DatasheetError(f"{cell} clears on {clear} but no reset figures were read")
+    if enable and constraints is None:
+        raise DatasheetError(f"{cell} has EN but no setup and hold of D and EN were read")
     if block is None:
         raise DatasheetError(f"no block figures of {cell} were read")
+    kit = KIT_PAIR if enable else merit.KIT_CELL
 
     def v(name, corner=TYP):
         name = prefix + name
@@ -304,20 +352,38 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
         bench, _, figure = name.partition(".")
         return need_figure(figures, f"{bench}{suffix}.{figure}")
 
+    # check the Liberty and the LEF against the run
+    if enable:
+        for pin in ("D", "EN"):
+            agree(f"the hold of {pin}", "typical Liberty", max(constraints[pin]["hold"].values()),
+                  need(figures, f"kit_compare.hold_{pin.lower()}_ps"), HOLD_AGREEMENT_PS, "ps")
+        agree("the larger hold of D and EN", "typical Liberty",
+              max(max(constraints[pin]["hold"].values()) for pin in ("D", "EN")),
+              v("kit_compare_hold"), HOLD_AGREEMENT_PS, "ps")
+        agree(f"the area of {cell}", "LEF", area, need(figures, "kit_compare.ilseq_area_um2"),
+              AREA_AGREEMENT_UM2, "um2")
+
     if clear:
         summary = (f"{cell} is a D flip-flop with an active-low asynchronous reset, a dual dynamic node hybrid "
                    f"flip-flop (DDFF) whose two keepers are NAND-based reset circuits (DDFF paper, III.B.1). "
                    f"It stores D at the rising edge of CLK, and RESET_B low forces Q low.")
         function = "Q = D at the rising edge of CLK, Q = 0 while RESET_B is low"
+    elif enable:
+        summary = (f"{cell} is a D flip-flop with an enable, the DDFF-ELM form of the dual dynamic node hybrid "
+                   f"flip-flop (DDFF), whose pull-down network is the hold mux. It stores D at the rising edge "
+                   f"of CLK while EN is high and keeps Q while EN is low. One cell replaces {merit.KIT_CELL} "
+                   f"with {MUX_CELL} in front of its D.")
+        function = "Q = D at the rising edge of CLK while EN is high, and Q holds while EN is low"
     else:
         summary = (f"{cell} is a D flip-flop with no reset, a dual dynamic node hybrid flip-flop (DDFF) of the "
                    f"kit's 3.78 um row. It stores D at the rising edge of CLK.")
         function = "Q = D at the rising edge of CLK"
+    held = " The benches hold EN high except where they drive it." if enable else ""
     lines = [f"<!-- generated by `ilseq datasheet {cell}` from the last `signoff run signoff/central.toml` -->",
              f"# {cell}", "",
              f"{summary} Every figure on this page comes from "
              f"{run} (`signoff run signoff/central.toml`), from the bench named in its section, on the netlist "
-             f"that `signoff extract` takes from the layout.", "",
+             f"that `signoff extract` takes from the layout.{held}", "",
              "| Pin | Direction |", "|---|---|"]
     lines += [f"| {pin} | {direction} |" for pin, direction in pins.items()]
     lines += ["", f"Area: {area:.4f} um2 ({area / 1.8144:.0f} sites). Function: {function}.", "",
@@ -337,6 +403,14 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
                      f"{need(figures, f'sizing.{corner}_relation1_ps'):.0f} | "
                      f"{need(figures, f'sizing.{corner}_relation2_ps'):.0f} |")
     retention = least("retention")
+    if enable:
+        sharing = ("At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew, the nodes "
+                   "of the pull-down network left low by the edges before, and D or EN switching near the edge "
+                   "while the network stays off at the evaluation, X1 falls to "
+                   f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V at the lowest while CLK is high, ")
+    else:
+        sharing = ("At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew and D high through the preceding low phase, X1 falls to "
+                   f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V during the rising clock, ")
     lines += ["", f"The least Tov/Tflip is {least('sizing_ratio_index_slew'):.3f} at CLK 0.0966 ns and "
               f"{least('sizing_ratio_max_slew'):.3f} at 0.3 ns, and the hold of D at ff lies "
               f"{least('sizing_ff_hold_margin'):.1f} ps inside the least clock-to-Q there.", "",
@@ -347,13 +421,14 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
               f"{1 / (2 * retention * 1e-6) / 1e3:.0f} kHz at a 50% duty cycle. "
               f"CLK accepts at most 0.3 ns of slew.", "",
               "## Charge sharing", "",
-              f"At ss and 1.08 V, the worse of 125 C and -40 C, with a 2 ns clock of 0.3 ns slew and D high through the preceding low phase, X1 falls to "
-              f"{need(figures, 'charge_sharing.x1_low_v'):.3f} V during the rising clock, "
+              f"{sharing}"
               f"{least('charge_sharing'):.3f} VDD above INV1's threshold of {need(figures, 'charge_sharing.vm_v'):.3f} V "
-              f"(charge_sharing bench).", "",
-              "## Power beside sg13g2_dfrbpq_1", "",
+              f"(charge_sharing bench).", ""]
+    tied = "EN, and the mux's S in the pair, stay at VDD. " if enable else ""
+    detached = "the cell or the pair" if enable else "the flip-flop"
+    lines += [f"## Power beside {kit}", "",
               "The DDFF paper's bench at typ: an inverter drives CLK and one drives D, 1 GHz, 50 fF on Q. "
-              "The driving power is the difference in each inverter's power with and without the flip-flop "
+              f"{tied}The driving power is the difference in each inverter's power with and without {detached} "
               "(power bench).", "",
               "| Data activity | ilseq clock (uW) | kit clock (uW) | ilseq data (uW) | kit data (uW) | ilseq cell (uW) | kit cell (uW) |",
               "|---|---|---|---|---|---|---|"]
@@ -361,9 +436,16 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
         lines.append(f"| {activity}% | " + " | ".join(
             f"{need(figures, f'power.{name}_{activity}_uw'):.2f}" for name in
             ("ilseq_clock", "kit_clock", "ilseq_data", "kit_data", "ilseq_cell", "kit_cell")) + " |")
-    lines += ["", "## Beside sg13g2_dfrbpq_1 at the kit's index point", "",
-              "kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted and run in one deck.", "",
-              f"| Figure | {cell} | sg13g2_dfrbpq_1 | Ratio |", "|---|---|---|---|",
+    if enable:
+        bench = ("kit_compare at typ, CLK, D and EN slew 0.0966 ns, 23.4 fF on Q, the cell and the kit pair "
+                 f"extracted and run in one deck. In the pair, {MUX_CELL} drives D of {merit.KIT_CELL} from A1, "
+                 "its S is EN, and its A0 takes the flip-flop's Q. EN and S stay high except in the copy that "
+                 "measures their capacitance, where they fall and rise once with D and Q low. The areas come "
+                 "from the typical Liberties.")
+    else:
+        bench = "kit_compare at typ, CLK and D slew 0.0966 ns, 23.4 fF on Q, both cells extracted and run in one deck."
+    lines += ["", f"## Beside {kit} at the kit's index point", "", bench, "",
+              f"| Figure | {cell} | {kit} | Ratio |", "|---|---|---|---|",
               f"| clock-to-Q rise / fall | {need(figures, 'kit_compare.ilseq_cq_rise_ps'):.0f} / "
               f"{need(figures, 'kit_compare.ilseq_cq_fall_ps'):.0f} ps | {need(figures, 'kit_compare.kit_cq_rise_ps'):.0f} / "
               f"{need(figures, 'kit_compare.kit_cq_fall_ps'):.0f} ps | {v('kit_compare_cq'):.2f} |",
@@ -371,13 +453,25 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
               f"{need(figures, 'kit_compare.ilseq_dq_fall_ps'):.0f} ps | {need(figures, 'kit_compare.kit_dq_rise_ps'):.0f} / "
               f"{need(figures, 'kit_compare.kit_dq_fall_ps'):.0f} ps | {v('kit_compare_dq'):.2f} |",
               f"| CLK capacitance | {need(figures, 'kit_compare.ilseq_clk_cap_ff'):.2f} fF | "
-              f"{need(figures, 'kit_compare.kit_clk_cap_ff'):.2f} fF | {v('kit_compare_clk_cap'):.2f} |",
-              f"| energy per 1 GHz cycle, D low | {need(figures, 'kit_compare.ilseq_energy_low_fj'):.1f} fJ | "
+              f"{need(figures, 'kit_compare.kit_clk_cap_ff'):.2f} fF | {v('kit_compare_clk_cap'):.2f} |"]
+    if enable:
+        lines.append(f"| EN capacitance, S of {MUX_CELL} in the pair | {need(figures, 'kit_compare.ilseq_en_cap_ff'):.2f} fF | "
+                     f"{need(figures, 'kit_compare.kit_en_cap_ff'):.2f} fF | {need(figures, 'kit_compare.en_cap_ratio'):.2f} |")
+    lines += [f"| energy per 1 GHz cycle, D low | {need(figures, 'kit_compare.ilseq_energy_low_fj'):.1f} fJ | "
               f"{need(figures, 'kit_compare.kit_energy_low_fj'):.1f} fJ | {v('kit_compare_energy_low'):.2f} |",
               f"| energy per 1 GHz cycle, D high | {need(figures, 'kit_compare.ilseq_energy_high_fj'):.1f} fJ | "
-              f"{need(figures, 'kit_compare.kit_energy_high_fj'):.1f} fJ | {v('kit_compare_energy_high'):.2f} |",
-              f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |", ""]
+              f"{need(figures, 'kit_compare.kit_energy_high_fj'):.1f} fJ | {v('kit_compare_energy_high'):.2f} |"]
+    if enable:
+        lines.append(f"| area | {need(figures, 'kit_compare.ilseq_area_um2'):.2f} um2 | "
+                     f"{need(figures, 'kit_compare.kit_area_um2'):.2f} um2 | {need(figures, 'kit_compare.area_ratio'):.2f} |")
+    else:
+        lines.append(f"| hold of D (Liberty) | {v('kit_compare_hold'):.0f} ps | | |")
+    lines.append("")
     lines += block_section(cell, block)
+    if enable:
+        lines += [f"The kit column is {merit.KIT_CELL} alone, so it leaves out the delay of {MUX_CELL}, which "
+                  f"would add to the kit's input hold slack. An EN driven straight from an input port needs "
+                  f"the same care as D, with the hold of EN given under Enable.", ""]
     if clear:
         lines += ["## Reset", "",
                   "From the typical Liberty at the kit's index point (RESET_B and CLK slew 0.0966 ns, 23.4 fF on Q). "
@@ -395,9 +489,25 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
                   f"and X1 above {worst_figure(figures, 'reset_under_clock.x1_min_vdd', min):.3f} VDD at every study "
                   f"corner, and the cell draws at most {worst_figure(figures, 'reset_under_clock.current_max_ua', max):.1f} uA "
                   f"from VDD (reset_under_clock bench, which includes the clock's own switching).", ""]
+    if enable:
+        lines += ["## Enable", "",
+                  "With EN high, the load branch of the pull-down network (EN and D in series) discharges X1 at "
+                  "the rising CLK when D is high. With EN low, the hold branch (QK and ENB) discharges it when "
+                  "the cell holds a one, so every edge loads the held level again.", "",
+                  "Setup and hold from the typical Liberty at the kit's index point (CLK, D and EN slew "
+                  "0.0966 ns). Rising and falling name the edge of D or EN.", "",
+                  "| Pin | Setup, rising / falling | Hold, rising / falling |", "|---|---|---|"]
+        for pin in ("D", "EN"):
+            setup, hold = constraints[pin]["setup"], constraints[pin]["hold"]
+            lines.append(f"| {pin} | {setup['rise']:.0f} / {setup['fall']:.0f} ps | "
+                         f"{hold['rise']:.0f} / {hold['fall']:.0f} ps |")
+        lines += ["", f"With EN low over eight cycles of a 2 ns clock of 0.3 ns slew, D at the other level and "
+                  f"1 fF or 50 fF on Q, Q moves at most {worst_figure(figures, 'resample_enable.excursion_vdd', max):.3f} "
+                  f"VDD away from a held one or zero at every study corner (resample_enable bench).", ""]
+    conditions = "CLK slew 0.1 ns, 23.4 fF on Q, EN high" if enable else "CLK slew 0.1 ns, 23.4 fF on Q"
     lines += ["## Plots", "",
               f"![Capture of a one and then a zero at tt, 23.4 fF on Q]({cell}_capture.svg)", "",
-              "The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, CLK slew 0.1 ns, 23.4 fF on Q). "
+              f"The capture of a one at 1 ns and a zero at 3 ns at tt (the extracted cell, {conditions}). "
               "X1 falls inside the window between CLKI rising and CLKB falling, and X1B flips and pulls QB low. "
               "With D low, X1 stays high and X2 is pulled low, so PM2 raises QB.", "",
               f"![Layout of {cell}]({cell}_layout.png)", ""]
@@ -415,6 +525,9 @@ def write(cell, values_path=VALUES, out=OUT, run_folder=None):
     reset = None
     if table.get("ff", {}).get("clear"):
         reset = liberty_reset(cell, liberty)
+    constraints = None
+    if "EN" in table["pins"]:
+        constraints = liberty_constraints(cell, liberty)
     try:
         kit_liberty = merit.kit_liberty()
     except merit.MeritError as error:
@@ -423,7 +536,7 @@ def write(cell, values_path=VALUES, out=OUT, run_folder=None):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise DatasheetError(f"{netlist} not found")
-    text = page(cell, values, figures, f"the sign-off run of {day}", reset, block)
+    text = page(cell, values, figures, f"the sign-off run of {day}", reset, block, constraints)
     times, columns = run_capture(netlist, cell, run_folder or ROOT / "build" / "datasheet" / cell)
     (out / f"{cell}_capture.svg").write_text(waves_svg(times, columns, f"{cell}: capture of a one and a zero at tt",
                                                        f"ilseq datasheet {cell}"))

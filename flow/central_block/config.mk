@@ -14,8 +14,10 @@ export SDC_FILE = $(ILSEQ_ROOT)/flow/central_block/constraint.sdc
 export ADDITIONAL_TYP_LIBS = $(ILSEQ_ROOT)/build/lib/ilseq_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ILSEQ_ROOT)/build/lib/ilseq_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ILSEQ_ROOT)/build/lib/ilseq_fast_1p32V_m40C.lib
-export ADDITIONAL_LEFS = $(ILSEQ_ROOT)/lef/ilseq_dfq_1.lef $(ILSEQ_ROOT)/lef/ilseq_dfrq_1.lef
-export ADDITIONAL_GDS = $(ILSEQ_ROOT)/build/gds/ilseq_dfq_1.gds $(ILSEQ_ROOT)/build/gds/ilseq_dfrq_1.gds
+export ADDITIONAL_LEFS = $(ILSEQ_ROOT)/lef/ilseq_dfq_1.lef $(ILSEQ_ROOT)/lef/ilseq_dfrq_1.lef \
+	$(ILSEQ_ROOT)/lef/ilseq_edfq_1.lef
+export ADDITIONAL_GDS = $(ILSEQ_ROOT)/build/gds/ilseq_dfq_1.gds $(ILSEQ_ROOT)/build/gds/ilseq_dfrq_1.gds \
+	$(ILSEQ_ROOT)/build/gds/ilseq_edfq_1.gds
 
 # The resizer takes ilseq_dfrq_1 and the kit's reset flip-flops for equivalent
 # cells, because their Liberty functions are the same, and swapped three of the

@@ -41,6 +41,22 @@ XPR1 was chosen with the reset_under_clock bench on the schematic (RESET_B low o
 
 INV1's pMOS is 0.90 um here, against 0.45 um in the base cell. The reset devices and the longer X1 and X1B wires of the 26-site layout made Tflip 20 ps longer at sf, and the first extraction with 0.45 um gave a window of only 1.159 Tflip at sf with a 0.3 ns clock. With 0.90 um the same extracted netlist gave 1.218 (benches/sizing/run_sizing.py on an edited copy of the extraction). The wider pMOS raises INV1's threshold to 0.640 V at tt.
 
+## ilseq_edfq_1
+
+The enable cell is the DDFF-ELM form of the base cell. Its pull-down network (PDN) is the hold mux, (EN & D) or (!EN & QK), so X1 discharges when EN is high and D is high or when EN is low and the cell holds a one. One cell replaces a kit flip-flop and the mux2 in front of it.
+
+| Devices | Gate | Between | Role |
+|---|---|---|---|
+| XPE, XNE | EN | EN to ENB | EN inverter |
+| XNM0, XNM1 | CLKI, CLKB | X1 to N1 to P | the clock devices of the stack, above the PDN as in the base cell |
+| XNP1, XNP2 | EN, D | P to NA to VSS | the load branch |
+| XNP4, XNP3 | QK, ENB | P to NB to VSS | the hold branch, fed from QK and never from the output pin |
+| XNM3, XNM5 | CLKI, X1 | X2 to VSS in series | the base cell's X2 pull-down, with no tap and no condition |
+
+The rest (clock buffer, precharge, INV1, INV2, PM1, the output stage and its keeper) is the base cell's. The chain has three inverters with long slow devices (XND1, XPD2 and XND3 at l = 0.23 um), and XND2 (l = 0.23 um) and XPD3 (l = 0.15 um) load CD1 and CD2 further, because the ELM stack flips X1B later than the base cell's.
+
+The plan drew the ELM stack with the clock devices below the PDN and asked for a later chain tap or a condition on the hold state in the X2 pull-down (design review R4). Both were tried on the schematic (doc/sizing_study.md, The enable cell). The order of the stack decided it. With the clock devices below the PDN, the PDN's nodes charge from X1 while the clock is low and must be discharged at every edge: Tvm was 216 ps at tt against 183 ps, re-sampling with EN high moved Q by up to 0.080 VDD at sf, and with the base cell's X2 pull-down a held one was lost over eight EN-low cycles at 13 of 21 corners. With the clock devices above, the same X2 pull-down moved a held level by at most 0.028 VDD over those cycles and 0.021 VDD on re-sampling, so neither a tap (which cost 113 ps of falling clock-to-Q) nor an EN condition (a third device in series) was taken. The planted fault enable_first_form puts the clock devices below the PDN in the drawn cell. After extraction that form keeps a held level (0.012 VDD), because the wiring on X2, QB and QK slows the dip, but its window falls to 1.115 Tflip at sf, so the window rows catch it and the resample rows do not.
+
 ## Layout
 
 The cell is drawn in Metal1 and poly only, as the kit's cells are, so that a router keeps every vertical Metal2 track over it. It is 24 sites (11.52 um) wide. Two kinds of column cross the middle of the row. A Metal1 strap that joins an nMOS and a pMOS drain blocks every Metal1 wire, and a gate shared by an nMOS and a pMOS blocks every poly wire. A net that must pass both kinds changes layer at a contact in a diffusion break and runs in poly under the straps. The gates that such a poly line passes are split (`DEV:NET!` in the description), and each half ends at its own head or at a poly line of its own net.
@@ -98,11 +114,34 @@ The roof wire of QB is drawn in two overlapping halves. The generator joins a wi
 
 XNM4 (0.42 um drawn) and XNI3 (0.74 um drawn) have almost no room to grow, and several spaces around the XNM4/XPM2 heads are at the 0.18 um minimum.
 
+### ilseq_edfq_1
+
+The enable cell keeps the base cell's columns up to the chain and from the X1 break on. Between them stand the EN inverter and one diffusion of seven gates: P, XNP1 (EN), NA, XNP2 (D), VSS, XNP3 (ENB), NB, XNP4 (QK), P, XNM1 (CLKB), N1, XNM0/XPM0 (CLKI), X1. Both ends of the PDN are P, joined by a poly line over the gates, and the VSS node between the branches lets that line pass.
+
+| Net | Route |
+|---|---|
+| CLKI | the base cell's poly spine, under the EN inverter, the PDN and the stack to XNM0/XPM0 and XNM3 |
+| CLKB | Metal2 at y = 3.10 um from the chain's output over the EN inverter and the PDN, then Metal1 down to a head on XNM1 |
+| EN | a poly line at track a from the split EN inverter to XNP1, and Metal1 between the inverter's two heads, which is the pin |
+| ENB | Metal1 at track k from the inverter's drains to a head on XNP3 |
+| P | poly at track t from the left end of the PDN to the node it shares with XNM1 |
+| QK | Metal2 at y = 2.60 um from INV5 back over the X1 and output columns to XNP4 |
+
+The cell uses Metal2 for two nets, where the plan wires cells in poly and Metal1 only. Every PDN gate must take its head under the CLKI spine, at track a, so nothing crosses the PDN in poly but the spine and the P line; the EN inverter's ENB drains and the P contacts block Metal1 between the chain and XNM1; and QK has no free poly track past the X1, X2 and X1B lines of the base cell's columns. CLKB's Metal2 spans 4.14 um and QK's 6.10 um. D and EN are reached from below, where no Metal2 of the cell lies; CLK and Q have no Metal2 above them. The central block's route shows the cost (signoff run of 2026-12-21).
+
+The columns need 14.39 um of the 30 sites' 14.40 um. Three nodes that no wire uses are contacted, for room: NB and N1 give the heads of XNP3, XNP4 and XNM1 their spacing, and each carries a short Metal1 stub for the area rule. P stands 0.13 um further right than the pitch needs, so that the QK drop clears P's contact. The PDN devices are 0.56 um wide, because a head at track a must stay 0.18 um of Metal1 away from the contacts of a 0.64 um device; XNM1 is 0.56 um for the same reason.
+
+| Devices | Widest | Set by |
+|---|---|---|
+| XNP1 to XNP4, XNM1 | 0.56 um | their heads at track a, 0.18 um of Metal1 from the contacts beside them |
+| XNM3, XNM5 | as each other | an uncontacted node between gates of unequal width takes 0.12 um more, which the 30 sites do not hold |
+| XND1, XPD2, XND3 | l = 0.23 um | the columns' width; 0.26 um would need 31 sites |
+
 ## Rules for every cell
 
 The output keeper is never fed from the output pin. INV5 makes QK from QB, and the keeper, the NAND or NOR of a reset or set cell, and the hold branch of an enable cell all read QK. A captured one must survive a 0.3 pF load on Q with the clock falling 0.5 ns after the edge (heavy_load rows).
 
-Where a cell gates the X2 pull-down with a later tap of its delay chain, the stack from X2 to VSS is the tap-gated nMOS, then a CLKI-gated nMOS, then the X1-gated nMOS. The pull-down then starts late and stops as soon as CLKI falls. Without the CLKI-gated device, a stored one's X2 discharges at every falling clock edge. The enable cells use the same stack, because a condition on the hold state alone leaves the EN-high re-sampling dip in place.
+Where a cell gates the X2 pull-down with a later tap of its delay chain, the stack from X2 to VSS is the tap-gated nMOS, then a CLKI-gated nMOS, then the X1-gated nMOS. The pull-down then starts late and stops as soon as CLKI falls. Without the CLKI-gated device, a stored one's X2 discharges at every falling clock edge. An ELM cell puts its clock devices above the PDN, between X1 and the PDN, and first tries the base cell's X2 pull-down: in the enable cell that order alone kept a held one over eight EN-low cycles, where the plan's order lost it (ilseq_edfq_1 above).
 
 Capture under mismatch is judged at tt and at the study corner with the lowest nominal Tov/Tflip, each corner on its own. A sample whose X1B never crosses VDD/2, or which stores the wrong value, fails the row outright.
 

@@ -147,3 +147,64 @@ All three use a stack of 0.74 um, XPI1 at 0.70 um and a chain of long nMOS (XND1
 - The kit comparison ran at typ only, and not for every candidate.
 - The sizing bench's keeper study and pulse-width search did not run on any candidate.
 - The fs hold margin has no rule. It was 51.5 ps in the drawn point before XPM0 was widened and fell to 27 to 44 ps in C37 to C39.
+
+## The enable cell
+
+ilseq_edfq_1 was sized on its schematic before it was drawn, and again on each extraction, with the sizing bench (benches/sizing/run_sizing.py with EN tied high inside the cell, by `--netlist`) and the enable case of the resample bench (benches/resample_enable.py: a held one and a held zero over eight cycles with EN low and D at the other level, 1 and 50 fF, 21 corners). The candidates were schematic decks written by a scratch generator that is not kept; the drawn cell's schematic is cells/ilseq_edfq_1/ilseq_edfq_1.spice. Every figure is from runs of 2026-12-21 with CLK at 0.3 ns unless stated, and "least ratio" is the least Tov/Tflip over tt, ss, ff, sf and fs.
+
+### The X2 evaluation and the order of the stack
+
+| Candidate | Stack order | X2 pull-down | Chain | least ratio | EN-high re-sample | EN-low held level | tt clock-to-Q rise/fall |
+|---|---|---|---|---|---|---|---|
+| first form | clock devices below the PDN | CLKI, X1 | five inverters | 1.239 (sf) | 0.590 VDD at sf | lost at 13 of 21 corners, 0.953 VDD | 381/340 ps |
+| EN condition | below | CLKI, EN, X1 | five | 1.239 (sf) | 0.080 VDD | 0.036 VDD | 382/356 ps |
+| tap CD2 | below | CD2, CLKI, X1 | five | 1.280 (sf) | 0.027 VDD | 0.036 VDD | 380/469 ps |
+| tap CD4 | below | CD4, CLKI, X1 | five | 1.267 (sf) | 0.027 VDD | 0.036 VDD | 379/600 ps |
+| EN condition | clock devices above the PDN | CLKI, EN, X1 | five | 1.414 (sf) | 0.013 VDD | not run | 345/360 ps |
+| EN condition | above | CLKI, EN, X1 | three, l = 0.24 um | 1.301 (sf) | 0.014 VDD | 0.001 VDD | 343/370 ps |
+| plain | above | CLKI, X1 | three, l = 0.24 um | 1.300 (sf) | 0.021 VDD | 0.028 VDD | 342/351 ps |
+| first form, PDN and XNM1 0.50 um, X2 pull-down 0.34 um | below | CLKI, X1 | three, l = 0.23 um | not run | not run | lost at 20 of 84 cases, 1.028 VDD | not run |
+| first form at the drawn sizes | below | CLKI, X1 (0.20 um) | three, l = 0.23 um | not run | not run | 0.245 VDD at ff 1.32 V 125 C, not lost; 12 of 21 corners run | not run |
+| first form, drawn and extracted (fault enable_first_form) | below | CLKI, X1 (0.20 um) | as drawn | 1.115 (sf) | 0.006 VDD | 0.012 VDD | 448/452 ps |
+| the same with Q fed back and XNM3 0.34 um, extracted | below | CLKI, X1 | as drawn | 1.118 (sf) | 0.025 VDD | 0.030 VDD at 4 corners run | 455/439 ps |
+
+The order of the stack decided it. With the clock devices below the PDN, Tvm was 216 ps at tt, and every X2 evaluation other than the plain one cost either 113 ps or more of falling clock-to-Q (the taps) or a third device in the X2 stack. With the clock devices above, Tvm fell to 183 ps and the plain X2 pull-down held both levels over the EN-low cycles, so the drawn cell has the base cell's X2 pull-down and a three-inverter chain with long slow devices (five inverters gave a least ratio of 1.41 and a longer hold for nothing). The PDN-below form lost the held one in 20 of 84 cases with the X2 pull-down at 0.34 um. At the drawn sizes (0.20 um) it moved Q by 0.245 VDD at ff, 1.32 V, 125 C on the schematic, and after extraction by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip. On the drawing, then, the resample rows do not tell the two orders apart, and the first form fails the window instead (1.115 at sf): its X1 falls 48 ps later at sf. The planted fault enable_first_form is that drawing and is caught by the window row.
+
+### Sizes the layout set
+
+The first drawing fitted the 30 sites only with the PDN devices and XNM1 at 0.50 um (doc/design.md, Layout). Its extraction gave a least ratio of 1.111 at sf, below the 1.2 that binds, and the sizes were moved inside the 30 sites with runs at sf and ff on the schematic:
+
+| Change from the first drawing (PDN 0.56 um, XNM1 0.50 um, chain l = 0.23 um) | ratio at sf, CLK 0.0966 / 0.3 ns |
+|---|---|
+| none | 1.220 / 1.174 |
+| XNM1 0.64 um | 1.298 / 1.232 |
+| XNM0 0.74 um | 1.228 / 1.181 |
+| chain l = 0.26 um (31 sites) | 1.298 / 1.235 |
+| XPI1 0.70 um | 1.236 / 1.186 |
+| XNM1 0.64 um, XNM5 0.20 um | 1.335 / 1.258 |
+| XNM1 0.56 um, XNM3 and XNM5 0.20 um | 1.292 / 1.227 |
+| the same and XND2 at l = 0.23 um | 1.349 / 1.271 |
+| the same and XND2 at l = 0.23 um and XPD3 at l = 0.15 um (drawn) | 1.396 / 1.307 |
+| the same and XND2 and XPD3 at l = 0.23 um | 1.576 / 1.446 |
+
+XND2 and XPD3 share their columns with the long slow devices of the chain, so their lengths cost no width: they load CD1 and CD2 and lengthen the window. X1's own load counts as much as the stack's widths: XNM5 at 0.20 um raised the ratio by 0.026.
+
+### The drawn cell
+
+On its extraction (build/extracted/ilseq_edfq_1.spice of the drawn layout, sizing bench at the five corners with the hold searches):
+
+| Corner | Tov | Tvm | Tflip | Tov/Tflip at 0.0966 / 0.3 ns | clock-to-Q rise/fall, 5 fF | hold of D rise/fall | least clock-to-Q | hold margin |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.2 V 25 C | 450 ps | 210 ps | 289 ps | 1.665 / 1.557 | 400/415 ps | 337/246 ps | 383 ps | 45.5 ps |
+| ss 1.08 V 125 C | 743 ps | 310 ps | 444 ps | 1.795 / 1.675 | 623/646 ps | 548/375 ps | 596 ps | 48.4 ps |
+| ff 1.32 V -40 C | 305 ps | 148 ps | 198 ps | 1.648 / 1.542 | 269/254 ps | 232/168 ps | 240 ps | 8.0 ps |
+| sf 1.08 V -40 C | 541 ps | 307 ps | 431 ps | 1.314 / 1.256 | 589/522 ps | 380/379 ps | 496 ps | 115.6 ps |
+| fs 1.32 V 125 C | 415 ps | 161 ps | 226 ps | 1.937 / 1.838 | 320/329 ps | 330/183 ps | 304 ps | -26.3 ps |
+
+Re-sampling moved Q by at most 0.003 VDD, every capture landed, and the enable case moved a held level by at most 0.006 VDD. The ff hold margin of 8.0 ps misses the 50 ps that binds, as the base cell's 39.1 ps does, and for the same reason: the window that sf needs is long at ff and fs. The extraction's window is 70 to 80 ps longer than the schematic's at tt and ss, because CLKB's Metal2 and the chain's wiring load the chain.
+
+### What was not run
+
+- No candidate with the PDN below and a tap was drawn, and none with the EN condition was extracted.
+- The hold of EN was not searched in these runs; the characteriser's EN tables give it.
+- A delay on D inside the cell, which the base cell's study found to bring the hold under 100 ps at about three sites, was not tried here: the cell has no site to spare.

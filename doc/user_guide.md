@@ -10,11 +10,12 @@ The ihp-sg13g2 platform builds its Liberty lists from the kit's files and three 
 export ADDITIONAL_TYP_LIBS  = $(ILSEQ)/build/lib/ilseq_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ILSEQ)/build/lib/ilseq_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ILSEQ)/build/lib/ilseq_fast_1p32V_m40C.lib
-export ADDITIONAL_LEFS      = $(ILSEQ)/lef/ilseq_dfq_1.lef $(ILSEQ)/lef/ilseq_dfrq_1.lef
-export ADDITIONAL_GDS       = $(ILSEQ)/build/gds/ilseq_dfq_1.gds $(ILSEQ)/build/gds/ilseq_dfrq_1.gds
+export ADDITIONAL_LEFS      = $(ILSEQ)/lef/ilseq_dfq_1.lef $(ILSEQ)/lef/ilseq_dfrq_1.lef $(ILSEQ)/lef/ilseq_edfq_1.lef
+export ADDITIONAL_GDS       = $(ILSEQ)/build/gds/ilseq_dfq_1.gds $(ILSEQ)/build/gds/ilseq_dfrq_1.gds \
+                              $(ILSEQ)/build/gds/ilseq_edfq_1.gds
 ```
 
-`make print-LIB_FILES` must then name the ilseq Liberty. flow/central_block/config.mk is a complete example, with the track grid (MAKE_TRACKS at 0.48 um across and 0.42 um up), the global routing adjustment, the clock tree settings for the kit's fanout limit of 8 and the fill cells that the platform needs. Instantiate ilseq_dfq_1 (CLK, D, Q) and ilseq_dfrq_1 (CLK, D, RESET_B, Q) by name as tests/cases/central_block.v does. The register-mapping cells (enable and scan) are not drawn yet.
+`make print-LIB_FILES` must then name the ilseq Liberty. flow/central_block/config.mk is a complete example, with the track grid (MAKE_TRACKS at 0.48 um across and 0.42 um up), the global routing adjustment, the clock tree settings for the kit's fanout limit of 8 and the fill cells that the platform needs. Instantiate ilseq_dfq_1 (CLK, D, Q) and ilseq_dfrq_1 (CLK, D, RESET_B, Q) by name as tests/cases/central_block.v does. Yosys maps enable registers onto ilseq_edfq_1 (CLK, D, EN, Q) by itself: its Liberty's next_state is (D&EN)|(IQ&!EN), which dfflibmap takes for $_DFFE_PP_, so an `if (en) q <= d;` register becomes one ilseq_edfq_1 a bit and no mux (tests/test_yosys_enable.py). The scan cell is not drawn yet.
 
 OpenROAD's resizer takes ilseq_dfrq_1 and the kit's sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 for equivalent cells, because their Liberty functions are the same. In the first routing of the central block it swapped three of the four ilseq_dfrq_1 for sg13g2_dfrbpq_2 to win setup slack. To keep the ilseq cells, add the kit's reset flip-flops to DONT_USE_CELLS, as flow/central_block/config.mk does.
 
@@ -32,6 +33,10 @@ Note that a clock gated low for long leaves a stored one drawing about 7.6 uA at
 ## Reset
 
 RESET_B of ilseq_dfrq_1 is asynchronous and active low: Q falls 258 ps after RESET_B falls at typ (with the clock high, the slower state), and RESET_B must stay low for at least 137 ps (lib/typ_1p20V_25C/ilseq_dfrq_1.lib, at the kit's index point). Its release is timed against the rising CLK like the kit's, but with the opposite signs, because the cell's window stays open after the edge. At typ a release up to 166 ps after CLK still lets that edge capture D (recovery -166 ps), and RESET_B must stay low until 266 ps after CLK for the edge to be ignored (removal 266 ps). At the fast corner the removal is 187 ps, so a reset released by another ilseq flip-flop on the same clock has little margin there. A reset held over a running clock keeps Q low at every study corner (reset_under_clock bench).
+
+## Enable
+
+ilseq_edfq_1 loads D at the rising CLK while EN is high and holds Q while EN is low. EN is sampled by the same window as D, so it has a setup and a hold of its own (lib/typ_1p20V_25C/ilseq_edfq_1.lib, at the kit's index point, CLK and EN at 0.0966 ns): EN may rise up to 43 ps after CLK and that edge still loads D, and it may fall up to 98 ps after CLK and that edge still holds (setup -43 and -98 ps). For the edge to hold, EN must not rise before 245 ps after CLK, and for it to load, EN must stay high until 262 ps after CLK (hold 245 and 262 ps). D's setup is -63 and -108 ps and its hold 273 and 231 ps. Both holds are longer than the base cell's, because the enable cell's window is longer. An enable register that shares its clock with the register that drives its EN needs that driver's clock-to-Q to exceed the hold, and an ilseq flip-flop's least clock-to-Q at ff is only a few ps above the enable cell's hold of D there (doc/sizing_study.md, The enable cell), so the flow adds hold buffers there too.
 
 ## Hold time
 
