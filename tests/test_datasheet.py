@@ -189,8 +189,13 @@ def test_block_section_gives_both_cells(tmp_path):
 # the enable cell, from a small run in tests/cases
 
 def small_run(folder):
-    """A copy of the small sign-off run of the enable cell, with its typical Liberty, for a test to edit"""
+    """A copy of the small sign-off run of the enable cell, with its typical Liberty, for a test to edit;
+    the bench logs are kept as command.txt, because the repository ignores .log files"""
     shutil.copytree(SMALL_RUN, folder / "run")
+    logs = sorted((folder / "run").rglob("command.txt"))
+    assert logs, f"{SMALL_RUN} holds no bench logs"
+    for log in logs:
+        log.rename(log.with_name("command.log"))
     return folder / "run"
 
 
