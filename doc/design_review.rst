@@ -664,4 +664,59 @@ The enable cell changed the plan in three ways: the clock devices sit above the 
      - none yet (the hold_margin row of signoff/pending).
      - open
 
-The reviewer also found these sound on the schematic: Tov/Tflip at least 1.30 at all 20 study corners; re-sampling a one with EN high within 0.017 VDD; a held one and zero over eight EN-low cycles within 0.001 VDD at eight corners with 1 and 50 fF; a 32-cycle 1 GHz pattern with EN falling right after a capture right at all 20 corners; EN changing during the high phase, EN changing while D equals Q, and D and EN changing together, each within 0.012 VDD at tt; a stored zero with EN low and the clock stopped low held for 100 us at tt, ff, sf and fs. It did not check the extracted netlist, mismatch, retention at ss, EN and D sweeps beyond tt, ff and fs, or the 3 by 3 tables.
+After the cell was drawn, a second reviewer was given the plan, the change as drawn (schematic, extraction and LEF) and the plan's order at the first draft's sizes, and ran ngspice decks of its own on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - At ff, 1.32 V, -40 C, D rising 125 to 165 ps after CLK while a zero is written over a one makes Q fall on time and return to one for good; EN falling 100 ps after CLK does the same. A search on the push-out of the first crossing alone would give a hold 45 to 70 ps too short.
+     - serious
+     - Judge each point by the push-out, one crossing of Q and Q's level a cycle after the edge.
+     - the characteriser's constraint decks fail a copy whose Q ends at the wrong level (end measure), and so do the sizing bench's hold searches (after measure), as for E4.
+     - covered
+   * - G2
+     - The hold margin at ff is below 50 ps: by Q's final level the hold of D is 165 to 170 ps against a least clock-to-Q of 206 ps (36 to 39 ps), and of EN 150 to 155 ps (51 to 56 ps). At tt the holds are 240 to 250 ps for D and 220 to 230 ps for EN.
+     - serious
+     - Shorten the window's tail at the fast corners (a chain that tracks the stack, a sharper CLKB fall), or a delay on D and EN inside the cell.
+     - edfq_sizing_ff_hold_margin (8.0 ps with the Liberty's X1 rule) and edfq_kit_compare_hold, listed in signoff/pending.
+     - open
+   * - G3
+     - EN rising 40 ps after CLK with D low over a stored one (inside the setup window, 8.2% push-out) pulled X1 to 0.58 VDD at ff, 1.32 V, 125 C, against VM plus 0.1 VDD = 0.601 VDD. At ss, 1.08 V, 125 C, the bench's corner, the same case passes. Every zero written after a one passes by only 0.036 to 0.048 VDD at 1.32 V, 125 C.
+     - moderate
+     - Run the charge-sharing cases at every study corner, skew INV1 lower, move CLKB and QK away from P.
+     - none yet (signoff/pending, charge_sharing_corners).
+     - open
+   * - G4
+     - The two Metal2 wires block 22 of the cell's 31 vertical track positions; the only tracks over D and EN run under CLKB, so neither pin can leave on Metal2 towards VDD. The kit's mux2 and flip-flop block none.
+     - moderate
+     - Redraw in poly and Metal1, with the chain's last stage beside XNM1 and INV5 beside XNP4, or run one wire vertically.
+     - the routed central block with four ilseq_edfq_1 passed DRC and LVS; a route of the enable bank beside the kit's is not built (signoff/pending).
+     - open
+   * - G5
+     - The change quoted schematic figures; extracted, the least Tov/Tflip is 1.256 at sf, 0.056 above the rule before mismatch, which the plan samples at tt only.
+     - moderate
+     - Quote the extracted figures and sample mismatch at sf too.
+     - doc/sizing_study.md quotes the extraction; the sf mismatch samples are not run (signoff/pending, capture_mismatch).
+     - open
+   * - G6
+     - The plan's order was compared at other sizes (X2 pull-down 0.34 um, PDN 0.50 um) and without its X2 fixes.
+     - minor
+     - Compare the orders at equal sizes, with the tapped X2 too.
+     - run at equal sizes since (doc/sizing_study.md: 0.321 VDD on the schematic, 0.012 VDD extracted, never lost); the tapped X2 below the PDN at the drawn sizes was not run.
+     - partly done
+   * - G7
+     - With EN low a stored one costs 60.5 fJ a 2 ns cycle at tt against 34.8 fJ for a stored zero.
+     - minor
+     - Report both against the kit pair.
+     - as E7.
+     - open
+
+The first reviewer also found these sound on the schematic: Tov/Tflip at least 1.30 at all 20 study corners; re-sampling a one with EN high within 0.017 VDD; a held one and zero over eight EN-low cycles within 0.001 VDD at eight corners with 1 and 50 fF; a 32-cycle 1 GHz pattern with EN falling right after a capture right at all 20 corners; EN changing during the high phase, EN changing while D equals Q, and D and EN changing together, each within 0.012 VDD at tt; a stored zero with EN low and the clock stopped low held for 100 us at tt, ff, sf and fs. It did not check the extracted netlist, mismatch, retention at ss, EN and D sweeps beyond tt, ff and fs, or the 3 by 3 tables. The second found sound, on the extraction: a held one and zero over eight EN-low cycles at all 20 corners and tt with a 1 GHz clock, 1 and 50 fF (0.006 VDD at most); Q at 0.71 VDD at the next edge with 50 fF at ss, 1.08 V, -40 C, with the hold mux unaffected because it reads QK; EN falling with D and Q high at any offset (0.011 VDD); EN and D changing together in opposite directions; retention of a one with EN low, 6.27 us at fs. It did not check mismatch, the kit ratios, the 3 by 3 tables, pulse widths, retention at ss or 1.08 V, or a real route.
