@@ -646,7 +646,7 @@ The enable cell changed the plan in three ways: the clock devices sit above the 
      - doc/design.md (ilseq_edfq_1 and Rules for every cell) and the edfq_charge_sharing row's text.
      - done
    * - E9
-     - The first tabulated order (clock devices below the PDN) lost a held one over eight EN-low cycles on the schematic with a 0.34 um X2 pull-down, and moved it by up to 0.321 VDD (sf, 1.32 V, 125 C) at the drawn 0.20 um without losing it. Drawn and extracted, it moved the held one by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip, so the resample rows do not tell the two orders apart.
+     - The first tabulated order (clock devices below the PDN) let a held one glitch to ground on Q over eight EN-low cycles on the schematic with a 0.34 um X2 pull-down (the level came back), and moved it by up to 0.321 VDD (sf, 1.32 V, 125 C) at the drawn 0.20 um without losing it. Drawn and extracted, it moved the held one by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip, so the resample rows do not tell the two orders apart.
      - moderate
      - The planted fault enable_first_form is that drawing; its window falls to 1.115 Tflip at sf, so the window row catches it.
      - the fault in `signoff run` (caught by edfq_sizing_ratio_max_slew, 2026-12-21); the issue's wish that a resample row catch it is listed in signoff/pending.

@@ -55,7 +55,7 @@ The enable cell is the DDFF-ELM form of the base cell. Its pull-down network (PD
 
 The rest (clock buffer, precharge, INV1, INV2, PM1, the output stage and its keeper) is the base cell's. The chain has three inverters with long slow devices (XND1, XPD2 and XND3 at l = 0.23 um), and XND2 (l = 0.23 um) and XPD3 (l = 0.15 um) load CD1 and CD2 further, because the ELM stack flips X1B later than the base cell's.
 
-The plan drew the ELM stack with the clock devices below the PDN and asked for a later chain tap or a condition on the hold state in the X2 pull-down (design review R4). Both were tried on the schematic (doc/sizing_study.md, The enable cell). The order of the stack decided it. With the clock devices below the PDN, the PDN's nodes charge from X1 while the clock is low and must be discharged at every edge: Tvm was 216 ps at tt against 183 ps, re-sampling with EN high moved Q by up to 0.080 VDD at sf, and with the base cell's X2 pull-down a held one was lost over eight EN-low cycles at 13 of 21 corners. With the clock devices above, the same X2 pull-down moved a held level by at most 0.028 VDD over those cycles and 0.021 VDD on re-sampling, so neither a tap (which cost 113 ps of falling clock-to-Q) nor an EN condition (a third device in series) was taken. The planted fault enable_first_form puts the clock devices below the PDN in the drawn cell. After extraction that form keeps a held level (0.012 VDD), because the wiring on X2, QB and QK slows the dip, but its window falls to 1.115 Tflip at sf, so the window rows catch it and the resample rows do not.
+The plan drew the ELM stack with the clock devices below the PDN and asked for a later chain tap or a condition on the hold state in the X2 pull-down (design review R4). Both were tried on the schematic (doc/sizing_study.md, The enable cell). The order of the stack decided it. With the clock devices below the PDN, the PDN's nodes charge from X1 while the clock is low and must be discharged at every edge: Tvm was 216 ps at tt against 183 ps, re-sampling with EN high moved Q by up to 0.080 VDD at sf, and with the base cell's X2 pull-down a held one glitched on Q by more than 0.1 VDD over eight EN-low cycles at 13 of 21 corners, down to 0.05 VDD (the level came back each time). With the clock devices above, the same X2 pull-down moved a held level by at most 0.028 VDD over those cycles and 0.021 VDD on re-sampling, so neither a tap (which cost 113 ps of falling clock-to-Q) nor an EN condition (a third device in series) was taken. The planted fault enable_first_form puts the clock devices below the PDN in the drawn cell. After extraction that form keeps a held level (0.012 VDD), because the wiring on X2, QB and QK slows the dip, but its window falls to 1.115 Tflip at sf, so the window rows catch it and the resample rows do not.
 
 ## Layout
 

@@ -156,19 +156,19 @@ ilseq_edfq_1 was sized on its schematic before it was drawn, and again on each e
 
 | Candidate | Stack order | X2 pull-down | Chain | least ratio | EN-high re-sample | EN-low held level | tt clock-to-Q rise/fall |
 |---|---|---|---|---|---|---|---|
-| first form | clock devices below the PDN | CLKI, X1 | five inverters | 1.239 (sf) | 0.590 VDD at sf | lost at 13 of 21 corners, 0.953 VDD | 381/340 ps |
+| first form | clock devices below the PDN | CLKI, X1 | five inverters | 1.239 (sf) | 0.590 VDD at sf | past 0.1 VDD at 13 of 21 corners, down by 0.953 VDD and back | 381/340 ps |
 | EN condition | below | CLKI, EN, X1 | five | 1.239 (sf) | 0.080 VDD | 0.036 VDD | 382/356 ps |
 | tap CD2 | below | CD2, CLKI, X1 | five | 1.280 (sf) | 0.027 VDD | 0.036 VDD | 380/469 ps |
 | tap CD4 | below | CD4, CLKI, X1 | five | 1.267 (sf) | 0.027 VDD | 0.036 VDD | 379/600 ps |
 | EN condition | clock devices above the PDN | CLKI, EN, X1 | five | 1.414 (sf) | 0.013 VDD | not run | 345/360 ps |
 | EN condition | above | CLKI, EN, X1 | three, l = 0.24 um | 1.301 (sf) | 0.014 VDD | 0.001 VDD | 343/370 ps |
 | plain | above | CLKI, X1 | three, l = 0.24 um | 1.300 (sf) | 0.021 VDD | 0.028 VDD | 342/351 ps |
-| first form, PDN and XNM1 0.50 um, X2 pull-down 0.34 um | below | CLKI, X1 | three, l = 0.23 um | not run | not run | lost at 20 of 84 cases, 1.028 VDD | not run |
+| first form, PDN and XNM1 0.50 um, X2 pull-down 0.34 um | below | CLKI, X1 | three, l = 0.23 um | not run | not run | past 0.1 VDD in 20 of 84 cases, down by 1.028 VDD and back | not run |
 | first form at the drawn sizes | below | CLKI, X1 (0.20 um) | three, l = 0.23 um | not run | not run | 0.321 VDD at sf 1.32 V 125 C, past 0.1 VDD in 5 of 84 cases, never lost | not run |
 | first form, drawn and extracted (fault enable_first_form) | below | CLKI, X1 (0.20 um) | as drawn | 1.115 (sf) | 0.006 VDD | 0.012 VDD | 448/452 ps |
 | the same with Q fed back and XNM3 0.34 um, extracted | below | CLKI, X1 | as drawn | 1.118 (sf) | 0.025 VDD | 0.030 VDD at 4 corners run | 455/439 ps |
 
-The order of the stack decided it. With the clock devices below the PDN, Tvm was 216 ps at tt, and every X2 evaluation other than the plain one cost either 113 ps or more of falling clock-to-Q (the taps) or a third device in the X2 stack. With the clock devices above, Tvm fell to 183 ps and the plain X2 pull-down held both levels over the EN-low cycles, so the drawn cell has the base cell's X2 pull-down and a three-inverter chain with long slow devices (five inverters gave a least ratio of 1.41 and a longer hold for nothing). The PDN-below form lost the held one in 20 of 84 cases with the X2 pull-down at 0.34 um. At the drawn sizes (0.20 um) it moved Q by up to 0.321 VDD (sf, 1.32 V, 125 C) on the schematic without losing the level, and after extraction by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip. On the drawing, then, the resample rows do not tell the two orders apart, and the first form fails the window instead (1.115 at sf): its X1 falls 48 ps later at sf. The planted fault enable_first_form is that drawing and is caught by the window row.
+The order of the stack decided it. With the clock devices below the PDN, Tvm was 216 ps at tt, and every X2 evaluation other than the plain one cost either 113 ps or more of falling clock-to-Q (the taps) or a third device in the X2 stack. With the clock devices above, Tvm fell to 183 ps and the plain X2 pull-down held both levels over the EN-low cycles, so the drawn cell has the base cell's X2 pull-down and a three-inverter chain with long slow devices (five inverters gave a least ratio of 1.41 and a longer hold for nothing). The PDN-below form let Q glitch past 0.1 VDD in 20 of 84 cases with the X2 pull-down at 0.34 um, down to ground and back (the end level was right in every case, so the bench saw no lost level). At the drawn sizes (0.20 um) it moved Q by up to 0.321 VDD (sf, 1.32 V, 125 C) on the schematic without losing the level, and after extraction by only 0.012 VDD, because the wiring on X2, QB and QK slows the dip. On the drawing, then, the resample rows do not tell the two orders apart, and the first form fails the window instead (1.115 at sf): its X1 falls 48 ps later at sf. The planted fault enable_first_form is that drawing and is caught by the window row.
 
 ### Sizes the layout set
 
