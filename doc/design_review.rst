@@ -658,7 +658,7 @@ The enable cell changed the plan in three ways: the clock devices sit above the 
      - the routed check of the central block with four ilseq_edfq_1 passed DRC and LVS (sign-off run of 2026-12-21); the abutment and LEF checks passed.
      - taken
    * - E11
-     - The hold margin at fs, 1.32 V, 125 C is -26.3 ps on the drawn cell (hold of D 330 ps against a least clock-to-Q of 304 ps), and no row judges it, because the plan's margin is stated at ff.
+     - The hold margin at fs, 1.32 V, 125 C is -26.3 ps on the drawn cell (hold of D 330 ps against a least clock-to-Q of 304 ps), and no row judges it, because the plan's margin is stated at ff. At ff and fs, 1.32 V, 125 C an ilseq flip-flop driving D or EN directly on the same clock fails hold, where STA from the fast Liberty shows positive slack.
      - moderate
      - Judge the margin at every corner where an ilseq register feeds another.
      - none yet (the hold_margin row of signoff/pending).

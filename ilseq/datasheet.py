@@ -416,9 +416,11 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
               f"{least('sizing_ff_hold_margin'):.1f} ps inside the least clock-to-Q there.", "",
               "## Clock limits", "",
               f"With the clock stopped low after a one was stored, Q holds for {retention:.2f} us at the worst "
-              f"process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically "
-              f"while the clock is high, so the longest clock-low time sets the lowest clock rate: "
-              f"{1 / (2 * retention * 1e-6) / 1e3:.0f} kHz at a 50% duty cycle. "
+              f"process corner at 125 C and 1.32 V with nominal devices (retention bench). The cell keeps both "
+              f"levels statically while the clock is high, so this time gives a nominal lowest clock rate of "
+              f"{1 / (2 * retention * 1e-6) / 1e3:.0f} kHz at a 50% duty cycle. It is not a limit. With the "
+              f"kit's mismatch models, samples of the cell lose the stored one in less than 4 us at 1.32 V and "
+              f"125 C, so no clock-low time that every cell of a chip keeps is stated yet. "
               f"CLK accepts at most 0.3 ns of slew.", "",
               "## Charge sharing", "",
               f"{sharing}"
@@ -471,7 +473,11 @@ def page(cell, values, figures, run="the last sign-off run", reset=None, block=N
     if enable:
         lines += [f"The kit column is {merit.KIT_CELL} alone, so it leaves out the delay of {MUX_CELL}, which "
                   f"would add to the kit's input hold slack. An EN driven straight from an input port needs "
-                  f"the same care as D, with the hold of EN given under Enable.", ""]
+                  f"the same care as D, with the hold of EN given under Enable. An ilseq flip-flop that drives D "
+                  f"or EN of this cell directly on the same clock fails hold at 1.32 V and 125 C with fast "
+                  f"devices (ff, and alike at fs), a corner that no shipped Liberty covers, and STA from the "
+                  f"fast Liberty can show positive slack for such a path, so the flow adds no hold buffer "
+                  f"for it.", ""]
     if clear:
         lines += ["## Reset", "",
                   "From the typical Liberty at the kit's index point (RESET_B and CLK slew 0.0966 ns, 23.4 fF on Q). "

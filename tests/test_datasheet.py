@@ -121,6 +121,8 @@ def test_page_from_the_last_sign_off_run(cell, reset):
     assert "| input hold slack | -106 ps | -106 ps |" in text
     assert f"| Figure | {cell} | sg13g2_dfrbpq_1 | Ratio |" in text and "| hold of D (Liberty) |" in text
     assert "| EN " not in text and "sg13g2_mux2_1" not in text
+    assert "with nominal devices (retention bench)" in text and "It is not a limit." in text
+    assert "fails hold at 1.32 V and 125 C" not in text
     with pytest.raises(datasheet.DatasheetError, match="no block figures"):
         datasheet.page(cell, values, figures, "a test run", reset)
 
@@ -248,6 +250,8 @@ def test_enable_page_from_a_small_run(tmp_path):
                  "Q moves at most 0.021 VDD away from a held one or zero",
                  "| fs | 292 | 145 | 200 | 1.460 | 150 | 218 | 5 | 71 |",
                  "Q holds for 4.10 us",
+                 "samples of the cell lose the stored one in less than 4 us at 1.32 V and 125 C",
+                 "directly on the same clock fails hold at 1.32 V and 125 C",
                  "23.4 fF on Q, EN high)"]:
         print(f"  {line}")
         assert line in text

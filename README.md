@@ -62,7 +62,7 @@ The sign-off stage is past the plan's budget for the four central cells on both 
 | ilseq_dfrq_1 | D flip-flop, active-low asynchronous reset | 26 sites (47.1744 um2), 33 transistors, Metal1 and poly only | drawn and characterised at three corners with the clear arc, recovery, removal and RESET_B pulse width; routed in the central block |
 | ilseq_edfq_1 | D flip-flop with enable, the hold mux in the pull-down network | 30 sites (54.432 um2), 34 transistors, poly and Metal1 with two Metal2 wires | drawn and characterised at three corners with the setup and hold of D and EN; Yosys maps enable registers onto it; routed in the central block |
 
-At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -102 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 218 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib, characterised on 2026-12-20 with the shorter decks). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths: in the block case of `python3 -m ilseq merit lib/typ_1p20V_25C/ilseq_dfq_1.lib ilseq_dfq_1` (an ideal 1.0 ns clock, D from an input port with 0.1 ns of minimum input delay, Q to an output port with 0.2 ns of output delay) the input hold slack is -106 ps against 143 ps for sg13g2_dfrbpq_1, and the output setup slack 421 ps against 540 ps. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`), so keep the clock of an ilseq register low for less than 4 us.
+At typ_1p20V_25C, with CLK at 0.0966 ns and 0.0234 pF on Q, ilseq_dfq_1 has a clock-to-Q of 359 ps rising and 379 ps falling, a setup of -102 ps for a rising D and -104 ps for a falling D (D may arrive after the clock) and a hold of 218 ps for a rising D and 175 ps for a falling D, all with D at 0.0186 ns (lib/typ_1p20V_25C/ilseq_dfq_1.lib, characterised on 2026-12-20 with the shorter decks). CLK accepts at most 0.3 ns of slew. A hold this long needs a hold buffer on short paths: in the block case of `python3 -m ilseq merit lib/typ_1p20V_25C/ilseq_dfq_1.lib ilseq_dfq_1` (an ideal 1.0 ns clock, D from an input port with 0.1 ns of minimum input delay, Q to an output port with 0.2 ns of output delay) the input hold slack is -106 ps against 143 ps for sg13g2_dfrbpq_1, and the output setup slack 421 ps against 540 ps. Note that with the clock stopped low for long, a cell that stores a one draws about 7.6 uA at typ, because its floating X2 drifts until PM2 fights the output keeper (the !CLK&Q leakage states of the Liberty). With the clock stopped low and nominal devices, the stored one is lost after 4.3 us at fs, 1.32 V and 125 C, and it held for the whole 100 us transient at tt, ss, ff and sf (benches/retention.py in `signoff run signoff/central.toml`). With the kit's mismatch models, samples of every ilseq cell lose a stored one in less than 4 us at 1.32 V and 125 C, so no clock-low limit that every cell of a chip keeps is stated yet. Stop or gate the clock of an ilseq register high, where the cell is static.
 
 ilseq_dfrq_1 adds RESET_B, which forces Q low while it is low. At typ_1p20V_25C, with CLK and RESET_B at 0.0966 ns and 0.0234 pF on Q, its clock-to-Q is 364 ps rising and 408 ps falling, RESET_B to Q takes 258 ps, the setup of D is -73 ps and its hold 211 ps, RESET_B's recovery is -166 ps and its removal 266 ps, and RESET_B must stay low for at least 137 ps (lib/typ_1p20V_25C/ilseq_dfrq_1.lib). Because the window stays open after the edge, RESET_B may rise up to 166 ps after CLK and that edge still captures D, and it must stay low 266 ps after CLK for the edge to be ignored.
 

@@ -145,7 +145,7 @@ Where a cell gates the X2 pull-down with a later tap of its delay chain, the sta
 
 Capture under mismatch is judged at tt and at the study corner with the lowest nominal Tov/Tflip, each corner on its own. A sample whose X1B never crosses VDD/2, or which stores the wrong value, fails the row outright.
 
-The longest clock-low time is taken from a deterministic worst case at each process corner at 125 C and 1.32 V: the leaking and contending devices are shifted by 4.5 sigma of their threshold mismatch in the losing direction. The retention transient stops when Q crosses VDD/2.
+The longest clock-low time is to be taken from a deterministic worst case at each process corner at 125 C and 1.32 V: the leaking and contending devices are shifted by 4.5 sigma of their threshold mismatch in the losing direction. This is not done yet. The retention bench runs nominal devices only, and the clock-low times in the datasheets are nominal. The retention transient stops when Q crosses VDD/2.
 
 Minimum pulse widths and constraint searches judge storage on QB and QK at a light fixed load. Cells that feed QK back report its excursion in the resample bench.
 

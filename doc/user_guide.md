@@ -24,8 +24,8 @@ OpenROAD's resizer takes ilseq_dfrq_1 and the kit's sg13g2_dfrbpq_1 and sg13g2_d
 | Limit | Value | Why |
 |---|---|---|
 | CLK slew | at most 0.3 ns | the window between CLKI and CLKB must stay 1.2 times Tflip at every study corner, which the sizing rows check at 0.3 ns |
-| clock-low time | less than 4 us | with the clock stopped low, a stored one is lost after 4.3 us at fs, 1.32 V and 125 C (retention bench) |
-| lowest clock rate | about 117 kHz at a 50% duty cycle | the clock-low limit above; the cell is static while the clock is high |
+| clock-low time | none stated yet (4.3 us nominal) | with the clock stopped low and nominal devices, a stored one is lost after 4.3 us at fs, 1.32 V and 125 C (retention bench); with the kit's mismatch models, samples of every cell lose it in less than 4 us at 1.32 V and 125 C |
+| lowest clock rate | none stated yet (about 117 kHz nominal, at a 50% duty cycle) | the clock-low time above; the cell is static while the clock is high |
 | load on Q | at most 0.3 pF | the Liberty's max_capacitance, where the output keeper still holds a captured level |
 
 Note that a clock gated low for long leaves a stored one drawing about 7.6 uA at typ, because X2 floats and drifts until PM2 fights the output keeper. Gate the clock high, or keep gated periods short.
@@ -36,7 +36,7 @@ RESET_B of ilseq_dfrq_1 is asynchronous and active low: Q falls 258 ps after RES
 
 ## Enable
 
-ilseq_edfq_1 loads D at the rising CLK while EN is high and holds Q while EN is low. EN is sampled by the same window as D, so it has a setup and a hold of its own (lib/typ_1p20V_25C/ilseq_edfq_1.lib, at the kit's index point, CLK and EN at 0.0966 ns): EN may rise up to 43 ps after CLK and that edge still loads D, and it may fall up to 98 ps after CLK and that edge still holds (setup -43 and -98 ps). For the edge to hold, EN must not rise before 245 ps after CLK, and for it to load, EN must stay high until 262 ps after CLK (hold 245 and 262 ps). D's setup is -63 and -108 ps and its hold 273 and 231 ps. Both holds are longer than the base cell's, because the enable cell's window is longer. An enable register that shares its clock with the register that drives its EN needs that driver's clock-to-Q to exceed the hold, and an ilseq flip-flop's least clock-to-Q at ff is only a few ps above the enable cell's hold of D there (doc/sizing_study.md, The enable cell), so the flow adds hold buffers there too.
+ilseq_edfq_1 loads D at the rising CLK while EN is high and holds Q while EN is low. EN is sampled by the same window as D, so it has a setup and a hold of its own (lib/typ_1p20V_25C/ilseq_edfq_1.lib, at the kit's index point, CLK and EN at 0.0966 ns): EN may rise up to 43 ps after CLK and that edge still loads D, and it may fall up to 98 ps after CLK and that edge still holds (setup -43 and -98 ps). For the edge to hold, EN must not rise before 245 ps after CLK, and for it to load, EN must stay high until 262 ps after CLK (hold 245 and 262 ps). D's setup is -63 and -108 ps and its hold 273 and 231 ps. Both holds are longer than the base cell's, because the enable cell's window is longer. An enable register that shares its clock with the register that drives its D or EN needs that driver's clock-to-Q to exceed the hold. An ilseq flip-flop that drives D or EN of ilseq_edfq_1 directly on the same clock fails hold at 1.32 V and 125 C with fast devices (ff, and alike at fs), a corner that no shipped Liberty covers. STA from the fast Liberty can show positive slack for such a path, so the flow adds no hold buffer for it.
 
 ## Hold time
 

@@ -29,7 +29,7 @@ The least Tov/Tflip is 1.286 at CLK 0.0966 ns and 1.220 at 0.3 ns, and the hold 
 
 ## Clock limits
 
-With the clock stopped low after a one was stored, Q holds for 4.27 us at the worst process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically while the clock is high, so the longest clock-low time sets the lowest clock rate: 117 kHz at a 50% duty cycle. CLK accepts at most 0.3 ns of slew.
+With the clock stopped low after a one was stored, Q holds for 4.27 us at the worst process corner at 125 C and 1.32 V with nominal devices (retention bench). The cell keeps both levels statically while the clock is high, so this time gives a nominal lowest clock rate of 117 kHz at a 50% duty cycle. It is not a limit. With the kit's mismatch models, samples of the cell lose the stored one in less than 4 us at 1.32 V and 125 C, so no clock-low time that every cell of a chip keeps is stated yet. CLK accepts at most 0.3 ns of slew.
 
 ## Charge sharing
 

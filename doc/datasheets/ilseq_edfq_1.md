@@ -30,7 +30,7 @@ The least Tov/Tflip is 1.314 at CLK 0.0966 ns and 1.256 at 0.3 ns, and the hold 
 
 ## Clock limits
 
-With the clock stopped low after a one was stored, Q holds for 6.01 us at the worst process corner at 125 C and 1.32 V (retention bench). The cell keeps both levels statically while the clock is high, so the longest clock-low time sets the lowest clock rate: 83 kHz at a 50% duty cycle. CLK accepts at most 0.3 ns of slew.
+With the clock stopped low after a one was stored, Q holds for 6.01 us at the worst process corner at 125 C and 1.32 V with nominal devices (retention bench). The cell keeps both levels statically while the clock is high, so this time gives a nominal lowest clock rate of 83 kHz at a 50% duty cycle. It is not a limit. With the kit's mismatch models, samples of the cell lose the stored one in less than 4 us at 1.32 V and 125 C, so no clock-low time that every cell of a chip keeps is stated yet. CLK accepts at most 0.3 ns of slew.
 
 ## Charge sharing
 
@@ -70,7 +70,7 @@ The two figures below are the slacks of the shortest paths into and out of a reg
 
 When the input hold slack is negative, you must place a delay cell between the input port and D of every register that an input feeds directly. That delay must be at least 173 ps with ilseq_edfq_1. A register-to-output path loses the clock-to-Q from its cycle, so the output setup slack is the time left for logic between the register and the port.
 
-The kit column is sg13g2_dfrbpq_1 alone, so it leaves out the delay of sg13g2_mux2_1, which would add to the kit's input hold slack. An EN driven straight from an input port needs the same care as D, with the hold of EN given under Enable.
+The kit column is sg13g2_dfrbpq_1 alone, so it leaves out the delay of sg13g2_mux2_1, which would add to the kit's input hold slack. An EN driven straight from an input port needs the same care as D, with the hold of EN given under Enable. An ilseq flip-flop that drives D or EN of this cell directly on the same clock fails hold at 1.32 V and 125 C with fast devices (ff, and alike at fs), a corner that no shipped Liberty covers, and STA from the fast Liberty can show positive slack for such a path, so the flow adds no hold buffer for it.
 
 ## Enable
 
