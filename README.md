@@ -27,20 +27,20 @@ build/lib/ilseq_CORNER.lib is the whole library of a corner, which you give to Y
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds the views from source, writes Liberty and Verilog from char/, routes the central block, runs the database check and `signoff run signoff/central.toml`, and then `make test`, which reads that sign-off run instead of simulating its benches again. It never characterises. It prints signoff/pending and each stage's wall time. Two clean-clone runs with an empty HOME on 2026-12-20 took (8 cores on 11afb32, `taskset -c 0,1` on 0cdf598, which differs from it in this README only):
+`.ci/run` installs what it uses, builds the views from source, writes Liberty and Verilog from char/, routes the central block, runs the database check and `signoff run signoff/central.toml`, and then `make test`, which reads that sign-off run instead of simulating its benches again. It never characterises. It prints signoff/pending and each stage's wall time. Two clean-clone runs of b496123 with an empty HOME on 2026-12-21, one after the other, took:
 
 | Stage | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| install | 13 s | 14 s |
-| template, layout, LEF, extraction | 9 s | 13 s |
-| Liberty and Verilog from char/ | 2 s | 2 s |
-| route the central block | 89 s | 111 s |
-| database check central | 1 s | 1 s |
-| signoff run central | 492 s | 1,619 s |
-| tests (595 passed, 1 listed expected failure) | 103 s | 123 s |
-| whole run | 709 s | 1,883 s |
+| install | 14 s | 13 s |
+| template, layout, LEF, extraction | 15 s | 18 s |
+| Liberty and Verilog from char/ | 2 s | 3 s |
+| route the central block | 84 s | 107 s |
+| database check central | 2 s | 1 s |
+| signoff run central | 961 s | 3,072 s |
+| tests (770 passed, 2 listed expected failures) | 130 s | 171 s |
+| whole run | 1,208 s | 3,385 s |
 
-The sign-off stage is past the plan's budget for the four central cells on both machines, and is listed in signoff/pending.
+The sign-off stage and the whole run are past the plan's budgets for the four central cells on both machines, with three of the four drawn, and are listed in signoff/pending.
 
 ## Tools you need
 
